@@ -1,0 +1,48 @@
+# Regora. README command 1: `make` (the main job on the default design); command 2: `make test`.
+PYTHON  ?= python3.11
+VENV    := .venv
+BIN     := $(VENV)/bin
+DESIGN  ?= designs/vco.yaml
+GDS_DIR ?= build/gds
+CELLS   := dcell
+export OMP_NUM_THREADS := 1
+export PDK := ihp-sg13g2
+HOME    ?= $(CURDIR)/build/home
+export HOME
+
+.PHONY: all venv annotate netlist gds signoff test pending
+.DELETE_ON_ERROR:
+
+all: signoff
+
+$(BIN)/regora: pyproject.toml
+	$(PYTHON) -m venv $(VENV)
+	$(BIN)/pip install --quiet --disable-pip-version-check -e .
+	touch $@
+
+venv: $(BIN)/regora
+
+# Write the design point's sizes into the xschem drawings.
+annotate: venv
+	$(BIN)/regora annotate $(DESIGN)
+
+# Netlist the drawings with xschem (the LVS reference, committed).
+netlist: annotate
+	mkdir -p "$(HOME)/.xschem"
+	for c in $(CELLS); do bash xschem/netlist.sh $$c || exit 1; done
+
+# Draw every cell of the design point into $(GDS_DIR).
+gds: venv
+	$(BIN)/regora layout $(DESIGN) --out $(GDS_DIR) --cells $(CELLS)
+
+pending:
+	@echo "signoff/pending: what is not met or not built yet"
+	@cat signoff/pending
+
+signoff: netlist gds pending
+	signoff run signoff/vco.toml
+
+test: venv gds pending
+	mkdir -p "$(HOME)/.xschem"
+	$(BIN)/python -m pytest -q
+	signoff run signoff/vco.toml

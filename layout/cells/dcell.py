@@ -1,0 +1,239 @@
+"""The delay cell `dcell` drawn from a design point (architecture, section 4).
+
+    python layout/cells/dcell.py designs/vco.yaml build/gds/dcell.gds
+
+Floor plan, bottom to top:
+    p+ ring (VSS) around the NMOS group:
+        MN0 (tail): sources down to the VSS bar, drains up to the tail bar of the pair row
+        MN1 | MN2 (pair): sources down to the tail bar, drains up to Metal2 tracks outn, outp
+    n+ ring (VDD) in NWell around the PMOS group (rows mirrored, sources up to VDD):
+        MP1 | MP3 | MP4 | MP2: drains down to Metal2 tracks outn, outp; MP3, MP4 gates joined to
+        their drains in Metal1; MP1, MP2 gates on the vctrl line in Metal2.
+    outp joins the NMOS and PMOS tracks on the left, outn on the right, both in Metal2.
+Pins: inp, vbn, vctrl, outp on the left; inn, outn on the right; VDD and VSS on the rings.
+"""
+import os
+import sys
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+
+import klayout.db as db  # noqa: E402
+
+from layout.primitives import tech as T  # noqa: E402
+from layout.primitives.guard_ring import guard_ring  # noqa: E402
+from layout.primitives.mos import draw_mos  # noqa: E402
+from layout.primitives.pin import pin  # noqa: E402
+from layout.primitives.via import box, layer, via1  # noqa: E402
+
+CELL = "dcell"
+PORTS = ("inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS")
+RING_MARGIN = 400     # device bounding box to the ring's inner Activ edge (pSD.j, pSD.d1, M1.b)
+RING_GAP = 600        # p+ ring Activ to n+ ring Activ: NW.f 240 + NW.e 240, rounded up
+TRACK = T.WIRE_M2 + T.M2_S     # Metal2 track pitch
+EXIT = 600            # Metal2 reach beyond a ring for the pins
+ROW_GAP = 300         # between device bounding boxes in a row (Act.b, M1.b with margin)
+
+
+def _probe(dev, kind, nets, mirror=False, pad_side="left", gate_to_drain=False, **kw):
+    """Draw a device alone at the origin and return its geometry (sizes and offsets)."""
+    ly = db.Layout()
+    ly.dbu = T.DBU_UM
+    c = ly.create_cell("probe")
+    return draw_mos(c, "probe", kind, dev, nets, 0, 0, mirror, pad_side, gate_to_drain, **kw)
+
+
+def _hline(cell, lay, x1, x2, yc, w=T.WIRE_M2):
+    return box(cell, lay, min(x1, x2), yc - w // 2, max(x1, x2), yc + w // 2)
+
+
+def _vline(cell, lay, xc, y1, y2, w=T.WIRE_M2):
+    return box(cell, lay, xc - w // 2, min(y1, y2), xc + w // 2, max(y1, y2))
+
+
+def _row_frame(specs, mirror):
+    """Common source-bar and gate-bar heights of a row (local frame), so the devices line up."""
+    probes = [_probe(dev, kind, nets, mirror, side, diode) for _n, kind, dev, nets, side, diode in specs]
+    return {"sbar_top": min(p.sbar_top_local for p in probes),
+            "bar_lo": max(p.bar_lo_local for p in probes)}
+
+
+def _row_width(specs, mirror, gap=ROW_GAP):
+    fr = _row_frame(specs, mirror)
+    w = 0
+    for i, (_n, kind, dev, nets, side, diode) in enumerate(specs):
+        p = _probe(dev, kind, nets, mirror, side, diode, **fr)
+        w += p.bbox.width() + (gap if i else 0)
+    return w
+
+
+def _place_row(cell, specs, y0, mirror, x_start, gap=ROW_GAP):
+    """Draw a row's devices left to right from x_start, `gap` nm between bounding boxes."""
+    fr = _row_frame(specs, mirror)
+    out = []
+    x = x_start
+    for name, kind, dev, nets, side, diode in specs:
+        p = _probe(dev, kind, nets, mirror, side, diode, **fr)
+        out.append(draw_mos(cell, name, kind, dev, nets, x - p.bbox.left, y0, mirror, side, diode, **fr))
+        x = out[-1].bbox.right + gap
+    return out
+
+
+def build(d):
+    """Return a klayout Layout holding cell dcell for design point d (regora.design.Design)."""
+    if not d.has_diode:
+        raise ValueError(f"{d.path}: dcell.diode: the layout draws the diode loads MP3, MP4; "
+                         "a design without them has no drawing yet")
+    ly = db.Layout()
+    ly.dbu = T.DBU_UM
+    top = ly.create_cell(CELL)
+    M1, M2 = layer(ly, "Metal1"), layer(ly, "Metal2")
+    g = d.groups
+
+    # ---- NMOS group -------------------------------------------------------------------
+    tail_spec = [("MN0", "nmos", g["tail"], {"G": "vbn", "D": "tail", "S": "VSS"}, "left", False)]
+    pair_spec = [("MN1", "nmos", g["pair"], {"G": "inp", "D": "outn", "S": "tail"}, "left", False),
+                 ("MN2", "nmos", g["pair"], {"G": "inn", "D": "outp", "S": "tail"}, "right", False)]
+    pmos_spec = [("MP1", "pmos", g["load"], {"G": "vctrl", "D": "outp", "S": "VDD"}, "left", False),
+                 ("MP3", "pmos", g["diode"], {"G": "outp", "D": "outp", "S": "VDD"}, "left", True),
+                 ("MP4", "pmos", g["diode"], {"G": "outn", "D": "outn", "S": "VDD"}, "left", True),
+                 ("MP2", "pmos", g["load"], {"G": "vctrl", "D": "outn", "S": "VDD"}, "right", False)]
+    w_tail = _row_width(tail_spec, False)
+    w_pair = _row_width(pair_spec, False)
+    w_pmos = _row_width(pmos_spec, True)
+    width = max(w_tail, w_pair, w_pmos)
+
+    # MN0 at y = 0
+    mn0 = _place_row(top, tail_spec, 0, False, T.snap((width - w_tail) / 2))[0]
+    # pair row: its source (tail) bar sits M1.b above MN0's gate bar and pad
+    pp = _probe(g["pair"], "nmos", pair_spec[0][3], **_row_frame(pair_spec, False))
+    y_pair = T.snap(mn0.bbox.top + T.M1_S - pp.sbar.bottom)
+    mn1, mn2 = _place_row(top, pair_spec, y_pair, False, T.snap((width - w_pair) / 2))
+    # tail: MN0 drains up into the pair's tail bar; the bar spans them all
+    tail_bar_lo = min(mn1.sbar.bottom, mn2.sbar.bottom)
+    tail_bar_hi = min(mn1.sbar.top, mn2.sbar.top)
+    xs = [s.x for s in mn0.drains()] + [mn1.sbar.left + T.STRAP_W // 2, mn2.sbar.right - T.STRAP_W // 2]
+    box(top, M1, min(xs) - T.STRAP_W // 2, tail_bar_lo, max(xs) + T.STRAP_W // 2, tail_bar_hi)
+    for s in mn0.drains():
+        box(top, M1, s.x - T.STRAP_W // 2, s.y_hi - 10, s.x + T.STRAP_W // 2, tail_bar_lo + 10)
+    # pair gates and drain tracks
+    yg = mn1.gate_xy[1]
+    t1 = yg + TRACK          # outn
+    t2 = t1 + TRACK          # outp
+    for m, t in ((mn1, t1), (mn2, t2)):
+        for s in m.drains():
+            box(top, M1, s.x - T.STRAP_W // 2, s.y_hi - 10, s.x + T.STRAP_W // 2, t)
+            via1(top, s.x, t)
+    for m in (mn0, mn1, mn2):
+        via1(top, *m.gate_xy)
+    n_devs = (mn0, mn1, mn2)
+    nb = db.Box()
+    for m in n_devs:
+        nb += m.bbox
+    nb += db.Box(nb.left, nb.bottom, nb.right, t2 + T.V1 // 2 + T.V1_ENDCAP)
+    p_inner = nb.enlarged(RING_MARGIN, RING_MARGIN)
+    p_inner = db.Box(T.snap(p_inner.left), T.snap(p_inner.bottom), T.snap(p_inner.right), T.snap(p_inner.top))
+
+    # ---- PMOS group (mirrored rows) ----------------------------------------------------
+    pfr = _row_frame(pmos_spec, True)
+    pr = [_probe(dev, kind, nets, True, side, diode, **pfr) for _n, kind, dev, nets, side, diode in pmos_spec]
+    # lowest PMOS object: the drain tracks below the gate pads
+    gate_off = pr[0].gate_xy[1]                      # gate y relative to the row origin
+    t3_off = gate_off - TRACK                        # outn
+    t4_off = t3_off - TRACK                          # outp
+    low_off = min(min(p.bbox.bottom for p in pr), t4_off - T.V1 // 2 - T.V1_ENDCAP)
+    n_inner_bottom = p_inner.top + T.RING_W + RING_GAP + T.RING_W
+    y_p = T.snap(n_inner_bottom + RING_MARGIN - low_off)
+    pmos = _place_row(top, pmos_spec, y_p, True, T.snap((width - w_pmos) / 2))
+    mp1, mp3, mp4, mp2 = pmos
+    t3, t4 = y_p + t3_off, y_p + t4_off
+    for m, t in ((mp1, t4), (mp3, t4), (mp4, t3), (mp2, t3)):
+        for s in m.drains():
+            box(top, M1, s.x - T.STRAP_W // 2, t, s.x + T.STRAP_W // 2, s.y_lo + 10)
+            via1(top, s.x, t)
+    for m in (mp1, mp2):
+        via1(top, *m.gate_xy)
+    pb = db.Box()
+    for m in pmos:
+        pb += m.bbox
+    pb += db.Box(pb.left, t4 - T.V1 // 2 - T.V1_ENDCAP, pb.right, pb.top)
+    n_inner = pb.enlarged(RING_MARGIN, RING_MARGIN)
+
+    # rings share one width
+    left = T.snap(min(p_inner.left, n_inner.left))
+    right = T.snap(max(p_inner.right, n_inner.right))
+    p_inner = db.Box(left, p_inner.bottom, right, p_inner.top)
+    n_inner = db.Box(left, T.snap(n_inner_bottom), right, T.snap(n_inner.top))
+    p_out = guard_ring(top, "p", p_inner)
+    n_out = guard_ring(top, "n", n_inner)
+
+    # supply bars into the rings
+    box(top, M1, p_inner.left - 10, mn0.sbar.bottom, p_inner.right + 10, mn0.sbar.top)
+    box(top, M1, n_inner.left - 10, mp1.sbar.bottom, n_inner.right + 10, mp1.sbar.top)
+
+    # ---- Metal2 wiring and pins ----------------------------------------------------------
+    xl = p_out.left - EXIT        # left pin column
+    xr = p_out.right + EXIT       # right pin column
+    # outn: T1 (NMOS) and T3 (PMOS) joined on the right, outside the rings
+    x_outn = xr - T.WIRE_M2 // 2
+    x_outp = xl + T.WIRE_M2 // 2
+    d1 = [s.x for s in mn1.drains()]
+    d2 = [s.x for s in mn2.drains()]
+    d3 = [s.x for s in mp2.drains() + mp4.drains()]
+    d4 = [s.x for s in mp1.drains() + mp3.drains()]
+    _hline(top, M2, min(d1), x_outn + T.WIRE_M2 // 2, t1)
+    _hline(top, M2, min(d3), x_outn + T.WIRE_M2 // 2, t3)
+    _vline(top, M2, x_outn, t1 - T.WIRE_M2 // 2, t3 + T.WIRE_M2 // 2)
+    # outp: T2 and T4 joined on the left
+    _hline(top, M2, x_outp - T.WIRE_M2 // 2, max(d2), t2)
+    _hline(top, M2, x_outp - T.WIRE_M2 // 2, max(d4), t4)
+    _vline(top, M2, x_outp, t2 - T.WIRE_M2 // 2, t4 + T.WIRE_M2 // 2)
+    # gates
+    _hline(top, M2, xl, mn0.gate_xy[0], mn0.gate_xy[1])                  # vbn
+    _hline(top, M2, xl, mn1.gate_xy[0], mn1.gate_xy[1])                  # inp
+    _hline(top, M2, mn2.gate_xy[0], xr, mn2.gate_xy[1])                  # inn
+    _hline(top, M2, xl, mp2.gate_xy[0], mp1.gate_xy[1])                  # vctrl
+    h = T.WIRE_M2 // 2
+    pin(top, "Metal2", "vbn", xl, mn0.gate_xy[1] - h, xl + T.WIRE_M2, mn0.gate_xy[1] + h)
+    pin(top, "Metal2", "inp", xl, mn1.gate_xy[1] - h, xl + T.WIRE_M2, mn1.gate_xy[1] + h)
+    pin(top, "Metal2", "inn", xr - T.WIRE_M2, mn2.gate_xy[1] - h, xr, mn2.gate_xy[1] + h)
+    pin(top, "Metal2", "vctrl", xl, mp1.gate_xy[1] - h, xl + T.WIRE_M2, mp1.gate_xy[1] + h)
+    ym = (t2 + t4) // 2
+    pin(top, "Metal2", "outp", xl, ym - h, xl + T.WIRE_M2, ym + h)
+    ym = (t1 + t3) // 2
+    pin(top, "Metal2", "outn", xr - T.WIRE_M2, ym - h, xr, ym + h)
+    pin(top, "Metal1", "VSS", p_out.left, p_out.bottom, p_out.right, p_inner.bottom)
+    pin(top, "Metal1", "VDD", n_out.left, n_inner.top, n_out.right, n_out.top)
+    return ly
+
+
+def main(argv):
+    from regora import design
+    if len(argv) != 3:
+        print("usage: dcell.py DESIGN.yaml OUT.gds", file=sys.stderr)
+        return 2
+    try:
+        d = design.load(argv[1])
+        ly = build(d)
+    except design.DesignError as e:
+        print(f"dcell: {e}", file=sys.stderr)
+        return 2
+    except ValueError as e:
+        print(f"dcell: {e}", file=sys.stderr)
+        return 2
+    out = argv[2]
+    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
+    tmp = os.path.join(os.path.dirname(out) or ".", f".{os.path.basename(out)}.tmp{os.getpid()}.gds")
+    try:
+        ly.write(tmp)
+        os.replace(tmp, out)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,73 @@
+"""regora STEP DESIGN: the steps of the flow one by one.
+
+Bad input (missing file, unknown key, a size below the kit's minimum) stops with one line
+naming the file and the field, exit 2, and nothing written.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import subprocess
+import sys
+
+from regora import design
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+NOT_BUILT = {
+    "tables": "Release 1, step 1 (device tables) is not built yet",
+    "size": "Release 1 (the sizer) is not built yet",
+    "netlist": "Release 1 (the jinja2 netlist writer) is not built yet",
+    "report": "Release 1 (the 20-case report) is not built yet",
+    "views": "Release 2 (views) is not built yet",
+}
+
+
+def _annotate(args):
+    from regora import annotate
+    d = design.load(args.design)
+    for path in annotate.annotate(d, args.xschem):
+        print(f"regora annotate: wrote {path}")
+
+
+def _layout(args):
+    d = design.load(args.design)
+    cells = args.cells or ["dcell"]
+    for cell in cells:
+        script = os.path.join(ROOT, "layout", "cells", f"{cell}.py")
+        if not os.path.isfile(script):
+            raise design.DesignError(f"{script}: cell: no layout script for cell {cell}")
+        out = os.path.join(args.out, f"{cell}.gds")
+        r = subprocess.run([sys.executable, script, d.path, out])
+        if r.returncode != 0:
+            print(f"regora layout: {script} failed (exit {r.returncode})", file=sys.stderr)
+            sys.exit(1)
+        print(f"regora layout: wrote {out}")
+
+
+def main(argv=None):
+    p = argparse.ArgumentParser(prog="regora", description=__doc__.splitlines()[0])
+    sub = p.add_subparsers(dest="step", required=True)
+    a = sub.add_parser("annotate", help="write the design point's sizes into the xschem drawings")
+    a.add_argument("design")
+    a.add_argument("--xschem", default=os.path.join(ROOT, "xschem"))
+    a.set_defaults(func=_annotate)
+    lay = sub.add_parser("layout", help="draw the cells of a design point into GDS")
+    lay.add_argument("design")
+    lay.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
+    lay.add_argument("--cells", nargs="*")
+    lay.set_defaults(func=_layout)
+    for step, why in NOT_BUILT.items():
+        s = sub.add_parser(step, help=f"not built yet: {why}")
+        s.add_argument("design", nargs="?")
+        s.set_defaults(func=lambda args, why=why: (print(f"regora {args.step}: {why}", file=sys.stderr),
+                                                    sys.exit(3)))
+    args = p.parse_args(argv)
+    try:
+        args.func(args)
+    except design.DesignError as e:
+        print(f"regora {args.step}: {e}", file=sys.stderr)
+        sys.exit(2)
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,190 @@
+"""Design point files (designs/NAME.yaml): the single source of every size.
+
+A design point names each device group of the delay cell with its total width w (um),
+length l (um) and finger count nf. Every reader (annotate, netlist, layout) loads it
+through load(), which stops on the first fault with one line naming the file and the
+field.  The kit's minimum sizes are those of sg13_lv_nmos and sg13_lv_pmos in the
+SG13G2 Layout Rules (Act.a: Activ width 0.15 um; Gat.a1, Gat.a2: gate length 0.13 um).
+"""
+from __future__ import annotations
+
+import math
+import os
+from dataclasses import dataclass
+
+import yaml
+
+W_MIN_UM = 0.15          # SG13G2 Layout Rules, Act.a (per finger)
+L_MIN_UM = 0.13          # SG13G2 Layout Rules, Gat.a1 and Gat.a2
+GRID_UM = 0.005          # the kit's manufacturing grid
+W_MAX_UM = 200.0         # largest total width the cell generator draws
+L_MAX_UM = 10.0          # largest length the cell generator draws
+NF_MAX = 64
+
+# device group -> (devices, kind, required)
+GROUPS = {
+    "pair": (("MN1", "MN2"), "nmos", True),
+    "load": (("MP1", "MP2"), "pmos", True),
+    "diode": (("MP3", "MP4"), "pmos", False),
+    "tail": (("MN0",), "nmos", True),
+}
+TOP_KEYS = {"name", "origin", "dcell", "operating"}
+DEVICE_KEYS = {"w", "l", "nf"}
+OPERATING_KEYS = {"itail_ua", "vctrl_lo", "vctrl_hi"}
+
+
+class DesignError(Exception):
+    """A fault in a design point file: str() is the one line shown to the user."""
+
+
+@dataclass(frozen=True)
+class Device:
+    w: float     # total width, um
+    l: float     # length, um
+    nf: int      # fingers
+
+    @property
+    def wf(self) -> float:
+        """Width of one finger, um."""
+        return self.w / self.nf
+
+
+@dataclass(frozen=True)
+class Design:
+    path: str
+    name: str
+    origin: str
+    groups: dict          # group name -> Device
+    itail_ua: float
+    vctrl_lo: float
+    vctrl_hi: float
+
+    @property
+    def has_diode(self) -> bool:
+        return "diode" in self.groups
+
+    def devices(self):
+        """(instance, kind, group, Device) for every device of the delay cell."""
+        for g, (names, kind, _req) in GROUPS.items():
+            if g in self.groups:
+                for n in names:
+                    yield n, kind, g, self.groups[g]
+
+
+def _fail(path, field, msg):
+    raise DesignError(f"{path}: {field}: {msg}")
+
+
+def _number(path, field, v):
+    if isinstance(v, bool) or not isinstance(v, (int, float)) or not math.isfinite(v):
+        _fail(path, field, f"expected a number, got {v!r}")
+    return float(v)
+
+
+def _on_grid(x):
+    return abs(x / GRID_UM - round(x / GRID_UM)) < 1e-6
+
+
+def _device(path, field, d):
+    if not isinstance(d, dict):
+        _fail(path, field, f"expected a mapping of w, l, nf, got {d!r}")
+    for k in d:
+        if k not in DEVICE_KEYS:
+            _fail(path, f"{field}.{k}", "unknown key (expected w, l, nf)")
+    for k in ("w", "l", "nf"):
+        if k not in d:
+            _fail(path, f"{field}.{k}", "missing")
+    w = _number(path, f"{field}.w", d["w"])
+    l = _number(path, f"{field}.l", d["l"])
+    nf = d["nf"]
+    if isinstance(nf, bool) or not isinstance(nf, int):
+        _fail(path, f"{field}.nf", f"expected a whole number of fingers, got {nf!r}")
+    if not 1 <= nf <= NF_MAX:
+        _fail(path, f"{field}.nf", f"{nf} fingers is outside 1 to {NF_MAX}")
+    if l < L_MIN_UM - 1e-9:
+        _fail(path, f"{field}.l", f"{l:g} um is below the kit's minimum length {L_MIN_UM} um")
+    if l > L_MAX_UM + 1e-9:
+        _fail(path, f"{field}.l", f"{l:g} um is above {L_MAX_UM} um, the longest the generator draws")
+    if w < W_MIN_UM - 1e-9:
+        _fail(path, f"{field}.w", f"{w:g} um is below the kit's minimum width {W_MIN_UM} um")
+    if w > W_MAX_UM + 1e-9:
+        _fail(path, f"{field}.w", f"{w:g} um is above {W_MAX_UM} um, the widest the generator draws")
+    if w / nf < W_MIN_UM - 1e-9:
+        _fail(path, f"{field}.w", f"{w:g} um in {nf} fingers gives {w / nf:g} um a finger, "
+                                  f"below the kit's minimum width {W_MIN_UM} um")
+    if not _on_grid(l):
+        _fail(path, f"{field}.l", f"{l:g} um is off the kit's {GRID_UM} um grid")
+    if not _on_grid(w / nf):
+        _fail(path, f"{field}.w", f"{w:g} um in {nf} fingers gives {w / nf:g} um a finger, "
+                                  f"off the kit's {GRID_UM} um grid")
+    return Device(w=w, l=l, nf=nf)
+
+
+def load(path: str) -> Design:
+    """Read and check a design point; raise DesignError with one line on any fault."""
+    if not os.path.isfile(path):
+        _fail(path, "file", "no such design point file")
+    try:
+        with open(path) as fh:
+            raw = yaml.safe_load(fh)
+    except yaml.YAMLError as e:
+        first = str(e).splitlines()[0] if str(e) else "unreadable"
+        _fail(path, "file", f"not valid YAML ({first})")
+    if not isinstance(raw, dict):
+        _fail(path, "file", "expected a mapping at the top level")
+    for k in raw:
+        if k not in TOP_KEYS:
+            _fail(path, str(k), f"unknown key (expected {', '.join(sorted(TOP_KEYS))})")
+    for k in ("name", "dcell", "operating"):
+        if k not in raw:
+            _fail(path, k, "missing")
+    name = raw["name"]
+    if not isinstance(name, str) or not name.isidentifier():
+        _fail(path, "name", f"expected a plain identifier, got {name!r}")
+    cell = raw["dcell"]
+    if not isinstance(cell, dict):
+        _fail(path, "dcell", "expected a mapping of device groups")
+    for k in cell:
+        if k not in GROUPS:
+            _fail(path, f"dcell.{k}", f"unknown key (expected {', '.join(GROUPS)})")
+    groups = {}
+    for g, (_names, _kind, required) in GROUPS.items():
+        if g in cell:
+            groups[g] = _device(path, f"dcell.{g}", cell[g])
+        elif required:
+            _fail(path, f"dcell.{g}", "missing")
+    op = raw["operating"]
+    if not isinstance(op, dict):
+        _fail(path, "operating", "expected a mapping")
+    for k in op:
+        if k not in OPERATING_KEYS:
+            _fail(path, f"operating.{k}", f"unknown key (expected {', '.join(sorted(OPERATING_KEYS))})")
+    for k in OPERATING_KEYS:
+        if k not in op:
+            _fail(path, f"operating.{k}", "missing")
+    itail = _number(path, "operating.itail_ua", op["itail_ua"])
+    lo = _number(path, "operating.vctrl_lo", op["vctrl_lo"])
+    hi = _number(path, "operating.vctrl_hi", op["vctrl_hi"])
+    if not 0 < itail <= 2000:
+        _fail(path, "operating.itail_ua", f"{itail:g} uA is outside 0 to 2000 uA")
+    if not (0.0 <= lo < hi <= 1.08):
+        _fail(path, "operating.vctrl_lo", f"need 0 V <= vctrl_lo < vctrl_hi <= 1.08 V, got {lo:g} V and {hi:g} V")
+    origin = raw.get("origin", "")
+    if not isinstance(origin, str):
+        _fail(path, "origin", "expected text")
+    return Design(path=path, name=name, origin=origin, groups=groups,
+                  itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi)
+
+
+def write_atomic(path: str, text: str, mode: str = "w") -> None:
+    """Write text to a temporary name beside path, then rename it into place."""
+    d = os.path.dirname(path) or "."
+    os.makedirs(d, exist_ok=True)
+    tmp = os.path.join(d, f".{os.path.basename(path)}.tmp{os.getpid()}")
+    try:
+        with open(tmp, mode) as fh:
+            fh.write(text)
+        os.replace(tmp, path)
+    finally:
+        if os.path.exists(tmp):
+            os.remove(tmp)

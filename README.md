@@ -1,0 +1,54 @@
+# Regora
+
+Regora sizes, draws and signs off differential ring VCOs on IHP SG13G2 at 1.2 V. A designer gives
+a frequency range and a current budget; Regora returns a sized schematic, a layout, a signed-off
+extracted block, its views and a datasheet. The plan is the project's architecture document; what
+is built so far is listed under "State" below, and everything else stands in `signoff/pending`.
+
+## The two commands
+
+    make          # the main job on the default design: set-up, annotate, netlist, GDS, sign-off
+    make test     # the tests: pytest, then the sign-off run; .ci/run calls this
+
+Both set up everything they use: `make` creates `.venv` with Python 3.11 and the pinned packages of
+pyproject.toml. `.ci/run` also installs the system packages it needs with apt-get and runs with an
+empty HOME.
+
+## Tools the project needs
+
+- `signoff`, the project's sign-off command (`signoff help`). `make` ends with
+  `signoff run signoff/vco.toml`, and its last line is signoff's. Only a last line
+  **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that everything that failed is listed in
+  `signoff/pending`; it is not a sign-off.
+- The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2` (models, xschem symbols, KLayout and Magic
+  technology).
+- ngspice 45, xschem, KLayout 0.30, Magic and Netgen (signoff runs KLayout, Magic and Netgen).
+- Python 3.11 (`python3.11`), for `.venv`.
+
+## Steps one by one
+
+    .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch
+    make netlist                                   # xschem -> netlist/dcell.spice (committed)
+    .venv/bin/regora layout designs/vco.yaml       # klayout.db -> build/gds/dcell.gds
+    signoff run signoff/vco.toml                   # drc, lvs, pex, spec, faults
+
+`designs/vco.yaml` is the single source of every size. Bad input (a missing file, an unknown key,
+a size below the kit's minimum of W 0.15 um and L 0.13 um) stops a step with one line naming the
+file and the field, exit 2, and nothing written.
+
+## Layout
+
+    layout/primitives/   tech.py (layers, rules), mos.py, guard_ring.py, via.py, pin.py
+    layout/cells/        dcell.py
+
+Every device is drawn by `layout/primitives/mos.py`: fingers with contacts and Metal1 straps, a
+shorted dummy gate at each end of each row. No kit PCell and no kit cell is used.
+
+## State
+
+Built: the delay cell `dcell` (xschem drawing, annotation, netlist, layout), signed off for drc,
+lvs and pex by `signoff run signoff/vco.toml`. The specification's rows need the top cell and its
+benches (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
+
+Docs: `docs/design-point.md` (the starting sizes and the run that chose them), `docs/layout.md`,
+`docs/design-review.md`, `docs/ci.md`.
