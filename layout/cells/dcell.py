@@ -53,6 +53,29 @@ def _vline(cell, lay, xc, y1, y2, w=T.WIRE_M2):
     return box(cell, lay, xc - w // 2, min(y1, y2), xc + w // 2, max(y1, y2))
 
 
+def _track_vias(cell, t, xs):
+    """Join drain straps at x positions xs to the Metal2 track at height t. Straps closer than
+    a via pad pitch share one Metal1 bar and as many vias as V1.b allows on it."""
+    M1 = layer(cell.layout(), "Metal1")
+    e = T.V1 // 2 + T.V1_ENDCAP
+    pitch = T.V1 + T.V1_S
+    xs = sorted(set(xs))
+    groups = [[xs[0]]]
+    for x in xs[1:]:
+        if x - groups[-1][-1] < 2 * e + T.M1_S:
+            groups[-1].append(x)
+        else:
+            groups.append([x])
+    for grp in groups:
+        if len(grp) > 1:
+            box(cell, M1, grp[0] - e, t - e, grp[-1] + e, t + e)
+        last = None
+        for x in grp:
+            if last is None or x - last >= pitch:
+                via1(cell, x, t)
+                last = x
+
+
 def _row_frame(specs, mirror):
     """Common source-bar and gate-bar heights of a row (local frame), so the devices line up."""
     probes = [_probe(dev, kind, nets, mirror, side, diode) for _n, kind, dev, nets, side, diode in specs]
@@ -84,8 +107,9 @@ def _place_row(cell, specs, y0, mirror, x_start, gap=ROW_GAP):
 def build(d):
     """Return a klayout Layout holding cell dcell for design point d (regora.design.Design)."""
     if not d.has_diode:
-        raise ValueError(f"{d.path}: dcell.diode: the layout draws the diode loads MP3, MP4; "
-                         "a design without them has no drawing yet")
+        from regora.design import DesignError
+        raise DesignError(f"{d.path}: dcell.diode: missing; layout/cells/dcell.py draws the diode "
+                          "loads MP3 and MP4, so the design point must size them")
     ly = db.Layout()
     ly.dbu = T.DBU_UM
     top = ly.create_cell(CELL)
@@ -96,13 +120,17 @@ def build(d):
     tail_spec = [("MN0", "nmos", g["tail"], {"G": "vbn", "D": "tail", "S": "VSS"}, "left", False)]
     pair_spec = [("MN1", "nmos", g["pair"], {"G": "inp", "D": "outn", "S": "tail"}, "left", False),
                  ("MN2", "nmos", g["pair"], {"G": "inn", "D": "outp", "S": "tail"}, "right", False)]
-    pmos_spec = [("MP1", "pmos", g["load"], {"G": "vctrl", "D": "outp", "S": "VDD"}, "left", False),
-                 ("MP3", "pmos", g["diode"], {"G": "outp", "D": "outp", "S": "VDD"}, "left", True),
-                 ("MP4", "pmos", g["diode"], {"G": "outn", "D": "outn", "S": "VDD"}, "left", True),
+    # PMOS: loads in the upper row (mirrored, sources up), diodes in the lower row (sources
+    # down); outp devices (MP1 over MP3) in the left column, outn devices (MP2 over MP4) in the
+    # right, so no drain strap of one net passes a via of the other.
+    load_spec = [("MP1", "pmos", g["load"], {"G": "vctrl", "D": "outp", "S": "VDD"}, "left", False),
                  ("MP2", "pmos", g["load"], {"G": "vctrl", "D": "outn", "S": "VDD"}, "right", False)]
+    diode_spec = [("MP3", "pmos", g["diode"], {"G": "outp", "D": "outp", "S": "VDD"}, "left", True),
+                  ("MP4", "pmos", g["diode"], {"G": "outn", "D": "outn", "S": "VDD"}, "right", True)]
     w_tail = _row_width(tail_spec, False)
     w_pair = _row_width(pair_spec, False)
-    w_pmos = _row_width(pmos_spec, True)
+    col = max(_row_width(load_spec[:1], True), _row_width(diode_spec[:1], False))
+    w_pmos = 2 * col + ROW_GAP
     width = max(w_tail, w_pair, w_pmos)
 
     # MN0 at y = 0
@@ -125,7 +153,7 @@ def build(d):
     for m, t in ((mn1, t1), (mn2, t2)):
         for s in m.drains():
             box(top, M1, s.x - T.STRAP_W // 2, s.y_hi - 10, s.x + T.STRAP_W // 2, t)
-            via1(top, s.x, t)
+        _track_vias(top, t, [s.x for s in m.drains()])
     for m in (mn0, mn1, mn2):
         via1(top, *m.gate_xy)
     n_devs = (mn0, mn1, mn2)
@@ -136,42 +164,61 @@ def build(d):
     p_inner = nb.enlarged(RING_MARGIN, RING_MARGIN)
     p_inner = db.Box(T.snap(p_inner.left), T.snap(p_inner.bottom), T.snap(p_inner.right), T.snap(p_inner.top))
 
-    # ---- PMOS group (mirrored rows) ----------------------------------------------------
-    pfr = _row_frame(pmos_spec, True)
-    pr = [_probe(dev, kind, nets, True, side, diode, **pfr) for _n, kind, dev, nets, side, diode in pmos_spec]
-    # lowest PMOS object: the drain tracks below the gate pads
-    gate_off = pr[0].gate_xy[1]                      # gate y relative to the row origin
-    t3_off = gate_off - TRACK                        # outn
-    t4_off = t3_off - TRACK                          # outp
-    low_off = min(min(p.bbox.bottom for p in pr), t4_off - T.V1 // 2 - T.V1_ENDCAP)
+    # ---- PMOS group --------------------------------------------------------------------
     n_inner_bottom = p_inner.top + T.RING_W + RING_GAP + T.RING_W
-    y_p = T.snap(n_inner_bottom + RING_MARGIN - low_off)
-    pmos = _place_row(top, pmos_spec, y_p, True, T.snap((width - w_pmos) / 2))
-    mp1, mp3, mp4, mp2 = pmos
-    t3, t4 = y_p + t3_off, y_p + t4_off
-    for m, t in ((mp1, t4), (mp3, t4), (mp4, t3), (mp2, t3)):
+    x_pl = T.snap((width - w_pmos) / 2)          # left column
+    x_pr = x_pl + col + ROW_GAP                   # right column
+
+    def column_row(specs, y0, mirror):
+        fr = _row_frame(specs, mirror)
+        out = []
+        for (name, kind, dev, nets, side, diode), x in zip(specs, (x_pl, x_pr)):
+            p = _probe(dev, kind, nets, mirror, side, diode, **fr)
+            if side == "right":
+                x = x + col - p.bbox.width()
+            out.append(draw_mos(top, name, kind, dev, nets, x - p.bbox.left, y0, mirror, side, diode, **fr))
+        return out
+
+    dfr = _row_frame(diode_spec, False)
+    dp = _probe(g["diode"], "pmos", diode_spec[0][3], False, "left", True, **dfr)
+    y_d = T.snap(n_inner_bottom + RING_MARGIN - dp.bbox.bottom)
+    mp3, mp4 = column_row(diode_spec, y_d, False)
+    # drain tracks above the diode row: the via pads clear the diode bridges by M1.b
+    t4 = T.snap(max(mp3.bbox.top, mp4.bbox.top) + T.M1_S + T.V1 // 2 + T.V1_ENDCAP + 5)   # outp
+    t3 = t4 + TRACK                                                                     # outn
+    # load row above, its gate line (vctrl, Metal2) one track over t3
+    lfr = _row_frame(load_spec, True)
+    lp = _probe(g["load"], "pmos", load_spec[0][3], True, "left", False, **lfr)
+    y_l = T.snap(t3 + TRACK - lp.gate_xy[1])
+    mp1, mp2 = column_row(load_spec, y_l, True)
+    for m in (mp1, mp2):
         for s in m.drains():
-            box(top, M1, s.x - T.STRAP_W // 2, t, s.x + T.STRAP_W // 2, s.y_lo + 10)
-            via1(top, s.x, t)
+            box(top, M1, s.x - T.STRAP_W // 2, t4 if m is mp1 else t3, s.x + T.STRAP_W // 2, s.y_lo + 10)
+    for m in (mp3, mp4):
+        for s in m.drains():
+            box(top, M1, s.x - T.STRAP_W // 2, s.y_hi - 10, s.x + T.STRAP_W // 2, t4 if m is mp3 else t3)
+    _track_vias(top, t4, [s.x for s in mp1.drains() + mp3.drains()])
+    _track_vias(top, t3, [s.x for s in mp2.drains() + mp4.drains()])
     for m in (mp1, mp2):
         via1(top, *m.gate_xy)
+    pmos = (mp1, mp2, mp3, mp4)
     pb = db.Box()
     for m in pmos:
         pb += m.bbox
-    pb += db.Box(pb.left, t4 - T.V1 // 2 - T.V1_ENDCAP, pb.right, pb.top)
     n_inner = pb.enlarged(RING_MARGIN, RING_MARGIN)
 
     # rings share one width
     left = T.snap(min(p_inner.left, n_inner.left))
     right = T.snap(max(p_inner.right, n_inner.right))
     p_inner = db.Box(left, p_inner.bottom, right, p_inner.top)
-    n_inner = db.Box(left, T.snap(n_inner_bottom), right, T.snap(n_inner.top))
+    n_inner = db.Box(left, n_inner_bottom, right, T.snap(n_inner.top))
     p_out = guard_ring(top, "p", p_inner)
     n_out = guard_ring(top, "n", n_inner)
 
     # supply bars into the rings
     box(top, M1, p_inner.left - 10, mn0.sbar.bottom, p_inner.right + 10, mn0.sbar.top)
-    box(top, M1, n_inner.left - 10, mp1.sbar.bottom, n_inner.right + 10, mp1.sbar.top)
+    for m in (mp1, mp3):
+        box(top, M1, n_inner.left - 10, m.sbar.bottom, n_inner.right + 10, m.sbar.top)
 
     # ---- Metal2 wiring and pins ----------------------------------------------------------
     xl = p_out.left - EXIT        # left pin column
@@ -200,9 +247,9 @@ def build(d):
     pin(top, "Metal2", "inp", xl, mn1.gate_xy[1] - h, xl + T.WIRE_M2, mn1.gate_xy[1] + h)
     pin(top, "Metal2", "inn", xr - T.WIRE_M2, mn2.gate_xy[1] - h, xr, mn2.gate_xy[1] + h)
     pin(top, "Metal2", "vctrl", xl, mp1.gate_xy[1] - h, xl + T.WIRE_M2, mp1.gate_xy[1] + h)
-    ym = (t2 + t4) // 2
+    ym = T.snap((t2 + t4) / 2)
     pin(top, "Metal2", "outp", xl, ym - h, xl + T.WIRE_M2, ym + h)
-    ym = (t1 + t3) // 2
+    ym = T.snap((t1 + t3) / 2)
     pin(top, "Metal2", "outn", xr - T.WIRE_M2, ym - h, xr, ym + h)
     pin(top, "Metal1", "VSS", p_out.left, p_out.bottom, p_out.right, p_inner.bottom)
     pin(top, "Metal1", "VDD", n_out.left, n_inner.top, n_out.right, n_out.top)
@@ -218,9 +265,6 @@ def main(argv):
         d = design.load(argv[1])
         ly = build(d)
     except design.DesignError as e:
-        print(f"dcell: {e}", file=sys.stderr)
-        return 2
-    except ValueError as e:
         print(f"dcell: {e}", file=sys.stderr)
         return 2
     out = argv[2]

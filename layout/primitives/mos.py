@@ -62,7 +62,14 @@ def mos_width(dev):
     c2g = T.CNT_GATE_S if wf >= T.CNT + 2 * T.CNT_ACT_ENC else T.CNT_GATE_S + 30
     sd = 2 * c2g + T.CNT
     e = T.CNT_ACT_ENC + T.CNT + c2g
-    return 2 * e + 2 * l + dev.nf * l + (dev.nf + 1) * sd
+    return 2 * e + 2 * dummy_length(l) + dev.nf * l + (dev.nf + 1) * sd
+
+
+def dummy_length(l):
+    """Length of the dummy gates in nm: the device's, up to DUMMY_L_MAX. A dummy keeps the end
+    fingers' diffusion and poly neighbourhood; past 0.5 um the poly-etch edge effect on the
+    end fingers is negligible against L, and a full-length dummy only costs area."""
+    return min(l, T.DUMMY_L_MAX)
 
 
 def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
@@ -105,9 +112,10 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
     gates = []                     # (x left, is_dummy)
     x = 0
     cols.append((T.CNT_ACT_ENC + T.CNT // 2, None, None))        # outer left
+    ld = dummy_length(l)
     x = e
     gates.append((x, True))
-    x += l
+    x += ld
     for i in range(nf + 1):
         role = "S" if i % 2 == 0 else "D"
         cols.append((x + sd // 2, role, nets[role]))
@@ -116,7 +124,7 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
             gates.append((x, False))
             x += l
     gates.append((x, True))
-    x += l
+    x += ld
     cols.append((x + c2g + T.CNT // 2, None, None))             # outer right
     x_act = x + e
     # outer diffusions share their neighbour's net
@@ -164,7 +172,7 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
     heads = []                     # (x centre, width, at source bar?)
     dummies = [gx for gx, dummy in gates if dummy]
     for gx, col in ((dummies[0], cols[1]), (dummies[1], cols[-2])):
-        heads.append((gx + l // 2, max(T.PAD, l), col[1] == "S"))
+        heads.append((gx + ld // 2, max(T.PAD, ld), col[1] == "S"))
     low = [(cx, hw) for cx, hw, s_ in heads if s_]
     left = min([min(x_src) - hs] + [cx - hw // 2 for cx, hw in low])
     right = max([max(x_src) + hs] + [cx + hw // 2 for cx, hw in low])
@@ -179,12 +187,12 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
         if at_src:
             cont(cell, X(cx), Y(cnt_top - T.CNT // 2))
             rect(L_poly, cx - hw // 2, head_lo, cx + hw // 2, cnt_top + T.CNT_POLY_ENC)
-            rect(L_poly, gx, head_lo, gx + l, dummy_top)
+            rect(L_poly, gx, head_lo, gx + ld, dummy_top)
         else:
             cont(cell, X(cx), Y(up_cnt_lo + T.CNT // 2))
             rect(L_poly, cx - hw // 2, up_lo, cx + hw // 2, up_hi)
-            rect(L_poly, gx, -T.GAT_ENDCAP, gx + l, up_hi)
-            d_cols = [c[0] for c in cols if c[1] == "D" and abs(c[0] - cx) < sd + l]
+            rect(L_poly, gx, -T.GAT_ENDCAP, gx + ld, up_hi)
+            d_cols = [c[0] for c in cols if c[1] == "D" and abs(c[0] - cx) < sd + ld]
             rect(L_m1, min(d_cols + [cx]) - hs, up_lo, max(d_cols + [cx]) + hs, up_hi)
             rect(L_m1, cx - hw // 2, up_lo, cx + hw // 2, up_hi)
     # real fingers run up to the gate bar, which clears the dummies' ends and heads (Gat.b)

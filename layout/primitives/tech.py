@@ -64,6 +64,7 @@ PSD_S_NGATE = 300    # pSD.j
 STRAP_W = 220        # Metal1 strap over a contact column: holds a Via1 with V1.c on both sides
 PAD = 300            # poly and Metal1 pad around one contact
 WIRE_M2 = 300        # Metal2 wires
+DUMMY_L_MAX = 500    # longest dummy gate (mos.dummy_length)
 RING_W = 300         # guard-ring Activ and Metal1 width: one contact with Cnt.c on both sides
 
 

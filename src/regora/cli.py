@@ -7,7 +7,6 @@ from __future__ import annotations
 
 import argparse
 import os
-import subprocess
 import sys
 
 from regora import design
@@ -30,17 +29,26 @@ def _annotate(args):
 
 
 def _layout(args):
+    import importlib
     d = design.load(args.design)
+    if ROOT not in sys.path:
+        sys.path.insert(0, ROOT)
     cells = args.cells or ["dcell"]
+    built = []
     for cell in cells:
-        script = os.path.join(ROOT, "layout", "cells", f"{cell}.py")
-        if not os.path.isfile(script):
-            raise design.DesignError(f"{script}: cell: no layout script for cell {cell}")
+        if not os.path.isfile(os.path.join(ROOT, "layout", "cells", f"{cell}.py")):
+            raise design.DesignError(f"layout/cells/{cell}.py: cell: no layout script for cell {cell}")
+        built.append((cell, importlib.import_module(f"layout.cells.{cell}").build(d)))
+    os.makedirs(args.out, exist_ok=True)
+    for cell, ly in built:
         out = os.path.join(args.out, f"{cell}.gds")
-        r = subprocess.run([sys.executable, script, d.path, out])
-        if r.returncode != 0:
-            print(f"regora layout: {script} failed (exit {r.returncode})", file=sys.stderr)
-            sys.exit(1)
+        tmp = os.path.join(args.out, f".{cell}.tmp{os.getpid()}.gds")
+        try:
+            ly.write(tmp)
+            os.replace(tmp, out)
+        finally:
+            if os.path.exists(tmp):
+                os.remove(tmp)
         print(f"regora layout: wrote {out}")
 
 

@@ -1,0 +1,11 @@
+# design point case: no diode group; xschem/dcell.sch draws MP3, MP4, so annotate must stop naming dcell.diode.
+name: no_diode
+origin: "tests/cases/designs: a case of the design point checks"
+dcell:
+  pair:  {w: 2.0, l: 0.13, nf: 2}
+  load:  {w: 1.0, l: 0.13, nf: 2}
+  tail:  {w: 4.0, l: 0.5, nf: 4}
+operating:
+  itail_ua: 100
+  vctrl_lo: 0.0
+  vctrl_hi: 0.7

@@ -1,0 +1,70 @@
+"""`make gds`: bad design points stop it with one line and exit 2; the kit's minimum is drawn.
+
+Each run writes into a folder under tmp_path (GDS_DIR), never into build/gds.
+"""
+from __future__ import annotations
+
+import os
+import subprocess
+
+import klayout.db as db
+import pytest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "designs")
+PORTS = {"inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS"}
+
+
+def make_gds(design_path, out_dir):
+    return subprocess.run(["make", "-s", "--no-print-directory", "gds", f"DESIGN={design_path}",
+                           f"GDS_DIR={out_dir}"], cwd=ROOT, capture_output=True, text=True)
+
+
+@pytest.mark.parametrize("case,field", [
+    ("missing.yaml", "file"),
+    ("unknown_key.yaml", "dcell.pair.width"),
+    ("w_below_min.yaml", "dcell.pair.w"),
+    ("l_below_min.yaml", "dcell.load.l"),
+    ("no_diode.yaml", "dcell.diode"),
+])
+def test_bad_design_stops_make_gds(tmp_path, case, field):
+    path = os.path.join(CASES, case) if case != "missing.yaml" else str(tmp_path / "missing.yaml")
+    out = tmp_path / "gds"
+    r = make_gds(path, out)
+    assert r.returncode == 2, r.stderr
+    # make adds its own "make: *** ... Error 2" line; the tool says one line
+    ours = [ln for ln in r.stderr.splitlines() if not ln.startswith("make:")]
+    assert len(ours) == 1, r.stderr
+    assert path in ours[0] and f": {field}:" in ours[0], ours[0]
+    assert not out.exists() or os.listdir(out) == []
+
+
+def test_kit_minimum_is_drawn(tmp_path):
+    out = tmp_path / "gds"
+    r = make_gds(os.path.join(CASES, "kit_minimum.yaml"), out)
+    assert r.returncode == 0, r.stderr
+    assert os.listdir(out) == ["dcell.gds"]
+    ly = db.Layout()
+    ly.read(str(out / "dcell.gds"))
+    top = ly.top_cell()
+    assert top.name == "dcell"
+    labels = set()
+    for li in ly.layer_indexes():
+        info = ly.get_info(li)
+        if info.datatype == 25:
+            for s in top.shapes(li).each():
+                if s.is_text():
+                    labels.add(s.text_string)
+    assert labels == PORTS
+
+
+def test_layout_is_repeatable(tmp_path):
+    """Two builds of the default design give the same shapes."""
+    a, b = tmp_path / "a", tmp_path / "b"
+    for d in (a, b):
+        assert make_gds(os.path.join(ROOT, "designs", "vco.yaml"), d).returncode == 0
+    la, lb = db.Layout(), db.Layout()
+    la.read(str(a / "dcell.gds"))
+    lb.read(str(b / "dcell.gds"))
+    diff = db.LayoutDiff()
+    assert diff.compare(la, lb), "two builds of designs/vco.yaml differ"
