@@ -5,6 +5,7 @@ Each run writes into a folder under tmp_path (GDS_DIR), never into build/gds.
 from __future__ import annotations
 
 import os
+import re
 import subprocess
 
 import klayout.db as db
@@ -16,8 +17,10 @@ PORTS = {"inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS"}
 
 
 def make_gds(design_path, out_dir):
+    # a fresh make, not a sub-make of `make test`
+    env = {k: v for k, v in os.environ.items() if k not in ("MAKEFLAGS", "MAKELEVEL", "MFLAGS")}
     return subprocess.run(["make", "-s", "--no-print-directory", "gds", f"DESIGN={design_path}",
-                           f"GDS_DIR={out_dir}"], cwd=ROOT, capture_output=True, text=True)
+                           f"GDS_DIR={out_dir}"], cwd=ROOT, capture_output=True, text=True, env=env)
 
 
 @pytest.mark.parametrize("case,field", [
@@ -33,7 +36,7 @@ def test_bad_design_stops_make_gds(tmp_path, case, field):
     r = make_gds(path, out)
     assert r.returncode == 2, r.stderr
     # make adds its own "make: *** ... Error 2" line; the tool says one line
-    ours = [ln for ln in r.stderr.splitlines() if not ln.startswith("make:")]
+    ours = [ln for ln in r.stderr.splitlines() if not re.match(r"make(\[\d+\])?: ", ln)]
     assert len(ours) == 1, r.stderr
     assert path in ours[0] and f": {field}:" in ours[0], ours[0]
     assert not out.exists() or os.listdir(out) == []
