@@ -7,6 +7,8 @@ GDS_DIR ?= build/gds
 CELLS   := dcell
 export OMP_NUM_THREADS := 1
 export PDK := ihp-sg13g2
+# the package and layout scripts of this tree, also in a copy that signoff plants a fault in
+export PYTHONPATH := $(CURDIR)/src:$(CURDIR)
 HOME    ?= $(CURDIR)/build/home
 export HOME
 

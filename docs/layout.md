@@ -47,9 +47,21 @@ the p+ ring: one substrate net.
 
 | run | what | result |
 |---|---|---|
-| `signoff run signoff/vco.toml` on designs/vco.yaml (pair 2.0/0.13 um nf 2, loads 1.0/0.13 um nf 2, diodes 0.5/0.13 um nf 1, tail 4.0/0.5 um nf 4) | drc, lvs, pex of dcell | drc no violation; lvs 7 devices and 8 ports match; pex 14.2 fF of wiring, 181 resistors; area 140.19 um² |
-| `bash studies/layout_sweep/sweep.sh` | the generator at four more design points, each through xschem, `make gds` and `signoff run --only drc,lvs,pex` | see studies/layout_sweep/README.md |
+| `signoff run signoff/vco.toml` on designs/vco.yaml (candidate G: pair 4.0/0.13 um nf 2, loads 1.6/0.5 um nf 2, diodes 0.3/2.0 um nf 2, tail 4.0/0.5 um nf 4) | drc, lvs, pex of dcell | drc no violation; lvs 7 devices and 8 ports match; pex 19.5 fF of wiring, 193 resistors; area 246.62 um² (17.9 um × 13.8 um) |
+| same run | the fault poly_spacing (tests/faults/poly_spacing.patch: gate bar 140 nm from the dummy ends) | caught by drc, dcell/Gat.b, 7 markers |
+| `bash studies/layout_sweep/sweep.sh` | the generator at six more design points, each through xschem, `make gds` and `signoff run --only drc,lvs,pex` | all pass; studies/layout_sweep/README.md |
 
-The figures of the first row are those of the design point named in the row; `make` prints the
-current ones. The density rules are not run on dcell (signoff runs them only on a cell marked
+Wiring capacitance of the extracted dcell (build/signoff/vco/netlists/dcell.spice of the same
+run, every capacitor on a net's pieces summed): outn 6.74 fF, outp 5.15 fF, vctrl 3.73 fF,
+tail 2.93 fF, inn 2.27 fF, vbn 2.00 fF, inp 1.22 fF. The outputs carry most: each runs along a
+Metal2 track in both rings and up a Metal2 column outside them. The links between cells (the
+ring) add to this.
+
+The density rules are not run on dcell (signoff runs them only on a cell marked
 `density = true`, a finished tile) and the antenna rules are not run by signoff.
+
+## Not drawn yet
+
+- A dcell without diode loads: `make gds` stops naming dcell.diode.
+- Common-centroid or interleaved placement of the pair: MN1 and MN2 are side by side, each with
+  its own dummies. Mismatch is not simulated yet (the MC rows need the top cell).
