@@ -1,6 +1,6 @@
 """The delay cell `dcell` drawn from a design point (architecture, section 4).
 
-    python layout/cells/dcell.py designs/vco.yaml build/gds/dcell.gds
+    python layout/cells/dcell.py designs/vco.yaml build/gds
 
 Floor plan, bottom to top:
     p+ ring (VSS) around the NMOS group:
@@ -257,25 +257,14 @@ def build(d):
 
 
 def main(argv):
-    from regora import design
-    if len(argv) != 3:
-        print("usage: dcell.py DESIGN.yaml OUT.gds", file=sys.stderr)
+    """Standalone: python layout/cells/dcell.py DESIGN.yaml [OUT_DIR] (the same as
+    `regora layout DESIGN.yaml --out OUT_DIR --cells dcell`)."""
+    from regora import cli
+    if len(argv) not in (2, 3):
+        print("usage: dcell.py DESIGN.yaml [OUT_DIR]", file=sys.stderr)
         return 2
-    try:
-        d = design.load(argv[1])
-        ly = build(d)
-    except design.DesignError as e:
-        print(f"dcell: {e}", file=sys.stderr)
-        return 2
-    out = argv[2]
-    os.makedirs(os.path.dirname(out) or ".", exist_ok=True)
-    tmp = os.path.join(os.path.dirname(out) or ".", f".{os.path.basename(out)}.tmp{os.getpid()}.gds")
-    try:
-        ly.write(tmp)
-        os.replace(tmp, out)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
+    out = argv[2] if len(argv) == 3 else os.path.join(ROOT, "build", "gds")
+    cli.main(["layout", argv[1], "--out", out, "--cells", CELL])
     return 0
 
 

@@ -25,9 +25,14 @@ one() {
         "$BIN/regora" layout designs/vco.yaml --out build/gds --cells dcell >/dev/null &&
         signoff run signoff/vco.toml --only drc,lvs,pex > signoff.out 2>&1
     ) || { echo "$name: the flow stopped before signoff ($d)"; return; }
-    local area
+    local area checks
     area=$(grep -o 'dcell.area_um2=[0-9.]*' "$d/signoff.out" | cut -d= -f2)
-    echo "$name: $(grep -E '^(PASS|FAIL)' "$d/signoff.out" | awk '{print $2"="$1}' | tr '\n' ' ')area=${area} um2"
+    checks=$(grep -E '^(PASS|FAIL) +(drc|lvs|pex) ' "$d/signoff.out" | awk '{print $2"="$1}' | tr '\n' ' ')
+    if [ "$(echo "$checks" | wc -w)" -ne 3 ] || [ -z "$area" ]; then
+        echo "$name: signoff did not report drc, lvs, pex and the area ($d/signoff.out)"
+        return
+    fi
+    echo "$name: ${checks}area=${area} um2"
 }
 export -f one
 export ROOT BIN RUNS
