@@ -47,8 +47,14 @@ shorted dummy gate at each end of each row. No kit PCell and no kit cell is used
 ## State
 
 Built: the delay cell `dcell` (xschem drawing, annotation, netlist, layout), signed off for drc,
-lvs and pex by `signoff run signoff/vco.toml`. The specification's rows need the top cell and its
-benches (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
+lvs and pex by `signoff run signoff/vco.toml`, and the fault poly_spacing, which signoff's drc
+catches. The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
+(Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
 
-Docs: `docs/design-point.md` (the starting sizes and the run that chose them), `docs/layout.md`,
-`docs/design-review.md`, `docs/ci.md`.
+Docs: `docs/design-point.md` (the starting sizes and the schematic study that chose them),
+`docs/layout.md` (the generator and its results), `docs/design-review.md` (where each review
+finding stands), `docs/ci.md` (the time of .ci/run).
+
+Studies (not gating CI): `studies/design_point` (ring candidates at five PVT points),
+`studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),
+`studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps).

@@ -23,6 +23,14 @@ copy of the kit's .spiceinit and the log), plus results.json and summary.md. Run
 takes 30 s wall on 2 workers. ngspice 45 runs with one thread (`set num_threads=1`,
 OMP_NUM_THREADS=1), at most two at once. Every figure below is from run `main`.
 
+run.py stops on any output it cannot read: a non-zero ngspice exit, an ngspice error line, a
+missing or garbled RESULT field, an unparsed line in tran.txt or loop.txt, or a start-up
+crossing that the samples do not resolve. tests/test_study_bias.py tests its readers and picks.
+It also checks three figures at one point (sizing S, beta_plain, tt, 27 °C) against a second
+computation: I at 1.20 V against v(sr)/R1 (R1 from a one-rppd run and from the kit's rppd
+parameters, within 2 %), I at 300 us of the 100 ns ramp to 1.20 V against the DC op (within
+1 %), and the loop's G = 1 point at 1.08 V against v(dn) of the DC op (within 5 mV).
+
 ## Circuit
 
 beta.cir has two subcircuits, `beta_plain` and `beta_su`. Their ports are vdd, vss, dn and p.
@@ -131,25 +139,38 @@ temperature spread (2.23 against 1.78). Even with the measured +69 %, the VCO bu
 
 ## Case B: start-up
 
-Transients ramp VDD with a PWL from 0 V to 1.08 V in 100 ns or 100 us. They use `uic` with no
-.ic, so every node starts at 0 V. Each stops at 300 us. The reference counts as running once
-I ≥ 1 uA (t_on). The Case B point is ss 1.08 V −40 °C (runs tran_*_ss_-40C_1.08V_*):
+Transients ramp VDD with a PWL from 0 V to 1.08 V in 100 ns or 100 us. The PWL has a point
+every 1/100 of the ramp time, along the ramp and on through the hold up to 3 ramp times. Each
+point is a breakpoint, so the simulator's time step stays at or below 1 ns (100 ns ramp) or
+1 us (100 us ramp) while the reference starts. They use `uic` with no .ic, so every node starts
+at 0 V. Each stops at 300 us; after 3 ramp times the step limit is 1/5 of the ramp time. The
+reference counts as running once I ≥ 1 uA. t_on is the first rising crossing of 1 uA in
+tran.txt, linear between samples. run.py refuses a t_on whose two samples lie more than 1/50 of
+the ramp time apart, and it checks t_on against ngspice's own `meas` within 1e-4. A run that
+never crosses reads "did not start". The Case B point is ss 1.08 V −40 °C (runs
+tran_*_ss_-40C_1.08V_*):
 
 | block | ramp | t_on (us) | VDD at t_on (V) | I peak (uA) | I at 300 us (uA) | I of the DC op (uA) |
 |---|---|---|---|---|---|---|
-| beta_plain | 100 ns | 0.240 | 1.080 | 13.70 | 13.69 | 13.69 |
-| beta_plain | 100 us | 38.45 | 0.415 | 13.71 | 13.69 | 13.69 |
-| beta_su | 100 ns | 0.082 | 0.883 | 13.71 | 13.69 | 13.69 |
-| beta_su | 100 us | 54.75 | 0.591 | 13.87 | 13.70 | 13.69 |
+| beta_plain | 100 ns | 0.249 | 1.080 | 13.70 | 13.69 | 13.69 |
+| beta_plain | 100 us | 60.07 | 0.649 | 13.69 | 13.69 | 13.69 |
+| beta_su | 100 ns | 0.086 | 0.932 | 13.69 | 13.69 | 13.69 |
+| beta_su | 100 us | 55.54 | 0.600 | 13.69 | 13.69 | 13.69 |
 
 The same ramps also ran at all 9 (corner, temperature) points at 1.08 V (summary.md):
 
 | block | ramp | points that started | t_on | VDD at t_on | I at 300 us vs DC op |
 |---|---|---|---|---|---|
-| beta_plain | 100 ns | 9 of 9 | 0.042 to 0.240 us | 0.454 to 1.080 V | within 0.017 uA |
-| beta_plain | 100 us | 9 of 9 | 21.8 to 38.8 us | 0.235 to 0.419 V | within 0.017 uA |
-| beta_su | 100 ns | 9 of 9 | 0.043 to 0.082 us | 0.459 to 0.887 V | within 0.017 uA |
-| beta_su | 100 us | 9 of 9 | 22.0 to 54.8 us | 0.238 to 0.591 V | within 0.017 uA |
+| beta_plain | 100 ns | 9 of 9 | 0.047 to 0.249 us | 0.507 to 1.080 V | within 0.017 uA |
+| beta_plain | 100 us | 9 of 9 | 24.7 to 60.1 us | 0.266 to 0.649 V | within 0.017 uA |
+| beta_su | 100 ns | 9 of 9 | 0.047 to 0.089 us | 0.511 to 0.956 V | within 0.017 uA |
+| beta_su | 100 us | 9 of 9 | 24.6 to 55.5 us | 0.266 to 0.600 V | within 0.017 uA |
+
+An earlier form of run `main` ramped VDD with two PWL points and a step limit of 1/5 of the
+ramp time. On the 100 us ramp the simulator then stepped up to 20 us across the start-up, while
+I rose from below 1 nA to several uA, and the linear crossing came out up to 22 us early (ss
+1.08 V −40 °C, beta_plain: 38.45 us and 0.415 V against 60.07 us and 0.649 V now). The figures
+above replace those.
 
 The loop was opened at dn (loop.sp) for beta_plain at VDD 1.08 V. VX forces v(dn) from 0 to
 0.8 V in 5 mV steps. MN1 carries I1, and MP1 returns I_MP1. The closed loop has a DC state
@@ -176,11 +197,14 @@ dn. The DC op without .nodeset found the conducting state at 27 of 27 points
 
 **Case B did not hold for this circuit in simulation.** Without a start-up, the reference
 started at all 9 points at 1.08 V for both ramps. At ss 1.08 V −40 °C it reached 1 uA at
-0.24 us (100 ns ramp) and at 38.5 us (100 us ramp, VDD 0.415 V), and it ends on the DC op's
+0.249 us (100 ns ramp) and at 60.1 us (100 us ramp, VDD 0.649 V), and it ends on the DC op's
 13.69 uA. With the start-up MS1 to MS3, it starts at the same points to the same current within
-0.02 uA and costs ≤ 1.06 uA. On the 100 us ramp the start-up reaches 1 uA later, at VDD 0.591 V
-against 0.415 V at ss −40 °C: while s is high, MS3 ties p to dn, and MP2 and MN1 then form a
-diode stack that needs |Vtp| + Vtn.
+0.02 uA and costs ≤ 1.06 uA. On the 100 ns ramp the start-up reaches 1 uA sooner at 6 of the 9
+points (ss −40 °C: 0.086 us against 0.249 us) and within 1 ns of beta_plain at the three
+125 °C points. On the 100 us ramp the two blocks reach 1 uA within 1 mV of VDD at 6 of the 9
+points. The start-up is earlier at ss −40 °C (0.600 V against 0.649 V) and later at tt −40 °C
+(0.505 V against 0.501 V) and ff −40 °C (0.406 V against 0.371 V): while s is high, MS3 ties p
+to dn, and MP2 and MN1 then form a diode stack that needs |Vtp| + Vtn.
 
 Not covered: leakage outside the PSP and rppd models (layout, the tail mirror tree on dn and p),
 extracted capacitance, and a supply that stops part way up. The loop sweep covers any ramp
