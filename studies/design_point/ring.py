@@ -14,11 +14,16 @@ differential voltage reaches +A_MIN and -A_MIN within it. A point is live with >
 consecutive counted cycles at the end of the window and no decay (last cycle's peak
 >= 0.8 x first measured peak); f = cycles / (t_last - t_first). The supply current is the
 mean of the VDD source current over the same whole periods (the ring only: the reference
-current comes from an ideal source to VSS and is not in it).
+current comes from an ideal source to VSS and is not in it). A point with no counted cycle
+reports the time mean from T_SETTLE to the end of the window.
+
+A missing, empty, garbled or truncated data file raises (MeasureError or OSError); it is never
+read as a dead point.
 """
 from __future__ import annotations
 
 import json
+import math
 import os
 import subprocess
 
@@ -30,6 +35,7 @@ A_MIN_V = 0.1            # differential peak a counted cycle must reach on both 
 N_MIN = 10               # cycles for a live point
 DECAY_MIN = 0.8
 KICK_UA = 20.0
+TIMEOUT_S = 600       # one ngspice run; 2000 ns at 20 ps takes about 90 s
 
 # corner, VDD (V), T (C)
 POINTS = {
@@ -114,27 +120,65 @@ quit
 """
 
 
-def measure(path, vdd):
-    t, vd, vp, idd = [], [], [], []
+class MeasureError(ValueError):
+    """The wrdata file or the arrays cannot be measured: never read as a dead point."""
+
+
+def read_wrdata(path, t_stop_ns=None):
+    """Read the deck's wrdata file: rows of t, v(op1), v(on1), i(vdd) (wr_singlescale).
+
+    Raises OSError when the file is missing and MeasureError when it is empty, a row does not
+    hold exactly four numbers, a value is not finite, the time does not rise, or (t_stop_ns
+    given) the data ends before the transient's stop time. measure_arrays raises when the
+    data ends before T_SETTLE_NS."""
+    t, vp, vn, ivdd = [], [], [], []
     with open(path) as fh:
-        for line in fh:
+        for k, line in enumerate(fh, 1):
             r = line.split()
-            if len(r) < 4:
-                continue
-            t.append(float(r[0])); vp.append(float(r[1]))
-            vd.append(float(r[1]) - float(r[2])); idd.append(-float(r[3]))
+            if len(r) != 4:
+                raise MeasureError(f"{path}:{k}: {len(r)} fields, want 4 (t v(op1) v(on1) i(vdd))")
+            try:
+                x = [float(v) for v in r]
+            except ValueError:
+                raise MeasureError(f"{path}:{k}: not a number: {line.strip()!r}") from None
+            if not all(math.isfinite(v) for v in x):
+                raise MeasureError(f"{path}:{k}: value not finite: {line.strip()!r}")
+            if t and x[0] <= t[-1]:
+                raise MeasureError(f"{path}:{k}: time {x[0]:g} s does not rise")
+            t.append(x[0]); vp.append(x[1]); vn.append(x[2]); ivdd.append(x[3])
+    if not t:
+        raise MeasureError(f"{path}: no data rows")
+    if t_stop_ns is not None and t[-1] < t_stop_ns * 1e-9 * (1 - 1e-6):
+        raise MeasureError(f"{path}: data ends at {t[-1] * 1e9:.3f} ns, "
+                           f"the transient stops at {t_stop_ns:g} ns (truncated)")
+    return t, vp, vn, ivdd
+
+
+def measure_arrays(t, vp, vn, ivdd):
+    """f, live/dead and supply current from sampled t (s), v(op1), v(on1) (V), i(vdd) (A).
+
+    i(vdd) is ngspice's branch current of the VDD source (negative when it supplies the ring);
+    idd_ua is the supply current, positive. Raises MeasureError on unequal lengths or no sample
+    at or after T_SETTLE_NS."""
+    n = len(t)
+    if not n or any(len(a) != n for a in (vp, vn, ivdd)):
+        raise MeasureError(f"arrays of unequal or zero length: {n}, {len(vp)}, {len(vn)}, {len(ivdd)}")
+    vd = [a - b for a, b in zip(vp, vn)]
+    idd = [-x for x in ivdd]
     ts = T_SETTLE_NS * 1e-9
-    i0 = next(i for i, x in enumerate(t) if x >= ts)
+    i0 = next((i for i, x in enumerate(t) if x >= ts), None)
+    if i0 is None:
+        raise MeasureError(f"data ends at {t[-1] * 1e9:.3f} ns, before T_SETTLE {T_SETTLE_NS:g} ns")
     xs, xi = [], []
-    for i in range(max(i0, 1), len(t)):
+    for i in range(max(i0, 1), n):
         if vd[i - 1] < 0 <= vd[i]:
             xs.append(t[i - 1] + (t[i] - t[i - 1]) * (-vd[i - 1]) / (vd[i] - vd[i - 1]))
             xi.append(i)
     # counted cycles: consecutive, ending at the last crossing
     pk = []
     good = 0
-    for n in range(len(xi) - 1, 0, -1):
-        seg = vd[xi[n - 1]:xi[n] + 1]
+    for k in range(len(xi) - 1, 0, -1):
+        seg = vd[xi[k - 1]:xi[k] + 1]
         if max(seg) >= A_MIN_V and min(seg) <= -A_MIN_V:
             good += 1
             pk.insert(0, (max(seg) - min(seg)) / 2)
@@ -145,20 +189,33 @@ def measure(path, vdd):
     if good >= 1:
         a, b = xi[-1 - good], xi[-1]
         res["f_mhz"] = good / (xs[-1] - xs[-1 - good]) / 1e6
-        q = sum((t[i] - t[i - 1]) * (idd[i] + idd[i - 1]) / 2 for i in range(a + 1, b + 1))
-        res["idd_ua"] = q / (t[b] - t[a]) * 1e6
+        res["idd_ua"] = _mean(t, idd, a, b) * 1e6
         res["vd_pk_v"] = pk[-1]
         res["decay"] = pk[-1] / pk[0]
         res["vp_min_v"] = min(vp[a:b + 1]); res["vp_max_v"] = max(vp[a:b + 1])
     else:
-        n = max(1, len(t) - i0)
-        res["idd_ua"] = sum(idd[i0:]) / n * 1e6
+        # no counted cycle: time mean from the first sample after T_SETTLE to the end
+        res["idd_ua"] = _mean(t, idd, i0, n - 1) * 1e6 if n - 1 > i0 else idd[i0] * 1e6
     res["live"] = good >= N_MIN and res.get("decay", 0) >= DECAY_MIN
     return res
 
 
+def _mean(t, y, a, b):
+    """Time mean of y from sample a to sample b (trapezoids; b > a)."""
+    q = sum((t[i] - t[i - 1]) * (y[i] + y[i - 1]) / 2 for i in range(a + 1, b + 1))
+    return q / (t[b] - t[a])
+
+
+def measure(path, vdd=None, t_stop_ns=None):
+    """measure_arrays on the deck's wrdata file (read_wrdata). vdd is not used."""
+    return measure_arrays(*read_wrdata(path, t_stop_ns))
+
+
 def run_point(c, point, vctrl, rundir, step_ps=20, reuse=False):
     """Run one point, rerunning a slow one with a longer window. Returns the measure dict.
+
+    Raises when ngspice is missing, exits non-zero or runs past TIMEOUT_S, and when its data
+    file is missing, garbled or ends before the stop time (read_wrdata).
 
     reuse: take the result of an earlier run of the same candidate, point and vctrl from
     rundir when its recorded sizes equal c's (no ngspice run)."""
@@ -182,10 +239,15 @@ def run_point(c, point, vctrl, rundir, step_ps=20, reuse=False):
         sp, dat, log = (os.path.join(rundir, f"{tag}.{e}") for e in ("sp", "dat", "out"))
         with open(sp, "w") as fh:
             fh.write(deck(c, point, vctrl, tstop, step_ps, os.path.basename(dat)))
+        if os.path.exists(dat):
+            os.remove(dat)          # never measure a file left by an earlier run
         with open(log, "w") as fh:
-            subprocess.run(["ngspice", "-b", os.path.basename(sp)], cwd=rundir,
-                           stdout=fh, stderr=subprocess.STDOUT, env=env, check=False)
-        res = measure(dat, POINTS[point][1])
+            rc = subprocess.run(["ngspice", "-b", os.path.basename(sp)], cwd=rundir,
+                                stdout=fh, stderr=subprocess.STDOUT, env=env, check=False,
+                                timeout=TIMEOUT_S).returncode
+        if rc != 0:
+            raise RuntimeError(f"ngspice exit {rc} on {sp}; see {log}")
+        res = measure(dat, POINTS[point][1], tstop)
         os.remove(dat)
         if res["live"] or "f_mhz" not in res:
             break

@@ -85,6 +85,45 @@ def grid(res, c, vs, key):
     return "\n".join(lines)
 
 
+def in_range(c, vs):
+    """The vctrl values of vs inside c's lo..hi (ends included, 1 nV slack)."""
+    return [v for v in vs if c["lo"] - 1e-9 <= v <= c["hi"] + 1e-9]
+
+
+def dead_in_range(at, c, vs):
+    """Dead points of candidate c over ring.POINTS and the vctrl values of vs inside lo..hi.
+
+    at: {(point, vctrl): measure dict}. A missing point raises KeyError."""
+    return sum(1 for p in ring.POINTS for v in in_range(c, vs) if not at[(p, v)]["live"])
+
+
+def point_summary(res):
+    """{point: (fmin, fmax, dead, falls)} over the runs of one design.
+
+    fmin and fmax are the least and greatest f of the live runs (None when none is live);
+    dead counts the dead runs; falls is True when every run is live and f falls strictly
+    with rising vctrl. A point with no run raises ValueError."""
+    fl = {}
+    for p in ring.POINTS:
+        mine = sorted((r for r in res if r["point"] == p), key=lambda r: r["vctrl"])
+        if not mine:
+            raise ValueError(f"no run at {p}")
+        live = [r["f_mhz"] for r in mine if r["live"]]
+        dead = len(mine) - len(live)
+        fs = [r["f_mhz"] if r["live"] else None for r in mine]
+        mono = all(a is not None and b is not None and b < a for a, b in zip(fs, fs[1:]))
+        fl[p] = (min(live) if live else None, max(live) if live else None, dead, mono)
+    return fl
+
+
+def summary_table(fl):
+    out = ["| point | fmin (MHz) | fmax (MHz) | dead points | f falls strictly |", "|---|---|---|---|---|"]
+    for p, (lo, hi, dead, mono) in fl.items():
+        out.append(f"| {p} | {lo:.0f} | {hi:.0f} | {dead} | {'yes' if mono else 'no'} |"
+                   if lo is not None else f"| {p} | - | - | {dead} | no |")
+    return out
+
+
 def mode_candidates(outdir):
     res = run_all([(c, list(ring.POINTS), SWEEP) for c in CANDIDATES], outdir)
     out = ["# Candidates: f (MHz) of v(op1)-v(on1) and ring supply current (uA) over vctrl", ""]
@@ -94,8 +133,8 @@ def mode_candidates(outdir):
     for c in CANDIDATES:
         mine = [r for r in res if r["cand"] == c["name"]]
         at = {(r["point"], r["vctrl"]): r for r in mine}
-        rng = [v for v in SWEEP if c["lo"] - 1e-9 <= v <= c["hi"] + 1e-9]
-        dead = sum(1 for p in ring.POINTS for v in rng if not at[(p, v)]["live"])
+        rng = in_range(c, SWEEP)
+        dead = dead_in_range(at, c, SWEEP)
         ends = [f"{_fcell(at[(p, c['lo'])])} / {_fcell(at[(p, c['hi'])])}" for p in ring.POINTS]
         summ.append(f"| {c['name']} | {_size(c['pair'])} | {_size(c['load'])} | {_size(c['diode'])} | "
                     f"{_size(c['tail'])} | {c['itail_ua']:g} uA | {c['lo']:.2f}..{c['hi']:.2f} V | "
@@ -135,17 +174,7 @@ def mode_design(outdir, path):
            grid(res, c, vs, lambda r: f"{r['vp_min_v']:.2f}..{r['vp_max_v']:.2f}"), "",
            "differential peak of v(op1)-v(on1), last measured cycle (V):", "",
            grid(res, c, vs, lambda r: f"{r.get('vd_pk_v', 0):.2f}"), ""]
-    fl = {}
-    for p in ring.POINTS:
-        live = [r["f_mhz"] for r in res if r["point"] == p and r["live"]]
-        dead = sum(1 for r in res if r["point"] == p and not r["live"])
-        fs = [r.get("f_mhz") for r in sorted((r for r in res if r["point"] == p), key=lambda r: r["vctrl"])]
-        mono = all(a is not None and b is not None and b < a for a, b in zip(fs, fs[1:]))
-        fl[p] = (min(live) if live else None, max(live) if live else None, dead, mono)
-    out += ["| point | fmin (MHz) | fmax (MHz) | dead points | f falls strictly |", "|---|---|---|---|---|"]
-    for p, (lo, hi, dead, mono) in fl.items():
-        out.append(f"| {p} | {lo:.0f} | {hi:.0f} | {dead} | {'yes' if mono else 'no'} |"
-                   if lo else f"| {p} | - | - | {dead} | no |")
+    out += summary_table(point_summary(res))
     return res, "\n".join(out) + "\n"
 
 
@@ -154,13 +183,27 @@ def mode_spot(outdir, path):
     p, end = SPOT
     v = c[end]
     res = [ring.run_point(c, p, v, os.path.join(outdir, "design"), s) for s in (20, 5)]
-    a, b = res
+    return res, "\n".join(spot_table(res, p, v))
+
+
+def spot_table(res, p, v):
+    """The step check table: the 20 ps run against the 5 ps run, found by step_ps.
+
+    The difference is f(20 ps) / f(5 ps) - 1. Raises ValueError when either run is missing or
+    dead (a dead spot run is no step check)."""
+    by = {r["step_ps"]: r for r in res}
+    for s in (20, 5):
+        if s not in by:
+            raise ValueError(f"spot check: no {s} ps run")
+        if not by[s]["live"]:
+            raise ValueError(f"spot check: the {s} ps run is dead ({by[s]['cycles']} cycles)")
+    a, b = by[20], by[5]
     out = [f"# Spot check: {p}, vctrl {v:g} V, max step 20 ps against 5 ps", "",
            "| max step | f (MHz) | ring idd (uA) | cycles |", "|---|---|---|---|"]
-    for r in res:
+    for r in (a, b):
         out.append(f"| {r['step_ps']} ps | {r['f_mhz']:.1f} | {r['idd_ua']:.1f} | {r['cycles']} |")
     out += ["", f"f difference: {100 * (a['f_mhz'] / b['f_mhz'] - 1):+.2f} % (20 ps against 5 ps)", ""]
-    return res, "\n".join(out)
+    return out
 
 
 def main():

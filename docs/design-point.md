@@ -28,7 +28,8 @@ the candidates, the runs and what the starting point does not meet.
   window is 140 ns; a point with 1 to 9 counted cycles is rerun with 40 ns plus 14 of its periods
   (at most 2000 ns). A point with no counted cycle in 140 ns is dead without a rerun.
 - Supply current: mean current of the VDD source over the measured whole periods: the five cells
-  only.
+  only. A point with no counted cycle reports the time mean (trapezoids) from 40 ns to the end
+  of its window.
 
 This criterion is on the differential ring node, not on the buffered output of the signoff
 benches (10 % and 90 % of VDD at `out`); a live point here is not yet a live point there.
@@ -147,6 +148,9 @@ differential peak of v(op1)-v(on1), last measured cycle (V):
 | ff_1.32V_-40C | 0.19 | 0.23 | 0.29 | 0.43 | 0.97 | 1.24 | 1.29 | 1.20 | 0.88 | 0.73 |
 | ff_1.32V_125C | 0.30 | 0.36 | 0.47 | 0.73 | 1.08 | 1.20 | 1.23 | 1.16 | 0.96 | 0.77 |
 
+"f falls strictly" is "yes" when f falls from each vctrl step to the next and no run of the
+point is dead; any dead run makes it "no".
+
 | point | fmin (MHz) | fmax (MHz) | dead points | f falls strictly |
 |---|---|---|---|---|
 | tt_1.20V_27C | 79 | 1347 | 0 | yes |
@@ -227,7 +231,13 @@ The 20 ps step is within 0.5 % of 5 ps at the fastest point of the chosen design
 ## Files
 
 - studies/design_point/ring.py: deck writer (dcell, ring, bias, start kick, loads), ngspice
-  runner and the f and current measure.
+  runner and the f and current measure (`read_wrdata`, `measure_arrays`). `run_point` raises on
+  a missing, failing, timed-out (600 s) or truncated ngspice run, and the reader raises on a
+  garbled data file.
+- tests/test_study_design_point.py: the measure on synthetic waveforms with known answers, each
+  limit of the live test, garbled inputs, and one point (candidate G, tt 1.20 V 27 °C, vctrl
+  0.12 V) against ngspice's own `meas tran` of the same run: f 1347.464 MHz both, ring current
+  300.48 uA both.
 - studies/design_point/run.py: the candidates, the three modes and the tables. `--job NAME`
   writes to build/runs/design_point/NAME; `--reuse` takes earlier results of the same sizes from
   that folder without running ngspice.
