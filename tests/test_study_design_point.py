@@ -160,7 +160,7 @@ def test_supply_current_window_and_sign():
 
 
 def test_dead_current_is_a_time_mean():
-    """good_dead.dat: -100 uA to 45 ns, -300 uA from 50 ns, unequal steps; by hand from 40 ns
+    """good_dead.dat: -100 uA to 45 ns, -300 uA from 50 ns, unequal steps. The time mean from 40 ns
     to 60 ns: (100 x 5 + 200 x 5 + 300 x 10) uA ns / 20 ns = 225 uA (a sample mean gives 200)."""
     r = ring.measure(os.path.join(CASES, "good_dead.dat"), 1.2)
     assert r["cycles"] == 0 and not r["live"] and "f_mhz" not in r

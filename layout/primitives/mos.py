@@ -5,13 +5,16 @@ Local frame (NMOS as drawn; a PMOS row is the same picture mirrored, sources to 
     y > Activ : gate bar in GatPoly joining the real fingers, a contacted pad at one end;
                 drain straps (Metal1) run up across the bar to the wiring above.
     Activ     : outer diffusion | dummy | S | g1 | D | g2 | S | ... | dummy | outer diffusion
-    y < 0     : source bar (Metal1) joining every source strap and both dummy gates,
-                which are contacted on poly heads under the bar.
+    y < 0     : source bar (Metal1) joining every source strap and the dummy gates beside
+                sources, which are contacted on poly heads under the bar.
 
 Inner diffusions alternate S, D, S, ... from the left. Each outer diffusion is tied to its
-neighbour, and each dummy gate to the source bar, so every dummy has drain and source on one
-net and its gate off: a shorted dummy. Narrow fingers (under one contact with Cnt.c on both
-sides) widen the Activ around each contact (a dog-bone), 70 nm clear of the gates (Gat.d).
+neighbour. A dummy beside a source has its gate on a poly head under the source bar; a dummy
+beside a drain (odd nf, the right end) has its gate on a head above the Activ joined to the drain
+straps. Every dummy thus has drain, source and gate on one net: a shorted dummy, which LVS
+drops. A pad on the right is the same picture mirrored in x. Narrow fingers (under one contact
+with Cnt.c on both sides) widen the Activ around each contact (a dog-bone), 70 nm clear of the
+gates (Gat.d). Dummy gates are as long as the device's, up to 0.5 um (dummy_length).
 """
 from dataclasses import dataclass, field
 
@@ -82,7 +85,7 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
     if kind not in ("nmos", "pmos"):
         raise ValueError(f"{name}: kind {kind!r}")
     lay = cell.layout()
-    L_act, L_poly, L_cnt, L_m1, L_psd = (layer(lay, n) for n in ("Activ", "GatPoly", "Cont", "Metal1", "pSD"))
+    L_act, L_poly, L_m1, L_psd = (layer(lay, n) for n in ("Activ", "GatPoly", "Metal1", "pSD"))
     wf = _nm(dev.wf)
     l = _nm(dev.l)
     nf = dev.nf
