@@ -42,13 +42,7 @@ def _layout(args):
     os.makedirs(args.out, exist_ok=True)
     for cell, ly in built:
         out = os.path.join(args.out, f"{cell}.gds")
-        tmp = os.path.join(args.out, f".{cell}.tmp{os.getpid()}.gds")
-        try:
-            ly.write(tmp)
-            os.replace(tmp, out)
-        finally:
-            if os.path.exists(tmp):
-                os.remove(tmp)
+        design.write_atomic(out, ly.write)
         print(f"regora layout: wrote {out}")
 
 

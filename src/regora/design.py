@@ -176,14 +176,19 @@ def load(path: str) -> Design:
                   itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi)
 
 
-def write_atomic(path: str, text: str, mode: str = "w") -> None:
-    """Write text to a temporary name beside path, then rename it into place."""
+def write_atomic(path: str, text, mode: str = "w") -> None:
+    """Write to a temporary name beside path, then rename it into place. text is the content,
+    or a function that writes a file at the path it is given (a layout's write, say)."""
     d = os.path.dirname(path) or "."
     os.makedirs(d, exist_ok=True)
-    tmp = os.path.join(d, f".{os.path.basename(path)}.tmp{os.getpid()}")
+    base, ext = os.path.splitext(os.path.basename(path))
+    tmp = os.path.join(d, f".{base}.tmp{os.getpid()}{ext}")
     try:
-        with open(tmp, mode) as fh:
-            fh.write(text)
+        if callable(text):
+            text(tmp)
+        else:
+            with open(tmp, mode) as fh:
+                fh.write(text)
         os.replace(tmp, path)
     finally:
         if os.path.exists(tmp):
