@@ -51,9 +51,9 @@ lvs and pex by `signoff run signoff/vco.toml`, and the fault poly_spacing, which
 catches. The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
 (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
 
-Docs: `docs/design-point.md` (the starting sizes and the schematic study that chose them),
-`docs/layout.md` (the generator and its results), `docs/design-review.md` (where each review
-finding stands), `docs/ci.md` (the time of .ci/run).
+Docs: `doc/design-point.md` (the starting sizes and the schematic study that chose them),
+`doc/layout.md` (the generator and its results), `doc/design-review.md` (where each review
+finding stands), `doc/ci.md` (the time of .ci/run).
 
 Studies (not gating CI): `studies/design_point` (ring candidates at five PVT points),
 `studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),

@@ -11,12 +11,12 @@ for. Open items also stand in `signoff/pending`.
 |---|---|---|---|
 | 1 | The ring as drawn latched: with the cell's pin names (MN1 gate inp, drain outn) the cell does not invert, so links must be crossed/straight/crossed/straight/crossed | The cell's side: xschem/dcell.sch draws MN1 gate inp, drain outn and MN2 gate inn, drain outp; signoff lvs holds the layout to it (`signoff run signoff/vco.toml`, lvs of dcell). The parity test on netlist/ring.spice and its two-crossing latch case are not built yet | not built yet: waits for the ring (regora:cell:ring) |
 | 2 | The tables' capacitances missed overlap and junction terms | not built yet: the table test against an AC run at tt, 27 °C, 1/0.13 um, VGS = VDS = 0.6 V | waits for Release 1, tables (regora:tables) |
-| 3 | The sizer judged the wrong conditions | The starting design point was chosen by a schematic ring study at tt 1.2 V 27 °C, ss 1.08 V −40 and 125 °C and ff 1.32 V −40 and 125 °C (docs/design-point.md). The sizer's eight pairings are not built yet | waits for Release 1, search (regora:search) |
+| 3 | The sizer judged the wrong conditions | The starting design point was chosen by a schematic ring study at tt 1.2 V 27 °C, ss 1.08 V −40 and 125 °C and ff 1.32 V −40 and 125 °C (doc/design-point.md). The sizer's eight pairings are not built yet | waits for Release 1, search (regora:search) |
 | 4 | The VSB grid stopped below the tail node | not built yet: VSB 0 to 0.6 V grid, the off-grid test | waits for Release 1, tables |
 | 5 | Fixed windows judged the time, not the circuit | not built yet: windows per point, the duty search, rows duty_f200 and duty_f500 | waits for Release 2 benches (vco:spec:duty_*) |
 | 6 | The tail_quarter fault expected the wrong effect | not built yet: the [[fault]] with its build, failing fmax_mc | waits for Release 2 (regora:fault:tail_quarter) |
 | 7 | The kit's KLayout LVS script exits 0 on a mismatch | not built yet: `make lvs-klayout` and its mismatch and missing-log tests | waits for the ring issue (regora:check:klayout_lvs) |
-| 8 | One sign-off run overran CI on 2 cores | docs/ci.md times .ci/run from a clean clone at this stage. The extracted tune point that resets the budgets is not run yet | waits for the ring issue (regora:budget:extracted_rate) |
+| 8 | One sign-off run overran CI on 2 cores | doc/ci.md times .ci/run from a clean clone at this stage. The extracted tune point that resets the budgets is not run yet | waits for the ring issue (regora:budget:extracted_rate) |
 | 9 | The 1.5 mA budget broke once the beta multiplier feeds the tails | not built yet: the sizer's objective with the biased tail current; the second review's case 4 widens it | waits for Release 1 search and Release 3 |
 | 10 | Release 3 doubled the sign-off time unbudgeted | not built yet: the biased variant and the $variant fault include | waits for Release 3 (vco_biased:*) |
 | 11 | trnoise does not repeat under a fixed seed | not built yet: the pn bench on trrandom and the trnoise scatter study | waits for Release 2 (regora:spec:pn) |
