@@ -1,0 +1,370 @@
+Design review
+=============
+
+The plan for the ring VCO went through four reviews before and during the work: a first review of
+the plan and the locked specification, a second reading of the plan, a third review of the plan
+as revised for the second, and a review of the change to a control path in front of the load
+gates. The tables below hold every finding of those reviews, how bad it would be if left alone,
+what the plan now does about it, and what in the project covers it today. Where nothing is built
+yet, the row says so and names the pending row that holds it.
+
+A finding is high when the block would fail a binding row or sign-off, medium when it hits a
+stretch row or a budget, and low otherwise. The figures in the failing-case column come from the
+reviewers' own schematic probes unless the row says otherwise. They are the plan's figures, not
+our measurements. Our own runs stand in the last column with the run that made each figure.
+
+First review
+------------
+
+Three reviewers read the first plan and the locked specification before any work was filed. Their
+probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PMOS triode loads
+1u/0.13u, tail 4u/0.5u, 200 uA ideal reference), with no layout and no extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The ring as drawn latched. With the cell's pin names (MN1 gate inp, drain outn) the cell
+       does not invert, so straight/crossed/straight/crossed/straight links close an even loop. In
+       the reviewer's run at tt 1.2 V 27 °C the ring sat still (v(op1) 0.078 V, v(on1) 1.200 V),
+       and the planned parity test would have passed it.
+     - high
+     - Links crossed/straight/crossed/straight/crossed. The parity test derives each cell's sign
+       from its devices and each link's from the nets and requires a loop product of −1. Its short
+       test feeds the two-crossing ring, which must fail (Regora: architecture, section 4).
+     - The cell side is drawn in xschem/dcell.sch (MN1 gate inp, drain outn, MN2 gate inn, drain
+       outp), and the lvs of dcell in ``signoff run signoff/vco.toml`` holds the layout to it. The
+       parity test on netlist/ring.spice and its two-crossing latch case are not built yet
+       (``regora:cell:ring``).
+   * - 2
+     - The tables' capacitances missed the overlap and junction terms. In the reviewer's run PSP's
+       cgg at tt 27 °C, W/L 1/0.13 um, VGS = VDS = 0.6 V was 0.363 fF against 1.603 fF from an AC
+       run, so a CL from cgg and cdd alone comes out about 6× low and f 6× high.
+     - high
+     - The tables store whole terminal capacitances (gate = cgg + cgsol + cgdol, drain = cdd +
+       cgdol + cjd, source likewise), and a test holds the gate capacitance to an AC run at that
+       point within 10 % (Regora: architecture, section 6).
+     - Not built yet. The table test against an AC run at tt, 27 °C, 1/0.13 um, VGS = VDS = 0.6 V
+       waits for the tables (``regora:tables``).
+   * - 3
+     - The sizer judged the wrong conditions. With vctrl fixed against VSS the loads' VSG follows
+       VDD, so in the reviewer's runs the ring at vctrl 0.7 V was 346 MHz at ff 1.2 V −40 °C and
+       910 MHz at ff 1.32 V −40 °C, dead at ss 1.08 V −40 °C, and dead at ff 1.32 V at vctrl 0 V. A
+       search at nominal VDD with a clamped swing would return a finite f at dead points.
+     - high
+     - vctrl_lo, vctrl_hi and the diode-load size are search variables. Every trial is judged at
+       {vctrl_lo, vctrl_hi} × {ss 1.08 V, ff 1.32 V} × {−40, 125 °C} and at tt nominal, a loop gain
+       below 1.24 with margin counts as dead, and report cases carry VDD and T (Regora:
+       architecture, section 6).
+     - The starting design point was chosen by a schematic ring study at tt 1.2 V 27 °C, ss 1.08 V
+       −40 and 125 °C and ff 1.32 V −40 and 125 °C (Design point: the first sizes of the delay
+       cell). The sizer's eight pairings are not built yet (``regora:search``).
+   * - 4
+     - The VSB grid stopped below the tail node. In the reviewer's balanced operating points
+       V(tail) was above 0.3 V at 13 of 27 points at vctrl 0 V (up to 0.51 V at ff 1.32 V 125 °C),
+       so a grid of {0, 0.3} V would either stop the search with exit 2 on an ordinary trial or
+       extrapolate without a word.
+     - high
+     - VSB runs from 0 to 0.6 V in 0.1 V steps with no extrapolation. An off-grid trial is pruned
+       and counted, exit 2 is kept for the user's own input, and a test just past the top of the
+       grid must fail (Regora: architecture, section 6).
+     - Not built yet. The VSB grid of 0 to 0.6 V and the off-grid test wait for the tables
+       (``regora:tables``).
+   * - 5
+     - Fixed windows judged the time, not the circuit. In the reviewer's runs ss 1.08 V −40 °C ran
+       at 134 MHz at vctrl 0.5 V and 12.7 MHz at 0.6 V, and a 65 ns window called both dead. A
+       secant capped at 6 runs stopped at 149 MHz for a 200 MHz target, so a duty would have been
+       printed at the wrong frequency.
+     - high
+     - Each point runs 100 ns plus 12 periods of half the model's f, and a point is dead with fewer
+       than 10 full-swing cycles. The duty search brackets on ln f inside the range, lists its
+       probes in may_fail, prints f_200 and f_500 for the rows duty_f200 and duty_f500 (within ±2
+       %), and prints no duty when it has not converged (Regora: architecture, section 5).
+     - Not built yet. Windows per point, the duty search and the rows duty_f200 and duty_f500 wait
+       for the benches of Release 2 (``vco:spec:duty_f200``, ``vco:spec:duty_f500``).
+   * - 6
+     - The tail_quarter fault expected the wrong effect. With triode loads a quarter tail barely
+       moved f in the reviewer's run (956 against 1052 MHz at vctrl 0.5 V, tt 1.2 V 27 °C). The
+       planned fast check re-measured a row that signoff judges, the patch named a design file that
+       make did not read, and a whole fmax row would have run past signoff's 60-minute fault
+       time-out.
+     - high
+     - A signoff [[fault]] whose build remakes the annotation, netlist and GDS from
+       designs/vco.yaml and fails the cheapest row that a recorded trial at tt shows (expected
+       fmax_mc). With the control path the row that catches it is shown by that trial before the
+       fault is written (Regora: architecture, section 8).
+     - Not built yet. The [[fault]] with its build, failing fmax_mc, waits for the ends bench
+       (``regora:fault:tail_quarter``).
+   * - 7
+     - The kit's KLayout LVS script exits 0 on a mismatch. In the reviewer's run, run_lvs.py with W
+       1 um against 2 um and swapped terminals logged "Netlists don't match" and returned 0,
+       because it only checks that a report file exists.
+     - high
+     - The make target fails unless the exit code is 0 and the log says the netlists match. Short
+       tests feed a mismatched netlist and a missing log, and both must fail (Regora: architecture,
+       section 7).
+     - Not built yet. ``make lvs-klayout`` and its mismatch and missing-log tests wait for the ring
+       (``regora:check:klayout_lvs``).
+   * - 8
+     - One sign-off run overran CI on 2 cores. The reviewers' count of the benches came to 83 us of
+       simulated time, 93 CPU min at 44 devices and about 250 CPU min at about 120 extracted
+       devices (an estimate), so 125 min on 2 cores against the 120-minute limit.
+     - medium
+     - Max step 20 ps (checked once against 5 ps on the extracted netlist), windows sized per
+       point, a duty search of at most 4 runs, budgets reset from one timed extracted tune point,
+       and .ci/run within 60 min on 2 cores, measured (Regora: architecture, section 12).
+     - The CI time notes record .ci/run from a fresh clone at this stage, 74 s on 2 cores for main
+       at 28533d7 (``env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run``), SIGNOFF OPEN. No
+       bench of the specification runs in it yet, so it says little about this finding. The
+       extracted tune point that resets the budgets is not run yet
+       (``regora:budget:extracted_rate``).
+   * - 9
+     - The 1.5 mA budget broke once the beta multiplier feeds the tails. The split left 0.05 mA,
+       and by the reviewers' hand calculation a beta multiplier's current grows ×1.3 to ×1.5 from
+       27 to 125 °C, which gives 1.91 to 2.11 mA at 125 °C against idd_fmax.
+     - high
+     - Ring ≤ 0.7 mA at 27 °C, bias with start-up ≤ 0.06 mA, d2s ≤ 0.35 mA at the fmax of ff 1.32 V
+       −40 °C, and the sizer's current objective uses the biased tail current at each temperature.
+       The second review's case 4 and the third review's finding 2 reset these budgets (Regora:
+       architecture, section 12).
+     - Not built yet. The sizer's objective with the biased tail current waits for the search
+       (``regora:search``) and the bias for Release 3 (``bias:*``).
+   * - 10
+     - Release 3 doubled the sign-off time without a budget. The biased VCO signed off against the
+       same rows is a second 27-point, 40-sample run with the same faults, at least 300 CPU min.
+     - medium
+     - The biased VCO is a variant of signoff/vco.toml, and its faults are included from a $variant
+       path so that they run once per CI run. The budget of 200 CPU min set here broke again (third
+       review, found while fixing the plan).
+     - Not built yet. The biased variant and the $variant fault include wait for Release 3
+       (``vco_biased:*``).
+   * - 11
+     - trnoise does not repeat under a fixed seed. In the reviewer's runs two ngspice 45 runs of a
+       trnoise source with .options seed=7 gave different samples, so a recorded PN figure would
+       change from run to run.
+     - medium
+     - The first fix used trrandom sources of the density from .noise. The plan now runs one
+       trnoise run in CI, with white and 1/f terms for every device, and reports the scatter of
+       four runs in a study outside CI (Regora: architecture, section 5).
+     - Not built yet. The pn bench and the scatter study wait for Release 2 (``regora:spec:pn``).
+
+Second review
+-------------
+
+Four cases came from a second reading of the plan and the specification, read and not simulated
+by the reviewers. We read each against the plan and, where a block exists to run, tested it by the
+shortest schematic simulation that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - Sign-off held every design to 200 to 500 MHz and 1.5 mA, whatever its spec asked. A spec of
+       100 to 800 MHz at 1.0 mA would pass with a block reaching only 150 to 600 MHz at 1.4 mA, and
+       a correct 1 to 2 GHz design would fail fmin.
+     - high
+     - ``regora size specs/NAME.yaml`` writes signoff/NAME.toml and signoff/NAME.limits.toml from
+       the spec (range ends, current budget, duty targets at the spec's ends), with GDS and netlist
+       paths per design. The locked vco files stay as they are, and a test holds the limits written
+       for specs/vco.yaml equal to them (Regora: architecture, section 6).
+     - Held, by reading, because signoff/vco.toml includes the locked limits and no step carries a
+       spec's figures into rows or benches. No simulation shows more. Not built yet
+       (``regora:review:per_spec_signoff``).
+   * - 2
+     - No bench showed the beta multiplier leaving its zero-current state when VDD ramps from 0 V.
+       A start-up circuit too weak at ss 1.08 V −40 °C would pass every bench that starts from a DC
+       point with VDD already up.
+     - high
+     - VDD is ramped from 0 V with every node discharged. The bias alone is ramped fast and slow at
+       its corner points and must settle within 2 % of its DC current, and the biased VCO is ramped
+       over 100 ns at all 27 points and must oscillate. The start-up circuit is kept (Regora:
+       architecture, section 11).
+     - The case did not hold for the circuit simulated. In
+       ``python3 studies/bias_tempco/run.py main`` (case B) a plain beta multiplier (20.2 uA at tt
+       1.2 V 27 °C, no start-up circuit), ramped from 0 V with every node at 0 V, reached 1 uA at
+       0.249 us on a 100 ns ramp and at 60.07 us (VDD 0.649 V) on a 100 us ramp at ss 1.08 V −40
+       °C, and started at all 9 corner and temperature points at 1.08 V. The loop opened at dn has
+       a gain of 79 to 119 at v(dn) = 5 mV in the PSP models. Leakage outside the models, the
+       mirror tree and a supply that stops part way up were not simulated. The VDD-ramp bench is
+       not built yet (``regora:review:vdd_ramp``).
+   * - 3
+     - The pn bench left out the mirror's noise, common to all five tails, and flicker noise, so pn
+       could pass falsely. By the reviewer's estimate a 100 uA mirror reference with 1 mS gives
+       about −99 dBc/Hz by thermal noise and −88 dBc/Hz with a 10 MHz flicker corner, while
+       per-cell white sources would print a passing figure.
+     - medium
+     - Thermal and 1/f sources for every device, the mirror included, one source for a shared
+       device, and PN read from the phase spectrum of a run long enough to resolve 1 MHz (Regora:
+       architecture, section 5).
+     - Held, by reading, because the plan's pn bench sized its sources from one cell's .noise and a
+       balanced cell's differential .noise cancels tail noise. The ring has no mirror yet to
+       simulate. Not built yet (``regora:review:pn_sources``).
+   * - 4
+     - A plain beta multiplier cannot hold ±20 % over temperature, and its spread breaks the 1.5 mA
+       budget of idd_fmax.
+     - high
+     - A temperature-compensated reference, which sums the multiplier's rising current with a CTAT
+       current. The sizer applies the reference's measured spread at each PVT point and holds the
+       current at fmax within the budget (Regora: architecture, sections 6, 11 and 12).
+     - Held. In ``python3 studies/bias_tempco/run.py main`` (case A) a plain beta multiplier sized
+       for 20.2 uA at tt 1.2 V 27 °C spreads 1.78× from −40 to 125 °C at tt 1.2 V and 2.49× over
+       the 27 points (13.69 uA at ss 1.08 V −40 °C to 34.14 uA at ff 1.32 V 125 °C), against the
+       1.5× that ±20 % allows. A second sizing in moderate to weak inversion gives 1.57× and 2.24×.
+       With the measured spread the budget is 0.7 × 1.689 + 0.069 + 0.35 = 1.60 mA against 1.5 mA.
+       Open (``regora:review:bias_tempco``).
+
+Third review
+------------
+
+One reviewer read the plan as revised for the second review, together with the project's first
+measurements, and ran about 20 small schematic ngspice runs. The review gives each finding a
+severity, and the rule above gives the same one in every row. The last row was found while the
+plan was being fixed and carries no severity of its own.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - Candidate G cannot meet monotonic, fmin and fmax together. In the reviewer's runs f at ss
+       1.08 V −40 °C sat between 30.33 and 30.57 MHz from vctrl 0.68 to 0.87 V, so monotonic needs
+       vctrl_hi ≤ 0.77 V. There f at ff 1.32 V 125 °C is 280 MHz, and loading the nodes to bring it
+       under 200 MHz takes fmax at ss 1.08 V 125 °C down to about 405 MHz.
+     - high
+     - The search holds every step at least 3 % apart at every pairing, and where the symmetric
+       load cannot meet the three rows the load changes. The plan moved to the control path (see
+       the last review below), and the three-row case stays a case of the report.
+     - The design point study shows the same flat top for candidate G
+       (``.venv/bin/python studies/design_point/run.py design``, schematic, 2 fF a node, five of
+       the 27 points). There f is flat at 30 MHz from vctrl 0.77 V to 0.96 V at ss 1.08 V −40 °C,
+       and the study's strict-fall test fails. The tune bench and the search are not built yet
+       (``vco:spec:monotonic``, ``regora:search``).
+   * - 2
+     - The planned CTAT current rose with temperature. In the reviewer's run the multiplier's VGS1
+       was 0.525, 0.575 and 0.694 V at −40, 27 and 125 °C (tt 1.2 V), so VGS1 over an rppd resistor
+       still rises 1.28×. rppd's own corners add 1.22× to 1.49×, and they were planned only outside
+       CI.
+     - high
+     - The CTAT voltage comes from a junction (pnpMPA) or a MOS diode deep in weak inversion, and
+       its falling sign is shown at three temperatures and three corners before sizing. The bias's
+       locked corners pair MOS and resistor corners, and the bias budget is 0.12 mA (Regora:
+       architecture, sections 11 and 12).
+     - Not built yet. The compensated reference waits for Release 3 (``bias:*``,
+       ``regora:review:bias_tempco``).
+   * - 3
+     - The VDD-ramp bench would cost tens of CPU hours. By the reviewer's timing a 100 us ramp at
+       20 ps costs 40 to 108 CPU min a run and 18 to 49 CPU h for 27 points, past signoff's
+       30-minute run limit.
+     - high
+     - The bias alone is ramped slowly, the biased VCO over 100 ns at the 27 points, and the 100 us
+       ramp of the whole VCO runs at two points outside CI (ss 1.08 V −40 °C and ff 1.32 V 125 °C)
+       and is recorded (Regora: architecture, section 11).
+     - Not built yet (``regora:review:vdd_ramp``).
+   * - 4
+     - The pn bench overran its budget. In the reviewer's runs ten trnoise sources at a 20 ps noise
+       step raised the CPU time of a 300 ns ring run 4.0×, and four 5 us runs cost 42 to 115 CPU
+       min against a budget of 10.
+     - medium
+     - One trnoise run in CI (≤ 25 CPU min), the four-run scatter in a study outside CI, and the
+       reading chain tested on synthetic phase data with a known L(1 MHz) (Regora: architecture,
+       section 5).
+     - Not built yet (``regora:spec:pn``).
+   * - 5
+     - Sizing the sources from .noise can lose all flicker. ngspice 45 writes two vectors of one
+       flicker name, the first all zero, and spicelib 1.6.4 refuses the file. A reader that keeps
+       the first match gets no flicker (8.6 dB low at 1 MHz for a 4u/0.13u device at 34 uA in the
+       reviewer's run), and noise_match as planned moved only 0.2 to 0.4 dB.
+     - medium
+     - The reader works by column and sums the columns of one name, and its test feeds such a file.
+       noise_match is taken in two bands on the differential output and on one single-ended node
+       (Regora: architecture, section 5).
+     - Not built yet (``regora:review:pn_sources``, ``regora:spec:noise_match``).
+   * - 6
+     - Found while fixing the plan. Release 3's budget of 200 CPU min broke the 60 minutes that CI
+       may take on 2 cores.
+     - medium
+     - All of CI stays within 110 CPU min. The biased variant runs only what the bias changes, or
+       the ideal-reference variant leaves CI once the biased one passes (Regora: architecture,
+       section 12).
+     - Not built yet (``vco_biased:*``).
+
+Architecture change: the control path
+-------------------------------------
+
+Two schematic probes found no fixed control range that met the rows at the five deciding points
+with the load gates tied straight to vctrl. The plan moved to a control path, in which an OTA
+servoes a V-to-I through rppd and mirrors drive a replica PMOS diode whose gate sets the load
+gates (Regora: architecture, section 4). One reviewer who had no part in the change read the
+requirements and the changed plan and ran 19 schematic runs of the probe's passing candidate. The
+reviewer did not run extraction, the d2s, the other 22 points, mismatch, the tail_quarter fault,
+the OTA's AC loop, area or CI time. The review gives each finding a severity, and the rule above
+gives the same one in every row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - Start-up from enable took longer than 100 ns at the slow end. With the control current off
+       while en is low, only vctrl_lo/R (about 0.6 uA) brought the mirror diodes up, and in the
+       reviewer's run the first edge came 111.5 ns after en at ss 1.08 V −40 °C (75 ns at tt),
+       against 26.9 ns with the control path left biased.
+     - high
+     - The control path stays biased while en is low and only the tails are gated. The startup
+       bench runs both ends at all 27 points, ss 1.08 V −40 °C included (Regora: architecture,
+       section 4, Bias and enable).
+     - Not built yet (``vco:spec:startup``, ``regora:cell:ctrl``).
+   * - 2
+     - The locked monotonic row was worded for a falling f. It read "1 when f falls strictly from
+       each control point to the next", but the control path's f rises at every step (112.9 to
+       934.9 MHz at tt in the reviewer's run), so a bench true to that wording would print 0 at
+       every point.
+     - high
+     - The lock's description now reads "1 when f moves strictly one way, in the sense the
+       datasheet states, from each control point to the next". The limit (min 1), its 27 points and
+       the strictness are unchanged, and the search holds every step at least 3 % apart. A falling
+       sense lost the slow end in the probe (348 MHz at ff 1.32 V 125 °C).
+     - The new wording was copied into the lock copy at commit f9a5478, and the lock check of
+       ``signoff run signoff/vco.toml`` compares the copy. The tune bench that prints monotonic is
+       not built yet (``vco:spec:monotonic``).
+   * - 3
+     - Pushing fails where 400 MHz meets the change of mode. At tt the change from the
+       current-starved to the small-swing mode sat near 400 MHz in the reviewer's runs. At vctrl
+       0.2975 V a VDD of 1.176, 1.2 and 1.224 V gave 395.43, 399.77 and 404.17 MHz, which is 0.55
+       %/% against the 0.3 %/% of the stretch row (0.02 %/% at 272 MHz in the current-starved
+       mode).
+     - medium
+     - The search holds the change of mode at least 10 % above 400 MHz at tt, and the push bench
+       shows it (Regora: architecture, section 6).
+     - Not built yet (``regora:spec:pushing``, ``regora:search``).
+   * - 4
+     - The control current is not vctrl/R near the top of the range. The OTA's output sits below
+       the input pair's source, so in the reviewer's run vr was 0.370 V for vctrl 0.45 V at ss 1.08
+       V −40 °C and the replica current was flat above 0.6 V. A model that assumes vctrl/R reads
+       the current 22 % high at a pairing that decides the fast end.
+     - low
+     - vr is held within 2 % of vctrl over the range at every pairing by the search, and the model
+       takes vr from the OTA's operating point (Regora: architecture, section 4, OTA headroom).
+     - Not built yet (``regora:cell:ctrl``, ``regora:model``, ``regora:search``).

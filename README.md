@@ -52,8 +52,8 @@ catches. The verdict is SIGNOFF OPEN: the specification's rows need the top cell
 (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
 
 Docs: `doc/design-point.md` (the starting sizes and the schematic study that chose them),
-`doc/layout.md` (the generator and its results), `doc/design-review.md` (where each review
-finding stands), `doc/ci.md` (the time of .ci/run).
+`doc/layout.md` (the generator and its results), `doc/design_review.rst` (every review finding
+with its severity, its fix and what covers it), `doc/ci.md` (the time of .ci/run).
 
 Studies (not gating CI): `studies/design_point` (ring candidates at five PVT points),
 `studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),
