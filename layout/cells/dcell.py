@@ -26,15 +26,18 @@ from layout.primitives import tech as T  # noqa: E402
 from layout.primitives.guard_ring import guard_ring  # noqa: E402
 from layout.primitives.mos import draw_mos  # noqa: E402
 from layout.primitives.pin import pin  # noqa: E402
-from layout.primitives.via import box, layer, via1  # noqa: E402
+from layout.primitives.via import box, layer, via1, via1_row  # noqa: E402
 
 CELL = "dcell"
 PORTS = ("inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS")
-RING_MARGIN = 400     # device bounding box to the ring's inner Activ edge (pSD.j, pSD.d1, M1.b)
-RING_GAP = 600        # p+ ring Activ to n+ ring Activ: NW.f 240 + NW.e 240, rounded up
-TRACK = T.WIRE_M2 + T.M2_S     # Metal2 track pitch
+# device bounding boxes to the inner Activ edge of their ring; in x a bounding box is the
+# device's Activ, and a PMOS's pSD reaches pSD.c beyond it
+P_RING_MARGIN = max(T.PSD_S_NACT + T.PSD_ENC_PACT_PW, T.ACT_S, T.M1_S)
+N_RING_MARGIN = max(T.PSD_ENC_PACT_NW + T.PSD_S_NACT_NW, T.ACT_S, T.M1_S)
+RING_GAP = T.NW_S_PTIE + T.NW_ENC_NTIE     # p+ ring Activ to n+ ring Activ
+TRACK = T.M2_W + T.M2_S                    # Metal2 track pitch
 EXIT = 600            # Metal2 reach beyond a ring for the pins
-ROW_GAP = 300         # between device bounding boxes in a row (Act.b, M1.b with margin)
+ROW_GAP = T.ACT_S     # Activ to Activ in a row
 
 
 def _probe(dev, kind, nets, mirror=False, pad_side="left", gate_to_drain=False, **kw):
@@ -45,20 +48,19 @@ def _probe(dev, kind, nets, mirror=False, pad_side="left", gate_to_drain=False, 
     return draw_mos(c, "probe", kind, dev, nets, 0, 0, mirror, pad_side, gate_to_drain, **kw)
 
 
-def _hline(cell, lay, x1, x2, yc, w=T.WIRE_M2):
+def _hline(cell, lay, x1, x2, yc, w=T.M2_W):
     return box(cell, lay, min(x1, x2), yc - w // 2, max(x1, x2), yc + w // 2)
 
 
-def _vline(cell, lay, xc, y1, y2, w=T.WIRE_M2):
+def _vline(cell, lay, xc, y1, y2, w=T.M2_W):
     return box(cell, lay, xc - w // 2, min(y1, y2), xc + w // 2, max(y1, y2))
 
 
 def _track_vias(cell, t, xs):
     """Join drain straps at x positions xs to the Metal2 track at height t. Straps closer than
-    a via pad pitch share one Metal1 bar and as many vias as V1.b allows on it."""
+    a via pad pitch share one Metal1 bar, which takes a row of vias at the V1.b pitch."""
     M1 = layer(cell.layout(), "Metal1")
     e = T.V1 // 2 + T.V1_ENDCAP
-    pitch = T.V1 + T.V1_S
     xs = sorted(set(xs))
     groups = [[xs[0]]]
     for x in xs[1:]:
@@ -69,11 +71,9 @@ def _track_vias(cell, t, xs):
     for grp in groups:
         if len(grp) > 1:
             box(cell, M1, grp[0] - e, t - e, grp[-1] + e, t + e)
-        last = None
-        for x in grp:
-            if last is None or x - last >= pitch:
-                via1(cell, x, t)
-                last = x
+            via1_row(cell, grp[0] - e, grp[-1] + e, t)
+        else:
+            via1(cell, grp[0], t)
 
 
 def _row_frame(specs, mirror):
@@ -161,7 +161,7 @@ def build(d):
     for m in n_devs:
         nb += m.bbox
     nb += db.Box(nb.left, nb.bottom, nb.right, t2 + T.V1 // 2 + T.V1_ENDCAP)
-    p_inner = nb.enlarged(RING_MARGIN, RING_MARGIN)
+    p_inner = nb.enlarged(P_RING_MARGIN, P_RING_MARGIN)
     p_inner = db.Box(T.snap(p_inner.left), T.snap(p_inner.bottom), T.snap(p_inner.right), T.snap(p_inner.top))
 
     # ---- PMOS group --------------------------------------------------------------------
@@ -181,7 +181,7 @@ def build(d):
 
     dfr = _row_frame(diode_spec, False)
     dp = _probe(g["diode"], "pmos", diode_spec[0][3], False, "left", True, **dfr)
-    y_d = T.snap(n_inner_bottom + RING_MARGIN - dp.bbox.bottom)
+    y_d = T.snap(n_inner_bottom + N_RING_MARGIN - dp.bbox.bottom)
     mp3, mp4 = column_row(diode_spec, y_d, False)
     # drain tracks above the diode row: the via pads clear the diode bridges by M1.b
     t4 = T.snap(max(mp3.bbox.top, mp4.bbox.top) + T.M1_S + T.V1 // 2 + T.V1_ENDCAP + 5)   # outp
@@ -205,7 +205,7 @@ def build(d):
     pb = db.Box()
     for m in pmos:
         pb += m.bbox
-    n_inner = pb.enlarged(RING_MARGIN, RING_MARGIN)
+    n_inner = pb.enlarged(N_RING_MARGIN, N_RING_MARGIN)
 
     # rings share one width
     left = T.snap(min(p_inner.left, n_inner.left))
@@ -224,33 +224,33 @@ def build(d):
     xl = p_out.left - EXIT        # left pin column
     xr = p_out.right + EXIT       # right pin column
     # outn: T1 (NMOS) and T3 (PMOS) joined on the right, outside the rings
-    x_outn = xr - T.WIRE_M2 // 2
-    x_outp = xl + T.WIRE_M2 // 2
+    x_outn = xr - T.M2_W // 2
+    x_outp = xl + T.M2_W // 2
     d1 = [s.x for s in mn1.drains()]
     d2 = [s.x for s in mn2.drains()]
     d3 = [s.x for s in mp2.drains() + mp4.drains()]
     d4 = [s.x for s in mp1.drains() + mp3.drains()]
-    _hline(top, M2, min(d1), x_outn + T.WIRE_M2 // 2, t1)
-    _hline(top, M2, min(d3), x_outn + T.WIRE_M2 // 2, t3)
-    _vline(top, M2, x_outn, t1 - T.WIRE_M2 // 2, t3 + T.WIRE_M2 // 2)
+    _hline(top, M2, min(d1), x_outn + T.M2_W // 2, t1)
+    _hline(top, M2, min(d3), x_outn + T.M2_W // 2, t3)
+    _vline(top, M2, x_outn, t1 - T.M2_W // 2, t3 + T.M2_W // 2)
     # outp: T2 and T4 joined on the left
-    _hline(top, M2, x_outp - T.WIRE_M2 // 2, max(d2), t2)
-    _hline(top, M2, x_outp - T.WIRE_M2 // 2, max(d4), t4)
-    _vline(top, M2, x_outp, t2 - T.WIRE_M2 // 2, t4 + T.WIRE_M2 // 2)
+    _hline(top, M2, x_outp - T.M2_W // 2, max(d2), t2)
+    _hline(top, M2, x_outp - T.M2_W // 2, max(d4), t4)
+    _vline(top, M2, x_outp, t2 - T.M2_W // 2, t4 + T.M2_W // 2)
     # gates
     _hline(top, M2, xl, mn0.gate_xy[0], mn0.gate_xy[1])                  # vbn
     _hline(top, M2, xl, mn1.gate_xy[0], mn1.gate_xy[1])                  # inp
     _hline(top, M2, mn2.gate_xy[0], xr, mn2.gate_xy[1])                  # inn
     _hline(top, M2, xl, mp2.gate_xy[0], mp1.gate_xy[1])                  # vctrl
-    h = T.WIRE_M2 // 2
-    pin(top, "Metal2", "vbn", xl, mn0.gate_xy[1] - h, xl + T.WIRE_M2, mn0.gate_xy[1] + h)
-    pin(top, "Metal2", "inp", xl, mn1.gate_xy[1] - h, xl + T.WIRE_M2, mn1.gate_xy[1] + h)
-    pin(top, "Metal2", "inn", xr - T.WIRE_M2, mn2.gate_xy[1] - h, xr, mn2.gate_xy[1] + h)
-    pin(top, "Metal2", "vctrl", xl, mp1.gate_xy[1] - h, xl + T.WIRE_M2, mp1.gate_xy[1] + h)
+    h = T.M2_W // 2
+    pin(top, "Metal2", "vbn", xl, mn0.gate_xy[1] - h, xl + T.M2_W, mn0.gate_xy[1] + h)
+    pin(top, "Metal2", "inp", xl, mn1.gate_xy[1] - h, xl + T.M2_W, mn1.gate_xy[1] + h)
+    pin(top, "Metal2", "inn", xr - T.M2_W, mn2.gate_xy[1] - h, xr, mn2.gate_xy[1] + h)
+    pin(top, "Metal2", "vctrl", xl, mp1.gate_xy[1] - h, xl + T.M2_W, mp1.gate_xy[1] + h)
     ym = T.snap((t2 + t4) / 2)
-    pin(top, "Metal2", "outp", xl, ym - h, xl + T.WIRE_M2, ym + h)
+    pin(top, "Metal2", "outp", xl, ym - h, xl + T.M2_W, ym + h)
     ym = T.snap((t1 + t3) / 2)
-    pin(top, "Metal2", "outn", xr - T.WIRE_M2, ym - h, xr, ym + h)
+    pin(top, "Metal2", "outn", xr - T.M2_W, ym - h, xr, ym + h)
     pin(top, "Metal1", "VSS", p_out.left, p_out.bottom, p_out.right, p_inner.bottom)
     pin(top, "Metal1", "VDD", n_out.left, n_inner.top, n_out.right, n_out.top)
     return ly

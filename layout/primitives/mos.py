@@ -62,10 +62,17 @@ def mos_width(dev):
     """Width in nm of the drawn row (Activ), pad beyond it excluded; same as draw_mos draws."""
     wf = _nm(dev.wf)
     l = _nm(dev.l)
-    c2g = T.CNT_GATE_S if wf >= T.CNT + 2 * T.CNT_ACT_ENC else T.CNT_GATE_S + 30
-    sd = 2 * c2g + T.CNT
-    e = T.CNT_ACT_ENC + T.CNT + c2g
+    sd = 2 * contact_to_gate(wf) + T.CNT
+    e = T.CNT_ACT_ENC + T.CNT + contact_to_gate(wf)
     return 2 * e + 2 * dummy_length(l) + dev.nf * l + (dev.nf + 1) * sd
+
+
+def contact_to_gate(wf):
+    """Cont to gate in nm for a finger of width wf. A finger narrower than one contact with
+    Cnt.c on both sides gets a dog-bone, whose widened Activ must stay Gat.d off the gate."""
+    if wf >= T.CNT + 2 * T.CNT_ACT_ENC:
+        return T.CNT_GATE_S
+    return max(T.CNT_GATE_S, T.CNT_ACT_ENC + T.GAT_ACT_S)
 
 
 def dummy_length(l):
@@ -89,8 +96,10 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
     wf = _nm(dev.wf)
     l = _nm(dev.l)
     nf = dev.nf
+    if wf < T.ACT_W or l < T.GAT_L:
+        raise ValueError(f"{name}: finger {wf} nm by {l} nm is below Act.a {T.ACT_W} nm or Gat.a {T.GAT_L} nm")
     dog = wf < T.CNT + 2 * T.CNT_ACT_ENC
-    c2g = T.CNT_GATE_S + 30 if dog else T.CNT_GATE_S     # dog-bone: widened Activ 70 nm off the gate
+    c2g = contact_to_gate(wf)
     sd = 2 * c2g + T.CNT
     e = T.CNT_ACT_ENC + T.CNT + c2g
 
@@ -222,8 +231,9 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
         rect(L_m1, min(px - T.PAD // 2, d[0] - hs), bar_lo, max(px + T.PAD // 2, d[0] + hs), bar_hi)
     m.active = db.Box(X(0), Y(act_lo), X(x_act), Y(act_hi))
     if kind == "pmos":
-        g = T.PSD_ENC_PGATE
-        rect(L_psd, -g, act_lo - g, x_act + g, act_hi + g)
+        # the gates end on the Activ's long edges and sit far inside its short ones
+        e_act, e_gate = T.PSD_ENC_PACT_NW, T.PSD_ENC_PGATE
+        rect(L_psd, -e_act, min(act_lo - e_act, -e_gate), x_act + e_act, max(act_hi + e_act, wf + e_gate))
     xs_all = [X(v) for v in (0, x_act, bx1, bx2, left, right)]
     ys_all = [Y(sbar_bot), Y(bar_hi), Y(act_lo), Y(act_hi)]
     m.bbox = db.Box(min(xs_all), min(ys_all), max(xs_all), max(ys_all))

@@ -1,8 +1,8 @@
 """SG13G2 layers and the layout rules the project's generators draw to.
 
 Layer numbers: the kit's KLayout layer properties (sg13g2.lyp). Rule names and values:
-"SG13G2 Layout Rules", sections 5.1 to 5.20 (NWell, Activ, GatPoly, pSD, Cont, Metal1,
-Metal(n), Via1). Every length is in database units of 1 nm; the kit's grid is 5 nm.
+"SG13G2 Layout Rules", sections 5.1 to 5.19. Lengths are in database units of 1 nm on the kit's
+5 nm grid. checks/geometry.py holds every constant here to a shape drawn at exactly its value.
 """
 
 DBU_UM = 0.001
@@ -26,7 +26,6 @@ LAYERS = {
 # Rules (nm)
 ACT_W = 150          # Act.a
 ACT_S = 210          # Act.b
-ACT_SD = 230         # Act.c  drain/source extension
 GAT_L = 130          # Gat.a1, Gat.a2
 GAT_S = 180          # Gat.b
 GAT_ENDCAP = 180     # Gat.c
@@ -37,7 +36,6 @@ CNT_ACT_ENC = 70     # Cnt.c
 CNT_POLY_ENC = 70    # Cnt.d
 CNT_POLY_ACT_S = 140 # Cnt.e  Cont on GatPoly to Activ
 CNT_GATE_S = 110     # Cnt.f  Cont on Activ to GatPoly
-M1_W = 160           # M1.a
 M1_S = 180           # M1.b
 M1_ENDCAP = 50       # M1.c1
 V1 = 190             # V1.a
@@ -48,24 +46,19 @@ M2_W = 200           # Mn.a
 M2_S = 210           # Mn.b
 V1_M2_ENC = 5        # Mn.c
 V1_M2_ENDCAP = 50    # Mn.c1
-NW_ENC_PACT = 310    # NW.c
-NW_S_NACT = 310      # NW.d
 NW_ENC_NTIE = 240    # NW.e
 NW_S_PTIE = 240      # NW.f
-PSD_W = 310          # pSD.a
 PSD_ENC_PACT_NW = 180  # pSD.c
 PSD_ENC_PACT_PW = 30   # pSD.c1
 PSD_S_NACT = 180     # pSD.d
 PSD_S_NACT_NW = 30   # pSD.d1
 PSD_ENC_PGATE = 300  # pSD.i
-PSD_S_NGATE = 300    # pSD.j
 
-# Project drawing choices (each at or above the rule it serves)
-STRAP_W = 220        # Metal1 strap over a contact column: holds a Via1 with V1.c on both sides
-PAD = 300            # poly and Metal1 pad around one contact
-WIRE_M2 = 300        # Metal2 wires
+# Project drawing choices
+STRAP_W = V1 + 2 * V1_M1_ENC    # Metal1 strap over a contact column, wide enough to take a Via1
+PAD = CNT + 2 * CNT_POLY_ENC    # poly and Metal1 pad around one contact
+RING_W = CNT + 2 * CNT_ACT_ENC  # guard-ring Activ and Metal1: one contact with Cnt.c on both sides
 DUMMY_L_MAX = 500    # longest dummy gate (mos.dummy_length)
-RING_W = 300         # guard-ring Activ and Metal1 width: one contact with Cnt.c on both sides
 
 
 def snap(v):

@@ -24,12 +24,26 @@ def cont(cell, x, y):
 
 
 def via1(cell, x, y):
-    """One Via1 cut centred at (x, y) with Metal1 and Metal2 pads that meet V1.c1 and Mn.c1
-    on every side."""
+    """One Via1 cut centred at (x, y). The Metal1 pad runs along y, as wide as a strap (V1.c on
+    its sides, V1.c1 at its ends); the Metal2 pad runs along x, as wide as a wire (Mn.c on its
+    sides, Mn.c1 at its ends)."""
     lay = cell.layout()
     h = T.V1 // 2
     box(cell, layer(lay, "Via1"), x - h, y - h, x + h, y + h)
-    e1 = h + T.V1_ENDCAP
-    box(cell, layer(lay, "Metal1"), x - e1, y - e1, x + e1, y + e1)
-    e2 = h + T.V1_M2_ENDCAP
-    box(cell, layer(lay, "Metal2"), x - e2, y - e2, x + e2, y + e2)
+    side, end = T.STRAP_W // 2, h + T.V1_ENDCAP
+    box(cell, layer(lay, "Metal1"), x - side, y - end, x + side, y + end)
+    side, end = h + T.V1_M2_ENC, h + T.V1_M2_ENDCAP
+    box(cell, layer(lay, "Metal2"), x - end, y - side, x + end, y + side)
+
+
+def via1_row(cell, x1, x2, y):
+    """As many Via1 cuts as fit between x1 and x2 at the rule pitch (V1.b), centred, each with
+    the pads of via1(). Returns the cut centres."""
+    pitch = T.V1 + T.V1_S
+    reach = T.V1 // 2 + max(T.V1_ENDCAP, T.V1_M2_ENDCAP)
+    n = max(1, (x2 - x1 - 2 * reach) // pitch + 1)
+    first = T.snap_down((x1 + x2 - (n - 1) * pitch) // 2)
+    xs = [first + i * pitch for i in range(n)]
+    for x in xs:
+        via1(cell, x, y)
+    return xs

@@ -1,0 +1,59 @@
+"""studies/rule_draw: the cut, the tech.py rewrite and the reading of what caught a cut."""
+from __future__ import annotations
+
+import pytest
+
+from studies.rule_draw import draw
+
+TECH = """DBU_UM = 0.001
+GRID = 5
+LAYERS = {
+    "Activ": (1, 0),
+}
+M1_S = 180           # M1.b
+PAD = CNT + 2 * CNT_POLY_ENC    # poly pad
+"""
+SIGNOFF_CLEAN = "PASS  lvs          2 of 2 items passed, 0 s\nPASS  drc          1 of 1 items passed, 6 s\n"
+GEOMETRY_BASE = "geometry: 34 of 35 constants drawn at exactly their value; not: V1_S\n"
+
+
+def test_drawable_leaves_out_the_units_and_tables():
+    assert draw.drawable(TECH) == ["M1_S", "PAD"]
+
+
+@pytest.mark.parametrize("value,cut", [(180, 135), (10, 5), (5, 0), (30, 20), (300, 225)])
+def test_cut_is_about_a_quarter_and_on_the_grid(value, cut):
+    assert draw.cut_value(value) == cut
+
+
+def test_cut_text_keeps_the_comment():
+    out = draw.cut_text(TECH, "M1_S", 135)
+    assert "M1_S = 135           # M1.b" in out and "M1_S = 180" not in out
+    assert "PAD = 225    # poly pad" in draw.cut_text(TECH, "PAD", 225)
+
+
+def test_cut_text_of_an_unknown_name_fails():
+    with pytest.raises(ValueError, match="NO_SUCH"):
+        draw.cut_text(TECH, "NO_SUCH", 1)
+
+
+def test_verdicts():
+    assert draw.verdict(False, "", [], []) == ["generator"]
+    assert draw.verdict(True, SIGNOFF_CLEAN, ["V1_S"], ["V1_S"]) == []
+    drc_fail = SIGNOFF_CLEAN.replace("PASS  drc", "FAIL  drc")
+    assert draw.verdict(True, drc_fail, ["V1_S"], ["V1_S"]) == ["drc"]
+    assert draw.verdict(True, SIGNOFF_CLEAN, ["ACT_W", "V1_S"], ["V1_S"]) == ["geometry"]
+
+
+def test_signoff_without_a_drc_verdict_is_not_a_survivor():
+    with pytest.raises(ValueError, match="drc"):
+        draw.verdict(True, "PASS  lvs          2 of 2 items passed\n", [], [])
+
+
+def test_geometry_last_line():
+    assert draw.geometry_failures(GEOMETRY_BASE) == ["V1_S"]
+    assert draw.geometry_failures("geometry: 35 of 35 constants drawn at exactly their value\n") == []
+    with pytest.raises(ValueError):
+        draw.geometry_failures("Traceback (most recent call last):\n")
+    with pytest.raises(ValueError):
+        draw.geometry_failures("")

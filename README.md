@@ -40,6 +40,7 @@ file and the field, exit 2, and nothing written.
 
     layout/primitives/   tech.py (layers, rules), mos.py, guard_ring.py, via.py, pin.py
     layout/cells/        dcell.py
+    checks/geometry.py   every tech.py constant drawn at exactly its value (run by make test)
 
 Every device is drawn by `layout/primitives/mos.py`: fingers with contacts and Metal1 straps, a
 shorted dummy gate at each end of each row. No kit PCell and no kit cell is used.
@@ -48,7 +49,8 @@ shorted dummy gate at each end of each row. No kit PCell and no kit cell is used
 
 Built: the delay cell `dcell` (xschem drawing, annotation, netlist, layout), signed off for drc,
 lvs and pex by `signoff run signoff/vco.toml`, and the fault poly_spacing, which signoff's drc
-catches. The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
+catches. Every layout rule constant is drawn at exactly its value in dcell but V1.b, which no cell
+draws yet (regora:layout:V1_S in `signoff/pending`). The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
 (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
 
 Docs: `doc/design-point.md` (the starting sizes and the schematic study that chose them),
@@ -57,4 +59,5 @@ with its severity, its fix and what covers it), `doc/ci.md` (the time of .ci/run
 
 Studies (not gating CI): `studies/design_point` (ring candidates at five PVT points),
 `studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),
-`studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps).
+`studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps), `studies/rule_draw`
+(layout rule constants cut one at a time, and what catches each cut).

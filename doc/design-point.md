@@ -209,10 +209,11 @@ The 20 ps step is within 0.5 % of 5 ps at the fastest point of the chosen design
   output, layout and extraction, phase noise.
 - The diode load is at the kit's minimum finger width (0.15 um) with l = 2.0 um; its mismatch is
   not known here.
-- Drawn area: the dcell of this design point is 246.62 um² (`signoff run signoff/vco.toml`, lvs
-  figure dcell.area_um2, 2026-12-25), so five cells take about 1233 um² of the ring's 2500 um²
-  before the links are routed.
-- Extracted wiring: the same run's extracted dcell has 5.15 fF on outp and 6.74 fF on outn
+- Drawn area: the dcell of this design point is 218.63 um² (`signoff run signoff/vco.toml` in
+  `make test`, lvs figure dcell.area_um2, with the layout rules drawn to exactly; 246.62 um²
+  before that), so five cells take about 1093 um² of the ring's 2500 um² before the links are
+  routed.
+- Extracted wiring: the same run's extracted dcell has 5.07 fF on outp and 6.50 fF on outn
   inside the cell alone (doc/layout.md), against the study's 2 fF a node. G4 (4 fF a node)
   already takes fmax at ss 1.08 V 125 °C to 496 MHz, so the starting point is expected to miss
   fmax there once the ring is extracted. The extracted ring is timed and measured in the ring

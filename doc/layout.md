@@ -9,9 +9,9 @@
 | file | draws |
 |---|---|
 | tech.py | layer numbers (the kit's layer properties) and the rules drawn to, each named by its rule in the "SG13G2 Layout Rules" |
-| mos.py | one device: a row of nf fingers, a contacted diffusion between each pair, a Metal1 strap on every diffusion, a dummy gate at each end, a GatPoly gate bar with one contacted pad |
+| mos.py | one device: a row of nf fingers, a contacted diffusion between each pair, a Metal1 strap on every diffusion, a dummy gate at each end, a GatPoly gate bar with one contacted pad, pSD for a PMOS |
 | guard_ring.py | a closed ring one contact wide: p+ (Activ in pSD) tied to VSS, or n+ in NWell tied to VDD, the NWell covering the ring and all inside it |
-| via.py | rectangles on the 5 nm grid, Cont, Via1 with its Metal1 and Metal2 pads |
+| via.py | rectangles on the 5 nm grid, Cont, one Via1 with its Metal1 and Metal2 pads, a row of Via1 at the V1.b pitch |
 | pin.py | a pin shape and a text label on Metal1 or Metal2 in the top cell |
 
 The device row, left to right: outer diffusion, dummy, S, g1, D, g2, S, ..., dummy, outer
@@ -24,13 +24,44 @@ shorted dummy, which LVS drops. A finger narrower than one contact with Cnt.c on
 A pad on the right is drawn as the left-hand picture mirrored in x, so the pad always sits over a
 source diffusion whose strap runs away from it.
 
+A PMOS gets its pSD 0.18 um beyond the Activ's ends (pSD.c) and 0.30 um beyond its long edges,
+where the gates end (pSD.i). Metal1 straps are 0.21 um wide, so a Via1 sits in a strap with
+exactly V1.c on its sides. Metal2 wires are the minimum 0.20 um, so a Via1 on a wire has exactly
+Mn.c on its sides, and the via's own pads give both metals their end caps.
+
+## Rule constants
+
+Every constant of tech.py is drawn at exactly its value somewhere in the built cells, so a wrong
+value shows up as a drawn shape. A value cut below its rule is then a drc violation, and a check
+value such as Act.a (which only bounds what the generator accepts) no longer matches the
+narrowest Activ drawn. `checks/geometry.py` measures this on the GDS of the kit-minimum case
+(`tests/cases/designs/kit_minimum.yaml`) and of `designs/vco.yaml`: for each constant it finds the
+shape pairs the constant governs (Metal1 to Metal1 for M1.b, pSD to N+ Activ in the substrate for
+pSD.d, a cut's sides in its metal for V1.c and V1.c1, and so on), takes the least distance over
+both cells and holds it equal to the constant. `tests/test_geometry.py` runs it in `make test`,
+with every constant moved one grid step up and down, which must fail.
+
+Rules that the generators always clear with margin have no constant, because nothing is drawn to
+them: Act.c (a contacted diffusion is 0.34 um, beyond the 0.23 um extension), M1.a (the narrowest
+Metal1 is a strap), NW.c and NW.d (the PMOS sit inside their n+ ring, the NMOS inside the p+ ring),
+pSD.a (the p+ ring's pSD is 0.36 um wide) and pSD.j (NMOS gates sit at least 0.55 um from the p+
+ring's pSD). The kit's drc still checks all of them.
+
+One constant is not drawn exactly yet. V1.b (V1_S): every Via1 of dcell at `designs/vco.yaml` is a
+single cut, so the least Via1 spacing is 0.38 um. Where drain straps of one net share a Metal1 bar,
+`_track_vias` puts a row of cuts at the V1.b pitch (0.22 um apart in the layout sweep's
+odd_fingers case), but no signed-off cell has such a bar. It stands in `signoff/pending` as
+regora:layout:V1_S, and its geometry case is a listed miss.
+
 ## Floor plan of dcell
 
     n+ ring in NWell (VDD)
         VDD bar
-        MP1 | MP3 | MP4 | MP2      sources up; gates of MP1, MP2 on the vctrl line (Metal2);
-                                   MP3, MP4 gates joined to their drains in Metal1 (diode loads)
+        MP1 | MP2                  loads, sources up; gates on the vctrl line (Metal2)
+        vctrl line (Metal2)
         tracks outn, outp (Metal2)
+        MP3 | MP4                  diode loads, gates joined to their drains in Metal1
+        VDD bar
     p+ ring (VSS)
         tracks outp, outn (Metal2)
         MN1 | MN2                  gates inp (pad left), inn (pad right); sources to the tail bar
@@ -38,6 +69,12 @@ source diffusion whose strap runs away from it.
         MN0                        gate vbn; drains up into the tail bar; sources to the VSS bar
         VSS bar
     outp joins its two tracks on the left, outn on the right, in Metal2 across the rings.
+
+Devices in a row stand Act.b (0.21 um) apart, Activ to Activ. Each ring's inner Activ edge is
+0.21 um from the devices it holds: for the p+ ring that puts its pSD exactly pSD.d from the NMOS
+Activ, for the n+ ring it puts the PMOS pSD exactly pSD.d1 from the ring's Activ. The two rings
+are 0.48 um apart, so the NWell edge is exactly NW.f from the p+ ring. Both rings take the width
+of the wider group. Metal2 tracks are on a 0.41 um pitch (Mn.a plus Mn.b).
 
 Pins: inp, vbn, vctrl, outp on the left edge (Metal2); inn, outn on the right edge (Metal2);
 VDD on the n+ ring, VSS on the p+ ring (Metal1). The NMOS bulk is the substrate, tied to VSS by
@@ -47,15 +84,17 @@ the p+ ring: one substrate net.
 
 | run | what | result |
 |---|---|---|
-| `signoff run signoff/vco.toml` on designs/vco.yaml (candidate G: pair 4.0/0.13 um nf 2, loads 1.6/0.5 um nf 2, diodes 0.3/2.0 um nf 2, tail 4.0/0.5 um nf 4) | drc, lvs, pex of dcell | drc no violation; lvs 7 devices and 8 ports match; pex 19.5 fF of wiring, 193 resistors; area 246.62 um² (17.9 um × 13.8 um) |
+| `signoff run signoff/vco.toml` on designs/vco.yaml (candidate G: pair 4.0/0.13 um nf 2, loads 1.6/0.5 um nf 2, diodes 0.3/2.0 um nf 2, tail 4.0/0.5 um nf 4), in `make test` at the commit that adds this table | drc, lvs, pex of dcell | drc no violation; lvs 7 devices and 8 ports match; pex 19.21 fF of wiring, 194 resistors; area 218.63 um² |
 | same run | the fault poly_spacing (tests/faults/poly_spacing.patch: gate bar 140 nm from the dummy ends) | caught by drc, dcell/Gat.b, 7 markers |
+| `.venv/bin/python checks/geometry.py` on the kit-minimum and designs/vco.yaml GDS | every tech.py constant drawn exactly | 34 of 35; V1_S not drawn (least Via1 spacing 0.38 um) |
 | `bash studies/layout_sweep/sweep.sh` | the generator at six more design points, each through xschem, `make gds` and `signoff run --only drc,lvs,pex` | all pass; studies/layout_sweep/README.md |
+| `.venv/bin/python studies/rule_draw/draw.py 9109` | 14 constants drawn at random, each cut by about a quarter | all 14 caught; studies/rule_draw/README.md |
 
 Wiring capacitance of the extracted dcell (build/signoff/vco/netlists/dcell.spice of the same
-run, every capacitor on a net's pieces summed): outn 6.74 fF, outp 5.15 fF, vctrl 3.73 fF,
-tail 2.93 fF, inn 2.27 fF, vbn 2.00 fF, inp 1.22 fF. The outputs carry most: each runs along a
-Metal2 track in both rings and up a Metal2 column outside them. The links between cells (the
-ring) add to this.
+run, every capacitor on a net's pieces summed): VDD 7.60 fF, outn 6.50 fF, outp 5.07 fF, vctrl
+3.75 fF, tail 2.87 fF, inn 2.20 fF, vbn 1.96 fF, inp 1.24 fF. The outputs carry most of the signal
+wiring: each runs along a Metal2 track in both rings and up a Metal2 column outside them. The
+links between cells (the ring) add to this.
 
 The density rules are not run on dcell (signoff runs them only on a cell marked
 `density = true`, a finished tile) and the antenna rules are not run by signoff.
