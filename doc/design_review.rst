@@ -119,8 +119,8 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - Max step 20 ps (checked once against 5 ps on the extracted netlist), windows sized per
        point, a duty search of at most 4 runs, budgets reset from one timed extracted tune point,
        and .ci/run within 60 min on 2 cores, measured (Regora: architecture, section 12).
-     - The CI time notes record .ci/run from a fresh clone at this stage, 74 s on 2 cores for main
-       at 28533d7 (``env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run``), SIGNOFF OPEN. No
+     - The CI time notes record .ci/run from a fresh clone at this stage, 73 s on 2 cores for main
+       at df57085 (``env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run``), SIGNOFF OPEN. No
        bench of the specification runs in it yet, so it says little about this finding. The
        extracted tune point that resets the budgets is not run yet
        (``regora:budget:extracted_rate``).
@@ -347,8 +347,8 @@ gives the same one in every row.
        the strictness are unchanged, and the search holds every step at least 3 % apart. A falling
        sense lost the slow end in the probe (348 MHz at ff 1.32 V 125 °C).
      - The new wording was copied into the lock copy at commit f9a5478, and the lock check of
-       ``signoff run signoff/vco.toml`` compares the copy. The tune bench that prints monotonic is
-       not built yet (``vco:spec:monotonic``).
+       ``signoff run signoff/vco.toml`` passes on it (``make test`` at df57085, lock 3 of 3). The
+       tune bench that prints monotonic is not built yet (``vco:spec:monotonic``).
    * - 3
      - Pushing fails where 400 MHz meets the change of mode. At tt the change from the
        current-starved to the small-swing mode sat near 400 MHz in the reviewer's runs. At vctrl
@@ -368,3 +368,45 @@ gives the same one in every row.
      - vr is held within 2 % of vctrl over the range at every pairing by the search, and the model
        takes vr from the OTA's operating point (Regora: architecture, section 4, OTA headroom).
      - Not built yet (``regora:cell:ctrl``, ``regora:model``, ``regora:search``).
+
+Review of the first landing
+---------------------------
+
+The delay cell's landing was reviewed once it was in, with a draw of cut layout constants
+(seeds 7702 and 7703) and a search of the layout code at commit 1e0da27.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The lock copy still worded monotonic for a falling f, while the lock had moved to "moves
+       strictly one way, in the sense the datasheet states".
+     - high
+     - The lock is copied in again; the limit is unchanged.
+     - ``signoff run signoff/vco.toml``, lock 3 of 3 (``make test`` at df57085).
+   * - 2
+     - Layout rule constants that no drawn shape tested. Of 40 constants in tech.py, 17 were read
+       by no generator, and V1_S survived the review's draw because no cell places two Via1 cuts
+       at the rule's spacing. A wrong value in any of them would change nothing and nothing would
+       catch it.
+     - high
+     - Every constant is drawn at exactly its value in a built cell or removed (eight rules that
+       the generators clear with margin). Devices in a row, the guard rings and the Metal2 wires
+       now sit at their rules, and shared drain bars take Via1 rows at the V1.b pitch.
+     - ``checks/geometry.py`` in ``make test`` on the kit-minimum case and designs/vco.yaml, each
+       constant moved one grid step up and down must fail: 34 of 35 constants drawn exactly.
+       ``studies/rule_draw/draw.py 9109``: 14 of 14 cuts caught; ``--all``: 32 of 33. V1_S is not
+       drawn by any signed-off cell (``regora:layout:V1_S``), and DUMMY_L_MAX cut to 400 nm
+       survives as a drawing choice (``regora:layout:DUMMY_L_MAX``).
+   * - 3
+     - The review table lived in docs/design-review.md, with no severity, where the
+       specification keeps it in doc/design_review.rst.
+     - low
+     - The documents moved to doc/, and this table took its place with a severity on every row.
+     - This document.

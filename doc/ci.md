@@ -1,12 +1,13 @@
 # CI time
 
-`.ci/run` installs what the tests use and runs `make test`: pytest (159 tests: design point
-loader, annotation and netlist, layout inputs, the two studies' measures with their ngspice
-comparisons), then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell, the spec rows,
-the fault poly_spacing).
+`.ci/run` installs what the tests use and runs `make test`: pytest (289 tests: design point
+loader, annotation and netlist, layout inputs, the layout rule constants against the built GDS,
+the studies' measures with their ngspice comparisons), then `signoff run signoff/vco.toml` (lock,
+drc, lvs, pex of dcell, the spec rows, the fault poly_spacing).
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at df57085, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 73 s | 20.3 s | 288 passed, 1 listed miss (V1_S); SIGNOFF OPEN, only pending rows failing |
 | fresh clone of main at 28533d7, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 74 s | 14.2 s | 159 passed; SIGNOFF OPEN, only pending rows failing |
 | fresh clone at 23fd9b8, the same command without taskset, 2026-12-25 | 8 | 46 s | 3.2 s (48 tests then) | SIGNOFF OPEN |
 
