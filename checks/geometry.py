@@ -130,8 +130,8 @@ def cut_sides(metal, cut):
 
 
 def cut_enclosures(metal, cuts):
-    """(least side, endcap) of every cut covered by metal. The endcap of a cut is the better of
-    its two opposite pairs, as V1.c1 and M1.c1 read."""
+    """(least side, end cap, sides) of every cut that metal covers; an uncovered cut is left to
+    drc. The end cap of a cut is the better of its two opposite pairs, as V1.c1 and M1.c1 read."""
     out = []
     for poly in cuts.each():
         cut = poly.bbox()

@@ -147,10 +147,18 @@ def small_layout():
 
 def test_cut_sides_by_hand():
     # a 160 nm cut in a Metal1 box 10 nm off on the left, 50 on the right, 25 below, flush on top
-    ly, top = small_layout()
     m1 = db.Region([db.Box(-10, -25, 210, 160)])
     sides = geometry.cut_sides(m1, db.Box(0, 0, 160, 160))
     assert sides == {"left": 10, "right": 50, "bottom": 25, "top": 0}
+    enc = geometry.cut_enclosures(m1, db.Region(db.Box(0, 0, 160, 160)))
+    assert [(e[0], e[1]) for e in enc] == [(0, 10)]
+
+
+def test_endcap_taken_from_either_pair():
+    # the same cut turned a quarter: the end cap now comes from the bottom and top pair
+    m1 = db.Region([db.Box(0, -10, 185, 210)])
+    sides = geometry.cut_sides(m1, db.Box(0, 0, 160, 160))
+    assert sides == {"left": 0, "right": 25, "bottom": 10, "top": 50}
     enc = geometry.cut_enclosures(m1, db.Region(db.Box(0, 0, 160, 160)))
     assert [(e[0], e[1]) for e in enc] == [(0, 10)]
 
