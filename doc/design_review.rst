@@ -372,8 +372,8 @@ gives the same one in every row.
 Review of the first landing
 ---------------------------
 
-The delay cell's landing was reviewed once it was in, with a draw of cut layout constants
-(seeds 7702 and 7703) and a search of the layout code at commit 1e0da27.
+After the delay cell landed, a draw of cut layout constants (seeds 7702 and 7703) and a search
+of the layout code at commit 1e0da27 found the three cases below.
 
 .. list-table::
    :header-rows: 1
