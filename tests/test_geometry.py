@@ -70,8 +70,12 @@ def moved(name, value, sign):
 
 
 @pytest.mark.parametrize("sign", [1, -1])
-@pytest.mark.parametrize("name", all_constants())
+@pytest.mark.parametrize("name", [
+    pytest.param(n, marks=pytest.mark.xfail(strict=True, reason=MISSES[n])) if n in MISSES else n
+    for n in all_constants()])
 def test_constant_moved_one_step_fails(name, sign, constants, cells):
+    # only a constant that holds unmoved can show that a one-step move is seen
+    assert rows_by_name(constants, cells)[name][5]
     copy = dict(constants)
     copy[name] = moved(name, constants[name], sign)
     assert not rows_by_name(copy, cells)[name][5]
