@@ -4,7 +4,7 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 DESIGN  ?= designs/vco.yaml
 GDS_DIR ?= build/gds
-CELLS   := dcell
+CELLS   := dcell ring
 export OMP_NUM_THREADS := 1
 export PDK := ihp-sg13g2
 # the package and layout scripts of this tree, also in a copy that signoff plants a fault in

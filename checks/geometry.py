@@ -153,6 +153,21 @@ def least_endcap(metal, cuts):
     return min((x[1] for x in e), default=None)
 
 
+def upper_vias(cell, measure):
+    """measure() over every metal and cut pair of Via2 and Via3, least of those found."""
+    r = cell.regions
+    found = [measure(r[metal], r[cut]) for metal, cut in (
+        ("Metal2", "Via2"), ("Metal3", "Via2"), ("Metal3", "Via3"), ("Metal4", "Via3"))]
+    found = [f for f in found if f is not None]
+    return min(found) if found else None
+
+
+def least_area(cell, names):
+    """Least area of a merged polygon on any of the layers named."""
+    areas = [p.area() for n in names for p in cell.regions[n].each()]
+    return min(areas) if areas else None
+
+
 def pad_across(cell):
     """Narrowest poly pad around a contact: the contact plus its enclosure on the two sides of
     the pad's narrow direction."""
@@ -229,6 +244,10 @@ MEASURES = {
     "M2_S": ("Mn.b", lambda c: space(c.regions["Metal2"])),
     "V1_M2_ENC": ("Mn.c", lambda c: least_side(c.regions["Metal2"], c.regions["Via1"])),
     "V1_M2_ENDCAP": ("Mn.c1", lambda c: least_endcap(c.regions["Metal2"], c.regions["Via1"])),
+    "VN": ("Vn.a", lambda c: width(c.regions["Via2"] + c.regions["Via3"])),
+    "VN_ENC": ("Vn.c, Mn.c", lambda c: upper_vias(c, least_side)),
+    "VN_ENDCAP": ("Vn.c1, Mn.c1", lambda c: upper_vias(c, least_endcap)),
+    "MN_AREA": ("Mn.d", lambda c: least_area(c, ("Metal2", "Metal3", "Metal4"))),
     "NW_ENC_NTIE": ("NW.e", lambda c: enclosure(c.regions["NWell"], c.nact_nw)),
     "NW_S_PTIE": ("NW.f", lambda c: separation(c.regions["NWell"], c.pact_pw)),
     "PSD_ENC_PACT_NW": ("pSD.c", lambda c: enclosure(c.regions["pSD"], c.pact_nw)),

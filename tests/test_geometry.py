@@ -1,5 +1,5 @@
 """checks/geometry.py: every tech.py constant drawn at exactly its value, on the kit-minimum
-design point and on designs/vco.yaml, and the check's own short cases."""
+design point and on designs/vco.yaml (dcell and ring), and the check's own short cases."""
 from __future__ import annotations
 
 import os
@@ -31,6 +31,8 @@ def built(tmp_path_factory):
     for name, design_path in DESIGNS.items():
         cli.main(["layout", design_path, "--out", str(out / name), "--cells", "dcell"])
         paths.append(str(out / name / "dcell.gds"))
+    cli.main(["layout", DESIGNS["vco"], "--out", str(out / "vco"), "--cells", "ring"])
+    paths.append(str(out / "vco" / "ring.gds"))
     return paths
 
 
@@ -83,10 +85,11 @@ def test_constant_moved_one_step_fails(name, sign, constants, cells):
 
 def test_least_over_cells_in_either_order(constants, cells):
     # kit minimum: Cnt.f 140 nm beside its dog-bones; vco: 110 nm on plain fingers
-    a = rows_by_name(constants, cells)["CNT_GATE_S"]
-    b = rows_by_name(constants, cells[::-1])["CNT_GATE_S"]
+    dcells = cells[:2]
+    a = rows_by_name(constants, dcells)["CNT_GATE_S"]
+    b = rows_by_name(constants, dcells[::-1])["CNT_GATE_S"]
     assert a[3] == b[3] == 110 and a[4] == b[4] == cells[1].path
-    assert [c.measure("CNT_GATE_S") for c in cells] == [140, 110]
+    assert [c.measure("CNT_GATE_S") for c in dcells] == [140, 110]
 
 
 def test_kit_minimum_against_its_design_point(cells):

@@ -13,7 +13,8 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "designs")
-PORTS = {"inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS"}
+PORTS = {"dcell": {"inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS"},
+         "ring": {"outp", "outn", "vctrl", "vbn", "VDD", "VSS"}}
 
 
 def make_gds(design_path, out_dir):
@@ -46,19 +47,31 @@ def test_kit_minimum_is_drawn(tmp_path):
     out = tmp_path / "gds"
     r = make_gds(os.path.join(CASES, "kit_minimum.yaml"), out)
     assert r.returncode == 0, r.stderr
-    assert os.listdir(out) == ["dcell.gds"]
+    assert sorted(os.listdir(out)) == ["dcell.gds", "ring.gds"]
+    for name, ports in PORTS.items():
+        ly = db.Layout()
+        ly.read(str(out / f"{name}.gds"))
+        top = ly.top_cell()
+        assert top.name == name
+        labels = set()
+        for li in ly.layer_indexes():
+            info = ly.get_info(li)
+            if info.datatype == 25:
+                for s in top.shapes(li).each():
+                    if s.is_text():
+                        labels.add(s.text_string)
+        assert labels == ports, name
+
+
+def test_ring_places_five_cells_mirrored_after_crossed_links(tmp_path):
+    out = tmp_path / "gds"
+    assert make_gds(os.path.join(ROOT, "designs", "vco.yaml"), out).returncode == 0
     ly = db.Layout()
-    ly.read(str(out / "dcell.gds"))
-    top = ly.top_cell()
-    assert top.name == "dcell"
-    labels = set()
-    for li in ly.layer_indexes():
-        info = ly.get_info(li)
-        if info.datatype == 25:
-            for s in top.shapes(li).each():
-                if s.is_text():
-                    labels.add(s.text_string)
-    assert labels == PORTS
+    ly.read(str(out / "ring.gds"))
+    placed = sorted((i.trans.disp.x, i.trans.is_mirror()) for i in ly.top_cell().each_inst())
+    assert [ly.cell(i.cell_index).name for i in ly.top_cell().each_inst()] == ["dcell"] * 5
+    # cells 1 to 5 left to right; links 1-2 and 3-4 crossed, 5-1 closes the loop
+    assert [m for _x, m in placed] == [False, True, True, False, False]
 
 
 def test_layout_is_repeatable(tmp_path):
@@ -66,8 +79,8 @@ def test_layout_is_repeatable(tmp_path):
     a, b = tmp_path / "a", tmp_path / "b"
     for d in (a, b):
         assert make_gds(os.path.join(ROOT, "designs", "vco.yaml"), d).returncode == 0
-    la, lb = db.Layout(), db.Layout()
-    la.read(str(a / "dcell.gds"))
-    lb.read(str(b / "dcell.gds"))
-    diff = db.LayoutDiff()
-    assert diff.compare(la, lb), "two builds of designs/vco.yaml differ"
+    for name in PORTS:
+        la, lb = db.Layout(), db.Layout()
+        la.read(str(a / f"{name}.gds"))
+        lb.read(str(b / f"{name}.gds"))
+        assert db.LayoutDiff().compare(la, lb), f"two builds of {name} from designs/vco.yaml differ"

@@ -49,9 +49,9 @@ grep -q "^\.subckt $cell " "$raw" || { echo "$me: netlist of $cell has no '.subc
 grep -q '^\.ends' "$raw" || { echo "$me: netlist of $cell has no '.ends'" >&2; exit 1; }
 
 # The committed file is reproducible byte for byte: a fixed header, and xschem's
-# sch_path comment (an absolute path) left out.
+# sch_path and sym_path comments (absolute paths) left out.
 body=$work/body.spice
-grep -v '^\*\* sch_path:' "$raw" >"$body"
+grep -vE '^\*\* s(ch|ym)_path:' "$raw" >"$body"
 if grep -nE '(^|[[:space:]=])/' "$body" >&2; then
   echo "$me: netlist of $cell still holds an absolute path (lines above)" >&2
   exit 1

@@ -20,6 +20,14 @@ LAYERS = {
     "Metal2.text": (10, 25),
     "pSD": (14, 0),
     "Via1": (19, 0),
+    "Via2": (29, 0),
+    "Metal3": (30, 0),
+    "Metal3.pin": (30, 2),
+    "Metal3.text": (30, 25),
+    "Via3": (49, 0),
+    "Metal4": (50, 0),
+    "Metal4.pin": (50, 2),
+    "Metal4.text": (50, 25),
     "NWell": (31, 0),
 }
 
@@ -46,6 +54,10 @@ M2_W = 200           # Mn.a
 M2_S = 210           # Mn.b
 V1_M2_ENC = 5        # Mn.c
 V1_M2_ENDCAP = 50    # Mn.c1
+VN = 190             # Vn.a  Via2, Via3
+VN_ENC = 5           # Vn.c, Mn.c  metal on either side of Via2, Via3
+VN_ENDCAP = 50       # Vn.c1, Mn.c1
+MN_AREA = 144000     # Mn.d  nm2, Metal2 to Metal5
 NW_ENC_NTIE = 240    # NW.e
 NW_S_PTIE = 240      # NW.f
 PSD_ENC_PACT_NW = 180  # pSD.c

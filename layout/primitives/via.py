@@ -47,3 +47,17 @@ def via1_row(cell, x1, x2, y):
     for x in xs:
         via1(cell, x, y)
     return xs
+
+
+def via_up(cell, n, x, y, lower_along="x", upper_along="y"):
+    """One Via2 (n = 2) or Via3 (n = 3) cut centred at (x, y). Each pad is as wide as a wire
+    across its run (Vn.c, Mn.c) and reaches Vn.c1 or Mn.c1 past the cut along it."""
+    lay = cell.layout()
+    h = T.VN // 2
+    box(cell, layer(lay, f"Via{n}"), x - h, y - h, x + h, y + h)
+    side, end = h + T.VN_ENC, h + T.VN_ENDCAP
+    for metal, along in ((f"Metal{n}", lower_along), (f"Metal{n + 1}", upper_along)):
+        if along == "x":
+            box(cell, layer(lay, metal), x - end, y - side, x + end, y + side)
+        else:
+            box(cell, layer(lay, metal), x - side, y - end, x + side, y + end)
