@@ -1,0 +1,2 @@
+* netcap case: a negative capacitance
+C0 a VSS -1f
