@@ -37,6 +37,12 @@ netlist: annotate
 gds: venv
 	$(BIN)/regora layout $(DESIGN) --out $(GDS_DIR) --cells $(CELLS)
 
+# The kit's KLayout LVS deck on one cell; it fails on a mismatch, which run_lvs.py alone does not.
+CELL ?= dcell
+.PHONY: lvs-klayout
+lvs-klayout: venv
+	$(BIN)/python -m checks.klayout_lvs $(CELL)
+
 pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
@@ -48,3 +54,4 @@ test: venv gds pending
 	mkdir -p "$(HOME)/.xschem"
 	$(BIN)/python -m pytest -q
 	signoff run signoff/vco.toml
+	status=0; for c in $(CELLS); do $(BIN)/python -m checks.klayout_lvs $$c || status=1; done; exit $$status

@@ -19,5 +19,7 @@ XMP2 outn vctrl VDD VDD sg13_lv_pmos w=1.6u l=0.5u ng=2 m=1
 XMP3 outp outp VDD VDD sg13_lv_pmos w=0.3u l=2u ng=2 m=1
 XMP4 outn outn VDD VDD sg13_lv_pmos w=0.3u l=2u ng=2 m=1
 XMN0 tail vbn VSS VSS sg13_lv_nmos w=4u l=0.5u ng=4 m=1
+XMD1 tail tail tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
+XMD2 tail tail tail VSS sg13_lv_nmos w=4u l=0.13u ng=2 m=1
 .ends
 

@@ -13,7 +13,7 @@ import sys
 
 import pytest
 
-from regora import design
+from regora import annotate, design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "designs")
@@ -29,7 +29,10 @@ DEVICES = {
     "MP3": ("outp", "outp", "VDD", "VDD", "sg13_lv_pmos", "diode"),
     "MP4": ("outn", "outn", "VDD", "VDD", "sg13_lv_pmos", "diode"),
     "MN0": ("tail", "vbn", "VSS", "VSS", "sg13_lv_nmos", "tail"),
+    "MD1": ("tail", "tail", "tail", "VSS", "sg13_lv_nmos", "pair"),
+    "MD2": ("tail", "tail", "tail", "VSS", "sg13_lv_nmos", "pair"),
 }
+DUMMIES = {"MD1", "MD2"}
 
 
 @pytest.fixture
@@ -147,11 +150,15 @@ def test_vco_design_point_reaches_the_netlist(work):
     for name, (dn, gn, sn, bn, model, group) in DEVICES.items():
         nodes, mdl, p = got[name]
         dev = d.groups[group]
+        w, l, nf = dev.w, dev.l, dev.nf
+        if name in DUMMIES:
+            # two end dummies of the 2-finger pair device, each one 2 um finger, L as the pair's
+            w, l, nf = 4.0, 0.13, 2
         assert nodes == (dn, gn, sn, bn), name
         assert mdl == model, name
-        assert um(p["w"]) == pytest.approx(dev.w, abs=1e-9), name
-        assert um(p["l"]) == pytest.approx(dev.l, abs=1e-9), name
-        assert int(p["ng"]) == dev.nf, name
+        assert um(p["w"]) == pytest.approx(w, abs=1e-9), name
+        assert um(p["l"]) == pytest.approx(l, abs=1e-9), name
+        assert int(p["ng"]) == nf, name
         assert p["m"] == "1", name
 
 
@@ -186,3 +193,20 @@ def test_netlist_fails_on_a_missing_cell(work):
     assert r.returncode != 0
     assert "nocell" in r.stderr
     assert not (work / "netlist").exists()
+
+
+@pytest.mark.parametrize("nf,l,ng,w,dummy_l", [
+    (2, 0.13, 2, 2.0, 0.13),     # both row ends are sources
+    (3, 0.13, 1, 1.0, 0.13),     # one end is a drain: its dummy is not on tail
+    (2, 0.5, 2, 2.0, 0.5),       # at the dummy length cap
+    (2, 0.505, 2, 2.0, 0.5),     # just past it
+])
+def test_pair_dummies_as_drawn(tmp_path, nf, l, ng, w, dummy_l):
+    text = open(VCO).read().replace("pair:  {w: 4.0, l: 0.13, nf: 2}",
+                                    f"pair:  {{w: {nf * 1.0}, l: {l}, nf: {nf}}}")
+    assert f"nf: {nf}" in text
+    path = tmp_path / "point.yaml"
+    path.write_text(text)
+    got = annotate.sizes(design.load(str(path)))
+    for name in DUMMIES:
+        assert got[name] == {"w": f"{w:g}u", "l": f"{dummy_l:g}u", "ng": str(ng), "m": "1"}

@@ -9,6 +9,8 @@ T {MN1, MN2: pair, gates inp, inn, drains outn, outp, sources tail
 MP1, MP2: triode loads, gates vctrl
 MP3, MP4: diode loads beside MP1, MP2
 MN0: tail source, gate vbn
+MD1, MD2: the end dummies of MN1 and MN2 as drawn (gate, drain and source on tail), so that
+LVS finds them in the schematic too
 Sizes are written by regora annotate from the design point.} -480 -450 0 0 0.25 0.25 {}
 N -360 -300 -160 -300 {lab=VDD}
 N -160 -300 160 -300 {lab=VDD}
@@ -77,3 +79,13 @@ C {devices/lab_pin.sym} -80 0 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 120 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 60 3 0 {name=l8 sig_type=std_logic lab=tail}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MD1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 360 270 2 0 {name=l21 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 320 300 0 0 {name=l22 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 360 330 2 0 {name=l23 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 360 300 2 0 {name=l24 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 560 270 2 0 {name=l25 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 520 300 0 0 {name=l26 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 560 330 2 0 {name=l27 sig_type=std_logic lab=tail}
+C {devices/lab_pin.sym} 560 300 2 0 {name=l28 sig_type=std_logic lab=VSS}

@@ -11,8 +11,10 @@ Local frame (NMOS as drawn; a PMOS row is the same picture mirrored, sources to 
 Inner diffusions alternate S, D, S, ... from the left. Each outer diffusion is tied to its
 neighbour. A dummy beside a source has its gate on a poly head under the source bar; a dummy
 beside a drain (odd nf, the right end) has its gate on a head above the Activ joined to the drain
-straps. Every dummy thus has drain, source and gate on one net: a shorted dummy, which LVS
-drops. A pad on the right is the same picture mirrored in x. Narrow fingers (under one contact
+straps. Every dummy thus has drain, source and gate on one net. Where that net is also the
+bulk (a source on VSS or VDD) LVS drops the dummy; elsewhere (the pair's dummies on tail, any
+dummy beside a drain) the kit's KLayout deck keeps it as a device, so the schematic must hold it
+(MD1, MD2 in xschem/dcell.sch). A pad on the right is the same picture mirrored in x. Narrow fingers (under one contact
 with Cnt.c on both sides) widen the Activ around each contact (a dog-bone), 70 nm clear of the
 gates (Gat.d). Dummy gates are as long as the device's, up to 0.5 um (dummy_length).
 """

@@ -2,7 +2,8 @@
 
 xschem/dcell.sch draws the cell with the kit's sg13_lv_nmos and sg13_lv_pmos symbols. Each
 instance gets w (total width), l, ng (the design's nf) and m=1 from its device group:
-pair -> MN1, MN2; load -> MP1, MP2; diode -> MP3, MP4; tail -> MN0. Sizes are written in um,
+pair -> MN1, MN2; load -> MP1, MP2; diode -> MP3, MP4; tail -> MN0; the pair's end dummies -> MD1,
+MD2 (see dummies()). Sizes are written in um,
 rounded to the kit's 0.005 um grid, as `w=2u l=0.13u ng=2 m=1`.
 
 Every check runs before anything is written; the drawing is written to a temporary name and
@@ -12,8 +13,15 @@ from __future__ import annotations
 
 import os
 import re
+import sys
 
 from regora import design
+
+# the layout's cap on dummy gate length, read from the layout's own rules
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+if ROOT not in sys.path:
+    sys.path.insert(0, ROOT)
+from layout.primitives.tech import DUMMY_L_MAX  # noqa: E402
 
 CELL = "dcell"
 SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym"}
@@ -71,10 +79,26 @@ def _instances(text: str, sch: str) -> dict:
     return found
 
 
+def dummies(d: design.Design) -> dict:
+    """The pair's end dummies as the layout draws them: instance -> (kind, group, w, l, ng).
+
+    Each pair device has a dummy gate at both row ends with gate, drain and source on tail and
+    its bulk on VSS, which the kit's KLayout LVS keeps as a device. With an odd finger count one
+    end is a drain, and that dummy sits on the output instead; the drawing has no instance for
+    it, so such a design does not match in that LVS."""
+    pair = d.groups["pair"]
+    ends = 2 if pair.nf % 2 == 0 else 1
+    l_um = min(pair.l, DUMMY_L_MAX / 1000)
+    return {name: ("nmos", "pair", ends * pair.w / pair.nf, l_um, ends) for name in ("MD1", "MD2")}
+
+
 def sizes(d: design.Design) -> dict:
     """Instance name -> {w, l, ng, m} as written into the drawing."""
-    return {name: {"w": _um(dev.w), "l": _um(dev.l), "ng": str(dev.nf), "m": "1"}
-            for name, _kind, _group, dev in d.devices()}
+    out = {name: {"w": _um(dev.w), "l": _um(dev.l), "ng": str(dev.nf), "m": "1"}
+           for name, _kind, _group, dev in d.devices()}
+    for name, (_kind, _group, w, l, ng) in dummies(d).items():
+        out[name] = {"w": _um(w), "l": _um(l), "ng": str(ng), "m": "1"}
+    return out
 
 
 def annotate(d: design.Design, xschem_dir: str) -> list[str]:
@@ -90,7 +114,9 @@ def annotate(d: design.Design, xschem_dir: str) -> list[str]:
         text = fh.read()
     found = _instances(text, sch)
     new_attrs = {}
-    for name, kind, group, _dev in d.devices():
+    drawn = [(name, kind, group) for name, kind, group, _dev in d.devices()]
+    drawn += [(name, kind, group) for name, (kind, group, *_size) in dummies(d).items()]
+    for name, kind, group in drawn:
         if name not in found:
             raise design.DesignError(f"{sch}: {name}: instance not in the drawing "
                                      f"(device group dcell.{group})")

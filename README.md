@@ -28,9 +28,10 @@ empty HOME.
 ## Steps one by one
 
     .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch
-    make netlist                                   # xschem -> netlist/dcell.spice (committed)
-    .venv/bin/regora layout designs/vco.yaml       # klayout.db -> build/gds/dcell.gds
+    make netlist                                   # xschem -> netlist/dcell.spice, ring.spice (committed)
+    make gds                                       # klayout.db -> build/gds/dcell.gds, ring.gds
     signoff run signoff/vco.toml                   # drc, lvs, pex, spec, faults
+    make lvs-klayout CELL=ring                     # the kit's KLayout LVS deck, failing on a mismatch
 
 `designs/vco.yaml` is the single source of every size. Bad input (a missing file, an unknown key,
 a size below the kit's minimum of W 0.15 um and L 0.13 um) stops a step with one line naming the
@@ -39,18 +40,23 @@ file and the field, exit 2, and nothing written.
 ## Layout
 
     layout/primitives/   tech.py (layers, rules), mos.py, guard_ring.py, via.py, pin.py
-    layout/cells/        dcell.py
+    layout/cells/        dcell.py, ring.py
     checks/geometry.py   every tech.py constant drawn at exactly its value (run by make test)
+    checks/parity.py     the ring's loop sign from netlist/ring.spice: must be -1 (run by make test)
+    checks/klayout_lvs.py  the kit's KLayout LVS deck in deep mode, judged on its exit code and log
+    checks/netcap.py     wiring capacitance per net of an extracted netlist
 
 Every device is drawn by `layout/primitives/mos.py`: fingers with contacts and Metal1 straps, a
 shorted dummy gate at each end of each row. No kit PCell and no kit cell is used.
 
 ## State
 
-Built: the delay cell `dcell` (xschem drawing, annotation, netlist, layout), signed off for drc,
-lvs and pex by `signoff run signoff/vco.toml`, and the fault poly_spacing, which signoff's drc
-catches. Every layout rule constant is drawn at exactly its value in dcell but V1.b, which no cell
-draws yet (regora:layout:V1_S in `signoff/pending`). The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
+Built: the delay cell `dcell` and the five-cell `ring` (xschem drawings, annotation, netlists,
+layouts), both signed off for drc, lvs and pex by `signoff run signoff/vco.toml` and matched by
+the kit's KLayout LVS deck; the ring's loop parity test; the faults poly_spacing (caught by
+signoff's drc), ring_open and outputs_shorted (caught by its lvs). Every layout rule constant is
+drawn at exactly its value in dcell or ring but V1.b, which no cell draws yet
+(regora:layout:V1_S in `signoff/pending`). The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
 (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
 
 Docs: `doc/design-point.md` (the starting sizes and the schematic study that chose them),

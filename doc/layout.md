@@ -1,8 +1,9 @@
-# Layout of the delay cell
+# Layout of the delay cell and the ring
 
 `layout/cells/dcell.py` draws `dcell` from `designs/vco.yaml` with the project's own primitives
-(`layout/primitives/`). No kit PCell and no kit cell is used. `make gds` writes
-`build/gds/dcell.gds`; the GDS is built, never committed.
+(`layout/primitives/`), and `layout/cells/ring.py` places five of them as `ring`. No kit PCell and
+no kit cell is used. `make gds` writes `build/gds/dcell.gds` and `build/gds/ring.gds`; the GDS is
+built, never committed.
 
 ## Primitives
 
@@ -11,15 +12,21 @@
 | tech.py | layer numbers (the kit's layer properties) and the rules drawn to, each named by its rule in the "SG13G2 Layout Rules" |
 | mos.py | one device: a row of nf fingers, a contacted diffusion between each pair, a Metal1 strap on every diffusion, a dummy gate at each end, a GatPoly gate bar with one contacted pad, pSD for a PMOS |
 | guard_ring.py | a closed ring one contact wide: p+ (Activ in pSD) tied to VSS, or n+ in NWell tied to VDD, the NWell covering the ring and all inside it |
-| via.py | rectangles on the 5 nm grid, Cont, one Via1 with its Metal1 and Metal2 pads, a row of Via1 at the V1.b pitch |
+| via.py | rectangles on the 5 nm grid, Cont, one Via1 with its Metal1 and Metal2 pads, a row of Via1 at the V1.b pitch, one Via2 or Via3 with its pads |
 | pin.py | a pin shape and a text label on Metal1 or Metal2 in the top cell |
 
 The device row, left to right: outer diffusion, dummy, S, g1, D, g2, S, ..., dummy, outer
 diffusion. Sources run down on Metal1 to a source bar; drains run up across the gate bar to the
 wiring. Each outer diffusion is tied to its neighbour. A dummy next to a source has its gate on a
 poly head under the source bar; a dummy next to a drain (odd nf) has its gate on a head above the
-Activ, joined to the drain straps. Every dummy therefore has drain, source and gate on one net: a
-shorted dummy, which LVS drops. A finger narrower than one contact with Cnt.c on both sides
+Activ, joined to the drain straps. Every dummy therefore has drain, source and gate on one net.
+Where that net is also the bulk (sources on VSS in MN0, on VDD in the PMOS rows), both LVS runs
+drop the dummy. The input pair's dummies sit on tail with their bulk on VSS, and the kit's
+KLayout LVS deck keeps them as a device, so xschem/dcell.sch draws them as MD1 and MD2 (gate,
+drain and source on tail), sized by `regora annotate` from the pair: one finger of the pair's
+width for each row end beside a source, as long as the pair's gates up to 0.5 um. A dummy beside
+a drain (odd nf in any row) is not drawn in the schematic, so such a design does not match in
+the kit's deck (signoff's LVS matches it). A finger narrower than one contact with Cnt.c on both sides
 (W < 0.30 um) widens its Activ around each contact (a dog-bone) 70 nm clear of the gates (Gat.d).
 A pad on the right is drawn as the left-hand picture mirrored in x, so the pad always sits over a
 source diffusion whose strap runs away from it.
@@ -79,6 +86,33 @@ of the wider group. Metal2 tracks are on a 0.41 um pitch (Mn.a plus Mn.b).
 Pins: inp, vbn, vctrl, outp on the left edge (Metal2); inn, outn on the right edge (Metal2);
 VDD on the n+ ring, VSS on the p+ ring (Metal1). The NMOS bulk is the substrate, tied to VSS by
 the p+ ring: one substrate net.
+
+## Floor plan of ring
+
+The five cells sit in one row, cell 1 on the left. Each dcell has outp and inp on one edge and
+outn and inn on the other, so a straight link leaves the next cell as drawn and a crossed link
+mirrors it in x. Then both nets of every link from cell 1 to cell 5 run exactly one cell pitch,
+and the two halves of each stage see the same wire. The orientations come out as:
+
+| cell | 1 | 2 | 3 | 4 | 5 |
+|---|---|---|---|---|---|
+| link into it | crossed (from 5) | crossed | straight | crossed | straight |
+| drawn | as dcell | mirrored | mirrored | as dcell | as dcell |
+
+The loop has an odd number of crossings, so cells 5 and 1 always end up with the same orientation
+behind a crossed link. Its two nets (outp and outn, also the ring's ports for the buffer) must
+therefore cross the row, and they are the longest wires of the ring.
+
+Wiring uses the metals the dcell leaves free. Every pin that faces a gap gets its own Metal3
+column there: the output pin through a Via2 on the dcell's Metal2 edge column, the other pins
+through a short Metal2 stub to a column further out. Every ring net, vbn and vctrl then runs on a
+Metal4 track of its own height over the cells, so no two nets share a column or a track.
+Tracks of nets whose spans do not overlap share a height. The link tracks sit 1.23 um apart
+(three times the minimum pitch) about the middle of the cell, to keep the coupling between ring
+nodes low, and the two long nets of the 5 to 1 link take the outermost tracks. vbn runs one track
+below its pins and vctrl one above. A column shorter than 0.72 um is lengthened to meet Mn.d.
+Each gap is as wide as its columns plus one spare track. The supply rings of the cells are joined
+by Metal1 strips along the row, on which VDD and VSS are labelled.
 
 ## Results
 
