@@ -38,10 +38,13 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - Links crossed/straight/crossed/straight/crossed. The parity test derives each cell's sign
        from its devices and each link's from the nets and requires a loop product of −1. Its short
        test feeds the two-crossing ring, which must fail (Regora: architecture, section 4).
-     - The cell side is drawn in xschem/dcell.sch (MN1 gate inp, drain outn, MN2 gate inn, drain
-       outp), and the lvs of dcell in ``signoff run signoff/vco.toml`` holds the layout to it. The
-       parity test on netlist/ring.spice and its two-crossing latch case are not built yet
-       (``regora:cell:ring``).
+     - checks/parity.py reads netlist/ring.spice, takes each cell's sign from the dcell's own
+       devices (MN1 gate inp drives outn, so +1) and each link's from the nets, and requires one
+       loop through all five cells with product −1. tests/test_parity.py runs it in ``make test``:
+       the ring netlist passes (links −1, +1, −1, +1, −1), and the two-crossing latch, a ring with
+       a link left open, an inverting cell and garbled netlists fail (cases in
+       tests/cases/ring_parity). The lvs of ring in ``signoff run signoff/vco.toml`` holds the
+       layout to that netlist, and the faults ring_open and outputs_shorted are caught by it.
    * - 2
      - The tables' capacitances missed the overlap and junction terms. In the reviewer's run PSP's
        cgg at tt 27 °C, W/L 1/0.13 um, VGS = VDS = 0.6 V was 0.363 fF against 1.603 fF from an AC
@@ -109,8 +112,14 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - The make target fails unless the exit code is 0 and the log says the netlists match. Short
        tests feed a mismatched netlist and a missing log, and both must fail (Regora: architecture,
        section 7).
-     - Not built yet. ``make lvs-klayout`` and its mismatch and missing-log tests wait for the ring
-       (``regora:check:klayout_lvs``).
+     - ``make lvs-klayout CELL=NAME`` runs checks/klayout_lvs.py, which passes only when run_lvs.py
+       exits 0 and its log holds "Congratulations! Netlists match." followed by the run time line.
+       ``make test`` runs it on dcell and ring, both clean. tests/test_klayout_lvs.py feeds the
+       deck dcell against a netlist with XMN1 one 5 nm step wider and against one without the
+       pair's end dummies (both must fail), and a missing, empty, truncated or two-verdict log
+       (all fail). The same run showed a second fault of the kit script: it reads X-prefixed kit
+       devices as empty subcircuit calls, so the check hands it a copy with M lines. Odd finger
+       counts still fail this deck (``regora:layout:odd_nf_dummies``).
    * - 8
      - One sign-off run overran CI on 2 cores. The reviewers' count of the benches came to 83 us of
        simulated time, 93 CPU min at 44 devices and about 250 CPU min at about 120 extracted
@@ -119,11 +128,13 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - Max step 20 ps (checked once against 5 ps on the extracted netlist), windows sized per
        point, a duty search of at most 4 runs, budgets reset from one timed extracted tune point,
        and .ci/run within 60 min on 2 cores, measured (Regora: architecture, section 12).
-     - The CI time notes record .ci/run from a fresh clone at this stage, 73 s on 2 cores for main
-       at df57085 (``env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run``), SIGNOFF OPEN. No
-       bench of the specification runs in it yet, so it says little about this finding. The
-       extracted tune point that resets the budgets is not run yet
-       (``regora:budget:extracted_rate``).
+     - One extracted tune point is timed (studies/ring_extracted, at f1e5470): the laid-out ring
+       at tt 1.20 V 27 °C, vctrl 0.54 V costs 0.180 CPU s per simulated ns at 20 ps and 0.759 at
+       5 ps, with f within 0.01 %, so 20 ps stands. The budgets recomputed from that rate (Simulation budget,
+       section "Budgets recomputed") come to about 137 us of transient per sign-off run, 451 CPU min with the
+       ring alone and about 226 min on 2 cores, so the plan's benches do not fit CI
+       (``regora:budget:ci_time``). The CI time notes record .ci/run from a fresh clone, which
+       runs no bench of the specification yet.
    * - 9
      - The 1.5 mA budget broke once the beta multiplier feeds the tails. The split left 0.05 mA,
        and by the reviewers' hand calculation a beta multiplier's current grows ×1.3 to ×1.5 from

@@ -60,10 +60,12 @@ drawn at exactly its value in dcell or ring but V1.b, which no cell draws yet
 (Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
 
 Docs: `doc/design-point.md` (the starting sizes and the schematic study that chose them),
-`doc/layout.md` (the generator and its results), `doc/design_review.rst` (every review finding
-with its severity, its fix and what covers it), `doc/ci.md` (the time of .ci/run).
+`doc/layout.md` (the generators and their results), `doc/design_review.rst` (every review finding
+with its severity, its fix and what covers it), `doc/budget.md` (the simulation budget from the
+measured extracted rate), `doc/ci.md` (the time of .ci/run).
 
 Studies (not gating CI): `studies/design_point` (ring candidates at five PVT points),
 `studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),
 `studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps), `studies/rule_draw`
-(layout rule constants cut one at a time, and what catches each cut).
+(layout rule constants cut one at a time, and what catches each cut), `studies/ring_extracted`
+(the extracted ring at three PVT points, and the cost of an extracted transient).

@@ -120,6 +120,9 @@ by Metal1 strips along the row, on which VDD and VSS are labelled.
 |---|---|---|
 | `signoff run signoff/vco.toml` on designs/vco.yaml (candidate G: pair 4.0/0.13 um nf 2, loads 1.6/0.5 um nf 2, diodes 0.3/2.0 um nf 2, tail 4.0/0.5 um nf 4), in `make test` at the commit that adds this table | drc, lvs, pex of dcell | drc no violation; lvs 7 devices and 8 ports match; pex 19.21 fF of wiring, 194 resistors; area 218.63 um² |
 | same run | the fault poly_spacing (tests/faults/poly_spacing.patch: gate bar 140 nm from the dummy ends) | caught by drc, dcell/Gat.b, 7 markers |
+| `make test` at f1e5470 (`signoff run signoff/vco.toml`) | drc, lvs, pex of ring | drc no violation; lvs 45 devices and 6 ports match (dcell now 9 with MD1 and MD2); pex 126.6 fF of wiring, 1121 resistors; area 1246 um² |
+| same run | the faults ring_open (the Metal4 track of outn left out) and outputs_shorted (a Metal5 strap joins n3p and n3n) | both caught by lvs of ring |
+| same run, `make lvs-klayout` on dcell and ring | the kit's KLayout LVS deck, deep mode | both match (3.5 s and 4.2 s) |
 | `.venv/bin/python checks/geometry.py` on the kit-minimum and designs/vco.yaml GDS | every tech.py constant drawn exactly | 34 of 35; V1_S not drawn (least Via1 spacing 0.38 um) |
 | `bash studies/layout_sweep/sweep.sh` | the generator at six more design points, each through xschem, `make gds` and `signoff run --only drc,lvs,pex` | all pass; studies/layout_sweep/README.md |
 | `.venv/bin/python studies/rule_draw/draw.py 9109` | 14 constants drawn at random, each cut by about a quarter | all 14 caught; studies/rule_draw/README.md |
@@ -127,8 +130,23 @@ by Metal1 strips along the row, on which VDD and VSS are labelled.
 Wiring capacitance of the extracted dcell (build/signoff/vco/netlists/dcell.spice of the same
 run, every capacitor on a net's pieces summed): VDD 7.60 fF, outn 6.50 fF, outp 5.07 fF, vctrl
 3.75 fF, tail 2.87 fF, inn 2.20 fF, vbn 1.96 fF, inp 1.24 fF. The outputs carry most of the signal
-wiring: each runs along a Metal2 track in both rings and up a Metal2 column outside them. The
-links between cells (the ring) add to this.
+wiring: each runs along a Metal2 track in both rings and up a Metal2 column outside them.
+
+In the ring each node is one cell's output and the next cell's input, joined by the link wiring.
+`python -m checks.netcap build/signoff/vco/netlists/ring.spice` on the same `make test` run at
+f1e5470 gives the wiring capacitance of each ring node (a capacitor between two nodes counts on
+both):
+
+| node | n4p | n1p | n2p | n3n | n3p | n1n | n4n | n2n | outp | outn |
+|---|---|---|---|---|---|---|---|---|---|---|
+| wiring (fF) | 8.57 | 9.47 | 9.56 | 10.01 | 10.24 | 10.35 | 10.94 | 11.80 | 13.75 | 15.34 |
+
+The four links from cell 1 to cell 5 put 8.6 to 11.8 fF on a node, of which the dcell's own
+output and input wiring is 6.3 to 8.7 fF. The 5 to 1 link, which crosses the row, carries 13.8
+and 15.3 fF. A first layout that placed the cells in the order 1 5 2 4 3 without mirroring, with
+tracks at the minimum pitch, had 8.3 to 26.1 fF a node (160.4 fF in all; `signoff run
+signoff/vco.toml --only drc,lvs,pex` on that draft, never committed), most of it coupling between
+long neighbouring tracks.
 
 The density rules are not run on dcell (signoff runs them only on a cell marked
 `density = true`, a finished tile) and the antenna rules are not run by signoff.
@@ -138,3 +156,7 @@ The density rules are not run on dcell (signoff runs them only on a cell marked
 - A dcell without diode loads: `make gds` stops naming dcell.diode.
 - Common-centroid or interleaved placement of the pair: MN1 and MN2 are side by side, each with
   its own dummies. Mismatch is not simulated yet (the MC rows need the top cell).
+- Schematic instances for dummies beside a drain (a row with an odd finger count), so such a
+  design fails the kit's KLayout LVS (regora:layout:odd_nf_dummies).
+- A ring whose 5 to 1 link is as short as the others. The odd loop puts cells 5 and 1 in the same
+  orientation behind a crossed link, so in one row that link crosses the whole ring.
