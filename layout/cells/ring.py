@@ -186,16 +186,6 @@ def build(d):
     return ly
 
 
-def main(argv):
-    """Standalone: python layout/cells/ring.py DESIGN.yaml [OUT_DIR]."""
-    from regora import cli
-    if len(argv) not in (2, 3):
-        print("usage: ring.py DESIGN.yaml [OUT_DIR]", file=sys.stderr)
-        return 2
-    out = argv[2] if len(argv) == 3 else os.path.join(ROOT, "build", "gds")
-    cli.main(["layout", argv[1], "--out", out, "--cells", CELL])
-    return 0
-
-
 if __name__ == "__main__":
-    sys.exit(main(sys.argv))
+    from layout.cells import standalone
+    sys.exit(standalone(CELL, sys.argv))
