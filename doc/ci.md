@@ -1,12 +1,15 @@
 # CI time
 
-`.ci/run` installs what the tests use and runs `make test`: pytest (289 tests: design point
-loader, annotation and netlist, layout inputs, the layout rule constants against the built GDS,
-the studies' measures with their ngspice comparisons), then `signoff run signoff/vco.toml` (lock,
-drc, lvs, pex of dcell, the spec rows, the fault poly_spacing).
+`.ci/run` installs what the tests use and runs `make test`: pytest (449 tests: design point
+loader, annotation and netlists, layout inputs, the layout rule constants against the built GDS,
+the ring's loop parity, the KLayout LVS check's own cases, the studies' measures with their
+ngspice comparisons), then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring,
+the spec rows, the faults poly_spacing, ring_open and outputs_shorted), then the kit's KLayout
+LVS deck on dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at c7b7c38, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 135 s | 71.0 s | 446 passed, 3 listed misses (V1_S); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
 | fresh clone of main at df57085, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 73 s | 20.3 s | 288 passed, 1 listed miss (V1_S); SIGNOFF OPEN, only pending rows failing |
 | fresh clone of main at 28533d7, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 74 s | 14.2 s | 159 passed; SIGNOFF OPEN, only pending rows failing |
 | fresh clone at 23fd9b8, the same command without taskset, 2026-12-25 | 8 | 46 s | 3.2 s (48 tests then) | SIGNOFF OPEN |
@@ -14,5 +17,5 @@ drc, lvs, pex of dcell, the spec rows, the fault poly_spacing).
 EMPTY_DIR is a new empty folder, so pip downloads every package (no cache) into .venv. The
 machine already had the EDA tools, the kit and python3.11; apt-get ran nothing. The limit is
 120 min; the plan's budget is 60 min on 2 cores (architecture, section 12). The sign-off run
-will grow by the benches of Release 2; the extracted tune point that resets the budget is the
-ring issue's (signoff/pending: regora:budget:extracted_rate).
+will grow by the benches of Release 2. At the extracted rate measured on the ring they do not fit
+(Simulation budget; signoff/pending: regora:budget:ci_time).
