@@ -12,7 +12,7 @@ export PYTHONPATH := $(CURDIR)/src:$(CURDIR)
 HOME    ?= $(CURDIR)/build/home
 export HOME
 
-.PHONY: all venv annotate netlist gds signoff test pending
+.PHONY: all venv tables annotate netlist gds signoff test pending
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -23,6 +23,14 @@ $(BIN)/regora: pyproject.toml
 	touch $@
 
 venv: $(BIN)/regora
+
+# Device tables, one ngspice run per device and corner (build/tables, tables/manifest.json).
+TABLES_DONE := build/tables/.done
+$(TABLES_DONE): src/regora/tables.py src/regora/spice.py | $(BIN)/regora
+	$(BIN)/regora tables
+	touch $@
+
+tables: $(TABLES_DONE)
 
 # Write the design point's sizes into the xschem drawings.
 annotate: venv
@@ -47,10 +55,10 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-signoff: netlist gds pending
+signoff: tables netlist gds pending
 	signoff run signoff/vco.toml
 
-test: venv gds pending
+test: venv tables gds pending
 	mkdir -p "$(HOME)/.xschem"
 	$(BIN)/python -m pytest -q
 	signoff run signoff/vco.toml

@@ -53,8 +53,11 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - The tables store whole terminal capacitances (gate = cgg + cgsol + cgdol, drain = cdd +
        cgdol + cjd, source likewise), and a test holds the gate capacitance to an AC run at that
        point within 10 % (Regora: architecture, section 6).
-     - Not built yet. The table test against an AC run at tt, 27 °C, 1/0.13 um, VGS = VDS = 0.6 V
-       waits for the tables (``regora:tables``).
+     - ``regora tables`` stores cgate, cdrain and csource as those sums (Device tables, section
+       "What is stored"). tests/test_tables.py holds the gate at tt, 27 °C, 1/0.13 um,
+       VGS = VDS = 0.6 V to an AC run within 10 % (table 1.603 fF, AC 1.603 fF), and the drain
+       and source of the NMOS and the gate and drain of the PMOS likewise (within 1.5 % in the
+       run of studies/tables/check.py named there).
    * - 3
      - The sizer judged the wrong conditions. With vctrl fixed against VSS the loads' VSG follows
        VDD, so in the reviewer's runs the ring at vctrl 0.7 V was 346 MHz at ff 1.2 V −40 °C and
@@ -77,8 +80,12 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - VSB runs from 0 to 0.6 V in 0.1 V steps with no extrapolation. An off-grid trial is pruned
        and counted, exit 2 is kept for the user's own input, and a test just past the top of the
        grid must fail (Regora: architecture, section 6).
-     - Not built yet. The VSB grid of 0 to 0.6 V and the off-grid test wait for the tables
-       (``regora:tables``).
+     - The tables run VSB from 0 to 0.6 V in 0.1 V steps, and a lookup never extrapolates:
+       tests/test_tables.py fails VSB 0.61 V, VGS 1.33 V and T 126 °C (and one step past either
+       end of every axis) with an error naming the axis and the value, and passes the ends
+       themselves. Pruning and counting off-grid trials waits for the search
+       (``regora:search``). The L axis stops at 1.0 um, short of the 2.0 um diode loads of
+       designs/vco.yaml (``regora:tables:l_range``).
    * - 5
      - Fixed windows judged the time, not the circuit. In the reviewer's runs ss 1.08 V −40 °C ran
        at 134 MHz at vctrl 0.5 V and 12.7 MHz at 0.6 V, and a 65 ns window called both dead. A

@@ -13,7 +13,6 @@ from regora import design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NOT_BUILT = {
-    "tables": "Release 1, step 1 (device tables) is not built yet",
     "size": "Release 1 (the sizer) is not built yet",
     "netlist": "Release 1 (the jinja2 netlist writer) is not built yet",
     "report": "Release 1 (the 20-case report) is not built yet",
@@ -46,6 +45,12 @@ def _layout(args):
         print(f"regora layout: wrote {out}")
 
 
+def _tables(args):
+    from regora import tables
+    for path in tables.main(args):
+        print(f"regora tables: wrote {path}")
+
+
 def main(argv=None):
     p = argparse.ArgumentParser(prog="regora", description=__doc__.splitlines()[0])
     sub = p.add_subparsers(dest="step", required=True)
@@ -58,6 +63,16 @@ def main(argv=None):
     lay.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
     lay.add_argument("--cells", nargs="*")
     lay.set_defaults(func=_layout)
+    t = sub.add_parser("tables", help="device tables per cornerMOSlv corner (one ngspice run each)")
+    t.add_argument("--devices", nargs="*", help="sg13_lv_nmos, sg13_lv_pmos (default both)")
+    t.add_argument("--corners", nargs="*", help="sections of cornerMOSlv.lib (default all)")
+    t.add_argument("--jobs", type=int, help="ngspice runs at once (default nproc)")
+    t.add_argument("--out", default=os.path.join(ROOT, "build", "tables"))
+    t.add_argument("--runs", default=os.path.join(ROOT, "build", "runs", "tables"))
+    t.add_argument("--manifest", default=os.path.join(ROOT, "tables", "manifest.json"))
+    t.add_argument("--reuse", action="store_true",
+                   help="read the raw files already in the run folders; run no ngspice")
+    t.set_defaults(func=_tables)
     for step, why in NOT_BUILT.items():
         s = sub.add_parser(step, help=f"not built yet: {why}")
         s.add_argument("design", nargs="?")
@@ -67,6 +82,12 @@ def main(argv=None):
     try:
         args.func(args)
     except design.DesignError as e:
+        print(f"regora {args.step}: {e}", file=sys.stderr)
+        sys.exit(2)
+    except Exception as e:
+        from regora import spice, tables
+        if not isinstance(e, (tables.TablesError, spice.SpiceError)):
+            raise
         print(f"regora {args.step}: {e}", file=sys.stderr)
         sys.exit(2)
 

@@ -7,7 +7,7 @@ is built so far is listed under "State" below, and everything else stands in `si
 
 ## The two commands
 
-    make          # the main job on the default design: set-up, annotate, netlist, GDS, sign-off
+    make          # the main job on the default design: set-up, tables, annotate, netlist, GDS, sign-off
     make test     # the tests: pytest, then the sign-off run; .ci/run calls this
 
 Both set up everything they use: `make` creates `.venv` with Python 3.11 and the pinned packages of
@@ -27,6 +27,7 @@ empty HOME.
 
 ## Steps one by one
 
+    make tables                                    # device tables per corner -> build/tables (regora tables)
     .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch
     make netlist                                   # xschem -> netlist/dcell.spice, ring.spice (committed)
     make gds                                       # klayout.db -> build/gds/dcell.gds, ring.gds
@@ -51,20 +52,24 @@ shorted dummy gate at each end of each row. No kit PCell and no kit cell is used
 
 ## State
 
-Built: the delay cell `dcell` and the five-cell `ring` (xschem drawings, annotation, netlists,
-layouts), both signed off for drc, lvs and pex by `signoff run signoff/vco.toml` and matched by
-the kit's KLayout LVS deck; the ring's loop parity test; the faults poly_spacing (caught by
-signoff's drc), ring_open and outputs_shorted (caught by its lvs). Every layout rule constant is
-drawn at exactly its value in dcell or ring but V1.b, which no cell draws yet
-(regora:layout:V1_S in `signoff/pending`). The verdict is SIGNOFF OPEN: the specification's rows need the top cell and its benches
-(Release 2) and stand in `signoff/pending` with their reasons, as do Releases 1 and 3.
+Built: the device tables of sg13_lv_nmos and sg13_lv_pmos at the five cornerMOSlv corners with
+their lookups (`regora tables`, `src/regora/tables.py`); the delay cell `dcell` and the five-cell
+`ring` (xschem drawings, annotation, netlists, layouts), both signed off for drc, lvs and pex by
+`signoff run signoff/vco.toml` and matched by the kit's KLayout LVS deck; the ring's loop parity
+test; the faults poly_spacing (caught by signoff's drc), ring_open and outputs_shorted (caught by
+its lvs). Every layout rule constant is drawn at exactly its value in dcell or ring but V1.b, which
+no cell draws yet (regora:layout:V1_S in `signoff/pending`). The verdict is SIGNOFF OPEN: the
+specification's rows need the top cell and its benches (Release 2) and stand in `signoff/pending`
+with their reasons, as do the rest of Release 1 and Release 3.
 
-Docs: `doc/design-point.md` (the starting sizes and the schematic study that chose them),
+Docs: `doc/tables.md` (the device tables, their checks against ngspice, how they scale with
+finger width), `doc/design-point.md` (the starting sizes and the schematic study that chose them),
 `doc/layout.md` (the generators and their results), `doc/design_review.rst` (every review finding
 with its severity, its fix and what covers it), `doc/budget.md` (the simulation budget from the
 measured extracted rate), `doc/ci.md` (the time of .ci/run).
 
-Studies (not gating CI): `studies/design_point` (ring candidates at five PVT points),
+Studies (not gating CI): `studies/tables` (the tables against single-device ngspice runs, and
+their plots), `studies/design_point` (ring candidates at five PVT points),
 `studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),
 `studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps), `studies/rule_draw`
 (layout rule constants cut one at a time, and what catches each cut), `studies/ring_extracted`
