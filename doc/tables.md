@@ -53,13 +53,13 @@ and `--devices` and `--corners` build a subset.
 
 ## Cost
 
-Measured with `/usr/bin/time -v .venv/bin/regora tables` on this machine (8 cores), at 2f9669a
-with the tables code of this change in the working tree, 2026-12-25:
+Measured with `/usr/bin/time -v .venv/bin/regora tables` at 092ce3f on this machine (8 cores),
+2026-12-25. The two-worker run was pinned to two cores (`taskset -c 0,1`), as on CI.
 
 | workers | CPU time (user + system) | wall time | peak memory of one process |
 |---|---|---|---|
-| 8 (nproc) | 128.6 s | 25.9 s | 1.13 GB |
-| 2 (`--jobs 2`, as on CI) | 130.5 s | 67.2 s | 0.48 GB |
+| 8 (nproc) | 117.3 s | 23.1 s | 1.14 GB |
+| 2 (`--jobs 2`) | 127.0 s | 65.8 s | 0.51 GB |
 
 The budget is 10 CPU minutes for all ten runs. One ngspice run takes about 9.5 s of CPU alone
 (17 MB). The peak is the Python process, which holds every run's fields until all ten have read
@@ -93,7 +93,7 @@ the model.
 
 The tests in tests/test_tables.py run a second ngspice deck at one point for each kind of figure
 and hold the table to it. `python studies/tables/check.py` prints the same comparisons. The
-figures below are from its run at 2f9669a with this change in the working tree, at tt and 27 °C.
+figures below are from its run at 092ce3f, at tt and 27 °C.
 
 Capacitances at W/L 1/0.13 um, VGS = VDS = 0.6 V, against an AC run at 100 kHz with the
 terminal driven and the others held (the tests allow 10 %):
@@ -131,7 +131,7 @@ The tables scale with width only at the finger width they were made at. Four fin
 carry exactly four times the table (ratio 1.000 at every L, both devices). One wide finger does
 not, because the kit's model has width-dependent terms. The table below gives id of one finger of
 the width shown divided by width times the table, at tt, 27 °C, |VGS| 0.7 V, |VDS| 0.6 V, VSB 0
-(same run of studies/tables/check.py):
+(the same run of studies/tables/check.py):
 
 | device | L (um) | 0.15 um | 0.3 um | 0.5 um | 1 um | 2 um | 4 um |
 |---|---|---|---|---|---|---|---|
