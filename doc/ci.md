@@ -1,7 +1,7 @@
 # CI time
 
-`.ci/run` installs what the tests use and runs `make test`: pytest (449 tests: design point
-loader, annotation and netlists, layout inputs, the layout rule constants against the built GDS,
+`.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
+ten ngspice runs), pytest (520 tests: the tables against ngspice, design point loader, annotation and netlists, layout inputs, the layout rule constants against the built GDS,
 the ring's loop parity, the KLayout LVS check's own cases, the studies' measures with their
 ngspice comparisons), then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring,
 the spec rows, the faults poly_spacing, ring_open and outputs_shorted), then the kit's KLayout
@@ -9,6 +9,7 @@ LVS deck on dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 9bf8615, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 194 s | 70.4 s | 509 passed, 11 listed misses (V1_S, finger_width); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
 | fresh clone of main at c7b7c38, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 135 s | 71.0 s | 446 passed, 3 listed misses (V1_S); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
 | fresh clone of main at df57085, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 73 s | 20.3 s | 288 passed, 1 listed miss (V1_S); SIGNOFF OPEN, only pending rows failing |
 | fresh clone of main at 28533d7, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 74 s | 14.2 s | 159 passed; SIGNOFF OPEN, only pending rows failing |
