@@ -268,26 +268,26 @@ def build(devices=DEVICES, corner_list=None, out=TABLES_DIR, runs=RUNS_DIR, mani
             raise TablesError(f"tables: no device {d} (known: {', '.join(DEVICES)})")
     kit = kit_version()
     ngspice_version = spice.version()
-    todo = [(d, c) for d in devices for c in corner_list]
-    jobs = max(1, min(jobs or os.cpu_count() or 1, len(todo)))
+    plan = [(d, c) for d in devices for c in corner_list]
+    jobs = max(1, min(jobs or os.cpu_count() or 1, len(plan)))
 
     results, errors = {}, []
     with concurrent.futures.ThreadPoolExecutor(max_workers=jobs) as pool:
         futures = {pool.submit(_one, d, c, lib, os.path.join(runs, job_name(d, c)), reuse): (d, c)
-                   for d, c in todo}
+                   for d, c in plan}
         for n, fut in enumerate(concurrent.futures.as_completed(futures), 1):
             try:
                 results[futures[fut]] = fut.result()
             except TablesError as e:
                 errors.append(str(e))
             if progress:
-                print(f"regora tables: runs done {n} of {len(todo)}", file=progress, flush=True)
+                print(f"regora tables: runs done {n} of {len(plan)}", file=progress, flush=True)
     if errors:
         raise TablesError(sorted(errors)[0])
 
     written = []
     os.makedirs(out, exist_ok=True)
-    for d, c in todo:
+    for d, c in plan:
         path = os.path.join(out, job_name(d, c) + ".npz")
         axes = {f"axis_{a}": GRID[a][0] for a in AXES}
         meta = {"device": np.str_(d), "corner": np.str_(c), "ngspice": np.str_(ngspice_version),

@@ -1,11 +1,11 @@
 # CI time
 
-`.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-ten ngspice runs), pytest (520 tests: the tables against ngspice, design point loader, annotation and netlists, layout inputs, the layout rule constants against the built GDS,
-the ring's loop parity, the KLayout LVS check's own cases, the studies' measures with their
-ngspice comparisons), then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring,
-the spec rows, the faults poly_spacing, ring_open and outputs_shorted), then the kit's KLayout
-LVS deck on dcell and ring.
+`.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`, ten
+ngspice runs), pytest (520 tests: the tables against ngspice, design point loader, annotation and
+netlists, layout inputs, the layout rule constants against the built GDS, the ring's loop parity,
+the KLayout LVS check's own cases, the studies' measures with their ngspice comparisons), then
+`signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the faults
+poly_spacing, ring_open and outputs_shorted), then the kit's KLayout LVS deck on dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
