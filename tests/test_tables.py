@@ -72,6 +72,24 @@ def test_lookup_between_grid_points(tmp_path, device):
         assert got == pytest.approx(res[name], rel=0.02), f"{field}: table {got:.4g}, op {res[name]:.4g}"
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+@pytest.mark.parametrize("l", [0.16, 0.75])
+def test_lookup_between_grid_lengths(tmp_path, device, l):
+    # currents go in 1/L and capacitances in L between the five lengths (3.4 % worst in
+    # studies/tables/check.py); 5 % is the bar here
+    vgs, vds = 0.7, 0.6
+    inst = f"@n.xm.n{device}"
+    body = sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
+    res = simulate(tmp_path / "op", device, "mos_tt", body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
+    body = sources(device, vgs, vds, 0, ac="g") + f"\nxm d g s b {device} w=1u l={l}u ng=1"
+    ac = simulate(tmp_path / "ac", device, "mos_tt", body, f"ac lin 1 {FREQ:g} {FREQ:g}", ["i(vg)"])
+    t = table(device)
+    assert t.id_w(vgs, vds, l) == pytest.approx(res[f"{inst}[ids]"], rel=0.05)
+    assert t.lookup("gm", vgs, vds, l) == pytest.approx(res[f"{inst}[gm]"], rel=0.05)
+    c_ac = abs(np.imag(ac["i(vg)"])) / (2 * math.pi * FREQ)
+    assert t.cgate_w(vgs, vds, l) == pytest.approx(c_ac, rel=0.05)
+
+
 def test_gm_id_is_the_ratio():
     t = table(NMOS)
     assert t.gm_id(0.71, 0.53, 0.13, 0.15) == pytest.approx(

@@ -41,6 +41,8 @@ FIELDS = {
     "csource": ("F/um", ("css", "cgsol", "cjs")),
 }
 
+CAPACITANCES = ("cgate", "cdrain", "csource")
+
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLES_DIR = os.path.join(ROOT, "build", "tables")
 RUNS_DIR = os.path.join(ROOT, "build", "runs", "tables")
@@ -362,11 +364,20 @@ class Table:
             raise KeyError(f"no field {field} (known: {', '.join(FIELDS)})")
         point = (vgs, vds, l, vsb, t)
         self._check(point)
+        # Currents and conductances are interpolated in 1/L, where they are close to straight
+        # lines (linear in L was up to 9 % off an operating point between grid lengths, 1/L
+        # about 3 %). Capacitances grow with L and stay linear in L.
+        by_inverse = field not in CAPACITANCES
         if field not in self._interp:
-            self._interp[field] = RegularGridInterpolator(
-                tuple(GRID[a][0] for a in AXES), self.data[field], bounds_error=True)
+            axes = [GRID[a][0] for a in AXES]
+            data = self.data[field]
+            if by_inverse:
+                axes[2], data = 1.0 / axes[2][::-1], data[:, :, ::-1]
+            self._interp[field] = RegularGridInterpolator(tuple(axes), data, bounds_error=True)
         clipped = [np.clip(np.asarray(x, dtype=float), GRID[a][0][0], GRID[a][0][-1])
                    for a, x in zip(AXES, point)]
+        if by_inverse:
+            clipped[2] = np.clip(1.0 / clipped[2], 1.0 / GRID["l"][0][-1], 1.0 / GRID["l"][0][0])
         b = np.broadcast_arrays(*clipped)
         value = self._interp[field](np.stack([x.ravel() for x in b], axis=-1)).reshape(b[0].shape)
         return value[()] if value.ndim == 0 else value

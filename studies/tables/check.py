@@ -65,6 +65,25 @@ def between_points():
           f"{100 * (g / g_op - 1):+.2f} % |")
 
 
+def lengths():
+    vgs, vds = WIDTH_BIAS
+    print("\n| device | L (um) | id error | gm error | cgate error |")
+    print("|---|---|---|---|---|")
+    for device in (NMOS, PMOS):
+        t = tables.Table(device, "mos_tt")
+        inst = f"@n.xm.n{device}"
+        for l in (0.16, 0.25, 0.4, 0.75):
+            body = tables.bias_sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
+            res = probe(f"length_{device}_{l}", device, body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
+            body = tables.bias_sources(device, vgs, vds, 0, ac="g") + \
+                f"\nxm d g s b {device} w=1u l={l}u ng=1"
+            ac = probe(f"length_ac_{device}_{l}", device, body, f"ac lin 1 {FREQ:g} {FREQ:g}", ["i(vg)"])
+            c_ac = abs(ac["i(vg)"].imag) / (2 * math.pi * FREQ)
+            errors = (t.id_w(vgs, vds, l) / res[f"{inst}[ids]"], t.lookup("gm", vgs, vds, l) / res[f"{inst}[gm]"],
+                      t.cgate_w(vgs, vds, l) / c_ac)
+            print(f"| {device} | {l:g} | " + " | ".join(f"{100 * (e - 1):+.1f} %" for e in errors) + " |")
+
+
 def widths():
     vgs, vds = WIDTH_BIAS
     print(f"\n| device | L (um) | " + " | ".join(f"{w:g} um" for w in FINGER_W) + " |")
@@ -87,6 +106,7 @@ if __name__ == "__main__":
     try:
         capacitances()
         between_points()
+        lengths()
         widths()
     except (spice.SpiceError, tables.TablesError) as e:
         sys.exit(f"check: {e}")
