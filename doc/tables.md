@@ -80,7 +80,10 @@ tables.triode_conductance(pmos, vsg=0.8, swing=0.4, l=0.5, t=125)
 ```
 
 Arguments are VGS, VDS, L, VSB and T in the grid's units, scalars or arrays. Values are
-interpolated linearly by scipy's RegularGridInterpolator and never extrapolated: a value past
+interpolated linearly by scipy's RegularGridInterpolator and never extrapolated. Currents and
+conductances are interpolated in 1/L, because they are nearly straight lines in 1/L and far from
+it in L (linear in L, id of the PMOS at L 0.75 um came out 8.6 % high). Capacitances grow with L
+and are interpolated in L. A value past
 either end of an axis raises `tables.OffGrid` naming the axis and the value, such as
 `sg13_lv_nmos mos_tt: vsb = 0.61 V is off the table grid (0 to 0.6 V)`. The ends themselves are
 on the grid. At VDS = 0 no current flows and gm/ID is returned as nan.
@@ -93,7 +96,7 @@ the model.
 
 The tests in tests/test_tables.py run a second ngspice deck at one point for each kind of figure
 and hold the table to it. `python studies/tables/check.py` prints the same comparisons. The
-figures below are from its run at 092ce3f, at tt and 27 °C.
+figures below are from its run at 8dc21e2, at tt and 27 °C.
 
 Capacitances at W/L 1/0.13 um, VGS = VDS = 0.6 V, against an AC run at 100 kHz with the
 terminal driven and the others held (the tests allow 10 %):
@@ -121,6 +124,20 @@ conductance at VSG 0.71 V, swing 0.43 V, L 0.5 um.
 | sg13_lv_pmos | gds (uS) | 12.957 | 12.931 | +0.21 % |
 | sg13_lv_pmos | gmb (uS) | 24.757 | 24.700 | +0.23 % |
 | sg13_lv_pmos | I/VSD (uS), L 0.5 um | 24.000 | 23.985 | +0.06 % |
+
+Between the grid's lengths, at |VGS| 0.7 V, |VDS| 0.6 V, against an operating point and an AC run
+(the tests take L 0.16 and 0.75 um and allow 5 %):
+
+| device | L (um) | id error | gm error | cgate error |
+|---|---|---|---|---|
+| sg13_lv_nmos | 0.16 | −1.4 % | −2.9 % | +0.2 % |
+| sg13_lv_nmos | 0.25 | −2.5 % | −1.8 % | −0.4 % |
+| sg13_lv_nmos | 0.4 | −2.9 % | −2.2 % | −0.0 % |
+| sg13_lv_nmos | 0.75 | −2.9 % | −2.2 % | −0.0 % |
+| sg13_lv_pmos | 0.16 | +3.1 % | +3.4 % | −0.7 % |
+| sg13_lv_pmos | 0.25 | −0.5 % | −0.2 % | −0.4 % |
+| sg13_lv_pmos | 0.4 | −1.3 % | −0.9 % | −0.3 % |
+| sg13_lv_pmos | 0.75 | −1.7 % | −1.2 % | −0.3 % |
 
 At VGS 0.8 V, VDS 0.6 V, L 0.13 um the current orders with the corner for both devices
 (ss < tt < ff), which a test also holds.
