@@ -9,7 +9,7 @@ import argparse
 import os
 import sys
 
-from regora import design
+from regora import design, spice, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NOT_BUILT = {
@@ -46,7 +46,6 @@ def _layout(args):
 
 
 def _tables(args):
-    from regora import tables
     for path in tables.main(args):
         print(f"regora tables: wrote {path}")
 
@@ -81,13 +80,7 @@ def main(argv=None):
     args = p.parse_args(argv)
     try:
         args.func(args)
-    except design.DesignError as e:
-        print(f"regora {args.step}: {e}", file=sys.stderr)
-        sys.exit(2)
-    except Exception as e:
-        from regora import spice, tables
-        if not isinstance(e, (tables.TablesError, spice.SpiceError)):
-            raise
+    except (design.DesignError, tables.TablesError, spice.SpiceError) as e:
         print(f"regora {args.step}: {e}", file=sys.stderr)
         sys.exit(2)
 

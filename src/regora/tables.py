@@ -15,7 +15,7 @@ import sys
 
 import numpy as np
 
-from regora import spice
+from regora import design, spice
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
@@ -294,34 +294,13 @@ def build(devices=DEVICES, corner_list=None, out=TABLES_DIR, runs=RUNS_DIR, mani
         axes = {f"axis_{a}": GRID[a][0] for a in AXES}
         meta = {"device": np.str_(d), "corner": np.str_(c), "ngspice": np.str_(ngspice_version),
                 "kit": np.str_(json.dumps(kit, sort_keys=True))}
-        _write_npz(path, {**results[(d, c)], **axes, **meta})
+        arrays = {**results[(d, c)], **axes, **meta}
+        design.write_atomic(path, lambda tmp, arrays=arrays: np.savez(tmp, **arrays))
         written.append(path)
     text = json.dumps(manifest(devices, corner_list, ngspice_version, kit), indent=1) + "\n"
-    _write_text(manifest_path, text)
+    design.write_atomic(manifest_path, text)
     written.append(manifest_path)
     return written
-
-
-def _write_npz(path, arrays):
-    tmp = os.path.join(os.path.dirname(path), "." + os.path.basename(path) + f".tmp{os.getpid()}.npz")
-    try:
-        np.savez(tmp, **arrays)
-        os.replace(tmp, path)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
-
-
-def _write_text(path, text):
-    os.makedirs(os.path.dirname(path) or ".", exist_ok=True)
-    tmp = path + f".tmp{os.getpid()}"
-    try:
-        with open(tmp, "w") as fh:
-            fh.write(text)
-        os.replace(tmp, path)
-    finally:
-        if os.path.exists(tmp):
-            os.remove(tmp)
 
 
 # lookups

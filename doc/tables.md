@@ -44,9 +44,10 @@ vectors stops `regora tables` with one line naming the file and exit 2. Nothing 
 unless all ten read back whole, and every npz goes to a temporary name first. The npz files are
 built, never committed. `tables/manifest.json` is committed and holds the grid, the fields, the
 ngspice version (`ngspice -v`, ngspice-45 here), the kit's newest change-log heading and the
-SHA-256 of cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi. A test
-holds it equal to what the kit and ngspice on the machine give, so a new kit or simulator shows
-up as a failing test until the tables are rebuilt and the manifest committed.
+SHA-256 of cornerMOSlv.lib, sg13g2_moslv_mod.lib, sg13g2_moslv_parm.lib and psp103.osdi. Every
+`regora tables` rewrites it, so a new kit or simulator shows up as a change to the committed file.
+A test holds it, and the versions stored in each npz, equal to what the kit and ngspice on the
+machine give, which fails when build/tables is older than the kit or the simulator.
 
 `regora tables --reuse` reads the raw files already in the run folders without running ngspice,
 and `--devices` and `--corners` build a subset.
