@@ -1,6 +1,7 @@
-"""Every constant of layout/primitives/tech.py drawn at exactly its value in the built GDS.
+"""Every constant of layout/primitives/tech.py, and the design point's dummies.l_max, drawn at
+exactly its value in the built GDS.
 
-    python checks/geometry.py [--tech TECH.py] GDS [GDS ...]
+    python checks/geometry.py [--tech TECH.py] [--design DESIGN.yaml] GDS [GDS ...]
 
 For each constant we measure, in every GDS given, the least distance of the shape pairs that the
 constant governs, and hold the least over all files equal to the constant. A constant with no
@@ -19,6 +20,7 @@ import klayout.db as db
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 TECH = os.path.join(ROOT, "layout", "primitives", "tech.py")
+DESIGN = os.path.join(ROOT, "designs", "vco.yaml")
 REACH = 2000          # nm; the farthest a measurement looks
 
 
@@ -42,6 +44,16 @@ def load_constants(path):
     values = {k: v for k, v in vars(module).items()
               if k.isupper() and isinstance(v, (int, float)) and not isinstance(v, bool)}
     return values, layers
+
+
+def design_sizes(path):
+    """The design point's sizes that the layout draws in every row whatever the device, in nm."""
+    from regora import design
+    try:
+        d = design.load(path)
+    except design.DesignError as e:
+        raise InputError(str(e))
+    return {"dummies.l_max": int(round(d.dummy_l_max * 1000))}
 
 
 class Cell:
@@ -258,7 +270,7 @@ MEASURES = {
     "STRAP_W": ("narrowest Metal1", lambda c: width(c.regions["Metal1"])),
     "PAD": ("poly pad across a contact", pad_across),
     "RING_W": ("guard-ring Activ", ring_width),
-    "DUMMY_L_MAX": ("end gates of rows of longer gates", dummy_length),
+    "dummies.l_max": ("end gates of rows of longer gates", dummy_length),
 }
 
 
@@ -293,10 +305,12 @@ def check(constants, cells):
 def main(argv=None):
     p = argparse.ArgumentParser(prog="checks/geometry.py", description=__doc__.splitlines()[0])
     p.add_argument("--tech", default=TECH)
+    p.add_argument("--design", default=DESIGN, help="the design point the GDS was drawn from")
     p.add_argument("gds", nargs="+")
     args = p.parse_args(argv)
     try:
         constants, layers = load_constants(args.tech)
+        constants.update(design_sizes(args.design))
         cells = [Cell(path, layers) for path in args.gds]
     except InputError as e:
         print(f"geometry: {e}", file=sys.stderr)

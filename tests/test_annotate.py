@@ -195,16 +195,18 @@ def test_netlist_fails_on_a_missing_cell(work):
     assert not (work / "netlist").exists()
 
 
-@pytest.mark.parametrize("nf,l,ng,w,dummy_l", [
-    (2, 0.13, 2, 2.0, 0.13),     # both row ends are sources
-    (3, 0.13, 1, 1.0, 0.13),     # one end is a drain: its dummy is not on tail
-    (2, 0.5, 2, 2.0, 0.5),       # at the dummy length cap
-    (2, 0.505, 2, 2.0, 0.5),     # just past it
+@pytest.mark.parametrize("nf,l,l_max,ng,w,dummy_l", [
+    (2, 0.13, 0.5, 2, 2.0, 0.13),     # both row ends are sources
+    (3, 0.13, 0.5, 1, 1.0, 0.13),     # one end is a drain: its dummy is not on tail
+    (2, 0.5, 0.5, 2, 2.0, 0.5),       # at the design point's cap
+    (2, 0.505, 0.5, 2, 2.0, 0.5),     # just past it
+    (2, 0.5, 0.3, 2, 2.0, 0.3),       # a shorter cap in the design point
 ])
-def test_pair_dummies_as_drawn(tmp_path, nf, l, ng, w, dummy_l):
+def test_pair_dummies_as_drawn(tmp_path, nf, l, l_max, ng, w, dummy_l):
     text = open(VCO).read().replace("pair:  {w: 4.0, l: 0.13, nf: 2}",
                                     f"pair:  {{w: {nf * 1.0}, l: {l}, nf: {nf}}}")
-    assert f"nf: {nf}" in text
+    text = re.sub(r"^  l_max: 0\.5\b", f"  l_max: {l_max}", text, count=1, flags=re.M)
+    assert f"nf: {nf}" in text and f"l_max: {l_max}" in text
     path = tmp_path / "point.yaml"
     path.write_text(text)
     got = annotate.sizes(design.load(str(path)))

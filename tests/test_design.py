@@ -64,6 +64,8 @@ LIMITS = [
     ("operating.itail_ua", 2000.001, 2000),
     ("operating.vctrl_hi", 1.081, 1.08),
     ("operating.vctrl_lo", -0.001, 0.0),
+    ("dummies.l_max", 0.125, 0.13),       # Gat.a1
+    ("dummies.l_max", 10.005, 10.0),      # generator's longest
 ]
 
 
@@ -98,10 +100,23 @@ def test_width_per_finger(tmp_path):
 def test_off_grid(tmp_path):
     with pytest.raises(design.DesignError, match=r"dcell\.load\.l: .*grid"):
         design.load(write(tmp_path, changed("dcell.load.l", 0.131)))
+    with pytest.raises(design.DesignError, match=r"dummies\.l_max: .*grid"):
+        design.load(write(tmp_path, changed("dummies.l_max", 0.502)))
     raw = changed("dcell.pair.nf", 3)
     raw["dcell"]["pair"]["w"] = 1.0           # 0.3333 um a finger
     with pytest.raises(design.DesignError, match=r"dcell\.pair\.w: .*grid"):
         design.load(write(tmp_path, raw))
+
+
+def test_dummy_length_follows_the_cap(tmp_path):
+    d = design.load(os.path.join(ROOT, "designs", "vco.yaml"))
+    assert d.dummy_l_max == 0.5
+    assert {g: dev.dummy_l for g, dev in d.groups.items()} == {
+        "pair": 0.13, "load": 0.5, "diode": 0.5, "tail": 0.5}
+    raw = changed("dummies.l_max", 0.2)
+    raw["dcell"]["load"]["l"] = 0.3
+    d = design.load(write(tmp_path, raw))
+    assert (d.groups["load"].dummy_l, d.groups["pair"].dummy_l) == (0.2, 0.13)
 
 
 def test_control_range_order(tmp_path):
@@ -121,6 +136,11 @@ def test_control_range_order(tmp_path):
     ("operating.vctrl_hi", KeyError, "operating.vctrl_hi: missing"),
     ("dcell.spare", {"w": 1, "l": 0.13, "nf": 1}, "dcell.spare: unknown key"),
     ("name", "has space", "name"),
+    ("dummies", KeyError, "dummies: missing"),
+    ("dummies.l_max", KeyError, "dummies.l_max: missing"),
+    ("dummies.l_max", "0.5u", "dummies.l_max: expected a number"),
+    ("dummies", 0.5, "dummies: expected a mapping"),
+    ("dummies.length", 0.5, "dummies.length: unknown key"),
 ])
 def test_bad_fields(tmp_path, field, value, match):
     with pytest.raises(design.DesignError, match=match):

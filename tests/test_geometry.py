@@ -42,10 +42,15 @@ def cells(built):
     return [geometry.Cell(p, layers) for p in built]
 
 
+def tech_and_design():
+    values, _layers = geometry.load_constants(geometry.TECH)
+    values.update(geometry.design_sizes(DESIGNS["vco"]))
+    return values
+
+
 @pytest.fixture(scope="module")
 def constants():
-    values, _layers = geometry.load_constants(geometry.TECH)
-    return values
+    return tech_and_design()
 
 
 def rows_by_name(constants, cells):
@@ -53,8 +58,7 @@ def rows_by_name(constants, cells):
 
 
 def all_constants():
-    values, _layers = geometry.load_constants(geometry.TECH)
-    return sorted(values)
+    return sorted(tech_and_design())
 
 
 @pytest.mark.parametrize("name", [
@@ -115,6 +119,42 @@ def test_cli_fails_on_an_unmeasured_constant(tmp_path, built, capsys):
     copy.write_text(open(geometry.TECH).read() + "\nNEW_RULE = 100\n")
     assert geometry.main(["--tech", str(copy)] + built) == 1
     assert "NEW_RULE" in capsys.readouterr().out.splitlines()[-1]
+
+
+def design_with_cap(tmp_path, l_max, name="point.yaml"):
+    text = open(DESIGNS["vco"]).read()
+    path = tmp_path / name
+    path.write_text(re.sub(r"^  l_max: 0\.5\b", f"  l_max: {l_max}", text, count=1, flags=re.M))
+    assert f"l_max: {l_max}" in path.read_text()
+    return str(path)
+
+
+@pytest.mark.parametrize("l_max", [0.495, 0.505])
+def test_cli_on_a_design_with_its_dummy_cap_one_step_off(tmp_path, built, capsys, l_max):
+    assert geometry.main(["--design", design_with_cap(tmp_path, l_max)] + built) == 1
+    out = capsys.readouterr().out
+    assert re.search(rf"^dummies\.l_max .* {round(l_max * 1000)} +500  FAIL", out, re.M), out
+
+
+def test_layout_of_a_changed_dummy_cap_against_each_design(tmp_path, capsys):
+    # drawn at 0.4 um, held against its own design point and then against designs/vco.yaml; one
+    # dcell alone misses other constants, so only the dummy row is read
+    point = design_with_cap(tmp_path, 0.4)
+    cli.main(["layout", point, "--out", str(tmp_path / "gds"), "--cells", "dcell"])
+    gds = str(tmp_path / "gds" / "dcell.gds")
+    capsys.readouterr()
+    geometry.main(["--design", point, gds])
+    assert re.search(r"^dummies\.l_max .* 400 +400  ok", capsys.readouterr().out, re.M)
+    assert geometry.main(["--design", DESIGNS["vco"], gds]) == 1
+    assert re.search(r"^dummies\.l_max .* 500 +400  FAIL", capsys.readouterr().out, re.M)
+
+
+def test_missing_or_garbled_design_fails(tmp_path, built, capsys):
+    assert geometry.main(["--design", str(tmp_path / "none.yaml")] + built) == 2
+    assert "none.yaml: file: no such" in capsys.readouterr().err
+    bad = design_with_cap(tmp_path, "half", "bad.yaml")
+    assert geometry.main(["--design", bad] + built) == 2
+    assert "dummies.l_max: expected a number" in capsys.readouterr().err
 
 
 def test_missing_gds_fails(tmp_path, built, capsys):

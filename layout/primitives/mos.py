@@ -16,7 +16,8 @@ bulk (a source on VSS or VDD) LVS drops the dummy; elsewhere (the pair's dummies
 dummy beside a drain) the kit's KLayout deck keeps it as a device, so the schematic must hold it
 (MD1, MD2 in xschem/dcell.sch). A pad on the right is the same picture mirrored in x. Narrow fingers (under one contact
 with Cnt.c on both sides) widen the Activ around each contact (a dog-bone), 70 nm clear of the
-gates (Gat.d). Dummy gates are as long as the device's, up to 0.5 um (dummy_length).
+gates (Gat.d). Dummy gates are as long as the device's, up to the design point's dummies.l_max
+(dummy_length).
 """
 from dataclasses import dataclass, field
 
@@ -66,7 +67,7 @@ def mos_width(dev):
     l = _nm(dev.l)
     sd = 2 * contact_to_gate(wf) + T.CNT
     e = T.CNT_ACT_ENC + T.CNT + contact_to_gate(wf)
-    return 2 * e + 2 * dummy_length(l) + dev.nf * l + (dev.nf + 1) * sd
+    return 2 * e + 2 * dummy_length(dev) + dev.nf * l + (dev.nf + 1) * sd
 
 
 def contact_to_gate(wf):
@@ -77,11 +78,11 @@ def contact_to_gate(wf):
     return max(T.CNT_GATE_S, T.CNT_ACT_ENC + T.GAT_ACT_S)
 
 
-def dummy_length(l):
-    """Length of the dummy gates in nm: the device's, up to DUMMY_L_MAX. A dummy keeps the end
-    fingers' diffusion and poly neighbourhood; past 0.5 um the poly-etch edge effect on the
-    end fingers is negligible against L, and a full-length dummy only costs area."""
-    return min(l, T.DUMMY_L_MAX)
+def dummy_length(dev):
+    """Length of the dummy gates in nm, as the design point sets it (Device.dummy_l). A dummy
+    keeps the end fingers' diffusion and poly neighbourhood, and one longer than that only
+    costs area."""
+    return _nm(dev.dummy_l)
 
 
 def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
@@ -126,7 +127,7 @@ def draw_mos(cell, name, kind, dev, nets, x0, y0, mirror=False, pad_side="left",
     gates = []                     # (x left, is_dummy)
     x = 0
     cols.append((T.CNT_ACT_ENC + T.CNT // 2, None, None))        # outer left
-    ld = dummy_length(l)
+    ld = dummy_length(dev)
     x = e
     gates.append((x, True))
     x += ld

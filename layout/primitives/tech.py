@@ -70,7 +70,6 @@ PSD_ENC_PGATE = 300  # pSD.i
 STRAP_W = V1 + 2 * V1_M1_ENC    # Metal1 strap over a contact column, wide enough to take a Via1
 PAD = CNT + 2 * CNT_POLY_ENC    # poly and Metal1 pad around one contact
 RING_W = CNT + 2 * CNT_ACT_ENC  # guard-ring Activ and Metal1: one contact with Cnt.c on both sides
-DUMMY_L_MAX = 500    # longest dummy gate (mos.dummy_length)
 
 
 def snap(v):

@@ -13,15 +13,8 @@ from __future__ import annotations
 
 import os
 import re
-import sys
 
 from regora import design
-
-# the layout's cap on dummy gate length, read from the layout's own rules
-ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
-if ROOT not in sys.path:
-    sys.path.insert(0, ROOT)
-from layout.primitives.tech import DUMMY_L_MAX  # noqa: E402
 
 CELL = "dcell"
 SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym"}
@@ -88,8 +81,7 @@ def dummies(d: design.Design) -> dict:
     it, so such a design does not match in that LVS."""
     pair = d.groups["pair"]
     ends = 2 if pair.nf % 2 == 0 else 1
-    l_um = min(pair.l, DUMMY_L_MAX / 1000)
-    return {name: ("nmos", "pair", ends * pair.w / pair.nf, l_um, ends) for name in ("MD1", "MD2")}
+    return {name: ("nmos", "pair", ends * pair.wf, pair.dummy_l, ends) for name in ("MD1", "MD2")}
 
 
 def sizes(d: design.Design) -> dict:

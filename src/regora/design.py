@@ -1,9 +1,9 @@
 """Design point files (designs/NAME.yaml): the single source of every size.
 
 A design point names each device group of the delay cell with its total width w (um),
-length l (um) and finger count nf. Every reader (annotate, netlist, layout) loads it
-through load(), which stops on the first fault with one line naming the file and the
-field.  The kit's minimum sizes are those of sg13_lv_nmos and sg13_lv_pmos in the
+length l (um) and finger count nf, and the longest end dummy gate (dummies.l_max, um). Every
+reader (annotate, netlist, layout) loads it through load(), which stops on the first fault with
+one line naming the file and the field. The kit's minimum sizes are those of sg13_lv_nmos and sg13_lv_pmos in the
 SG13G2 Layout Rules (Act.a: Activ width 0.15 um; Gat.a1, Gat.a2: gate length 0.13 um).
 """
 from __future__ import annotations
@@ -28,9 +28,10 @@ GROUPS = {
     "diode": (("MP3", "MP4"), "pmos", False),
     "tail": (("MN0",), "nmos", True),
 }
-TOP_KEYS = {"name", "origin", "dcell", "operating"}
+TOP_KEYS = {"name", "origin", "dcell", "dummies", "operating"}
 DEVICE_KEYS = {"w", "l", "nf"}
 OPERATING_KEYS = {"itail_ua", "vctrl_lo", "vctrl_hi"}
+DUMMY_KEYS = {"l_max"}
 
 
 class DesignError(Exception):
@@ -42,6 +43,7 @@ class Device:
     w: float     # total width, um
     l: float     # length, um
     nf: int      # fingers
+    dummy_l: float   # end dummy gates, um: l, up to the design's dummies.l_max
 
     @property
     def wf(self) -> float:
@@ -55,6 +57,7 @@ class Design:
     name: str
     origin: str
     groups: dict          # group name -> Device
+    dummy_l_max: float    # longest end dummy gate, um (schematic MD1, MD2 and every layout row)
     itail_ua: float
     vctrl_lo: float
     vctrl_hi: float
@@ -85,7 +88,30 @@ def _on_grid(x):
     return abs(x / GRID_UM - round(x / GRID_UM)) < 1e-6
 
 
-def _device(path, field, d):
+def _dummies(path, raw):
+    """The longest end dummy gate, um. Schematic and layout both read it, and LVS compares the
+    pair's dummies, so it is a size of the design point rather than a layout rule."""
+    d = raw.get("dummies")
+    if d is None:
+        _fail(path, "dummies", "missing")
+    if not isinstance(d, dict):
+        _fail(path, "dummies", f"expected a mapping of l_max, got {d!r}")
+    for k in d:
+        if k not in DUMMY_KEYS:
+            _fail(path, f"dummies.{k}", "unknown key (expected l_max)")
+    if "l_max" not in d:
+        _fail(path, "dummies.l_max", "missing")
+    l_max = _number(path, "dummies.l_max", d["l_max"])
+    if l_max < L_MIN_UM - 1e-9:
+        _fail(path, "dummies.l_max", f"{l_max:g} um is below the kit's minimum length {L_MIN_UM} um")
+    if l_max > L_MAX_UM + 1e-9:
+        _fail(path, "dummies.l_max", f"{l_max:g} um is above {L_MAX_UM} um, the longest the generator draws")
+    if not _on_grid(l_max):
+        _fail(path, "dummies.l_max", f"{l_max:g} um is off the kit's {GRID_UM} um grid")
+    return l_max
+
+
+def _device(path, field, d, dummy_l_max):
     if not isinstance(d, dict):
         _fail(path, field, f"expected a mapping of w, l, nf, got {d!r}")
     for k in d:
@@ -117,7 +143,7 @@ def _device(path, field, d):
     if not _on_grid(w / nf):
         _fail(path, f"{field}.w", f"{w:g} um in {nf} fingers gives {w / nf:g} um a finger, "
                                   f"off the kit's {GRID_UM} um grid")
-    return Device(w=w, l=l, nf=nf)
+    return Device(w=w, l=l, nf=nf, dummy_l=min(l, dummy_l_max))
 
 
 def load(path: str) -> Design:
@@ -147,10 +173,11 @@ def load(path: str) -> Design:
     for k in cell:
         if k not in GROUPS:
             _fail(path, f"dcell.{k}", f"unknown key (expected {', '.join(GROUPS)})")
+    dummy_l_max = _dummies(path, raw)
     groups = {}
     for g, (_names, _kind, required) in GROUPS.items():
         if g in cell:
-            groups[g] = _device(path, f"dcell.{g}", cell[g])
+            groups[g] = _device(path, f"dcell.{g}", cell[g], dummy_l_max)
         elif required:
             _fail(path, f"dcell.{g}", "missing")
     op = raw["operating"]
@@ -172,7 +199,7 @@ def load(path: str) -> Design:
     origin = raw.get("origin", "")
     if not isinstance(origin, str):
         _fail(path, "origin", "expected text")
-    return Design(path=path, name=name, origin=origin, groups=groups,
+    return Design(path=path, name=name, origin=origin, groups=groups, dummy_l_max=dummy_l_max,
                   itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi)
 
 

@@ -6,4 +6,5 @@ dcell:
   load:  {w: 12, l: 0.13, nf: 6}
   diode: {w: 0.15, l: 5, nf: 1}
   tail:  {w: 1, l: 2, nf: 1}
+dummies: {l_max: 0.5}
 operating: {itail_ua: 100, vctrl_lo: 0.0, vctrl_hi: 0.7}

@@ -6,4 +6,5 @@ dcell:
   load:  {w: 1.6, l: 0.5, nf: 2}
   diode: {w: 0.3, l: 2.0, nf: 2}
   tail:  {w: 4, l: 0.5, nf: 4}
+dummies: {l_max: 0.5}
 operating: {itail_ua: 100, vctrl_lo: 0.0, vctrl_hi: 0.7}

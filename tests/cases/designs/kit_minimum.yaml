@@ -6,6 +6,7 @@ dcell:
   load:  {w: 0.15, l: 0.13, nf: 1}
   diode: {w: 0.15, l: 0.13, nf: 1}
   tail:  {w: 0.15, l: 0.13, nf: 1}
+dummies: {l_max: 0.5}
 operating:
   itail_ua: 100
   vctrl_lo: 0.0

@@ -6,6 +6,7 @@ dcell:
   load:  {w: 1.0, l: 0.125, nf: 2}
   diode: {w: 0.5, l: 0.13, nf: 1}
   tail:  {w: 4.0, l: 0.5, nf: 4}
+dummies: {l_max: 0.5}
 operating:
   itail_ua: 100
   vctrl_lo: 0.0

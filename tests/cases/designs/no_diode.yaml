@@ -5,6 +5,7 @@ dcell:
   pair:  {w: 2.0, l: 0.13, nf: 2}
   load:  {w: 1.0, l: 0.13, nf: 2}
   tail:  {w: 4.0, l: 0.5, nf: 4}
+dummies: {l_max: 0.5}
 operating:
   itail_ua: 100
   vctrl_lo: 0.0

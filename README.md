@@ -34,7 +34,8 @@ empty HOME.
     signoff run signoff/vco.toml                   # drc, lvs, pex, spec, faults
     make lvs-klayout CELL=ring                     # the kit's KLayout LVS deck, failing on a mismatch
 
-`designs/vco.yaml` is the single source of every size. Bad input (a missing file, an unknown key,
+`designs/vco.yaml` is the single source of every size, the longest end dummy gate
+(`dummies.l_max`) included. Bad input (a missing file, an unknown key,
 a size below the kit's minimum of W 0.15 um and L 0.13 um) stops a step with one line naming the
 file and the field, exit 2, and nothing written.
 

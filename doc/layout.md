@@ -24,9 +24,13 @@ Where that net is also the bulk (sources on VSS in MN0, on VDD in the PMOS rows)
 drop the dummy. The input pair's dummies sit on tail with their bulk on VSS, and the kit's
 KLayout LVS deck keeps them as a device, so xschem/dcell.sch draws them as MD1 and MD2 (gate,
 drain and source on tail), sized by `regora annotate` from the pair: one finger of the pair's
-width for each row end beside a source, as long as the pair's gates up to 0.5 um. A dummy beside
-a drain (odd nf in any row) is not drawn in the schematic, so such a design does not match in
-the kit's deck (signoff's LVS matches it). A finger narrower than one contact with Cnt.c on both sides
+width for each row end beside a source. Every dummy is as long as its row's gates up to the
+design point's `dummies.l_max` (0.5 um in designs/vco.yaml), which annotate and the layout both
+read, and checks/geometry.py holds the drawn end gates to that value. Signoff's LVS does not
+compare the size of a device whose terminals are all on one net, so it passes a wrong MD1 or MD2;
+the kit's deck catches one, and `make test` runs it on every cell. A dummy beside a drain (odd nf
+in any row) is not drawn in the schematic, so such a design does not match in the kit's deck
+(signoff's LVS matches it). A finger narrower than one contact with Cnt.c on both sides
 (W < 0.30 um) widens its Activ around each contact (a dog-bone) 70 nm clear of the gates (Gat.d).
 A pad on the right is drawn as the left-hand picture mirrored in x, so the pad always sits over a
 source diffusion whose strap runs away from it.
