@@ -1,9 +1,19 @@
 """studies/rule_draw: the cut, the tech.py rewrite and the reading of what caught a cut."""
 from __future__ import annotations
 
+import os
+
 import pytest
 
 from studies.rule_draw import draw
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+CASES = os.path.join(ROOT, "tests", "cases", "rule_draw")
+
+
+def signoff_output(name):
+    with open(os.path.join(CASES, name)) as fh:
+        return fh.read()
 
 TECH = """DBU_UM = 0.001
 GRID = 5
@@ -48,6 +58,36 @@ def test_verdicts():
 def test_signoff_without_a_drc_verdict_is_not_a_survivor():
     with pytest.raises(ValueError, match="drc"):
         draw.verdict(True, "PASS  lvs          2 of 2 items passed\n", [], [])
+
+
+def test_two_cell_outputs_of_signoff():
+    assert draw.check_verdict(signoff_output("pass.txt"), "drc") == "PASS"
+    assert draw.check_verdict(signoff_output("pass.txt"), "lvs") == "PASS"
+    assert draw.verdict(True, signoff_output("pass.txt"), [], []) == []
+    assert draw.verdict(True, signoff_output("drc_fail.txt"), [], []) == ["drc"]
+    assert draw.verdict(True, signoff_output("lvs_fail.txt"), [], []) == ["lvs"]
+
+
+@pytest.mark.parametrize("check", ["drc", "lvs"])
+def test_a_check_that_could_not_run_is_no_verdict(check):
+    with pytest.raises(ValueError, match=rf"could not run {check}: error ring: .*no file build/gds/ring.gds"):
+        draw.check_verdict(signoff_output("error.txt"), check)
+    with pytest.raises(ValueError, match="could not run drc"):
+        draw.verdict(True, signoff_output("error.txt"), [], [])
+
+
+def test_cells_come_from_the_signoff_file(tmp_path):
+    assert draw.signed_off_cells(os.path.join(ROOT, draw.SIGNOFF)) == ["dcell", "ring"]
+    config = tmp_path / "vco.toml"
+    config.write_text('[library]\ncells = ["dcell", "ring", "vco"]\n')
+    assert draw.signed_off_cells(str(config)) == ["dcell", "ring", "vco"]
+    for bad in ('[library]\ncells = []\n', '[library]\ncells = "dcell"\n', '[cell]\nname = "dcell"\n'):
+        config.write_text(bad)
+        with pytest.raises(ValueError, match="cells"):
+            draw.signed_off_cells(str(config))
+    config.write_text("[library\n")
+    with pytest.raises(Exception):
+        draw.signed_off_cells(str(config))
 
 
 def test_geometry_last_line():

@@ -2,11 +2,11 @@
 
     .venv/bin/python studies/rule_draw/draw.py SEED [--count 14] [--all] [--cut NAME=NM ...] [--jobs 3]
 
-Each cut runs in its own copy of the project under build/runs/rule_draw/SEED/NAME: dcell is drawn
-for designs/vco.yaml and the kit-minimum case, `signoff run signoff/vco.toml --only drc,lvs` runs
-on the first, and checks/geometry.py on both. A cut is caught by the generator (a drawing step
-stops), by drc, by lvs, or by the geometry check (a constant fails that does not fail on the
-unchanged tree). It gates nothing.
+Each cut runs in its own copy of the project under build/runs/rule_draw/SEED/NAME: every cell of
+signoff/vco.toml is drawn for designs/vco.yaml and the kit-minimum case, `signoff run
+signoff/vco.toml --only drc,lvs` runs on the first, and checks/geometry.py on both. A cut is caught
+by the generator (a drawing step stops), by drc, by lvs, or by the geometry check (a constant fails
+that does not fail on the unchanged tree). It gates nothing.
 """
 from __future__ import annotations
 
@@ -17,11 +17,13 @@ import re
 import shutil
 import subprocess
 import sys
+import tomllib
 from concurrent.futures import ThreadPoolExecutor
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TECH = "layout/primitives/tech.py"
 KIT_MINIMUM = "tests/cases/designs/kit_minimum.yaml"
+SIGNOFF = "signoff/vco.toml"
 NOT_DRAWN = ("DBU_UM", "GRID")
 ASSIGNMENT = re.compile(r"^([A-Z][A-Z0-9_]*) = ([A-Z0-9_ +*/().-]+?)(\s*#.*)?$", re.M)
 
@@ -47,18 +49,34 @@ def cut_text(text, name, value):
     return pattern.sub(lambda m: f"{name} = {value}{m.group(1) or ''}", text)
 
 
+def signed_off_cells(path):
+    """The cells that a sign-off file's [library] names, in its order."""
+    with open(path, "rb") as fh:
+        config = tomllib.load(fh)
+    cells = config.get("library", {}).get("cells")
+    if not isinstance(cells, list) or not cells or not all(isinstance(c, str) and c.isidentifier() for c in cells):
+        raise ValueError(f"{path}: [library] cells is not a list of cell names: {cells!r}")
+    return cells
+
+
+def check_verdict(signoff_out, check):
+    """PASS or FAIL of one check in signoff's output, whatever the number of cells. Raises on an
+    ERROR (the check could not run) or when the check printed no verdict."""
+    m = re.search(rf"^(PASS|FAIL|ERROR)\s+{check}\s.*\n((?:[ \t]+.*\n?)*)", signoff_out, re.M)
+    if not m:
+        raise ValueError(f"signoff printed no verdict for {check}")
+    if m.group(1) == "ERROR":
+        errors = [line.strip() for line in m.group(2).splitlines() if line.strip().startswith("error")]
+        raise ValueError(f"signoff could not run {check}: {'; '.join(errors) or 'no reason printed'}")
+    return m.group(1)
+
+
 def verdict(layout_ok, signoff_out, geometry_failed, baseline_failed):
     """What caught a cut: a list of 'generator', 'drc', 'lvs', 'geometry', empty when it
-    survived. Raises when signoff did not report both drc and lvs."""
+    survived. Raises when signoff did not judge both drc and lvs."""
     if not layout_ok:
         return ["generator"]
-    caught = []
-    for check in ("drc", "lvs"):
-        m = re.search(rf"^(PASS|FAIL)\s+{check}\s", signoff_out, re.M)
-        if not m:
-            raise ValueError(f"signoff printed no verdict for {check}")
-        if m.group(1) == "FAIL":
-            caught.append(check)
+    caught = [check for check in ("drc", "lvs") if check_verdict(signoff_out, check) == "FAIL"]
     if set(geometry_failed) - set(baseline_failed):
         caught.append("geometry")
     return caught
@@ -91,20 +109,21 @@ def run(cmd, cwd):
     return subprocess.run(cmd, cwd=cwd, capture_output=True, text=True, env=env)
 
 
-def build_and_check(folder):
+def build_and_check(folder, cells):
     """(layout_ok, signoff output, geometry output) of one copy."""
     python = os.path.join(ROOT, ".venv", "bin", "python")
-    steps = [[python, "-m", "regora.cli", "layout", "designs/vco.yaml", "--out", "build/gds", "--cells", "dcell"],
-             [python, "-m", "regora.cli", "layout", KIT_MINIMUM, "--out", "build/kit_minimum", "--cells", "dcell"]]
-    for step in steps:
+    outs = {"designs/vco.yaml": "build/gds", KIT_MINIMUM: "build/kit_minimum"}
+    for point, out in outs.items():
+        step = [python, "-m", "regora.cli", "layout", point, "--out", out, "--cells", *cells]
         if run(step, folder).returncode != 0:
             return False, "", ""
-    signoff = run(["signoff", "run", "signoff/vco.toml", "--only", "drc,lvs"], folder)
-    geometry = run([python, "checks/geometry.py", "build/kit_minimum/dcell.gds", "build/gds/dcell.gds"], folder)
+    signoff = run(["signoff", "run", SIGNOFF, "--only", "drc,lvs"], folder)
+    gds = [f"{out}/{cell}.gds" for out in reversed(list(outs.values())) for cell in cells]
+    geometry = run([python, "checks/geometry.py", *gds], folder)
     return True, signoff.stdout + signoff.stderr, geometry.stdout
 
 
-def one(base, name, value, cut, baseline):
+def one(base, cells, name, value, cut, baseline):
     folder = os.path.join(base, name)
     copy_tree(folder)
     path = os.path.join(folder, TECH)
@@ -112,7 +131,7 @@ def one(base, name, value, cut, baseline):
         text = fh.read()
     with open(path, "w") as fh:
         fh.write(cut_text(text, name, cut))
-    layout_ok, signoff_out, geometry_out = build_and_check(folder)
+    layout_ok, signoff_out, geometry_out = build_and_check(folder, cells)
     failed = geometry_failures(geometry_out) if layout_ok else []
     return name, value, cut, verdict(layout_ok, signoff_out, failed, baseline)
 
@@ -144,24 +163,31 @@ def main(argv=None):
     else:
         chosen, label = random.Random(args.seed).sample(names, args.count), str(args.seed)
     base = os.path.join(ROOT, "build", "runs", "rule_draw", label)
+    cells = signed_off_cells(os.path.join(ROOT, SIGNOFF))
 
     # the unchanged tree first: its geometry misses are not catches
     copy_tree(os.path.join(base, "unchanged"))
-    ok, signoff_out, geometry_out = build_and_check(os.path.join(base, "unchanged"))
-    if not ok or verdict(ok, signoff_out, [], []):
-        sys.exit("rule_draw: the unchanged tree does not pass drc and lvs")
+    ok, signoff_out, geometry_out = build_and_check(os.path.join(base, "unchanged"), cells)
+    if not ok:
+        sys.exit("rule_draw: the unchanged tree does not draw")
+    try:
+        caught = verdict(ok, signoff_out, [], [])
+    except ValueError as e:
+        sys.exit(f"rule_draw: unchanged tree: {e}")
+    if caught:
+        sys.exit(f"rule_draw: the unchanged tree fails {', '.join(caught)}")
     baseline = geometry_failures(geometry_out)
 
     jobs = [(name, getattr(tech, name), given.get(name, cut_value(getattr(tech, name)))) for name in chosen]
     with ThreadPoolExecutor(args.jobs) as pool:
-        results = list(pool.map(lambda j: one(base, *j, baseline), jobs))
+        results = list(pool.map(lambda j: one(base, cells, *j, baseline), jobs))
     lines = ["| constant | value (nm) | cut to (nm) | caught by |", "|---|---|---|---|"]
     for name, value, cut, caught in results:
         lines.append(f"| {name} | {value} | {cut} | {', '.join(caught) or 'survived'} |")
     survived = [r[0] for r in results if not r[3]]
     lines.append("")
     what = {"given": "given cuts", "all": "every constant"}.get(label, f"draw of seed {args.seed}")
-    lines.append(f"{what}: {len(results)} cut, {len(results) - len(survived)} caught"
+    lines.append(f"{what} on {', '.join(cells)}: {len(results)} cut, {len(results) - len(survived)} caught"
                  + (f"; survived: {', '.join(survived)}" if survived else "")
                  + f"; misses of the unchanged tree: {', '.join(baseline) or 'none'}")
     table = "\n".join(lines)
