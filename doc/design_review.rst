@@ -418,13 +418,52 @@ of the layout code at commit 1e0da27 found the three cases below.
        the generators clear with margin). Devices in a row, the guard rings and the Metal2 wires
        now sit at their rules, and shared drain bars take Via1 rows at the V1.b pitch.
      - ``checks/geometry.py`` in ``make test`` on the kit-minimum case and designs/vco.yaml, each
-       constant moved one grid step up and down must fail: 34 of 35 constants drawn exactly.
-       ``studies/rule_draw/draw.py 9109``: 14 of 14 cuts caught; ``--all``: 32 of 33. V1_S is not
-       drawn by any signed-off cell (``regora:layout:V1_S``), and DUMMY_L_MAX cut to 400 nm
-       survives as a drawing choice (``regora:layout:DUMMY_L_MAX``).
+       constant moved one grid step up and down must fail: 38 of 39 drawn exactly (a39f0bb).
+       ``studies/rule_draw/draw.py 26122515`` on dcell and ring at d46d2a3: 13 of 14 cuts
+       caught; ``--all``: 35 of 36. V1_S is not drawn by any signed-off cell
+       (``regora:layout:V1_S``). The longest dummy gate left tech.py for the design point (next
+       section, row 2).
    * - 3
      - The review table lived in docs/design-review.md, with no severity, where the
        specification keeps it in doc/design_review.rst.
      - low
      - The documents moved to doc/, and this table took its place with a severity on every row.
      - This document.
+
+Review as a new user
+--------------------
+
+Two faults were found by trying the project as a new user would, at commit db139f7.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - ``studies/rule_draw/draw.py SEED`` stopped at its own baseline once the ring joined
+       signoff/vco.toml. It drew only dcell, signoff reported ERROR for the missing ring GDS, and
+       the study raised "signoff printed no verdict for drc", so it measured nothing.
+     - medium
+     - The draw reads the cell list from signoff/vco.toml and draws every cell for both design
+       points. Each check's verdict is read whatever the cell count, and an ERROR stops the draw
+       with signoff's reason.
+     - ``tests/test_study_rule_draw.py`` on the ERROR output and the two-cell PASS and FAIL
+       outputs. The seed 26122515 draw at d46d2a3 caught 13 of 14 cuts (V1_S survived), the
+       same as the reviewers' patched copy.
+   * - 2
+     - ``src/regora/annotate.py`` imported DUMMY_L_MAX from the layout's rule file, with the
+       project root put on sys.path to do it. The tool's core depended on the layout generators,
+       and designs/vco.yaml was not the single source of every size.
+     - low
+     - The cap is the design point's ``dummies.l_max``, checked by the loader at the kit's
+       minimum length, the generator's longest and the grid. Annotate and the layout read it
+       from the loaded design. Signoff's lvs passes a wrong dummy size, so the row stays as a
+       tool row and the kit's KLayout deck stands in.
+     - ``tests/test_design.py`` (limits, grid, bad fields), ``tests/test_geometry.py`` (a layout
+       drawn at 0.4 um fails against designs/vco.yaml), ``tests/test_klayout_lvs.py`` (XMD1 one
+       step longer or wider fails), ``regora:layout:DUMMY_L_MAX``.
