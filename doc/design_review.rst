@@ -433,7 +433,7 @@ of the layout code at commit 1e0da27 found the three cases below.
 Review as a new user
 --------------------
 
-Two faults were found by trying the project as a new user would, at commit db139f7.
+Two faults were found by trying the project as a new user would, after the ring joined sign-off.
 
 .. list-table::
    :header-rows: 1
