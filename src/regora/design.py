@@ -3,8 +3,9 @@
 A design point names each device group of the delay cell with its total width w (um),
 length l (um) and finger count nf, and the longest end dummy gate (dummies.l_max, um). Every
 reader (annotate, netlist, layout) loads it through load(), which stops on the first fault with
-one line naming the file and the field. The kit's minimum sizes are those of sg13_lv_nmos and sg13_lv_pmos in the
-SG13G2 Layout Rules (Act.a: Activ width 0.15 um; Gat.a1, Gat.a2: gate length 0.13 um).
+one line naming the file and the field. The kit's minimum sizes are those of sg13_lv_nmos and
+sg13_lv_pmos in the SG13G2 Layout Rules (Act.a: Activ width 0.15 um; Gat.a1, Gat.a2: gate
+length 0.13 um).
 """
 from __future__ import annotations
 
@@ -89,8 +90,8 @@ def _on_grid(x):
 
 
 def _dummies(path, raw):
-    """The longest end dummy gate, um. Schematic and layout both read it, and LVS compares the
-    pair's dummies, so it is a size of the design point rather than a layout rule."""
+    """The longest end dummy gate, um. Schematic and layout both read it, and the kit's LVS deck
+    compares the pair's dummies, so it is a size of the design point rather than a layout rule."""
     d = raw.get("dummies")
     if d is None:
         _fail(path, "dummies", "missing")
