@@ -188,27 +188,16 @@ def test_dcell_without_its_pair_dummies_fails(tmp_path):
     assert code == lvs.MISMATCHED, line
 
 
-def test_one_w_changed_fails(tmp_path):
-    # XMN1 one 5 nm grid step wider than drawn
+@pytest.mark.parametrize("instance,key", [("XMN1", "w"), ("XMD1", "l"), ("XMD1", "w")])
+def test_one_size_changed_fails(tmp_path, instance, key):
+    # one 5 nm grid step larger than drawn; signoff's lvs passes such a change on the dummy XMD1
+    # (signoff/pending, regora:layout:DUMMY_L_MAX), so this deck stands in for it there
     text = open(NETLIST).read()
-    drawn = size(re.search(r"^XMN1 .* w=(\S+)", text, re.M).group(1))
-    wider = round(drawn + T.GRID / 1000, 3)
-    changed = re.sub(r"^(XMN1 .* w=)\S+", rf"\g<1>{wider:g}u", text, count=1, flags=re.M)
-    code, line = run_deck(tmp_path, write(tmp_path / "dcell.spice", changed))
-    assert code == lvs.MISMATCHED, line
-    assert "schematic XMN1 sg13_lv_nmos" in line and f" W={wider:g} " in line
-
-
-@pytest.mark.parametrize("key,word", [("l", "L"), ("w", "W")])
-def test_one_dummy_size_changed_fails(tmp_path, key, word):
-    # XMD1 one 5 nm grid step larger than drawn; signoff's lvs passes such a change
-    # (signoff/pending, regora:layout:DUMMY_L_MAX), so this deck stands in for it
-    text = open(NETLIST).read()
-    drawn = size(re.search(rf"^XMD1 .* {key}=(\S+)", text, re.M).group(1))
+    drawn = size(re.search(rf"^{instance} .* {key}=(\S+)", text, re.M).group(1))
     larger = round(drawn + T.GRID / 1000, 3)
-    changed = re.sub(rf"^(XMD1 .* {key}=)\S+", rf"\g<1>{larger:g}u", text, count=1, flags=re.M)
+    changed = re.sub(rf"^({instance} .* {key}=)\S+", rf"\g<1>{larger:g}u", text, count=1, flags=re.M)
     code, line = run_deck(tmp_path, write(tmp_path / "dcell.spice", changed))
     assert code == lvs.MISMATCHED, line
     # the deck joins MD1 and MD2, which lie in parallel, so a wider XMD1 shows in their sum
-    shown = larger if key == "l" else round(2 * drawn + T.GRID / 1000, 3)
-    assert "schematic XMD1 sg13_lv_nmos" in line and f"{word}={shown:g} " in line
+    shown = round(2 * drawn + T.GRID / 1000, 3) if (instance, key) == ("XMD1", "w") else larger
+    assert f"schematic {instance} sg13_lv_nmos" in line and f" {key.upper()}={shown:g} " in line

@@ -11,7 +11,8 @@ the logger's header line and the lines from the alignment step to the end.
 
 The truncated, headerless and two-verdict logs are cut from these files inside the test, under
 tmp_path. The test also writes its own netlists there from netlist/dcell.spice: one without the
-pair dummies, and one with XMN1 one 5 nm grid step wider.
+pair dummies, one with XMN1 one 5 nm grid step wider, and two with XMD1 one step longer or
+wider.
 
 One run of the deck on dcell takes about 3.3 s wall, of which about 1 to 2 s is the deck's own
 "LVS Total Run time" (`python -m checks.klayout_lvs dcell`, 3.2 s to 4.1 s over seven runs; ring
