@@ -86,8 +86,10 @@ def test_cells_come_from_the_signoff_file(tmp_path):
         with pytest.raises(ValueError, match="cells"):
             draw.signed_off_cells(str(config))
     config.write_text("[library\n")
-    with pytest.raises(Exception):
+    with pytest.raises(ValueError, match="vco.toml: not valid TOML"):
         draw.signed_off_cells(str(config))
+    with pytest.raises(FileNotFoundError):
+        draw.signed_off_cells(str(tmp_path / "none.toml"))
 
 
 def test_geometry_last_line():

@@ -51,8 +51,11 @@ def cut_text(text, name, value):
 
 def signed_off_cells(path):
     """The cells that a sign-off file's [library] names, in its order."""
-    with open(path, "rb") as fh:
-        config = tomllib.load(fh)
+    try:
+        with open(path, "rb") as fh:
+            config = tomllib.load(fh)
+    except tomllib.TOMLDecodeError as e:
+        raise ValueError(f"{path}: not valid TOML ({e})")
     cells = config.get("library", {}).get("cells")
     if not isinstance(cells, list) or not cells or not all(isinstance(c, str) and c.isidentifier() for c in cells):
         raise ValueError(f"{path}: [library] cells is not a list of cell names: {cells!r}")
