@@ -38,21 +38,58 @@ sources = tables.bias_sources
 
 @pytest.mark.parametrize("device,field,node", [
     (NMOS, "cgate", "g"), (NMOS, "cdrain", "d"), (NMOS, "csource", "s"),
-    (PMOS, "cgate", "g"), (PMOS, "cdrain", "d"),
+    (PMOS, "cgate", "g"), (PMOS, "cdrain", "d"), (PMOS, "csource", "s"),
 ])
 def test_capacitance_against_ac(tmp_path, device, field, node):
     # tt, 27 C, W/L 1/0.13 um, VGS = VDS = 0.6 V: the gate comes to about 1.60 fF
     body = sources(device, 0.6, 0.6, 0, ac=node) + f"\nxm d g s b {device} w=1u l=0.13u ng=1"
     res = simulate(tmp_path, device, "mos_tt", body, f"ac lin 1 {FREQ:g} {FREQ:g}", [f"i(v{node})"])
     c_ac = abs(np.imag(res[f"i(v{node})"])) / (2 * math.pi * FREQ)
-    c_table = table(device).lookup(field, 0.6, 0.6, 0.13, 0.0, 27.0)
-    assert c_table == pytest.approx(c_ac, rel=0.10), f"{field}: table {c_table:.4g} F, AC {c_ac:.4g} F"
+    c_table = table(device).sized(field, 1.0, 1, 0.6, 0.6, 0.13, 0.0, 27.0)
+    assert c_table == pytest.approx(c_ac, rel=0.10, abs=0), f"{field}: table {c_table:.4g} F, AC {c_ac:.4g} F"
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_junction_geometry_is_the_kits(tmp_path, device):
+    # the kit's subcircuit works AS, AD, PS and PD out itself; ngspice reports what it made
+    shapes = [(1.0, 1), (1.6, 2), (0.45, 3), (4.0, 4), (2.5, 5), (0.3, 2)]
+    body = sources(device, 0.6, 0.6, 0) + "".join(
+        f"\nxm{k} d g s b {device} w={w:g}u l=0.5u ng={nf}" for k, (w, nf) in enumerate(shapes))
+    names = [f"@n.xm{k}.n{device}[{p}]" for k in range(len(shapes)) for p in ("as", "ad", "ps", "pd")]
+    res = simulate(tmp_path, device, "mos_tt", body, "op", names)
+    z = tables.subckt_defaults(device)
+    for k, (w, nf) in enumerate(shapes):
+        got = tables.junction_geometry(w, nf, z)
+        for p, scale in (("as", 1e12), ("ad", 1e12), ("ps", 1e6), ("pd", 1e6)):
+            kit = res[f"@n.xm{k}.n{device}[{p}]"] * scale
+            assert got[p] == pytest.approx(kit, rel=1e-9, abs=0), f"w {w} um, {nf} fingers: {p}"
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+@pytest.mark.parametrize("vsb", [0.0, 0.37])
+def test_terminals_of_finger_counts_against_ac(tmp_path, device, vsb):
+    # the junctions follow AD, PD, AS and PS of each finger count, and part of the overlaps
+    # comes once a device, so neither scales with the width alone
+    shapes = [(1.0, 1), (2.0, 2), (1.5, 3), (4.0, 4), (0.6, 4), (4.0, 8)]
+    want = {}
+    for node, field in (("g", "cgate"), ("d", "cdrain"), ("s", "csource")):
+        for k, (w, nf) in enumerate(shapes):
+            body = sources(device, 0.6, 0.45, vsb, ac=node) + \
+                f"\nxm d g s b {device} w={w:g}u l=0.3u ng={nf}"
+            res = simulate(tmp_path / f"{node}{k}", device, "mos_tt", body,
+                           f"ac lin 1 {FREQ:g} {FREQ:g}", [f"i(v{node})"])
+            want[field, k] = abs(np.imag(res[f"i(v{node})"])) / (2 * math.pi * FREQ)
+    t = table(device)
+    for (field, k), c_ac in want.items():
+        w, nf = shapes[k]
+        got = t.sized(field, w, nf, 0.6, 0.45, 0.3, vsb)
+        assert got == pytest.approx(c_ac, rel=0.10, abs=0), f"{field}, w {w} um in {nf}: {got / c_ac:.3f}"
 
 
 def test_gate_capacitance_is_not_cgg_alone():
     # PSP's cgg leaves out both overlaps, which are more than half of the gate here
     t = table(NMOS)
-    assert t.cgate_w(0.6, 0.6, 0.13) == pytest.approx(1.60e-15, rel=0.02)
+    assert t.cgate_w(0.6, 0.6, 0.13) == pytest.approx(1.60e-15, rel=0.02, abs=0)
     assert t.cgate_w(0.6, 0.6, 0.13) > 3 * 0.363e-15
 
 
@@ -69,14 +106,13 @@ def test_lookup_between_grid_points(tmp_path, device):
     t = table(device)
     for field, name in zip(("id", "gm", "gds", "gmb"), names):
         got = t.lookup(field, vgs, vds, 0.13, vsb, 27.0)
-        assert got == pytest.approx(res[name], rel=0.02), f"{field}: table {got:.4g}, op {res[name]:.4g}"
+        assert got == pytest.approx(res[name], rel=0.02, abs=0), f"{field}: table {got:.4g}, op {res[name]:.4g}"
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
-@pytest.mark.parametrize("l", [0.16, 0.75])
+@pytest.mark.parametrize("l", [0.18, 0.85, 1.5])
 def test_lookup_between_grid_lengths(tmp_path, device, l):
-    # currents go in 1/L and capacitances in L between the five lengths (3.4 % worst in
-    # studies/tables/check.py); 5 % is the bar here
+    # currents go in 1/L and capacitances in L between the grid's lengths; 5 % is the bar here
     vgs, vds = 0.7, 0.6
     inst = f"@n.xm.n{device}"
     body = sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
@@ -84,10 +120,10 @@ def test_lookup_between_grid_lengths(tmp_path, device, l):
     body = sources(device, vgs, vds, 0, ac="g") + f"\nxm d g s b {device} w=1u l={l}u ng=1"
     ac = simulate(tmp_path / "ac", device, "mos_tt", body, f"ac lin 1 {FREQ:g} {FREQ:g}", ["i(vg)"])
     t = table(device)
-    assert t.id_w(vgs, vds, l) == pytest.approx(res[f"{inst}[ids]"], rel=0.05)
-    assert t.lookup("gm", vgs, vds, l) == pytest.approx(res[f"{inst}[gm]"], rel=0.05)
+    assert t.id_w(vgs, vds, l) == pytest.approx(res[f"{inst}[ids]"], rel=0.05, abs=0)
+    assert t.lookup("gm", vgs, vds, l) == pytest.approx(res[f"{inst}[gm]"], rel=0.05, abs=0)
     c_ac = abs(np.imag(ac["i(vg)"])) / (2 * math.pi * FREQ)
-    assert t.cgate_w(vgs, vds, l) == pytest.approx(c_ac, rel=0.05)
+    assert t.cgate_w(vgs, vds, l) == pytest.approx(c_ac, rel=0.05, abs=0)
 
 
 def test_gm_id_is_the_ratio():
@@ -103,7 +139,7 @@ def test_triode_conductance_against_op(tmp_path):
     res = simulate(tmp_path, PMOS, "mos_tt", body, "op", ["i(vd)"])
     g_op = abs(res["i(vd)"]) / swing
     g = tables.triode_conductance(table(PMOS), vsg, swing, l)
-    assert g == pytest.approx(g_op, rel=0.02)
+    assert g == pytest.approx(g_op, rel=0.02, abs=0)
 
 
 def test_triode_conductance_needs_pmos_and_a_swing():
@@ -113,28 +149,88 @@ def test_triode_conductance_needs_pmos_and_a_swing():
         tables.triode_conductance(table(PMOS), 0.7, 0.0, 0.5)
 
 
-# width scaling
+# finger width
 
-W_SCALE = {(d, l) for d in (NMOS, PMOS) for l in tables.GRID["l"][0]}
-# a single 4 um finger carries more than four 1 um ones at every L for the NMOS, and the PMOS
-# falls away from L 0.3 um (doc/tables.md, width)
-W_MISSES = {(NMOS, 0.13), (NMOS, 0.2), (NMOS, 0.3), (NMOS, 0.5), (NMOS, 1.0),
-            (PMOS, 0.3), (PMOS, 0.5), (PMOS, 1.0)}
+W_FINGERS = (0.15, 0.5, 1.0, 2.0, 4.0)
+W_LENGTHS = (0.13, 0.5, 1.0, 2.0)
+W_CONDITIONS = {"tt 27 C": ("mos_tt", 27.0), "ss 125 C": ("mos_ss", 125.0)}
+# (|VGS|, |VDS|, VSB), none of them on a grid step: a pair in saturation with its source above
+# the bulk, and a load in triode at the swing's VSD
+W_BIAS = {"saturation": (0.71, 0.63, 0.13), "triode": (0.95, 0.23, 0.0)}
+W_MISSES = {}
 
 
-@pytest.mark.parametrize("device,l,ng", [
-    pytest.param(d, l, 1, marks=pytest.mark.xfail(
-        (d, l) in W_MISSES, strict=True, raises=AssertionError,
-        reason=f"listed miss regora:tables:finger_width: one 4 um finger of {d} at L {l} um "
-               "is more than 5 % off four times the 1 um table"))
-    for d, l in sorted(W_SCALE)] + [(d, l, 4) for d, l in sorted(W_SCALE)])
+@pytest.fixture(scope="module")
+def width_runs(tmp_path_factory):
+    """One op run and one AC run of every finger width and L per device, condition and bias,
+    each device with a gate of its own."""
+    runs = {}
+
+    def get(device, condition, bias):
+        key = (device, condition, bias)
+        if key not in runs:
+            corner, temp = W_CONDITIONS[condition]
+            vgs, vds, vsb = W_BIAS[bias]
+            shapes = [(fw, l) for fw in W_FINGERS for l in W_LENGTHS]
+            gate = ("vg{k} g{k} 0 {v:g}" if device.endswith("nmos") else "vg{k} 0 g{k} {v:g}")
+            others = sources(device, vgs, vds, vsb).split("\n")[1:]
+            body = "\n".join(others + [gate.format(k=k, v=vgs) + " ac 1" for k in range(len(shapes))]
+                             + [f"xm{k} d g{k} s b {device} w={fw:g}u l={l:g}u ng=1"
+                                for k, (fw, l) in enumerate(shapes)])
+            folder = tmp_path_factory.mktemp("width")
+            inst = [f"@n.xm{k}.n{device}" for k in range(len(shapes))]
+            op = simulate(folder / "op", device, corner, body, "op",
+                          [f"{i}[{v}]" for i in inst for v in ("ids", "gm")], temp)
+            ac = simulate(folder / "ac", device, corner, body, f"ac lin 1 {FREQ:g} {FREQ:g}",
+                          [f"i(vg{k})" for k in range(len(shapes))], temp)
+            runs[key] = {shape: (op[f"{inst[k]}[ids]"], op[f"{inst[k]}[gm]"],
+                                 abs(np.imag(ac[f"i(vg{k})"])) / (2 * math.pi * FREQ))
+                         for k, shape in enumerate(shapes)}
+        return runs[key]
+    return get
+
+
+W_CASES = [(d, c, b, fw, l) for d in (NMOS, PMOS) for c in W_CONDITIONS for b in W_BIAS
+           for fw in W_FINGERS for l in W_LENGTHS]
+
+
+@pytest.mark.parametrize("device,condition,bias,fw,l", [
+    pytest.param(*case, marks=pytest.mark.xfail(
+        strict=True, raises=AssertionError,
+        reason=f"listed miss regora:tables:finger_width: {W_MISSES[case]}"))
+    if case in W_MISSES else case for case in W_CASES])
+def test_finger_width_against_a_device(width_runs, device, condition, bias, fw, l):
+    # one finger of each width against the lookup at that width: id and gm within 5 %, the
+    # whole gate capacitance within 10 %
+    corner, temp = W_CONDITIONS[condition]
+    vgs, vds, vsb = W_BIAS[bias]
+    ids, gm, cgate = width_runs(device, condition, bias)[(fw, l)]
+    t = table(device, corner)
+    got = {f: t.sized(f, fw, 1, vgs, vds, l, vsb, temp) for f in ("id", "gm", "cgate")}
+    assert got["id"] == pytest.approx(ids, rel=0.05, abs=0), f"id {got['id'] / ids:.4f}"
+    assert got["gm"] == pytest.approx(gm, rel=0.05, abs=0), f"gm {got['gm'] / gm:.4f}"
+    assert got["cgate"] == pytest.approx(cgate, rel=0.10, abs=0), f"cgate {got['cgate'] / cgate:.4f}"
+
+
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+@pytest.mark.parametrize("l", tables.GRID["l"][0])
+@pytest.mark.parametrize("ng", [1, 4])
 def test_width_scaling(tmp_path, device, l, ng):
+    # 4 um drawn as one finger or as four: the lookup at that finger width, times the width
     vgs, vds = 0.7, 0.6
     body = sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=4u l={l}u ng={ng}"
     res = simulate(tmp_path, device, "mos_tt", body, "op", [f"@n.xm.n{device}[ids]"])
-    want = 4 * table(device).id_w(vgs, vds, l)
+    want = table(device).sized("id", 4.0, ng, vgs, vds, l)
     got = res[f"@n.xm.n{device}[ids]"]
-    assert got == pytest.approx(want, rel=0.05), f"4 um, {ng} fingers, L {l} um: {got / want:.3f}"
+    assert got == pytest.approx(want, rel=0.05, abs=0), f"4 um, {ng} fingers, L {l} um: {got / want:.3f}"
+
+
+def test_one_finger_of_four_um_is_not_four_of_one():
+    # the narrow- and wide-finger terms of the kit's model, which the width term carries
+    t = table(NMOS)
+    assert t.id_w(0.7, 0.6, 0.13, fw=4.0) / t.id_w(0.7, 0.6, 0.13) == pytest.approx(1.268, abs=0.01)
+    assert t.id_w(0.7, 0.6, 0.13, fw=0.15) / t.id_w(0.7, 0.6, 0.13) == pytest.approx(1.80, abs=0.02)
+    assert t.id_w(0.7, 0.6, 0.13, fw=1.0) == t.id_w(0.7, 0.6, 0.13)
 
 
 # corners
@@ -186,6 +282,35 @@ def test_just_off_the_grid_fails(axis, lo, hi, side):
         table(NMOS).lookup("id", **_at(axis, value))
 
 
+@pytest.mark.parametrize("fw", [0.15, 4.0])
+def test_finger_width_edges_pass(fw):
+    assert np.isfinite(table(PMOS).lookup("gm", 0.6, 0.6, 0.5, fw=fw))
+
+
+@pytest.mark.parametrize("fw", [0.149, 4.01])
+def test_finger_width_just_off_fails(fw):
+    with pytest.raises(tables.OffGrid, match=rf"fw = {fw:g} um is off the table grid \(0.15 to 4 um\)"):
+        table(NMOS).lookup("id", 0.6, 0.6, 0.13, fw=fw)
+
+
+@pytest.mark.parametrize("w,nf", [(0.29, 2), (8.1, 2)])
+def test_sized_device_off_the_finger_widths_fails(w, nf):
+    with pytest.raises(tables.OffGrid, match=rf"fw = {w / nf:g} um"):
+        table(NMOS).sized("cdrain", w, nf, 0.6, 0.6, 0.13)
+
+
+def test_sized_device_needs_whole_fingers():
+    with pytest.raises(ValueError, match="whole number of fingers"):
+        table(NMOS).sized("id", 1.0, 1.5, 0.6, 0.6, 0.13)
+    with pytest.raises(KeyError, match="no device field"):
+        table(NMOS).sized("cjd", 1.0, 1, 0.6, 0.6, 0.13)
+
+
+def test_junction_off_its_grid_fails():
+    with pytest.raises(tables.OffGrid, match="vj = 1.93 V"):
+        table(NMOS).junction(1.93, 1.0, 4.0, 1.0)
+
+
 def test_named_cases_off_the_grid():
     t = table(PMOS)
     for axis, value in (("vsb", 0.61), ("vgs", 1.33), ("t", 126.0)):
@@ -203,6 +328,30 @@ def test_missing_table_names_the_file(tmp_path):
         tables.Table(NMOS, "mos_tt", str(tmp_path))
 
 
+def test_garbled_table_names_the_file(tmp_path):
+    path = tmp_path / "sg13_lv_nmos_mos_tt.npz"
+    path.write_bytes(b"PK\x03\x04 not a table")
+    with pytest.raises(tables.TablesError, match=rf"{path}: unreadable"):
+        tables.Table(NMOS, "mos_tt", str(tmp_path))
+
+
+def test_table_without_the_width_axis_is_rebuilt(tmp_path):
+    # an npz of the earlier grid (no width term) is refused, never read
+    path = tmp_path / "sg13_lv_nmos_mos_tt.npz"
+    np.savez(path, **{f"axis_{a}": v for a, (v, _) in tables.GRID.items()})
+    with pytest.raises(tables.TablesError, match="has no width fw axis.*rebuild with `regora tables`"):
+        tables.Table(NMOS, "mos_tt", str(tmp_path))
+
+
+def test_table_of_an_older_length_axis_is_rebuilt(tmp_path):
+    path = tmp_path / "sg13_lv_nmos_mos_tt.npz"
+    axes = {f"axis_{a}": v for a, (v, _) in tables.GRID.items()}
+    axes["axis_l"] = np.array([0.13, 0.2, 0.3, 0.5, 1.0])
+    np.savez(path, **axes)
+    with pytest.raises(tables.TablesError, match="its l axis is not the grid of this version"):
+        tables.Table(NMOS, "mos_tt", str(tmp_path))
+
+
 # the manifest
 
 def test_manifest_matches_the_tables():
@@ -211,8 +360,12 @@ def test_manifest_matches_the_tables():
         m = json.load(fh)
     assert m["devices"] == list(tables.DEVICES)
     assert m["corners"] == tables.corners()
-    for a, (values, unit) in tables.GRID.items():
-        assert m["grid"][a] == {"values": [float(x) for x in values], "unit": unit}
+    for key, grid in (("grid", tables.GRID), ("width_grid", tables.WIDTH_GRID),
+                      ("junction_grid", tables.JUNCTION_GRID)):
+        for a, (values, unit) in grid.items():
+            assert m[key][a] == {"values": [float(x) for x in values], "unit": unit}
+    for d in tables.DEVICES:
+        assert m["junction_defaults_um"][d] == tables.subckt_defaults(d)
     assert m["ngspice"] == spice.version()
     assert m["kit"] == tables.kit_version()
     for d in tables.DEVICES:
@@ -231,13 +384,19 @@ def _regora_tables(runs, out, corner="mos_tt", device=NMOS):
     return subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT)
 
 
-def _copy_run(tmp_path, device=NMOS, as_device=NMOS):
-    src = os.path.join(tables.RUNS_DIR, tables.job_name(device, "mos_tt"), tables.RAW_NAME)
-    assert os.path.isfile(src), f"{src}: missing; `make tables` builds it"
+def _copy_run(tmp_path, device=NMOS, as_device=NMOS, name=tables.RAW_NAME):
+    """A run folder of as_device whose file name is a copy of device's, the other two linked."""
     folder = tmp_path / "runs" / tables.job_name(as_device, "mos_tt")
     folder.mkdir(parents=True)
-    shutil.copy(src, folder / tables.RAW_NAME)
-    return folder / tables.RAW_NAME
+    for raw in (tables.RAW_NAME, tables.WIDTH_RAW, tables.JUNCTION_RAW):
+        src = os.path.join(tables.RUNS_DIR, tables.job_name(device if raw == name else as_device,
+                                                             "mos_tt"), raw)
+        assert os.path.isfile(src), f"{src}: missing; `make tables` builds it"
+        if raw == name:
+            shutil.copy(src, folder / raw)
+        else:
+            os.symlink(src, folder / raw)
+    return folder / name
 
 
 def _fails_cleanly(tmp_path, raw, says):
@@ -276,7 +435,7 @@ def test_raw_cut_between_sweeps_fails(tmp_path):
     data = raw.read_bytes()
     second = data.index(b"Title:", 10)
     raw.write_bytes(data[:second])
-    _fails_cleanly(tmp_path, raw, "1 sweeps, expected 105")
+    _fails_cleanly(tmp_path, raw, "1 sweeps, expected 168")
 
 
 def test_raw_without_a_vector_fails(tmp_path):
@@ -291,6 +450,31 @@ def test_raw_without_a_vector_fails(tmp_path):
 def test_raw_of_the_other_device_fails(tmp_path):
     raw = _copy_run(tmp_path, device=PMOS, as_device=NMOS)
     _fails_cleanly(tmp_path, raw, "sweep 1 is not at the grid's VGS")
+
+
+def test_missing_width_raw_fails(tmp_path):
+    raw = _copy_run(tmp_path, name=tables.WIDTH_RAW)
+    raw.unlink()
+    _fails_cleanly(tmp_path, raw, "missing")
+
+
+def test_width_raw_cut_short_fails(tmp_path):
+    raw = _copy_run(tmp_path, name=tables.WIDTH_RAW)
+    data = raw.read_bytes()
+    raw.write_bytes(data[: len(data) // 2])
+    sweeps = len(tables.WIDTH_GRID["l"][0]) * len(tables.WIDTH_GRID["vsb"][0]) * 3
+    _fails_cleanly(tmp_path, raw, f"sweeps, expected {sweeps}")
+
+
+def test_garbled_junction_raw_fails(tmp_path):
+    raw = _copy_run(tmp_path, name=tables.JUNCTION_RAW)
+    raw.write_bytes(b"Title: regora\nnot a raw file\n")
+    _fails_cleanly(tmp_path, raw, "junction.raw")
+
+
+def test_junction_raw_of_the_other_device_fails(tmp_path):
+    raw = _copy_run(tmp_path, device=PMOS, as_device=NMOS, name=tables.JUNCTION_RAW)
+    _fails_cleanly(tmp_path, raw, "sweep 1 is not at the grid's junction voltage")
 
 
 def test_unknown_corner_fails(tmp_path):

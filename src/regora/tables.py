@@ -1,7 +1,8 @@
 """Device tables of sg13_lv_nmos and sg13_lv_pmos per cornerMOSlv corner, and their lookups.
 
-Each table holds id, gm, gds, gmb and the whole terminal capacitances of a W = 1 um device on a
-grid of VGS, VDS, L, VSB and T, built by one ngspice run per device and corner. PMOS voltages are
+Each table holds what PSP gives for one 1 um finger on a grid of VGS, VDS, L, VSB and T, a
+width term (the same fields at other finger widths, as a ratio to the 1 um finger, on a coarser
+bias grid) and the junction capacitance per area, perimeter and gate edge. PMOS voltages are
 magnitudes (VSG, VSD, and VBS for the well above the source), so both devices read alike.
 """
 from __future__ import annotations
@@ -19,35 +20,73 @@ from regora import design, spice
 
 DEVICES = ("sg13_lv_nmos", "sg13_lv_pmos")
 
-# axis name -> (values, unit); VGS and VDS 0 to 1.32 V in 20 mV, VSB 0 to 0.6 V in 0.1 V
+
+def _steps(lo, hi, n):
+    return np.round(np.linspace(lo, hi, n), 6)
+
+
+# axis name -> (values, unit); the 1 um finger
 GRID = {
-    "vgs": (np.round(np.linspace(0.0, 1.32, 67), 6), "V"),
-    "vds": (np.round(np.linspace(0.0, 1.32, 67), 6), "V"),
-    "l": (np.array([0.13, 0.2, 0.3, 0.5, 1.0]), "um"),
-    "vsb": (np.round(np.linspace(0.0, 0.6, 7), 6), "V"),
+    "vgs": (_steps(0.0, 1.32, 67), "V"),
+    "vds": (_steps(0.0, 1.32, 67), "V"),
+    "l": (np.array([0.13, 0.16, 0.2, 0.3, 0.5, 0.7, 1.0, 2.0]), "um"),
+    "vsb": (_steps(0.0, 0.6, 7), "V"),
     "t": (np.array([-40.0, 27.0, 125.0]), "C"),
 }
 AXES = tuple(GRID)
 
-# the PSP operating-point values read from every sweep
-RAW_VECTORS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cdd", "cjd", "css", "cjs")
+# the width term: finger widths, denser where the narrow-width effect is steep, on 40 mV steps
+WIDTH_GRID = {
+    "fw": (np.array([0.15, 0.16, 0.17, 0.18, 0.2, 0.22, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0,
+                     2.8, 4.0]), "um"),
+    "vgs": (_steps(0.0, 1.32, 23), "V"),
+    "vds": (_steps(0.0, 1.32, 23), "V"),
+    "l": GRID["l"],
+    "vsb": (_steps(0.0, 0.6, 4), "V"),
+    "t": GRID["t"],
+}
+WIDTH_AXES = tuple(WIDTH_GRID)
+
+# junction reverse bias: up to the largest VDS plus the largest VSB
+JUNCTION_GRID = {
+    "vj": (_steps(0.0, 1.92, 97), "V"),
+    "t": GRID["t"],
+}
+JUNCTION_AXES = tuple(JUNCTION_GRID)
+
+# the channel and overlap fields, per um of width; the junctions are kept apart because they
+# follow the drawn diffusion, not the width
+RAW_VECTORS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cdd", "css")
 FIELDS = {
     "id": ("A/um", ("ids",)),
     "gm": ("S/um", ("gm",)),
     "gds": ("S/um", ("gds",)),
     "gmb": ("S/um", ("gmb",)),
     "cgate": ("F/um", ("cgg", "cgsol", "cgdol")),
-    "cdrain": ("F/um", ("cdd", "cgdol", "cjd")),
-    "csource": ("F/um", ("css", "cgsol", "cjs")),
+    "cdrain_ch": ("F/um", ("cdd", "cgdol")),
+    "csource_ch": ("F/um", ("css", "cgsol")),
 }
+CAPACITANCES = ("cgate", "cdrain_ch", "csource_ch")
+CAP_VECTORS = ("cgg", "cgsol", "cgdol", "cdd", "css")
+# zero at VDS = 0, where their width ratio is taken from the next VDS step
+ZERO_AT_VDS0 = ("id", "gm", "gmb")
 
-CAPACITANCES = ("cgate", "cdrain", "csource")
+# junction coefficients: c = area * AD + perimeter * max(PD - W, 0) + gate_edge * W
+JUNCTION = {"area": "F/um2", "perimeter": "F/um", "gate_edge": "F/um"}
+# the three junction probes of the junction deck: AD (um2), PD (um), all at W = 1 um
+JUNCTION_PROBES = ((1.0, 4.0), (2.0, 4.0), (1.0, 8.0))
+JUNCTION_DEFAULTS = ("z1", "z2", "wmin")
+
+# terminal -> channel field, and the junction it carries
+TERMINALS = {"gate": ("cgate", None), "drain": ("cdrain_ch", "d"), "source": ("csource_ch", "s")}
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLES_DIR = os.path.join(ROOT, "build", "tables")
 RUNS_DIR = os.path.join(ROOT, "build", "runs", "tables")
 MANIFEST = os.path.join(ROOT, "tables", "manifest.json")
 RAW_NAME = "tables.raw"
+WIDTH_RAW = "width.raw"
+JUNCTION_RAW = "junction.raw"
 
 
 class TablesError(Exception):
@@ -80,10 +119,10 @@ def job_name(device: str, corner: str) -> str:
     return f"{device}_{corner}"
 
 
-# the sweep deck
+# the decks
 
-def _instance(device: str) -> str:
-    return f"@n.xm.n{device}"
+def _instance(device: str, name: str = "xm") -> str:
+    return f"@n.{name}.n{device}"
 
 
 def bias_sources(device: str, vgs=0.0, vds=0.0, vsb=0.0, ac: str | None = None) -> str:
@@ -98,31 +137,45 @@ def bias_sources(device: str, vgs=0.0, vds=0.0, vsb=0.0, ac: str | None = None) 
             f"vs s 0 0{a['s']}")
 
 
-def deck(device: str, corner: str, lib: str) -> str:
-    inst = _instance(device)
-    vgs, vds = GRID["vgs"][0], GRID["vds"][0]
-    step = vgs[1] - vgs[0]
-    sweep = f"dc vd 0 {vds[-1]:g} {step:g} vg 0 {vgs[-1]:g} {step:g}"
-    saves = " ".join(["v(g)", "v(d)", "v(b)", f"{inst}[l]", f"{inst}[tk]"]
-                     + [f"{inst}[{v}]" for v in RAW_VECTORS])
-    temps = " ".join(f"{t:g}" for t in GRID["t"][0])
-    lengths = " ".join(f"{l:g}u" for l in GRID["l"][0])
-    vsbs = " ".join(f"{v:g}" for v in GRID["vsb"][0])
-    return f"""* regora tables: {device} at {corner}, W = 1 um
+def _dc(grid) -> str:
+    vgs, vds = grid["vgs"][0], grid["vds"][0]
+    step = round(vgs[1] - vgs[0], 6)
+    return f"dc vd 0 {vds[-1]:g} {step:g} vg 0 {vgs[-1]:g} {step:g}"
+
+
+def _vectors(nf):
+    # a second finger count is only run for the overlaps
+    return RAW_VECTORS if nf == 1 else CAP_VECTORS
+
+
+def _swept_deck(title, lib, corner, device, instances, grid, raw):
+    """Instances (name, finger width um, fingers), all on one set of sources, swept over the
+    grid's T, L and VSB in .control loops and over VGS and VDS in a nested DC analysis."""
+    lines = [f"{n} d g s b {device} w={fw * nf:g}u l=0.13u ng={nf}" for n, fw, nf in instances]
+    saves = ["v(g)", "v(d)", "v(b)", f"{_instance(device, instances[0][0])}[tk]"]
+    for n, _, nf in instances:
+        saves += [f"{_instance(device, n)}[l]"] + [f"{_instance(device, n)}[{v}]"
+                                                   for v in _vectors(nf)]
+    alters = "\n".join(f"    alter {_instance(device, n)}[l] = $l" for n, _, _ in instances)
+    temps = " ".join(f"{t:g}" for t in grid["t"][0])
+    lengths = " ".join(f"{l:g}u" for l in grid["l"][0])
+    vsbs = " ".join(f"{v:g}" for v in grid["vsb"][0])
+    body = "\n".join(lines)
+    return f"""* regora tables: {device} at {corner}, {title}
 .lib {lib} {corner}
 {bias_sources(device)}
-xm d g s b {device} w=1u l=0.13u ng=1
+{body}
 .control
 set appendwrite
-save {saves}
+save {" ".join(saves)}
 foreach t {temps}
   option temp=$t
   foreach l {lengths}
-    alter {inst}[l] = $l
+{alters}
     foreach vsb {vsbs}
       alter vb dc = $vsb
-      {sweep}
-      write {RAW_NAME}
+      {_dc(grid)}
+      write {raw}
       destroy all
     end
   end
@@ -133,7 +186,100 @@ quit
 """
 
 
-# reading the raw file
+def deck(device: str, corner: str, lib: str) -> str:
+    return _swept_deck("one 1 um finger", lib, corner, device, [("xm", 1.0, 1)], GRID, RAW_NAME)
+
+
+def _width_instances():
+    """One finger and two fingers of every width. The overlaps of n fingers are not n times
+    one finger's (part of them comes once a device), so two counts are needed to tell apart
+    the share per finger and the share per device."""
+    widths = WIDTH_GRID["fw"][0]
+    return ([(f"xw{k}", fw, 1) for k, fw in enumerate(widths)]
+            + [(f"xv{k}", fw, 2) for k, fw in enumerate(widths)])
+
+
+def width_deck(device: str, corner: str, lib: str) -> str:
+    return _swept_deck("one and two fingers of each width", lib, corner, device,
+                       _width_instances(), WIDTH_GRID, WIDTH_RAW)
+
+
+def junction_deck(device: str, corner: str, lib: str) -> str:
+    """Three devices with their junctions given, swept in reverse bias with the channel off."""
+    lines, saves = [], ["v(d)"]
+    for k, (area, perimeter) in enumerate(JUNCTION_PROBES):
+        lines.append(f"xj{k} d g s b {device} w=1u l=1u ng=1 as={area:g}p ad={area:g}p "
+                     f"ps={perimeter:g}u pd={perimeter:g}u")
+        saves += [f"{_instance(device, f'xj{k}')}[cjd]", f"{_instance(device, f'xj{k}')}[tk]"]
+    vj = JUNCTION_GRID["vj"][0]
+    temps = " ".join(f"{t:g}" for t in JUNCTION_GRID["t"][0])
+    body = "\n".join(lines)
+    return f"""* regora tables: {device} at {corner}, junctions
+.lib {lib} {corner}
+{bias_sources(device)}
+{body}
+.control
+set appendwrite
+save {" ".join(saves)}
+foreach t {temps}
+  option temp=$t
+  dc vd 0 {vj[-1]:g} {round(vj[1] - vj[0], 6):g}
+  write {JUNCTION_RAW}
+  destroy all
+end
+quit
+.endc
+.end
+"""
+
+
+# the kit's junction geometry
+
+def subckt_defaults(device: str, lib: str | None = None) -> dict:
+    """z1, z2 and wmin of the kit's subcircuit (um), the lengths its AS, AD, PS and PD are made
+    from when a netlist gives no AS."""
+    lib = lib or spice.model_lib("sg13g2_moslv_mod.lib")
+    try:
+        with open(lib) as fh:
+            text = fh.read()
+    except OSError as e:
+        raise TablesError(f"{lib}: cannot read ({e.strerror})") from None
+    m = re.search(rf"^\.subckt\s+{device}\b[^\n]*\n((?:\+[^\n]*\n)+)", text, re.I | re.M)
+    if not m:
+        raise TablesError(f"{lib}: no .subckt {device} with parameters")
+    params = dict(re.findall(r"(\w+)\s*=\s*(\S+)", m.group(1)))
+    out = {}
+    for name in JUNCTION_DEFAULTS:
+        try:
+            out[name] = float(params[name]) * 1e6
+        except (KeyError, ValueError):
+            raise TablesError(f"{lib}: .subckt {device} has no number for {name}") from None
+    return out
+
+
+def _fingers(nf):
+    if isinstance(nf, bool) or not isinstance(nf, (int, np.integer)) or nf < 1:
+        raise ValueError(f"nf = {nf} must be a whole number of fingers")
+
+
+def junction_geometry(w: float, nf: int, z: dict) -> dict:
+    """AS, AD (um2) and PS, PD (um) that the kit's subcircuit gives a device of total width w in
+    nf fingers when the netlist sets no AS. An even count has a drain shared in the middle."""
+    _fingers(nf)
+    if w <= 0:
+        raise ValueError(f"w = {w:g} um must be above 0 um")
+    z1, z2 = z["z1"], z["z2"]
+    wf = max(w / nf, z["wmin"])
+    if nf % 2:
+        area = wf * (z1 + (nf - 1) / 2 * z2)
+        perimeter = 2 * (wf * ((nf - 1) / 2 + 1) + z1 + (nf - 1) / 2 * z2)
+        return {"as": area, "ad": area, "ps": perimeter, "pd": perimeter}
+    inner = max(nf - 2, 0) / 2
+    return {"as": wf * (2 * z1 + inner * z2), "ad": wf * z2 / 2 * nf,
+            "ps": 2 * (wf * (2 + inner) + 2 * z1 + inner * z2), "pd": (wf + z2) * nf}
+
+
+# reading the raw files
 
 def _trace(plot, name, path, k):
     for ref in (name, f"i({name})", f"v({name})"):
@@ -144,9 +290,7 @@ def _trace(plot, name, path, k):
     raise TablesError(f"{path}: sweep {k + 1} has no vector {name}")
 
 
-def read_raw(path: str, device: str) -> dict[str, np.ndarray]:
-    """The fields of one run's raw file, each shaped as the grid. Every sweep's own L, T, VSB,
-    VGS and VDS are checked against the grid, so a sweep out of order cannot pass."""
+def _plots(path: str, n_sweeps: int):
     from spicelib import RawRead
     if not os.path.isfile(path):
         raise TablesError(f"{path}: missing")
@@ -155,41 +299,112 @@ def read_raw(path: str, device: str) -> dict[str, np.ndarray]:
     except Exception as e:  # spicelib raises several kinds on a short or garbled file
         msg = str(e).splitlines()[0] if str(e) else type(e).__name__
         raise TablesError(f"{path}: truncated or unreadable ({msg})") from None
-    shape = tuple(len(GRID[a][0]) for a in AXES)
-    n_sweeps = shape[2] * shape[3] * shape[4]
     if len(raw.plots) != n_sweeps:
         raise TablesError(f"{path}: {len(raw.plots)} sweeps, expected {n_sweeps}")
-    nv, nd = shape[0], shape[1]
+    return raw.plots
+
+
+def _read_swept(path, device, grid, instances):
+    """Each instance's RAW_VECTORS shaped as the grid's VGS, VDS, L, VSB, T. Every sweep's own
+    L, T, VSB, VGS and VDS are checked against the grid, so a sweep out of order cannot pass."""
+    vgs, vds, ls, vsbs, ts = (grid[a][0] for a in AXES)
+    nv, nd = len(vgs), len(vds)
+    plots = _plots(path, len(ls) * len(vsbs) * len(ts))
     sign = 1.0 if device.endswith("nmos") else -1.0
-    vg_mesh, vd_mesh = np.meshgrid(GRID["vgs"][0], GRID["vds"][0], indexing="ij")
-    inst = _instance(device)
-    out = {v: np.empty(shape) for v in RAW_VECTORS}
+    vg_mesh, vd_mesh = np.meshgrid(vgs, vds, indexing="ij")
+    shape = (nv, nd, len(ls), len(vsbs), len(ts))
+    out = {n: {v: np.empty(shape) for v in _vectors(nf)} for n, _, nf in instances}
     k = 0
-    for it, t in enumerate(GRID["t"][0]):
-        for il, l in enumerate(GRID["l"][0]):
-            for ib, vsb in enumerate(GRID["vsb"][0]):
-                plot = raw.plots[k]
+    for it, t in enumerate(ts):
+        for il, l in enumerate(ls):
+            for ib, vsb in enumerate(vsbs):
+                plot = plots[k]
                 if plot.nPoints != nv * nd:
                     raise TablesError(f"{path}: sweep {k + 1} has {plot.nPoints} points, "
                                       f"expected {nv * nd}")
-                checks = (("v(g)", sign * vg_mesh.ravel(), 1e-6, "VGS"),
+                checks = [("v(g)", sign * vg_mesh.ravel(), 1e-6, "VGS"),
                           ("v(d)", sign * vd_mesh.ravel(), 1e-6, "VDS"),
                           ("v(b)", np.full(nv * nd, -sign * vsb), 1e-6, "VSB"),
-                          (f"{inst}[l]", np.full(nv * nd, l * 1e-6), 1e-12, "L"),
-                          (f"{inst}[tk]", np.full(nv * nd, t + 273.15), 1e-3, "T"))
+                          (f"{_instance(device, instances[0][0])}[tk]", np.full(nv * nd, t + 273.15),
+                           1e-3, "T")]
+                checks += [(f"{_instance(device, n)}[l]", np.full(nv * nd, l * 1e-6), 1e-12, "L")
+                           for n, _, _ in instances]
                 for name, want, tol, label in checks:
                     got = _trace(plot, name, path, k)
                     if not np.allclose(got, want, rtol=0, atol=tol):
                         raise TablesError(f"{path}: sweep {k + 1} is not at the grid's {label}")
-                for v in RAW_VECTORS:
-                    out[v][:, :, il, ib, it] = _trace(plot, f"{inst}[{v}]", path, k).reshape(nv, nd)
+                for n, _, nf in instances:
+                    for v in _vectors(nf):
+                        out[n][v][:, :, il, ib, it] = _trace(
+                            plot, f"{_instance(device, n)}[{v}]", path, k).reshape(nv, nd)
                 k += 1
+    return out
+
+
+def _fields(vectors, path, width=1.0, names=tuple(FIELDS)):
     fields = {}
-    for name, (_, terms) in FIELDS.items():
-        fields[name] = sum(out[v] for v in terms)
+    for name in names:
+        terms = FIELDS[name][1]
+        fields[name] = sum(vectors[v] for v in terms) / width
         if not np.all(np.isfinite(fields[name])):
             raise TablesError(f"{path}: {name} holds a value that is not finite")
     return fields
+
+
+def read_raw(path: str, device: str) -> dict[str, np.ndarray]:
+    """The fields of the 1 um finger, per um, each shaped as GRID."""
+    return _fields(_read_swept(path, device, GRID, [("xm", 1.0, 1)])["xm"], path)
+
+
+def read_width(path: str, device: str) -> dict[str, np.ndarray]:
+    """Every field per um of one finger of each width, divided by the 1 um finger's, shaped as
+    WIDTH_GRID (float32), and for the capacitances the same of two fingers (key name2)."""
+    instances = _width_instances()
+    vectors = _read_swept(path, device, WIDTH_GRID, instances)
+    per_width = {n: _fields(vectors[n], path, fw * nf, FIELDS if nf == 1 else CAPACITANCES)
+                 for n, fw, nf in instances}
+    one = per_width[f"xw{list(WIDTH_GRID['fw'][0]).index(1.0)}"]
+    ratios = {}
+    for nf, names in ((1, FIELDS), (2, CAPACITANCES)):
+        for name in names:
+            stack = np.stack([per_width[n][name] for n, _, k in instances if k == nf])
+            with np.errstate(divide="ignore", invalid="ignore"):
+                ratio = stack / one[name]
+            if name in ZERO_AT_VDS0:
+                ratio[:, :, 0] = ratio[:, :, 1]
+            if not np.all(np.isfinite(ratio)):
+                raise TablesError(f"{path}: the width ratio of {name} holds a value that is "
+                                  "not finite")
+            ratios[name if nf == 1 else f"{name}2"] = ratio.astype(np.float32)
+    return ratios
+
+
+def read_junction(path: str, device: str) -> dict[str, np.ndarray]:
+    """The junction coefficients of JUNCTION, shaped as JUNCTION_GRID."""
+    vj, ts = JUNCTION_GRID["vj"][0], JUNCTION_GRID["t"][0]
+    plots = _plots(path, len(ts))
+    sign = 1.0 if device.endswith("nmos") else -1.0
+    c = np.empty((len(JUNCTION_PROBES), len(vj), len(ts)))
+    for k, t in enumerate(ts):
+        plot = plots[k]
+        if plot.nPoints != len(vj):
+            raise TablesError(f"{path}: sweep {k + 1} has {plot.nPoints} points, expected {len(vj)}")
+        if not np.allclose(_trace(plot, "v(d)", path, k), sign * vj, rtol=0, atol=1e-6):
+            raise TablesError(f"{path}: sweep {k + 1} is not at the grid's junction voltage")
+        for j in range(len(JUNCTION_PROBES)):
+            inst = _instance(device, f"xj{j}")
+            if not np.allclose(_trace(plot, f"{inst}[tk]", path, k), t + 273.15, rtol=0, atol=1e-3):
+                raise TablesError(f"{path}: sweep {k + 1} is not at the grid's T")
+            c[j, :, k] = _trace(plot, f"{inst}[cjd]", path, k)
+    (a0, p0), (a1, _), (_, p2) = JUNCTION_PROBES
+    area = (c[1] - c[0]) / (a1 - a0)
+    perimeter = (c[2] - c[0]) / (p2 - p0)
+    gate_edge = c[0] - area * a0 - perimeter * (p0 - 1.0)
+    out = {"area": area, "perimeter": perimeter, "gate_edge": gate_edge}
+    for name, value in out.items():
+        if not np.all(np.isfinite(value)):
+            raise TablesError(f"{path}: junction {name} holds a value that is not finite")
+    return out
 
 
 # the manifest
@@ -224,14 +439,22 @@ def kit_version() -> dict:
     return {"changelog": heading, "sha256": hashes}
 
 
-def manifest(devices, corner_list, ngspice_version, kit) -> dict:
+def _grid_json(grid):
+    return {a: {"values": [float(x) for x in v], "unit": u} for a, (v, u) in grid.items()}
+
+
+def manifest(devices, corner_list, ngspice_version, kit, defaults) -> dict:
     return {
         "command": "regora tables",
         "devices": list(devices),
         "corners": list(corner_list),
         "w_um": 1.0,
-        "grid": {a: {"values": [float(x) for x in GRID[a][0]], "unit": GRID[a][1]} for a in AXES},
+        "grid": _grid_json(GRID),
+        "width_grid": _grid_json(WIDTH_GRID),
+        "junction_grid": _grid_json(JUNCTION_GRID),
         "fields": {f: {"unit": u, "sum_of": list(terms)} for f, (u, terms) in FIELDS.items()},
+        "junction": dict(JUNCTION),
+        "junction_defaults_um": {d: defaults[d] for d in devices},
         "kit": kit,
         "ngspice": ngspice_version,
     }
@@ -240,19 +463,24 @@ def manifest(devices, corner_list, ngspice_version, kit) -> dict:
 # building
 
 def _one(device, corner, lib, rundir, reuse):
-    raw = os.path.join(rundir, RAW_NAME)
-    if not reuse:
-        os.makedirs(rundir, exist_ok=True)
-        if os.path.exists(raw):
-            os.remove(raw)      # the deck appends, so an old file would be read first
-        path = os.path.join(rundir, "sweep.sp")
-        with open(path, "w") as fh:
-            fh.write(deck(device, corner, lib))
-        try:
-            spice.run(path)
-        except spice.SpiceError as e:
-            raise TablesError(str(e)) from None
-    return read_raw(raw, device)
+    steps = ((deck, "sweep.sp", RAW_NAME, read_raw), (width_deck, "width.sp", WIDTH_RAW, read_width),
+             (junction_deck, "junction.sp", JUNCTION_RAW, read_junction))
+    out = []
+    for make, name, raw_name, read in steps:
+        raw = os.path.join(rundir, raw_name)
+        if not reuse:
+            os.makedirs(rundir, exist_ok=True)
+            if os.path.exists(raw):
+                os.remove(raw)      # the decks append, so an old file would be read first
+            path = os.path.join(rundir, name)
+            with open(path, "w") as fh:
+                fh.write(make(device, corner, lib))
+            try:
+                spice.run(path)
+            except spice.SpiceError as e:
+                raise TablesError(str(e)) from None
+        out.append(read(raw, device))
+    return out
 
 
 def build(devices=DEVICES, corner_list=None, out=TABLES_DIR, runs=RUNS_DIR, manifest_path=MANIFEST,
@@ -269,6 +497,7 @@ def build(devices=DEVICES, corner_list=None, out=TABLES_DIR, runs=RUNS_DIR, mani
         if d not in DEVICES:
             raise TablesError(f"tables: no device {d} (known: {', '.join(DEVICES)})")
     kit = kit_version()
+    defaults = {d: subckt_defaults(d) for d in devices}
     ngspice_version = spice.version()
     plan = [(d, c) for d in devices for c in corner_list]
     jobs = max(1, min(jobs or os.cpu_count() or 1, len(plan)))
@@ -291,13 +520,19 @@ def build(devices=DEVICES, corner_list=None, out=TABLES_DIR, runs=RUNS_DIR, mani
     os.makedirs(out, exist_ok=True)
     for d, c in plan:
         path = os.path.join(out, job_name(d, c) + ".npz")
-        axes = {f"axis_{a}": GRID[a][0] for a in AXES}
-        meta = {"device": np.str_(d), "corner": np.str_(c), "ngspice": np.str_(ngspice_version),
-                "kit": np.str_(json.dumps(kit, sort_keys=True))}
-        arrays = {**results[(d, c)], **axes, **meta}
+        base, width, junction = results[(d, c)]
+        arrays = {**base,
+                  **{f"width_{f}": v for f, v in width.items()},
+                  **{f"junction_{f}": v for f, v in junction.items()},
+                  **{f"axis_{a}": GRID[a][0] for a in AXES},
+                  **{f"width_axis_{a}": WIDTH_GRID[a][0] for a in WIDTH_AXES},
+                  **{f"junction_axis_{a}": JUNCTION_GRID[a][0] for a in JUNCTION_AXES},
+                  **{f"default_{k}": np.float64(v) for k, v in defaults[d].items()},
+                  "device": np.str_(d), "corner": np.str_(c), "ngspice": np.str_(ngspice_version),
+                  "kit": np.str_(json.dumps(kit, sort_keys=True))}
         design.write_atomic(path, lambda tmp, arrays=arrays: np.savez(tmp, **arrays))
         written.append(path)
-    text = json.dumps(manifest(devices, corner_list, ngspice_version, kit), indent=1) + "\n"
+    text = json.dumps(manifest(devices, corner_list, ngspice_version, kit, defaults), indent=1) + "\n"
     design.write_atomic(manifest_path, text)
     written.append(manifest_path)
     return written
@@ -305,80 +540,163 @@ def build(devices=DEVICES, corner_list=None, out=TABLES_DIR, runs=RUNS_DIR, mani
 
 # lookups
 
+def _check(where, grid, axes, point):
+    for a, x in zip(axes, point):
+        values, unit = grid[a]
+        lo, hi = values[0], values[-1]
+        xs = np.atleast_1d(np.asarray(x, dtype=float))
+        bad = xs[~((xs >= lo - 1e-9) & (xs <= hi + 1e-9))]
+        if bad.size:
+            raise OffGrid(f"{where}: {a} = {bad[0]:g} {unit} is off the table grid "
+                          f"({lo:g} to {hi:g} {unit})")
+
+
+def _clip(grid, axes, point):
+    return [np.clip(np.asarray(x, dtype=float), grid[a][0][0], grid[a][0][-1])
+            for a, x in zip(axes, point)]
+
+
+def _interpolator(axes, data, inverse):
+    """Linear interpolation with each axis index in inverse read as 1/x."""
+    from scipy.interpolate import RegularGridInterpolator
+    axes = list(axes)
+    for i in inverse:
+        axes[i] = 1.0 / axes[i][::-1]
+        data = np.flip(data, axis=i)
+    return RegularGridInterpolator(tuple(axes), data, bounds_error=True)
+
+
+def _evaluate(interp, point, inverse):
+    point = list(point)
+    for i in inverse:
+        point[i] = 1.0 / point[i]
+    b = np.broadcast_arrays(*point)
+    return interp(np.stack([x.ravel() for x in b], axis=-1)).reshape(b[0].shape)
+
+
 class Table:
-    """One device at one corner, read from build/tables. Lengths in um, T in C, voltages as
-    magnitudes; results per um of drawn width."""
+    """One device at one corner, read from build/tables. Lengths and widths in um, T in C,
+    voltages as magnitudes; fields per um of drawn width, at the finger width fw."""
 
     def __init__(self, device: str, corner: str, folder: str = TABLES_DIR):
         self.device, self.corner = device, corner
+        self.where = f"{device} {corner}"
         self.path = os.path.join(folder, job_name(device, corner) + ".npz")
         if not os.path.isfile(self.path):
             raise TablesError(f"{self.path}: missing; `regora tables` builds it")
-        try:
-            with np.load(self.path, allow_pickle=False) as z:
-                self.data = {f: z[f] for f in FIELDS}
-                axes = {a: z[f"axis_{a}"] for a in AXES}
-        except (OSError, KeyError, ValueError) as e:
-            raise TablesError(f"{self.path}: unreadable ({e})") from None
-        for a in AXES:
-            if axes[a].shape != GRID[a][0].shape or not np.allclose(axes[a], GRID[a][0]):
-                raise TablesError(f"{self.path}: its {a} axis is not the grid of this version; "
-                                  "rebuild with `regora tables`")
+        wanted = ([(f"axis_{a}", GRID[a][0], a) for a in AXES]
+                  + [(f"width_axis_{a}", WIDTH_GRID[a][0], f"width {a}") for a in WIDTH_AXES]
+                  + [(f"junction_axis_{a}", JUNCTION_GRID[a][0], f"junction {a}")
+                     for a in JUNCTION_AXES])
+        with self._open() as z:
+            for key, values, label in wanted:
+                if key not in z.files:
+                    raise TablesError(f"{self.path}: has no {label} axis, so it is older than "
+                                      "this version; rebuild with `regora tables`")
+                got = self._read(z, key)
+                if got.shape != values.shape or not np.allclose(got, values):
+                    raise TablesError(f"{self.path}: its {label} axis is not the grid of this "
+                                      "version; rebuild with `regora tables`")
+            self.defaults = {k: float(self._read(z, f"default_{k}")) for k in JUNCTION_DEFAULTS}
+            self.junction_data = {k: self._read(z, f"junction_{k}") for k in JUNCTION}
         self._interp = {}
 
-    def _check(self, point):
-        for a, x in zip(AXES, point):
-            values, unit = GRID[a]
-            lo, hi = values[0], values[-1]
-            xs = np.atleast_1d(x)
-            bad = xs[~((xs >= lo - 1e-9) & (xs <= hi + 1e-9))]
-            if bad.size:
-                raise OffGrid(f"{self.device} {self.corner}: {a} = {bad[0]:g} {unit} is off the "
-                              f"table grid ({lo:g} to {hi:g} {unit})")
+    def _open(self):
+        try:
+            return np.load(self.path, allow_pickle=False)
+        except Exception as e:  # a garbled file raises zipfile's, numpy's or the OS's errors
+            raise TablesError(f"{self.path}: unreadable ({e}); rebuild with `regora tables`") from None
 
-    def lookup(self, field: str, vgs, vds, l, vsb=0.0, t=27.0):
-        """A field of FIELDS, interpolated linearly; off the grid raises OffGrid."""
-        from scipy.interpolate import RegularGridInterpolator
-        if field not in FIELDS:
-            raise KeyError(f"no field {field} (known: {', '.join(FIELDS)})")
-        point = (vgs, vds, l, vsb, t)
-        self._check(point)
+    def _read(self, z, key):
+        try:
+            return z[key]
+        except KeyError:
+            raise TablesError(f"{self.path}: has no {key}; rebuild with `regora tables`") from None
+        except Exception as e:
+            raise TablesError(f"{self.path}: unreadable {key} ({e}); rebuild with "
+                              "`regora tables`") from None
+
+    def _interpolators(self, field):
         # Currents and conductances are interpolated in 1/L, where they are close to straight
         # lines (linear in L was up to 9 % off an operating point between grid lengths, 1/L
-        # about 3 %). Capacitances grow with L and stay linear in L.
-        by_inverse = field not in CAPACITANCES
+        # about 3 %). Capacitances grow with L and stay linear in L. Width ratios go in 1/fw.
         if field not in self._interp:
-            axes = [GRID[a][0] for a in AXES]
-            data = self.data[field]
-            if by_inverse:
-                axes[2], data = 1.0 / axes[2][::-1], data[:, :, ::-1]
-            self._interp[field] = RegularGridInterpolator(tuple(axes), data, bounds_error=True)
-        clipped = [np.clip(np.asarray(x, dtype=float), GRID[a][0][0], GRID[a][0][-1])
-                   for a, x in zip(AXES, point)]
-        if by_inverse:
-            clipped[2] = np.clip(1.0 / clipped[2], 1.0 / GRID["l"][0][-1], 1.0 / GRID["l"][0][0])
-        b = np.broadcast_arrays(*clipped)
-        value = self._interp[field](np.stack([x.ravel() for x in b], axis=-1)).reshape(b[0].shape)
+            by_inverse = field not in CAPACITANCES
+            keys = [f"width_{field}"] + ([f"width_{field}2"] if field in CAPACITANCES else [])
+            with self._open() as z:
+                base, ratios = self._read(z, field), [self._read(z, k) for k in keys]
+            self._interp[field] = (
+                _interpolator([GRID[a][0] for a in AXES], base, (2,) if by_inverse else ()),
+                [_interpolator([WIDTH_GRID[a][0] for a in WIDTH_AXES], r,
+                               (0, 3) if by_inverse else (0,)) for r in ratios],
+                by_inverse)
+        return self._interp[field]
+
+    def lookup(self, field: str, vgs, vds, l, vsb=0.0, t=27.0, fw=1.0, nf=1):
+        """A field of FIELDS per um of a device of nf fingers of width fw, interpolated
+        linearly; off the grid raises OffGrid."""
+        if field not in FIELDS:
+            raise KeyError(f"no field {field} (known: {', '.join(FIELDS)})")
+        _fingers(nf)
+        point = (vgs, vds, l, vsb, t)
+        _check(self.where, GRID, AXES, point)
+        _check(self.where, WIDTH_GRID, ("fw",), (fw,))
+        base, ratios, by_inverse = self._interpolators(field)
+        value = _evaluate(base, _clip(GRID, AXES, point), (2,) if by_inverse else ())
+        wpoint = _clip(WIDTH_GRID, WIDTH_AXES, (fw, vgs, vds, l, vsb, t))
+        one = _evaluate(ratios[0], wpoint, (0, 3) if by_inverse else (0,))
+        if len(ratios) == 1 or nf == 1:
+            value = value * one
+        else:
+            # per finger, a capacitance is a + b/nf (b the share that comes once a device)
+            two = _evaluate(ratios[1], wpoint, (0,))
+            value = value * (two * (2 - 2 / nf) + one * (2 / nf - 1))
         return value[()] if value.ndim == 0 else value
 
-    def id_w(self, vgs, vds, l, vsb=0.0, t=27.0):
-        return self.lookup("id", vgs, vds, l, vsb, t)
+    def id_w(self, vgs, vds, l, vsb=0.0, t=27.0, fw=1.0):
+        return self.lookup("id", vgs, vds, l, vsb, t, fw)
 
-    def gm_id(self, vgs, vds, l, vsb=0.0, t=27.0):
+    def gm_id(self, vgs, vds, l, vsb=0.0, t=27.0, fw=1.0):
         """gm/ID in 1/V; at VDS = 0 no current flows and the ratio is not defined (nan)."""
-        gm = self.lookup("gm", vgs, vds, l, vsb, t)
-        i = self.lookup("id", vgs, vds, l, vsb, t)
+        gm = self.lookup("gm", vgs, vds, l, vsb, t, fw)
+        i = self.lookup("id", vgs, vds, l, vsb, t, fw)
         with np.errstate(divide="ignore", invalid="ignore"):
             return np.where(i > 0, gm / np.where(i > 0, i, 1.0), np.nan)[()]
 
-    def cgate_w(self, vgs, vds, l, vsb=0.0, t=27.0):
-        return self.lookup("cgate", vgs, vds, l, vsb, t)
+    def cgate_w(self, vgs, vds, l, vsb=0.0, t=27.0, fw=1.0):
+        return self.lookup("cgate", vgs, vds, l, vsb, t, fw)
 
-    def cdrain_w(self, vgs, vds, l, vsb=0.0, t=27.0):
-        return self.lookup("cdrain", vgs, vds, l, vsb, t)
+    def junction(self, vj, area, perimeter, w, t=27.0):
+        """Junction capacitance (F) of a diffusion of area um2 and perimeter um beside a gate
+        edge w um long, at reverse bias vj."""
+        _check(self.where, JUNCTION_GRID, JUNCTION_AXES, (vj, t))
+        from scipy.interpolate import RegularGridInterpolator
+        axes = tuple(JUNCTION_GRID[a][0] for a in JUNCTION_AXES)
+        point = _clip(JUNCTION_GRID, JUNCTION_AXES, (vj, t))
+        k = {name: _evaluate(RegularGridInterpolator(axes, data), point, ())
+             for name, data in self.junction_data.items()}
+        value = (k["area"] * area + k["perimeter"] * np.maximum(perimeter - w, 0.0)
+                 + k["gate_edge"] * w)
+        return value[()] if value.ndim == 0 else value
+
+    def sized(self, field: str, w: float, nf: int, vgs, vds, l, vsb=0.0, t=27.0):
+        """A field of one device of total width w (um) in nf fingers, drawn as the kit's
+        subcircuit draws it when the netlist gives no AS: id, gm, gds, gmb in A or S, and the
+        whole terminal capacitances cgate, cdrain and csource in F."""
+        geometry = junction_geometry(w, nf, self.defaults)
+        fw = w / nf
+        if field in ("id", "gm", "gds", "gmb", "cgate"):
+            return w * self.lookup(field, vgs, vds, l, vsb, t, fw, nf)
+        if field == "cdrain":
+            return (w * self.lookup("cdrain_ch", vgs, vds, l, vsb, t, fw, nf)
+                    + self.junction(np.asarray(vds) + vsb, geometry["ad"], geometry["pd"], w, t))
+        if field == "csource":
+            return (w * self.lookup("csource_ch", vgs, vds, l, vsb, t, fw, nf)
+                    + self.junction(vsb, geometry["as"], geometry["ps"], w, t))
+        raise KeyError(f"no device field {field} (known: id, gm, gds, gmb, cgate, cdrain, csource)")
 
 
-def triode_conductance(pmos: Table, vsg, swing, l, t=27.0):
+def triode_conductance(pmos: Table, vsg, swing, l, t=27.0, fw=1.0):
     """Large-signal conductance I/VSD per um of the PMOS load at VSD = swing, source and well at
     VDD (VSG = VDD - vg)."""
     if not pmos.device.endswith("pmos"):
@@ -386,7 +704,7 @@ def triode_conductance(pmos: Table, vsg, swing, l, t=27.0):
     swing = np.asarray(swing, dtype=float)
     if np.any(swing <= 0):
         raise OffGrid(f"{pmos.device} {pmos.corner}: swing = {np.min(swing):g} V must be above 0 V")
-    return pmos.lookup("id", vsg, swing, l, 0.0, t) / swing
+    return pmos.lookup("id", vsg, swing, l, 0.0, t, fw) / swing
 
 
 # command line
