@@ -1,4 +1,4 @@
-"""Table lookups against ngspice runs of single devices, and how id scales with finger width.
+"""Table lookups against ngspice runs of single devices, over L, finger width and finger count.
 
     .venv/bin/python studies/tables/check.py      (needs build/tables from `make tables`)
 
@@ -18,6 +18,11 @@ NMOS, PMOS = "sg13_lv_nmos", "sg13_lv_pmos"
 FREQ = 1e5
 FINGER_W = (0.15, 0.3, 0.5, 1.0, 2.0, 4.0)
 WIDTH_BIAS = (0.7, 0.6)          # VGS, VDS of the width table
+MATRIX_W = (0.15, 0.5, 1.0, 2.0, 4.0)
+MATRIX_L = (0.13, 0.5, 1.0, 2.0)
+BETWEEN_W = (0.155, 0.165, 0.19, 0.23, 0.35, 0.6, 1.2, 2.4, 3.3)
+# |VGS|, |VDS|, VSB off every grid step, as in tests/test_tables.py
+MATRIX_BIAS = {"saturation": (0.71, 0.63, 0.13), "triode": (0.95, 0.23, 0.0)}
 
 
 def probe(name, device, body, analysis, names):
@@ -25,17 +30,22 @@ def probe(name, device, body, analysis, names):
                        "mos_tt", body, analysis, names)
 
 
+def _ac(name, device, body, node, corner="mos_tt", temp=27.0):
+    res = spice.probe(os.path.join(RUNS, name), f"tables check {name}", spice.model_lib(), corner,
+                      body, f"ac lin 1 {FREQ:g} {FREQ:g}", [f"i(v{node})"], temp)
+    return abs(res[f"i(v{node})"].imag) / (2 * math.pi * FREQ)
+
+
 def capacitances():
     rows = []
-    for device, field, node in ((NMOS, "cgate", "g"), (NMOS, "cdrain", "d"), (NMOS, "csource", "s"),
-                                (PMOS, "cgate", "g"), (PMOS, "cdrain", "d")):
-        body = tables.bias_sources(device, 0.6, 0.6, 0, ac=node) + \
-            f"\nxm d g s b {device} w=1u l=0.13u ng=1"
-        res = probe(f"cap_{device}_{node}", device, body, f"ac lin 1 {FREQ:g} {FREQ:g}", [f"i(v{node})"])
-        c_ac = abs(res[f"i(v{node})"].imag) / (2 * math.pi * FREQ)
-        c_tab = tables.Table(device, "mos_tt").lookup(field, 0.6, 0.6, 0.13)
-        rows.append((device, field, c_tab * 1e15, c_ac * 1e15))
-    print("| device | field | table (fF) | AC run (fF) | error |")
+    for device in (NMOS, PMOS):
+        for field, node in (("cgate", "g"), ("cdrain", "d"), ("csource", "s")):
+            body = tables.bias_sources(device, 0.6, 0.6, 0, ac=node) + \
+                f"\nxm d g s b {device} w=1u l=0.13u ng=1"
+            c_ac = _ac(f"cap_{device}_{node}", device, body, node)
+            c_tab = tables.Table(device, "mos_tt").sized(field, 1.0, 1, 0.6, 0.6, 0.13)
+            rows.append((device, field, c_tab * 1e15, c_ac * 1e15))
+    print("| device | terminal | table (fF) | AC run (fF) | error |")
     print("|---|---|---|---|---|")
     for device, field, t, a in rows:
         print(f"| {device} | {field} | {t:.3f} | {a:.3f} | {100 * (t / a - 1):+.2f} % |")
@@ -66,40 +76,110 @@ def between_points():
 
 
 def lengths():
-    vgs, vds = WIDTH_BIAS
-    print("\n| device | L (um) | id error | gm error | cgate error |")
-    print("|---|---|---|---|---|")
+    print("\n| device | L (um) | id error | gm error | cgate error | id error at 0.45 V |")
+    print("|---|---|---|---|---|---|")
     for device in (NMOS, PMOS):
         t = tables.Table(device, "mos_tt")
         inst = f"@n.xm.n{device}"
-        for l in (0.16, 0.25, 0.4, 0.75):
-            body = tables.bias_sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
-            res = probe(f"length_{device}_{l}", device, body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
-            body = tables.bias_sources(device, vgs, vds, 0, ac="g") + \
-                f"\nxm d g s b {device} w=1u l={l}u ng=1"
-            ac = probe(f"length_ac_{device}_{l}", device, body, f"ac lin 1 {FREQ:g} {FREQ:g}", ["i(vg)"])
-            c_ac = abs(ac["i(vg)"].imag) / (2 * math.pi * FREQ)
-            errors = (t.id_w(vgs, vds, l) / res[f"{inst}[ids]"], t.lookup("gm", vgs, vds, l) / res[f"{inst}[gm]"],
-                      t.cgate_w(vgs, vds, l) / c_ac)
+        for l in (0.14, 0.15, 0.18, 0.25, 0.4, 0.6, 0.85, 1.5):
+            errors = []
+            for vgs, vds in (WIDTH_BIAS, (0.45, 0.6)):
+                body = tables.bias_sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
+                res = probe(f"length_{device}_{l}_{vgs}", device, body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
+                errors.append(t.id_w(vgs, vds, l) / res[f"{inst}[ids]"])
+                if vgs == WIDTH_BIAS[0]:
+                    errors.append(t.lookup("gm", vgs, vds, l) / res[f"{inst}[gm]"])
+                    body = tables.bias_sources(device, vgs, vds, 0, ac="g") + \
+                        f"\nxm d g s b {device} w=1u l={l}u ng=1"
+                    errors.append(t.cgate_w(vgs, vds, l) / _ac(f"length_ac_{device}_{l}", device, body, "g"))
+            errors = errors[:1] + errors[2:4] + errors[1:2]
             print(f"| {device} | {l:g} | " + " | ".join(f"{100 * (e - 1):+.1f} %" for e in errors) + " |")
 
 
-def widths():
+def kit_widths():
+    """id of one finger against width times the 1 um finger, as the kit's model gives it."""
     vgs, vds = WIDTH_BIAS
     print(f"\n| device | L (um) | " + " | ".join(f"{w:g} um" for w in FINGER_W) + " |")
     print("|---|---|" + "---|" * len(FINGER_W))
     for device in (NMOS, PMOS):
-        t = tables.Table(device, "mos_tt")
         lines = [tables.bias_sources(device, vgs, vds, 0)]
         names = {}
         for i, l in enumerate(tables.GRID["l"][0]):
             for j, w in enumerate(FINGER_W):
-                lines.append(f"xm{i}{j} d g s b {device} w={w:g}u l={l:g}u ng=1")
-                names[(l, w)] = f"@n.xm{i}{j}.n{device}[ids]"
+                lines.append(f"xm{i}_{j} d g s b {device} w={w:g}u l={l:g}u ng=1")
+                names[(l, w)] = f"@n.xm{i}_{j}.n{device}[ids]"
         res = probe(f"width_{device}", device, "\n".join(lines), "op", list(names.values()))
         for l in tables.GRID["l"][0]:
-            ratios = [res[names[(l, w)]] / (w * t.id_w(vgs, vds, l)) for w in FINGER_W]
+            ratios = [res[names[(l, w)]] / w / res[names[(l, 1.0)]] for w in FINGER_W]
             print(f"| {device} | {l:g} | " + " | ".join(f"{r:.3f}" for r in ratios) + " |")
+
+
+def _width_errors(device, corner, temp, bias, shapes, name):
+    """Errors of id, gm and the whole gate capacitance of one finger of each (fw, L)."""
+    vgs, vds, vsb = bias
+    gate = "vg{k} g{k} 0 {v:g} ac 1" if device.endswith("nmos") else "vg{k} 0 g{k} {v:g} ac 1"
+    body = "\n".join(tables.bias_sources(device, vgs, vds, vsb).split("\n")[1:]
+                     + [gate.format(k=k, v=vgs) for k in range(len(shapes))]
+                     + [f"xm{k} d g{k} s b {device} w={fw:g}u l={l:g}u ng=1"
+                        for k, (fw, l) in enumerate(shapes)])
+    inst = [f"@n.xm{k}.n{device}" for k in range(len(shapes))]
+    op = spice.probe(os.path.join(RUNS, name + "_op"), f"tables check {name}", spice.model_lib(),
+                     corner, body, "op", [f"{i}[{v}]" for i in inst for v in ("ids", "gm")], temp)
+    ac = spice.probe(os.path.join(RUNS, name + "_ac"), f"tables check {name}", spice.model_lib(),
+                     corner, body, f"ac lin 1 {FREQ:g} {FREQ:g}",
+                     [f"i(vg{k})" for k in range(len(shapes))], temp)
+    t = tables.Table(device, corner)
+    out = []
+    for k, (fw, l) in enumerate(shapes):
+        c_ac = abs(ac[f"i(vg{k})"].imag) / (2 * math.pi * FREQ)
+        out.append((fw, l, t.sized("id", fw, 1, vgs, vds, l, vsb, temp) / op[f"{inst[k]}[ids]"] - 1,
+                    t.sized("gm", fw, 1, vgs, vds, l, vsb, temp) / op[f"{inst[k]}[gm]"] - 1,
+                    t.sized("cgate", fw, 1, vgs, vds, l, vsb, temp) / c_ac - 1))
+    return out
+
+
+def _worst(errors, i):
+    e = max(errors, key=lambda r: abs(r[i]))
+    return f"{100 * e[i]:+.1f} % ({e[0]:g}/{e[1]:g})"
+
+
+def widths():
+    shapes = [(fw, l) for fw in MATRIX_W for l in MATRIX_L]
+    print("\n| device | corner, T | bias | worst id (fw/L) | worst gm (fw/L) | worst cgate (fw/L) |")
+    print("|---|---|---|---|---|---|")
+    for device in (NMOS, PMOS):
+        for corner, temp in (("mos_tt", 27.0), ("mos_ss", 125.0)):
+            for label, bias in MATRIX_BIAS.items():
+                errors = _width_errors(device, corner, temp, bias, shapes,
+                                       f"matrix_{device}_{corner}_{temp:g}_{label}")
+                print(f"| {device} | {corner[4:]} {temp:g} C | {label} | " +
+                      " | ".join(_worst(errors, i) for i in (2, 3, 4)) + " |")
+
+
+def between_widths():
+    shapes = [(fw, l) for fw in BETWEEN_W for l in (0.13, 0.5, 2.0)]
+    print("\n| device | bias | worst id (fw/L) | worst gm (fw/L) | worst cgate (fw/L) |")
+    print("|---|---|---|---|---|")
+    for device in (NMOS, PMOS):
+        for label, bias in MATRIX_BIAS.items():
+            errors = _width_errors(device, "mos_tt", 27.0, bias, shapes, f"between_{device}_{label}")
+            print(f"| {device} | {label} | " + " | ".join(_worst(errors, i) for i in (2, 3, 4)) + " |")
+
+
+def fingers():
+    shapes = [(1.0, 1), (2.0, 2), (1.5, 3), (4.0, 4), (0.6, 4), (4.0, 8)]
+    print("\n| device | w (um) | fingers | cgate error | cdrain error | csource error |")
+    print("|---|---|---|---|---|---|")
+    for device in (NMOS, PMOS):
+        t = tables.Table(device, "mos_tt")
+        for w, nf in shapes:
+            errors = []
+            for node, field in (("g", "cgate"), ("d", "cdrain"), ("s", "csource")):
+                body = tables.bias_sources(device, 0.6, 0.45, 0.37, ac=node) + \
+                    f"\nxm d g s b {device} w={w:g}u l=0.3u ng={nf}"
+                c_ac = _ac(f"fingers_{device}_{w:g}_{nf}_{node}", device, body, node)
+                errors.append(t.sized(field, w, nf, 0.6, 0.45, 0.3, 0.37) / c_ac - 1)
+            print(f"| {device} | {w:g} | {nf} | " + " | ".join(f"{100 * e:+.1f} %" for e in errors) + " |")
 
 
 if __name__ == "__main__":
@@ -107,6 +187,9 @@ if __name__ == "__main__":
         capacitances()
         between_points()
         lengths()
+        kit_widths()
         widths()
+        between_widths()
+        fingers()
     except (spice.SpiceError, tables.TablesError) as e:
         sys.exit(f"check: {e}")
