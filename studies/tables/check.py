@@ -23,6 +23,8 @@ MATRIX_L = (0.13, 0.5, 1.0, 2.0)
 BETWEEN_W = (0.155, 0.165, 0.19, 0.23, 0.35, 0.6, 1.2, 2.4, 3.3)
 # |VGS|, |VDS|, VSB off every grid step, as in tests/test_tables.py
 MATRIX_BIAS = {"saturation": (0.71, 0.63, 0.13), "triode": (0.95, 0.23, 0.0)}
+# two more that the tests do not hold, near and below the threshold
+LOW_BIAS = {"moderate": (0.45, 0.5, 0.07), "weak": (0.33, 0.41, 0.0)}
 
 
 def probe(name, device, body, analysis, names):
@@ -149,7 +151,7 @@ def widths():
     print("|---|---|---|---|---|---|")
     for device in (NMOS, PMOS):
         for corner, temp in (("mos_tt", 27.0), ("mos_ss", 125.0)):
-            for label, bias in MATRIX_BIAS.items():
+            for label, bias in {**MATRIX_BIAS, **LOW_BIAS}.items():
                 errors = _width_errors(device, corner, temp, bias, shapes,
                                        f"matrix_{device}_{corner}_{temp:g}_{label}")
                 print(f"| {device} | {corner[4:]} {temp:g} C | {label} | " +
