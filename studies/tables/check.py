@@ -78,14 +78,14 @@ def between_points():
 
 
 def lengths():
-    print("\n| device | L (um) | id error | gm error | cgate error | id error at 0.45 V |")
+    print("\n| device | L (um) | id error | gm error | cgate error | id error at 0.4 V |")
     print("|---|---|---|---|---|---|")
     for device in (NMOS, PMOS):
         t = tables.Table(device, "mos_tt")
         inst = f"@n.xm.n{device}"
         for l in (0.14, 0.15, 0.18, 0.25, 0.4, 0.6, 0.85, 1.5):
             errors = []
-            for vgs, vds in (WIDTH_BIAS, (0.45, 0.6)):
+            for vgs, vds in (WIDTH_BIAS, (0.4, 0.6)):
                 body = tables.bias_sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
                 res = probe(f"length_{device}_{l}_{vgs}", device, body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
                 errors.append(t.id_w(vgs, vds, l) / res[f"{inst}[ids]"])
