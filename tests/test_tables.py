@@ -110,10 +110,12 @@ def test_lookup_between_grid_points(tmp_path, device):
 
 
 @pytest.mark.parametrize("device", [NMOS, PMOS])
-@pytest.mark.parametrize("l", [0.18, 0.85, 1.5])
-def test_lookup_between_grid_lengths(tmp_path, device, l):
-    # currents go in 1/L and capacitances in L between the grid's lengths; 5 % is the bar here
-    vgs, vds = 0.7, 0.6
+@pytest.mark.parametrize("l", [0.14, 0.18, 0.85, 1.5])
+@pytest.mark.parametrize("vgs", [0.4, 0.7])
+def test_lookup_between_grid_lengths(tmp_path, device, l, vgs):
+    # currents go in 1/L and capacitances in L between the grid's lengths; 5 % is the bar here.
+    # At 0.4 V and L 0.14 um the NMOS threshold rolls off fastest.
+    vds = 0.6
     inst = f"@n.xm.n{device}"
     body = sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
     res = simulate(tmp_path / "op", device, "mos_tt", body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
@@ -435,7 +437,7 @@ def test_raw_cut_between_sweeps_fails(tmp_path):
     data = raw.read_bytes()
     second = data.index(b"Title:", 10)
     raw.write_bytes(data[:second])
-    _fails_cleanly(tmp_path, raw, "1 sweeps, expected 168")
+    _fails_cleanly(tmp_path, raw, "1 sweeps, expected 189")
 
 
 def test_raw_without_a_vector_fails(tmp_path):

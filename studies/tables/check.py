@@ -94,7 +94,6 @@ def lengths():
                     body = tables.bias_sources(device, vgs, vds, 0, ac="g") + \
                         f"\nxm d g s b {device} w=1u l={l}u ng=1"
                     errors.append(t.cgate_w(vgs, vds, l) / _ac(f"length_ac_{device}_{l}", device, body, "g"))
-            errors = errors[:1] + errors[2:4] + errors[1:2]
             print(f"| {device} | {l:g} | " + " | ".join(f"{100 * (e - 1):+.1f} %" for e in errors) + " |")
 
 
