@@ -84,8 +84,9 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
        tests/test_tables.py fails VSB 0.61 V, VGS 1.33 V and T 126 °C (and one step past either
        end of every axis) with an error naming the axis and the value, and passes the ends
        themselves. Pruning and counting off-grid trials waits for the search
-       (``regora:search``). The L axis stops at 1.0 um, short of the 2.0 um diode loads of
-       designs/vco.yaml (``regora:tables:l_range``).
+       (``regora:search``). The L axis reaches 2.0 um, the diode loads' length in
+       designs/vco.yaml, and the finger width runs from 0.15 to 4 um; one step past either end
+       of both fails the same way (Device tables).
    * - 5
      - Fixed windows judged the time, not the circuit. In the reviewer's runs ss 1.08 V −40 °C ran
        at 134 MHz at vctrl 0.5 V and 12.7 MHz at 0.6 V, and a 65 ns window called both dead. A

@@ -159,7 +159,6 @@ W_CONDITIONS = {"tt 27 C": ("mos_tt", 27.0), "ss 125 C": ("mos_ss", 125.0)}
 # (|VGS|, |VDS|, VSB), none of them on a grid step: a pair in saturation with its source above
 # the bulk, and a load in triode at the swing's VSD
 W_BIAS = {"saturation": (0.71, 0.63, 0.13), "triode": (0.95, 0.23, 0.0)}
-W_MISSES = {}
 
 
 @pytest.fixture(scope="module")
@@ -196,11 +195,7 @@ W_CASES = [(d, c, b, fw, l) for d in (NMOS, PMOS) for c in W_CONDITIONS for b in
            for fw in W_FINGERS for l in W_LENGTHS]
 
 
-@pytest.mark.parametrize("device,condition,bias,fw,l", [
-    pytest.param(*case, marks=pytest.mark.xfail(
-        strict=True, raises=AssertionError,
-        reason=f"listed miss regora:tables:finger_width: {W_MISSES[case]}"))
-    if case in W_MISSES else case for case in W_CASES])
+@pytest.mark.parametrize("device,condition,bias,fw,l", W_CASES)
 def test_finger_width_against_a_device(width_runs, device, condition, bias, fw, l):
     # one finger of each width against the lookup at that width: id and gm within 5 %, the
     # whole gate capacitance within 10 %

@@ -54,7 +54,8 @@ shorted dummy gate at each end of each row. No kit PCell and no kit cell is used
 ## State
 
 Built: the device tables of sg13_lv_nmos and sg13_lv_pmos at the five cornerMOSlv corners with
-their lookups (`regora tables`, `src/regora/tables.py`); the delay cell `dcell` and the five-cell
+their lookups at finger widths from 0.15 to 4 um, L from 0.13 to 2 um and any finger count
+(`regora tables`, `src/regora/tables.py`); the delay cell `dcell` and the five-cell
 `ring` (xschem drawings, annotation, netlists, layouts), both signed off for drc, lvs and pex by
 `signoff run signoff/vco.toml` and matched by the kit's KLayout LVS deck; the ring's loop parity
 test; the faults poly_spacing (caught by signoff's drc), ring_open and outputs_shorted (caught by
