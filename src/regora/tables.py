@@ -35,7 +35,7 @@ GRID = {
 }
 AXES = tuple(GRID)
 
-# the width term: finger widths, denser where the narrow-width effect is steep, on 40 mV steps
+# the width term: finger widths, denser where the narrow-width effect is steep, on 60 mV steps
 WIDTH_GRID = {
     "fw": (np.array([0.15, 0.16, 0.17, 0.18, 0.2, 0.22, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0,
                      2.8, 4.0]), "um"),
@@ -67,7 +67,7 @@ FIELDS = {
     "csource_ch": ("F/um", ("css", "cgsol")),
 }
 CAPACITANCES = ("cgate", "cdrain_ch", "csource_ch")
-CAP_VECTORS = ("cgg", "cgsol", "cgdol", "cdd", "css")
+CAP_VECTORS = tuple(dict.fromkeys(v for f in CAPACITANCES for v in FIELDS[f][1]))
 # zero at VDS = 0, where their width ratio is taken from the next VDS step
 ZERO_AT_VDS0 = ("id", "gm", "gmb")
 
@@ -76,9 +76,6 @@ JUNCTION = {"area": "F/um2", "perimeter": "F/um", "gate_edge": "F/um"}
 # the three junction probes of the junction deck: AD (um2), PD (um), all at W = 1 um
 JUNCTION_PROBES = ((1.0, 4.0), (2.0, 4.0), (1.0, 8.0))
 JUNCTION_DEFAULTS = ("z1", "z2", "wmin")
-
-# terminal -> channel field, and the junction it carries
-TERMINALS = {"gate": ("cgate", None), "drain": ("cdrain_ch", "d"), "source": ("csource_ch", "s")}
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 TABLES_DIR = os.path.join(ROOT, "build", "tables")
