@@ -140,6 +140,22 @@ def _dc(grid) -> str:
     return f"dc vd 0 {vds[-1]:g} {step:g} vg 0 {vgs[-1]:g} {step:g}"
 
 
+def _wrap(device, corner, lib, title, lines, saves, loops):
+    body = "\n".join(lines)
+    return f"""* regora tables: {device} at {corner}, {title}
+.lib {lib} {corner}
+{bias_sources(device)}
+{body}
+.control
+set appendwrite
+save {" ".join(saves)}
+{loops}
+quit
+.endc
+.end
+"""
+
+
 def _vectors(nf):
     # a second finger count is only run for the overlaps
     return RAW_VECTORS if nf == 1 else CAP_VECTORS
@@ -157,15 +173,7 @@ def _swept_deck(title, lib, corner, device, instances, grid, raw):
     temps = " ".join(f"{t:g}" for t in grid["t"][0])
     lengths = " ".join(f"{l:g}u" for l in grid["l"][0])
     vsbs = " ".join(f"{v:g}" for v in grid["vsb"][0])
-    body = "\n".join(lines)
-    return f"""* regora tables: {device} at {corner}, {title}
-.lib {lib} {corner}
-{bias_sources(device)}
-{body}
-.control
-set appendwrite
-save {" ".join(saves)}
-foreach t {temps}
+    loops = f"""foreach t {temps}
   option temp=$t
   foreach l {lengths}
 {alters}
@@ -176,11 +184,8 @@ foreach t {temps}
       destroy all
     end
   end
-end
-quit
-.endc
-.end
-"""
+end"""
+    return _wrap(device, corner, lib, title, lines, saves, loops)
 
 
 def deck(device: str, corner: str, lib: str) -> str:
@@ -210,24 +215,13 @@ def junction_deck(device: str, corner: str, lib: str) -> str:
         saves += [f"{_instance(device, f'xj{k}')}[cjd]", f"{_instance(device, f'xj{k}')}[tk]"]
     vj = JUNCTION_GRID["vj"][0]
     temps = " ".join(f"{t:g}" for t in JUNCTION_GRID["t"][0])
-    body = "\n".join(lines)
-    return f"""* regora tables: {device} at {corner}, junctions
-.lib {lib} {corner}
-{bias_sources(device)}
-{body}
-.control
-set appendwrite
-save {" ".join(saves)}
-foreach t {temps}
+    loops = f"""foreach t {temps}
   option temp=$t
   dc vd 0 {vj[-1]:g} {round(vj[1] - vj[0], 6):g}
   write {JUNCTION_RAW}
   destroy all
-end
-quit
-.endc
-.end
-"""
+end"""
+    return _wrap(device, corner, lib, "junctions", lines, saves, loops)
 
 
 # the kit's junction geometry
