@@ -1,7 +1,8 @@
 # CI time
 
-`.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`, ten
-ngspice runs), pytest (520 tests: the tables against ngspice, design point loader, annotation and
+`.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
+three ngspice runs for each of ten devices and corners), pytest (754 tests: the tables against
+ngspice at finger widths, lengths and finger counts, design point loader, annotation and
 netlists, layout inputs, the layout rule constants against the built GDS, the ring's loop parity,
 the KLayout LVS check's own cases, the studies' measures with their ngspice comparisons), then
 `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the faults
@@ -9,6 +10,7 @@ poly_spacing, ring_open and outputs_shorted), then the kit's KLayout LVS deck on
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 3bc064e, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 329 s | 110.4 s | 751 passed, 3 listed misses (V1_S); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
 | fresh clone of main at 9bf8615, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 194 s | 70.4 s | 509 passed, 11 listed misses (V1_S, finger_width); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
 | fresh clone of main at c7b7c38, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 135 s | 71.0 s | 446 passed, 3 listed misses (V1_S); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
 | fresh clone of main at df57085, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 73 s | 20.3 s | 288 passed, 1 listed miss (V1_S); SIGNOFF OPEN, only pending rows failing |
