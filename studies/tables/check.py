@@ -77,24 +77,34 @@ def between_points():
           f"{100 * (g / g_op - 1):+.2f} % |")
 
 
+LENGTH_COLUMNS = {"id": "id error", "gm": "gm error", "cgate": "cgate error",
+                  "id_low": "id error at 0.4 V"}
+
+
+def row(head, errors, columns):
+    """A table row of relative errors (ratios) in the order of columns, whatever order they
+    were measured in."""
+    return f"| {head} | " + " | ".join(f"{100 * (errors[c] - 1):+.1f} %" for c in columns) + " |"
+
+
 def lengths():
-    print("\n| device | L (um) | id error | gm error | cgate error | id error at 0.4 V |")
-    print("|---|---|---|---|---|---|")
+    print("\n| device | L (um) | " + " | ".join(LENGTH_COLUMNS.values()) + " |")
+    print("|---|---|" + "---|" * len(LENGTH_COLUMNS))
+    vgs, vds = WIDTH_BIAS
     for device in (NMOS, PMOS):
         t = tables.Table(device, "mos_tt")
         inst = f"@n.xm.n{device}"
         for l in (0.14, 0.15, 0.18, 0.25, 0.4, 0.6, 0.85, 1.5):
-            errors = []
-            for vgs, vds in (WIDTH_BIAS, (0.4, 0.6)):
-                body = tables.bias_sources(device, vgs, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
-                res = probe(f"length_{device}_{l}_{vgs}", device, body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
-                errors.append(t.id_w(vgs, vds, l) / res[f"{inst}[ids]"])
-                if vgs == WIDTH_BIAS[0]:
-                    errors.append(t.lookup("gm", vgs, vds, l) / res[f"{inst}[gm]"])
-                    body = tables.bias_sources(device, vgs, vds, 0, ac="g") + \
-                        f"\nxm d g s b {device} w=1u l={l}u ng=1"
-                    errors.append(t.cgate_w(vgs, vds, l) / _ac(f"length_ac_{device}_{l}", device, body, "g"))
-            print(f"| {device} | {l:g} | " + " | ".join(f"{100 * (e - 1):+.1f} %" for e in errors) + " |")
+            errors = {}
+            for key, v in (("id", vgs), ("id_low", 0.4)):
+                body = tables.bias_sources(device, v, vds, 0) + f"\nxm d g s b {device} w=1u l={l}u ng=1"
+                res = probe(f"length_{device}_{l}_{v}", device, body, "op", [f"{inst}[ids]", f"{inst}[gm]"])
+                errors[key] = t.id_w(v, vds, l) / res[f"{inst}[ids]"]
+                if key == "id":
+                    errors["gm"] = t.lookup("gm", v, vds, l) / res[f"{inst}[gm]"]
+            body = tables.bias_sources(device, vgs, vds, 0, ac="g") + f"\nxm d g s b {device} w=1u l={l}u ng=1"
+            errors["cgate"] = t.cgate_w(vgs, vds, l) / _ac(f"length_ac_{device}_{l}", device, body, "g")
+            print(row(f"{device} | {l:g}", errors, LENGTH_COLUMNS))
 
 
 def kit_widths():
