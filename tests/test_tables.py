@@ -86,6 +86,26 @@ def test_terminals_of_finger_counts_against_ac(tmp_path, device, vsb):
         assert got == pytest.approx(c_ac, rel=0.10, abs=0), f"{field}, w {w} um in {nf}: {got / c_ac:.3f}"
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_diode_node_against_ac(tmp_path, device):
+    # gate and drain on one node, as the diode loads MP3 and MP4 (0.3/2 um in two fingers)
+    shapes = [(0.3, 2, 2.0, 0.8), (1.0, 1, 0.13, 0.6), (4.0, 4, 0.5, 0.45), (0.6, 2, 1.0, 1.0)]
+    t = table(device)
+    for k, (w, nf, l, v) in enumerate(shapes):
+        pos, neg = ("d", "0") if device == NMOS else ("0", "d")
+        body = (f"vd {pos} {neg} {v:g} ac 1\nvb 0 b 0\nvs s 0 0\n"
+                f"xm d d s b {device} w={w:g}u l={l:g}u ng={nf}")
+        if device == PMOS:
+            body = body.replace("vb 0 b 0", "vb b 0 0")
+        res = simulate(tmp_path / f"k{k}", device, "mos_tt", body, f"ac lin 1 {FREQ:g} {FREQ:g}",
+                       ["i(vd)"])
+        c_ac = abs(np.imag(res["i(vd)"])) / (2 * math.pi * FREQ)
+        got = t.sized("cdiode", w, nf, v, v, l)
+        assert got == pytest.approx(c_ac, rel=0.10, abs=0), f"w {w} um in {nf}, l {l} um: {got / c_ac:.3f}"
+        # cgate plus cdrain counts the gate-drain terms that the joined node does not see
+        assert t.sized("cgate", w, nf, v, v, l) + t.sized("cdrain", w, nf, v, v, l) > got
+
+
 def test_gate_capacitance_is_not_cgg_alone():
     # PSP's cgg leaves out both overlaps, which are more than half of the gate here
     t = table(NMOS)
@@ -303,14 +323,21 @@ def test_sized_device_needs_whole_fingers():
         table(NMOS).sized("cjd", 1.0, 1, 0.6, 0.6, 0.13)
 
 
+@pytest.mark.parametrize("device", [NMOS, PMOS])
+def test_drain_junction_at_the_far_corner_passes(device):
+    # the drain junction is read at VDS + VSB, so the largest of both must stay on the vj axis
+    vds, vsb = tables.GRID["vds"][0][-1], tables.GRID["vsb"][0][-1]
+    assert np.isfinite(table(device).sized("cdrain", 1.0, 1, 0.6, vds, 0.13, vsb))
+
+
 def test_junction_off_its_grid_fails():
-    with pytest.raises(tables.OffGrid, match="vj = 1.93 V"):
-        table(NMOS).junction(1.93, 1.0, 4.0, 1.0)
+    with pytest.raises(tables.OffGrid, match="vj = 2.33 V"):
+        table(NMOS).junction(2.33, 1.0, 4.0, 1.0)
 
 
 def test_named_cases_off_the_grid():
     t = table(PMOS)
-    for axis, value in (("vsb", 0.61), ("vgs", 1.33), ("t", 126.0)):
+    for axis, value in (("vsb", 1.01), ("vgs", 1.33), ("t", 126.0)):
         with pytest.raises(tables.OffGrid, match=rf"{axis} = {value:g} "):
             t.lookup("id", **_at(axis, value))
 
@@ -432,7 +459,8 @@ def test_raw_cut_between_sweeps_fails(tmp_path):
     data = raw.read_bytes()
     second = data.index(b"Title:", 10)
     raw.write_bytes(data[:second])
-    _fails_cleanly(tmp_path, raw, "1 sweeps, expected 189")
+    sweeps = len(tables.GRID["l"][0]) * len(tables.GRID["vsb"][0]) * len(tables.GRID["t"][0])
+    _fails_cleanly(tmp_path, raw, f"1 sweeps, expected {sweeps}")
 
 
 def test_raw_without_a_vector_fails(tmp_path):
@@ -458,7 +486,9 @@ def test_missing_width_raw_fails(tmp_path):
 def test_width_raw_cut_short_fails(tmp_path):
     raw = _copy_run(tmp_path, name=tables.WIDTH_RAW)
     data = raw.read_bytes()
-    raw.write_bytes(data[: len(data) // 2])
+    # Cut where a sweep begins past the middle. The sweeps are all one size, so with an odd
+    # count the middle itself falls inside one and the reader says truncated instead.
+    raw.write_bytes(data[: data.index(b"Title:", len(data) // 2)])
     sweeps = len(tables.WIDTH_GRID["l"][0]) * len(tables.WIDTH_GRID["vsb"][0]) * 3
     _fails_cleanly(tmp_path, raw, f"sweeps, expected {sweeps}")
 

@@ -30,7 +30,7 @@ GRID = {
     "vgs": (_steps(0.0, 1.32, 67), "V"),
     "vds": (_steps(0.0, 1.32, 67), "V"),
     "l": (np.array([0.13, 0.145, 0.16, 0.2, 0.3, 0.5, 0.7, 1.0, 2.0]), "um"),
-    "vsb": (_steps(0.0, 0.6, 7), "V"),
+    "vsb": (_steps(0.0, 1.0, 11), "V"),
     "t": (np.array([-40.0, 27.0, 125.0]), "C"),
 }
 AXES = tuple(GRID)
@@ -42,21 +42,21 @@ WIDTH_GRID = {
     "vgs": (_steps(0.0, 1.32, 23), "V"),
     "vds": (_steps(0.0, 1.32, 23), "V"),
     "l": GRID["l"],
-    "vsb": (_steps(0.0, 0.6, 4), "V"),
+    "vsb": (_steps(0.0, 1.0, 5), "V"),
     "t": GRID["t"],
 }
 WIDTH_AXES = tuple(WIDTH_GRID)
 
 # junction reverse bias: up to the largest VDS plus the largest VSB
 JUNCTION_GRID = {
-    "vj": (_steps(0.0, 1.92, 97), "V"),
+    "vj": (_steps(0.0, 2.32, 117), "V"),
     "t": GRID["t"],
 }
 JUNCTION_AXES = tuple(JUNCTION_GRID)
 
 # the channel and overlap fields, per um of width; the junctions are kept apart because they
 # follow the drawn diffusion, not the width
-RAW_VECTORS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cdd", "css")
+RAW_VECTORS = ("ids", "gm", "gds", "gmb", "cgg", "cgsol", "cgdol", "cdd", "css", "cgd", "cdg")
 FIELDS = {
     "id": ("A/um", ("ids",)),
     "gm": ("S/um", ("gm",)),
@@ -65,9 +65,12 @@ FIELDS = {
     "cgate": ("F/um", ("cgg", "cgsol", "cgdol")),
     "cdrain_ch": ("F/um", ("cdd", "cgdol")),
     "csource_ch": ("F/um", ("css", "cgsol")),
+    # gate and drain on one node (a diode load): the gate-drain terms are inside the node, and
+    # in saturation cdg alone is about a third of cgg
+    "cdiode_ch": ("F/um", ("cgg", "cdd", "cgsol", "-cgd", "-cdg")),
 }
-CAPACITANCES = ("cgate", "cdrain_ch", "csource_ch")
-CAP_VECTORS = tuple(dict.fromkeys(v for f in CAPACITANCES for v in FIELDS[f][1]))
+CAPACITANCES = ("cgate", "cdrain_ch", "csource_ch", "cdiode_ch")
+CAP_VECTORS = tuple(dict.fromkeys(v.lstrip("-") for f in CAPACITANCES for v in FIELDS[f][1]))
 # zero at VDS = 0, where their width ratio is taken from the next VDS step
 ZERO_AT_VDS0 = ("id", "gm", "gmb")
 
@@ -336,7 +339,8 @@ def _fields(vectors, path, width=1.0, names=tuple(FIELDS)):
     fields = {}
     for name in names:
         terms = FIELDS[name][1]
-        fields[name] = sum(vectors[v] for v in terms) / width
+        fields[name] = sum(-vectors[v[1:]] if v.startswith("-") else vectors[v]
+                           for v in terms) / width
         if not np.all(np.isfinite(fields[name])):
             raise TablesError(f"{path}: {name} holds a value that is not finite")
     return fields
@@ -673,7 +677,8 @@ class Table:
     def sized(self, field: str, w: float, nf: int, vgs, vds, l, vsb=0.0, t=27.0):
         """A field of one device of total width w (um) in nf fingers, drawn as the kit's
         subcircuit draws it when the netlist gives no AS: id, gm, gds, gmb in A or S, and the
-        whole terminal capacitances cgate, cdrain and csource in F."""
+        whole terminal capacitances cgate, cdrain and csource in F. cdiode is the node of a
+        device whose gate and drain are joined, read at VGS = VDS = vgs (vds is not used)."""
         geometry = junction_geometry(w, nf, self.defaults)
         fw = w / nf
         if field in ("id", "gm", "gds", "gmb", "cgate"):
@@ -681,10 +686,14 @@ class Table:
         if field == "cdrain":
             return (w * self.lookup("cdrain_ch", vgs, vds, l, vsb, t, fw, nf)
                     + self.junction(np.asarray(vds) + vsb, geometry["ad"], geometry["pd"], w, t))
+        if field == "cdiode":
+            return (w * self.lookup("cdiode_ch", vgs, vgs, l, vsb, t, fw, nf)
+                    + self.junction(np.asarray(vgs) + vsb, geometry["ad"], geometry["pd"], w, t))
         if field == "csource":
             return (w * self.lookup("csource_ch", vgs, vds, l, vsb, t, fw, nf)
                     + self.junction(vsb, geometry["as"], geometry["ps"], w, t))
-        raise KeyError(f"no device field {field} (known: id, gm, gds, gmb, cgate, cdrain, csource)")
+        raise KeyError(f"no device field {field} (known: id, gm, gds, gmb, cgate, cdrain, "
+                       "csource, cdiode)")
 
 
 def triode_conductance(pmos: Table, vsg, swing, l, t=27.0, fw=1.0):

@@ -24,8 +24,14 @@ Each run holds the device at one L, VSB and T at a time (`.control` loops with `
 | vgs | 0 to 1.32 in 20 mV steps (67) | V |
 | vds | 0 to 1.32 in 20 mV steps (67) | V |
 | l | 0.13, 0.145, 0.16, 0.2, 0.3, 0.5, 0.7, 1.0, 2.0 | um |
-| vsb | 0 to 0.6 in 0.1 V steps (7) | V |
+| vsb | 0 to 1.0 in 0.1 V steps (11) | V |
 | t | −40, 27, 125 | °C |
+
+The VSB axis is there for the pair, whose source sits at the tail node. An ngspice operating
+point of netlist/ring.spice with the sizes of designs/vco.yaml, and 60 uA into a diode of MN0's
+size for vbn, puts the tail at 0.64 V at ff, 1.32 V, −40 °C and vctrl 0.12 V, just past the
+0.6 V that the axis reached before. Other sizes can lift it further, up to about VDD less the
+pair's VGS, so the axis now runs to 1.0 V.
 
 For the PMOS every voltage is a magnitude (VSG, VSD, and VSB for the well above the source), so
 the two devices read alike. The fields are per um of drawn width:
@@ -37,8 +43,14 @@ the two devices read alike. The fields are per um of drawn width:
 | cgate | F/um | cgg + cgsol + cgdol |
 | cdrain_ch | F/um | cdd + cgdol |
 | csource_ch | F/um | css + cgsol |
+| cdiode_ch | F/um | cgg + cdd + cgsol − cgd − cdg |
 
-cdrain_ch and csource_ch are the channel and overlap parts only. The junctions are kept apart
+cdiode_ch is the node of a device whose gate and drain are joined, such as the diode loads MP3
+and MP4. The gate-drain terms are inside that node, and in saturation cdg is a large part of cgg
+(0.83 fF of 2.26 fF in an ngspice operating point of one 0.15/2 um PMOS finger at tt,
+VSG = VSD = 0.8 V), so cgate plus cdrain reads such a node 58 % to 113 % high (section "Against
+ngspice"). cdrain_ch, csource_ch and cdiode_ch are the
+channel and overlap parts only. The junctions are kept apart
 because they follow the drawn diffusion, not the width (see below). PSP's cgg alone leaves out
 both overlaps and reads 0.363 fF for the NMOS at tt, 27 °C, 1/0.13 um, VGS = VDS = 0.6 V, while
 the gate takes 1.603 fF in an AC run (design review, finding 2).
@@ -46,14 +58,14 @@ the gate takes 1.603 fF in an AC run (design review, finding 2).
 The grid reaches 2.0 um, the diode loads' length in designs/vco.yaml. The lengths crowd below
 0.2 um because the NMOS threshold rolls off fast there. With 0.16 um but not 0.145 um, id at
 L 0.14 um and VGS 0.4 V came out 8.3 % high (the check at 781bad3, which printed that column
-under the cgate heading), and with both it is 2.3 % (the run at 1a16aa6, below).
+under the cgate heading), and with both it is 2.3 % (the check below).
 
 ## Finger width
 
 One wide or narrow finger does not carry its width times the 1 um table, because the kit's
 model has narrow- and wide-width terms. The table below gives id of one finger of the width
-shown divided by width times the 1 um finger, at tt, 27 °C, |VGS| 0.7 V, |VDS| 0.6 V, VSB 0 (run
-of `python studies/tables/check.py` at 1a16aa6):
+shown divided by width times the 1 um finger, at tt, 27 °C, |VGS| 0.7 V, |VDS| 0.6 V, VSB 0 (from
+`python studies/tables/check.py`, the run named under Against ngspice):
 
 | device | L (um) | 0.15 um | 0.3 um | 0.5 um | 1 um | 2 um | 4 um |
 |---|---|---|---|---|---|---|---|
@@ -74,7 +86,7 @@ grid, and every field is kept as its ratio to the 1 um finger of the same run.
 | fw | 0.15, 0.16, 0.17, 0.18, 0.2, 0.22, 0.25, 0.3, 0.4, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0 | um |
 | vgs, vds | 0 to 1.32 in 60 mV steps (23) | V |
 | l, t | as the 1 um table | |
-| vsb | 0, 0.2, 0.4, 0.6 | V |
+| vsb | 0, 0.25, 0.5, 0.75, 1.0 | V |
 
 A lookup at finger width fw is the 1 um table at the full grid times the ratio interpolated at
 fw. The widths crowd at the narrow end because the ratio is steep there (the NMOS at L 0.13 um
@@ -108,13 +120,15 @@ to the AS, AD, PS and PD that ngspice reports for six shapes of each device.
 PSP's JUNCAP2 (the kit's swjuncap = 3) gives a junction of c = A·AD + P·max(PD − W, 0) + G·W,
 with the perimeter along the gate taken out of PD and charged at its own rate. The junction deck
 runs three devices of W = 1 um with AD and PD of (1 um², 4 um), (2 um², 4 um) and (1 um², 8 um),
-sweeps the reverse bias from 0 to 1.92 V in 20 mV steps at each temperature, and stores A (F/um²),
-P (F/um) and G (F/um) from the three. The drain junction is read at VDS + VSB, the source junction
-at VSB.
+sweeps the reverse bias from 0 to 2.32 V in 20 mV steps (117) at each temperature, and stores
+A (F/um²), P (F/um) and G (F/um) from the three. The drain junction is read at VDS + VSB and the
+source junction at VSB, so the sweep reaches the largest VDS (1.32 V) plus the largest VSB
+(1.0 V).
 
 `Table.sized(field, w, nf, ...)` puts it together for a device of total width w in nf fingers:
 id, gm, gds and gmb are w times the field at fw = w/nf, cgate is w times the gate field with the
-overlap share, and cdrain and csource add the junction to the channel and overlap part.
+overlap share, and cdrain, csource and cdiode add the junction to the channel and overlap part
+(cdiode takes the drain junction and is read at VGS = VDS).
 
 ## Lookups
 
@@ -166,26 +180,33 @@ changes.
 `regora tables --reuse` reads the raw files already in the run folders without running ngspice,
 and `--devices` and `--corners` build a subset.
 
-Measured with `/usr/bin/time -v` at 1a16aa6 on this machine, 2026-12-25:
+The build was measured with `/usr/bin/time -v` on this machine, with the VSB reach of 1.0 V and
+cgd and cdg saved for cdiode_ch in the working tree on top of 65eacb0, with the same reach
+before cgd and cdg, and earlier with the reach of 0.6 V at 1a16aa6:
 
-| command | CPU time (user + system) | wall time | peak memory of one process |
-|---|---|---|---|
-| `make tables` (8 workers) | 393.0 s | 93 s | 2.54 GB |
-| `taskset -c 7 regora tables --jobs 1` (one core) | 349.4 s | 352 s | 1.15 GB |
+| command | VSB reach | CPU time (user + system) | wall time | peak memory of one process |
+|---|---|---|---|---|
+| `make tables` (8 workers), with cdiode_ch | 1.0 V | 548.6 s | 124 s | 4.01 GB |
+| `make tables` (8 workers) | 1.0 V | 478.4 s | 112 s | 3.41 GB |
+| `make tables` (8 workers) | 0.6 V | 393.0 s | 93 s | 2.54 GB |
+| `taskset -c 7 regora tables --jobs 1` (one core) | 0.6 V | 349.4 s | 352 s | 1.15 GB |
 
-The budget is 10 CPU minutes on one core for all ten. Most of it is ngspice: rerun on one core,
-the decks of sg13_lv_nmos at mos_tt took 13.6 s (1 um sweep), 22.4 s (width) and 0.07 s
-(junctions). The raw files come to 2.1 GB in build/runs/tables and the npz files to 803 MB.
-spicelib must be
-asked for all traces at once (`traces_to_read="*"`); read one trace at a time it keeps a copy of
-the whole sweep per trace, and one raw file then took 1.1 GB.
+The budget is 10 CPU minutes for all ten, and the build with the 1.0 V reach and cdiode_ch
+takes 549 s of it, so little is left for another axis. The one-core
+run has not been repeated with that reach. Most of the time is ngspice: rerun on one core at
+1a16aa6, the decks of sg13_lv_nmos at mos_tt took 13.6 s (1 um sweep), 22.4 s (width) and 0.07 s
+(junctions). With the 1.0 V reach and cdiode_ch the raw files come to 3.5 GB in build/runs/tables and the
+npz files to 1.4 GB (0.6 V reach: 2.1 GB and 803 MB). spicelib must be asked for all traces at
+once (`traces_to_read="*"`). Read one trace at a time, it keeps a copy of the whole sweep per
+trace, and one raw file then took 1.1 GB.
 
 ## Against ngspice
 
 tests/test_tables.py holds the lookups to second ngspice runs, and `python
-studies/tables/check.py` prints the same comparisons. The figures below are from its run at
-1a16aa6. Every comparison sets pytest's absolute margin to zero, because its default of 1e-12
-would pass any femtofarad figure.
+studies/tables/check.py` prints the same comparisons. The figures below are from its run on the
+tables built with the VSB reach of 1.0 V (working tree on top of 65eacb0). Every comparison
+sets pytest's absolute margin to zero, because its default of 1e-12 would pass any femtofarad
+figure.
 
 Terminal capacitances at W/L 1/0.13 um, VGS = VDS = 0.6 V, against an AC run at 100 kHz with the
 terminal driven and the others held (the tests allow 10 %):
@@ -214,6 +235,22 @@ conductance at VSG 0.71 V, swing 0.43 V, L 0.5 um.
 | sg13_lv_pmos | gds (uS) | 12.957 | 12.931 | +0.21 % |
 | sg13_lv_pmos | gmb (uS) | 24.757 | 24.700 | +0.23 % |
 | sg13_lv_pmos | I/VSD (uS), L 0.5 um | 24.000 | 23.985 | +0.06 % |
+
+Diode-connected devices (gate and drain on one node) at tt, 27 °C, against an AC run at 100 kHz
+on that node (tests/test_tables.py holds these within 10 %; the figures are from the same
+shapes run through spice.probe in the working tree on top of 65eacb0). The last column is
+cgate plus cdrain, which the model used before cdiode existed:
+
+| device | w (um) | fingers | L (um) | VGS = VDS (V) | AC run (fF) | cdiode (fF) | error | cgate + cdrain error |
+|---|---|---|---|---|---|---|---|---|
+| sg13_lv_nmos | 0.3 | 2 | 2 | 0.8 | 3.558 | 3.561 | +0.1 % | +72.4 % |
+| sg13_lv_nmos | 1 | 1 | 0.13 | 0.6 | 1.198 | 1.217 | +1.6 % | +113.2 % |
+| sg13_lv_nmos | 4 | 4 | 0.5 | 0.45 | 10.541 | 10.568 | +0.3 % | +75.7 % |
+| sg13_lv_nmos | 0.6 | 2 | 1 | 1 | 3.596 | 3.611 | +0.4 % | +79.3 % |
+| sg13_lv_pmos | 0.3 | 2 | 2 | 0.8 | 3.148 | 3.060 | −2.8 % | +57.6 % |
+| sg13_lv_pmos | 1 | 1 | 0.13 | 0.6 | 1.094 | 1.092 | −0.2 % | +98.7 % |
+| sg13_lv_pmos | 4 | 4 | 0.5 | 0.45 | 10.551 | 10.498 | −0.5 % | +65.4 % |
+| sg13_lv_pmos | 0.6 | 2 | 1 | 1 | 3.414 | 3.370 | −1.3 % | +65.0 % |
 
 Between the grid's lengths, at |VGS| 0.7 V, |VDS| 0.6 V, against an operating point and an AC run,
 and id again at |VGS| 0.4 V (the tests take L 0.14, 0.18, 0.85 and 1.5 um at both and allow
@@ -247,21 +284,21 @@ held by a test. Each cell is the worst error with its fw/L in um.
 
 | device | corner, T | bias | id | gm | cgate |
 |---|---|---|---|---|---|
-| sg13_lv_nmos | tt 27 °C | saturation | +0.3 % (4/0.13) | +0.1 % (4/0.13) | +0.0 % (0.15/0.13) |
+| sg13_lv_nmos | tt 27 °C | saturation | +0.3 % (4/0.13) | −0.1 % (0.15/0.13) | +0.0 % (0.15/0.13) |
 | sg13_lv_nmos | tt 27 °C | triode | −0.1 % (0.5/0.5) | −0.1 % (2/0.13) | −0.0 % (1/0.5) |
-| sg13_lv_nmos | tt 27 °C | moderate | +3.1 % (0.15/0.13) | +2.1 % (4/0.13) | +0.2 % (0.15/0.5) |
+| sg13_lv_nmos | tt 27 °C | moderate | +3.3 % (0.15/0.13) | +2.1 % (4/0.13) | +0.2 % (0.15/0.5) |
 | sg13_lv_nmos | tt 27 °C | weak | +3.9 % (0.15/0.13) | +3.8 % (0.15/0.13) | +0.6 % (0.15/1) |
 | sg13_lv_nmos | ss 125 °C | saturation | +0.3 % (4/0.13) | −0.2 % (0.15/0.13) | +0.0 % (0.15/0.13) |
 | sg13_lv_nmos | ss 125 °C | triode | −0.1 % (0.15/0.5) | −0.1 % (1/0.13) | −0.0 % (0.5/0.5) |
-| sg13_lv_nmos | ss 125 °C | moderate | +3.4 % (0.15/0.13) | +2.1 % (0.15/0.13) | −0.1 % (4/0.13) |
+| sg13_lv_nmos | ss 125 °C | moderate | +3.6 % (0.15/0.13) | +2.3 % (0.15/0.13) | −0.1 % (4/0.13) |
 | sg13_lv_nmos | ss 125 °C | weak | +3.0 % (0.15/0.13) | +3.0 % (0.15/0.13) | −0.1 % (0.5/1) |
 | sg13_lv_pmos | tt 27 °C | saturation | +0.2 % (4/0.13) | −0.1 % (0.15/0.13) | −1.8 % (0.15/2) |
 | sg13_lv_pmos | tt 27 °C | triode | −0.1 % (0.15/0.5) | −0.1 % (0.5/0.13) | −1.4 % (0.15/2) |
-| sg13_lv_pmos | tt 27 °C | moderate | +2.6 % (0.5/0.13) | +1.1 % (0.5/0.13) | −2.7 % (0.15/2) |
+| sg13_lv_pmos | tt 27 °C | moderate | +2.7 % (0.15/0.13) | +1.2 % (0.5/0.13) | −2.7 % (0.15/2) |
 | sg13_lv_pmos | tt 27 °C | weak | +4.6 % (0.15/0.5) | +4.0 % (0.15/0.13) | −2.6 % (0.15/2) |
-| sg13_lv_pmos | ss 125 °C | saturation | +0.2 % (1/0.13) | −0.1 % (0.15/0.13) | −2.0 % (0.15/2) |
+| sg13_lv_pmos | ss 125 °C | saturation | +0.2 % (0.5/0.13) | −0.1 % (0.15/0.13) | −2.0 % (0.15/2) |
 | sg13_lv_pmos | ss 125 °C | triode | −0.1 % (0.15/0.5) | −0.1 % (0.5/0.13) | −1.5 % (0.15/2) |
-| sg13_lv_pmos | ss 125 °C | moderate | +2.9 % (0.15/0.13) | +1.5 % (0.15/0.13) | −3.0 % (0.15/2) |
+| sg13_lv_pmos | ss 125 °C | moderate | +3.1 % (0.15/0.13) | +1.6 % (0.15/0.13) | −3.0 % (0.15/2) |
 | sg13_lv_pmos | ss 125 °C | weak | +2.7 % (0.15/0.13) | +3.0 % (0.15/0.13) | −2.9 % (0.15/2) |
 
 Between the widths, at 0.155, 0.165, 0.19, 0.23, 0.35, 0.6, 1.2, 2.4 and 3.3 um and L 0.13, 0.5
@@ -284,12 +321,12 @@ against AC runs (the tests hold these within 10 %, at VSB 0 as well).
 | sg13_lv_nmos | 1.5 | 3 | +0.0 % | −0.5 % | +0.9 % |
 | sg13_lv_nmos | 4 | 4 | +0.0 % | −0.6 % | +0.9 % |
 | sg13_lv_nmos | 0.6 | 4 | +0.0 % | −0.7 % | +1.1 % |
-| sg13_lv_nmos | 4 | 8 | +0.0 % | −0.6 % | +0.9 % |
+| sg13_lv_nmos | 4 | 8 | +0.0 % | −0.5 % | +0.9 % |
 | sg13_lv_pmos | 1 | 1 | −0.2 % | −0.0 % | +0.0 % |
 | sg13_lv_pmos | 2 | 2 | −0.2 % | +0.0 % | +0.0 % |
 | sg13_lv_pmos | 1.5 | 3 | −0.5 % | −0.0 % | −0.0 % |
-| sg13_lv_pmos | 4 | 4 | −0.2 % | +0.0 % | +0.0 % |
-| sg13_lv_pmos | 0.6 | 4 | −1.8 % | −0.2 % | −0.1 % |
+| sg13_lv_pmos | 4 | 4 | −0.3 % | +0.0 % | −0.0 % |
+| sg13_lv_pmos | 0.6 | 4 | −1.8 % | −0.3 % | −0.1 % |
 | sg13_lv_pmos | 4 | 8 | −0.5 % | −0.0 % | −0.0 % |
 
 A width test also draws 4 um as one finger and as four at every grid length, and holds the
