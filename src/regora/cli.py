@@ -45,6 +45,23 @@ def _layout(args):
         print(f"regora layout: wrote {out}")
 
 
+def _model(args):
+    from regora import model
+    d = design.load(args.design)
+    m = model.Model(d, wiring_f=args.wiring_ff * 1e-15, margin=args.margin)
+    points = [(args.corner, args.vdd, args.temp)] if args.corner else list(model.DECIDING_POINTS)
+    print(f"{d.name}: {model.N_STAGES} stages, wiring {args.wiring_ff:g} fF a node, "
+          f"loop gain at least {model.GAIN_MIN * (1 + args.margin):.3f}")
+    print(f"{'corner':7} {'vdd':>5} {'T':>5} {'vctrl':>6} {'f MHz':>8} {'form':16} {'regime':13} "
+          f"{'swing':>6} {'gain':>6} {'CL fF':>6} {'ring uA':>8} {'idd uA':>7}")
+    for corner, vdd, temp in points:
+        for p in m.steps(corner, vdd, temp, args.steps):
+            f = f"{p.f / 1e6:8.1f}" if p.live else f"{'dead':>8}"
+            print(f"{p.corner:7} {vdd:5.2f} {temp:5g} {p.vg:6.3f} {f} {p.form:16} {p.regime:13} "
+                  f"{p.swing:6.3f} {p.gain:6.2f} {p.cl * 1e15:6.1f} "
+                  f"{p.idd_parts['ring'] * 1e6:8.1f} {p.idd * 1e6:7.1f}")
+
+
 def _tables(args):
     for path in tables.main(args):
         print(f"regora tables: wrote {path}")
@@ -62,6 +79,15 @@ def main(argv=None):
     lay.add_argument("--out", default=os.path.join(ROOT, "build", "gds"))
     lay.add_argument("--cells", nargs="*")
     lay.set_defaults(func=_layout)
+    mo = sub.add_parser("model", help="the ring's f, swing, loop gain and current from the tables")
+    mo.add_argument("design")
+    mo.add_argument("--corner", help="tt, ss, ff, sf or fs (default the five deciding points)")
+    mo.add_argument("--vdd", type=float, default=1.2)
+    mo.add_argument("--temp", type=float, default=27.0)
+    mo.add_argument("--steps", type=int, default=3, help="equal steps of vctrl over the range")
+    mo.add_argument("--wiring-ff", type=float, default=None, help="wiring a ring node (fF)")
+    mo.add_argument("--margin", type=float, default=0.0, help="loop-gain margin (0.2 is 20 %%)")
+    mo.set_defaults(func=_model)
     t = sub.add_parser("tables", help="device tables per cornerMOSlv corner (one ngspice run each)")
     t.add_argument("--devices", nargs="*", help="sg13_lv_nmos, sg13_lv_pmos (default both)")
     t.add_argument("--corners", nargs="*", help="sections of cornerMOSlv.lib (default all)")
@@ -78,9 +104,12 @@ def main(argv=None):
         s.set_defaults(func=lambda args, why=why: (print(f"regora {args.step}: {why}", file=sys.stderr),
                                                     sys.exit(3)))
     args = p.parse_args(argv)
+    if getattr(args, "wiring_ff", 0) is None:
+        from regora import model
+        args.wiring_ff = model.WIRING_F * 1e15
     try:
         args.func(args)
-    except (design.DesignError, tables.TablesError, spice.SpiceError) as e:
+    except (design.DesignError, tables.TablesError, tables.OffGrid, spice.SpiceError) as e:
         print(f"regora {args.step}: {e}", file=sys.stderr)
         sys.exit(2)
 
