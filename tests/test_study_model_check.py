@@ -1,0 +1,84 @@
+"""The model check study (studies/model_check): its error figure, rows and benches."""
+from __future__ import annotations
+
+import importlib.util
+import os
+
+import pytest
+
+from regora import design
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+_spec = importlib.util.spec_from_file_location(
+    "model_check", os.path.join(ROOT, "studies", "model_check", "run.py"))
+study = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(study)
+
+
+@pytest.fixture(scope="module")
+def vco():
+    return design.load(os.path.join(ROOT, "designs", "vco.yaml"))
+
+
+def test_error_sense():
+    # model over simulation less one: a high model is positive, a low one negative
+    assert study.error(110.0, 100.0) == pytest.approx(10.0)
+    assert study.error(100.0, 110.0) == pytest.approx(-9.0909, abs=1e-4)
+    assert study.error(50.0, 100.0) == pytest.approx(-50.0)
+
+
+def test_error_of_zero_simulation_fails():
+    with pytest.raises(ZeroDivisionError):
+        study.error(1.0, 0.0)
+
+
+def sim(live=True, f=500.0, idd=300.0):
+    out = {"live": live, "idd_ua": idd, "vp_min_v": 0.85, "vp_max_v": 1.19}
+    if f is not None:
+        out["f_mhz"] = f
+    return out
+
+
+def test_compare_live_point(vco):
+    m = study.model.Model(vco, wiring_f=0.0)
+    row = study.compare(m, "tt_1.20V_27C", 0.12, sim())
+    p = row["model"]
+    assert row["f_error_pct"] == pytest.approx(100 * (p["f"] / 1e6 / 500.0 - 1))
+    assert row["idd_error_pct"] == pytest.approx(100 * (p["idd_parts"]["ring"] * 1e6 / 300.0 - 1))
+    assert row["sim_swing_v"] == pytest.approx(0.34)
+    assert row["loads_over_sim_swing_ua"] > 0
+
+
+def test_compare_dead_simulation_has_no_f_error(vco):
+    m = study.model.Model(vco, wiring_f=0.0)
+    row = study.compare(m, "tt_1.20V_27C", 0.12, sim(live=False, f=None))
+    assert row["sim_f_mhz"] is None and "f_error_pct" not in row
+    assert "dead" in "\n".join(study.table([row]))
+
+
+def test_compare_garbled_simulation_fails(vco):
+    m = study.model.Model(vco, wiring_f=0.0)
+    bad = sim()
+    del bad["idd_ua"]
+    with pytest.raises(KeyError):
+        study.compare(m, "tt_1.20V_27C", 0.12, bad)
+    with pytest.raises(KeyError):
+        study.compare(m, "tt_1.00V_27C", 0.12, sim())
+
+
+def test_stage_bench_drives(vco):
+    gain = study.stage_body(vco, 1.0, 1.2, 0.12, "gain")
+    node = study.stage_body(vco, 1.0, 1.2, 0.12, "node")
+    assert "VIP inp 0 1.000000 ac 0.5\n" in gain and "VIN inn 0 1.000000 ac 0.5 180" in gain
+    assert "VX o1p 0 1.000000 ac 1\n" in node and "VY o1n 0 1.000000 ac 1 180" in node
+    # x1 drives x2 crossed, and x2's outputs are held
+    assert "X2 o1n o1p o2p o2n vctrl vbn VDD VSS dcell" in gain
+    with pytest.raises(ValueError):
+        study.stage_body(vco, 1.0, 1.2, 0.12, "tail")
+
+
+def test_ring_bench_bias(vco):
+    body = study.ring_op_body(vco, 1.08, 0.54)
+    assert "VDD VDD 0 1.08\n" in body and "VC vctrl 0 0.54\n" in body
+    assert "IREF 0 vbn 60.0u\n" in body
+    assert "XMB vbn vbn VSS VSS sg13_lv_nmos w=4.0u l=0.5u ng=4" in body
