@@ -70,7 +70,10 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
        architecture, section 6).
      - The starting design point was chosen by a schematic ring study at tt 1.2 V 27 °C, ss 1.08 V
        −40 and 125 °C and ff 1.32 V −40 and 125 °C (Design point: the first sizes of the delay
-       cell). The sizer's eight pairings are not built yet (``regora:search``).
+       cell). The ring model (src/regora/model.py) reads every corner, VDD and T it is given
+       and returns a dead point, with no f, when gm·R_load is below 1.236·(1 + margin);
+       tests/test_model.py holds a point just below that dead and one just above it live. The
+       sizer's eight pairings are not built yet (``regora:search``).
    * - 4
      - The VSB grid stopped below the tail node. In the reviewer's balanced operating points
        V(tail) was above 0.3 V at 13 of 27 points at vctrl 0 V (up to 0.51 V at ff 1.32 V 125 °C),
@@ -80,10 +83,13 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
      - VSB runs from 0 to 0.6 V in 0.1 V steps with no extrapolation. An off-grid trial is pruned
        and counted, exit 2 is kept for the user's own input, and a test just past the top of the
        grid must fail (Regora: architecture, section 6).
-     - The tables run VSB from 0 to 0.6 V in 0.1 V steps, and a lookup never extrapolates:
-       tests/test_tables.py fails VSB 0.61 V, VGS 1.33 V and T 126 °C (and one step past either
+     - The tables run VSB from 0 to 1.0 V in 0.1 V steps, and a lookup never extrapolates:
+       tests/test_tables.py fails VSB 1.01 V, VGS 1.33 V and T 126 °C (and one step past either
        end of every axis) with an error naming the axis and the value, and passes the ends
-       themselves. Pruning and counting off-grid trials waits for the search
+       themselves. The first grid stopped at 0.6 V as planned, but the ring model put the tail
+       node of designs/vco.yaml at 0.644 V at ff 1.32 V −40 °C and vctrl 0.12 V (ngspice's
+       operating point of netlist/ring.spice gives 0.6435 V), so the reach went to 1.0 V, and
+       tests/test_model.py holds the model's tail node to that operating point within 5 mV. Pruning and counting off-grid trials waits for the search
        (``regora:search``). The L axis reaches 2.0 um, the diode loads' length in
        designs/vco.yaml, and the finger width runs from 0.15 to 4 um; one step past either end
        of both fails the same way (Device tables).
@@ -386,7 +392,9 @@ gives the same one in every row.
      - low
      - vr is held within 2 % of vctrl over the range at every pairing by the search, and the model
        takes vr from the OTA's operating point (Regora: architecture, section 4, OTA headroom).
-     - Not built yet (``regora:cell:ctrl``, ``regora:model``, ``regora:search``).
+     - Not built yet (``regora:cell:ctrl``, ``regora:search``). The ring model
+       (src/regora/model.py) takes the load gate voltage as given; the control path's front end,
+       with vr from the OTA, comes with the search.
 
 Review of the first landing
 ---------------------------

@@ -28,6 +28,7 @@ empty HOME.
 ## Steps one by one
 
     make tables                                    # device tables per corner -> build/tables (regora tables)
+    .venv/bin/regora model designs/vco.yaml        # f, swing, loop gain and current of the ring from the tables
     .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch
     make netlist                                   # xschem -> netlist/dcell.spice, ring.spice (committed)
     make gds                                       # klayout.db -> build/gds/dcell.gds, ring.gds
@@ -55,17 +56,21 @@ shorted dummy gate at each end of each row. No kit PCell and no kit cell is used
 
 Built: the device tables of sg13_lv_nmos and sg13_lv_pmos at the five cornerMOSlv corners with
 their lookups at finger widths from 0.15 to 4 um, L from 0.13 to 2 um and any finger count
-(`regora tables`, `src/regora/tables.py`); the delay cell `dcell` and the five-cell
+(`regora tables`, `src/regora/tables.py`); the ring model on those tables, which gives f by the
+RC and the current-starved forms, the swing, the loop gain (dead below 1/cos 36°) and the supply
+current (`regora model`, `src/regora/model.py`); the delay cell `dcell` and the five-cell
 `ring` (xschem drawings, annotation, netlists, layouts), both signed off for drc, lvs and pex by
 `signoff run signoff/vco.toml` and matched by the kit's KLayout LVS deck; the ring's loop parity
 test; the faults poly_spacing (caught by signoff's drc), ring_open and outputs_shorted (caught by
-its lvs). Every layout rule constant is drawn at exactly its value in dcell or ring but V1.b, which
+its lvs), and drop_2n (caught by the model's hand-calculated test, which signoff's faults check
+runs). Every layout rule constant is drawn at exactly its value in dcell or ring but V1.b, which
 no cell draws yet (regora:layout:V1_S in `signoff/pending`). The verdict is SIGNOFF OPEN: the
 specification's rows need the top cell and its benches (Release 2) and stand in `signoff/pending`
 with their reasons, as do the rest of Release 1 and Release 3.
 
 Docs: `doc/tables.md` (the device tables, their checks against ngspice, how they scale with
-finger width), `doc/design-point.md` (the starting sizes and the schematic study that chose them),
+finger width), `doc/model.md` (the ring model, its constants, and its errors against the
+schematic and the extracted ring), `doc/design-point.md` (the starting sizes and the schematic study that chose them),
 `doc/layout.md` (the generators and their results), `doc/design_review.rst` (every review finding
 with its severity, its fix and what covers it), `doc/budget.md` (the simulation budget from the
 measured extracted rate), `doc/ci.md` (the time of .ci/run).
@@ -75,4 +80,6 @@ their plots), `studies/design_point` (ring candidates at five PVT points),
 `studies/layout_sweep` (the generator at six more design points through signoff drc, lvs, pex),
 `studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps), `studies/rule_draw`
 (layout rule constants cut one at a time, and what catches each cut), `studies/ring_extracted`
-(the extracted ring at three PVT points, and the cost of an extracted transient).
+(the extracted ring at three PVT points, and the cost of an extracted transient),
+`studies/model_check` (the model against the schematic ring at five PVT points and against the
+extracted ring).
