@@ -1,7 +1,6 @@
 """The ring model (src/regora/model.py) against hand calculations and ngspice."""
 from __future__ import annotations
 
-import importlib.util
 import json
 import math
 import os
@@ -10,6 +9,7 @@ import shutil
 import pytest
 
 from regora import design, model, tables
+from studies.model_check import run as study
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGN = os.path.join(ROOT, "designs", "vco.yaml")
@@ -17,10 +17,6 @@ CASES = os.path.join(ROOT, "tests", "cases", "model")
 RING = os.path.join(ROOT, "netlist", "ring.spice")
 TT = ("tt", 1.2, 27.0)
 
-_spec = importlib.util.spec_from_file_location(
-    "model_check", os.path.join(ROOT, "studies", "model_check", "run.py"))
-study = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(study)
 
 
 @pytest.fixture(scope="module")

@@ -1,18 +1,14 @@
 """The model check study (studies/model_check): its error figure, rows and benches."""
 from __future__ import annotations
 
-import importlib.util
 import os
 
 import pytest
 
 from regora import design
+from studies.model_check import run as study
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-_spec = importlib.util.spec_from_file_location(
-    "model_check", os.path.join(ROOT, "studies", "model_check", "run.py"))
-study = importlib.util.module_from_spec(_spec)
-_spec.loader.exec_module(study)
 
 
 @pytest.fixture(scope="module")
