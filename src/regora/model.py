@@ -153,11 +153,11 @@ class Model:
         return self._invert(f"{corner} tail mirror at {t:g} C",
                             self.design.itail_ua * 1e-6, v, i)
 
-    def pair_vgs(self, corner, current, v_tail, t, vds=None):
-        """VGS of one pair device carrying current with its source at v_tail; VDS = VGS unless
-        given (gate and drain at the same common mode)."""
+    def pair_vgs(self, corner, current, v_tail, t):
+        """VGS of one pair device carrying current with its source at v_tail, its gate and drain
+        at the same common mode."""
         v = self._vgs_grid()
-        i = self._sized(NMOS, "pair", corner, "id", v, v if vds is None else vds, v_tail, t)
+        i = self._sized(NMOS, "pair", corner, "id", v, v, v_tail, t)
         return self._invert(f"{corner} pair at VSB {v_tail:.3f} V and {t:g} C", current, v, i)
 
     # operating point
@@ -239,7 +239,7 @@ class Model:
         if clamped:
             swing = head
         else:
-            v = np.arange(VOLTAGE_STEP, head + VOLTAGE_STEP / 2, VOLTAGE_STEP)
+            v = np.append(np.arange(VOLTAGE_STEP, head, VOLTAGE_STEP), head)
             swing = self._invert(f"{corner} loads at vg {vg:g} V", i_tail, v,
                                  self._loads(corner, vdd, vg, v, t))
         r_load = swing / float(self._loads(corner, vdd, vg, swing, t))
