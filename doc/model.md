@@ -69,8 +69,8 @@ in.
 `regime` says how the loads stand against the tail: a "starved tail" when the loads' current at
 the headroom is below half the mirror's current, so the tail cannot carry what the mirror asks,
 and a "triode load" otherwise. Regora: architecture, section 6 picks the form by this regime.
-We do not, because with I_tail in the current-starved form that choice steps f down by 2 at the
-boundary, and a step in f against vctrl is what the monotonic row forbids.
+We do not, because with I_tail in the current-starved form that choice makes f jump up by a
+factor of 2 as vctrl rises across the boundary, and f must fall with vctrl.
 
 ## Load capacitance
 
@@ -86,10 +86,11 @@ device's own width, finger count and length:
 | next pair gate | cgate (cgg and both overlaps) | as the pair drain |
 | wiring | `WIRING_F`, 11.0 fF | a constant a node |
 
-The diode node is not cgate plus cdrain. In saturation most of cdg, and the gate-drain overlap
-twice, lie inside the joined node, and the sum read the diode of designs/vco.yaml about 1.9 fF
-high, 16 % of the node at vctrl 0.96 V. Device tables, section "Against ngspice" has cdiode
-against AC runs.
+The diode node is not cgate plus cdrain. cgd, cdg and the gate-drain overlap (counted in both)
+lie inside the joined node, and in saturation cdg is large. With the sum, the model read the
+diodes of designs/vco.yaml 1.9 fF high, and the node at tt and vctrl 0.96 V came to 13.21 fF
+against 11.39 fF in the AC run of tests/test_model.py, 16 % high. Device tables, section
+"Against ngspice" has cdiode against AC runs.
 
 The wiring term is the mean of the ten ring nodes of the extracted ring, 8.57 to 15.34 fF a node
 (`python -m checks.netcap build/extracted/ring.spice` after `signoff extract signoff/vco.toml
@@ -195,8 +196,9 @@ the five deciding points and vctrl 0.12, 0.54 and 0.96 V, and compares the model
 It then compares the model with the wiring term against the extracted ring's runs
 (`studies/ring_extracted/run.py table`). Error is model over simulation less one. Run:
 `PDK_ROOT=/opt/pdk .venv/bin/python studies/model_check/run.py --job main` in the working tree on
-top of 65eacb0 (15 transients, four at once, then 15 operating points and 6 AC runs), after `studies/ring_extracted/run.py table` in the same
-tree (its f and currents equal those of f1e5470 in the study's own table).
+top of 65eacb0 (15 transients, four at once, then 15 operating points and 6 AC runs), after
+`studies/ring_extracted/run.py table` in the same tree (its f and currents equal those of
+f1e5470 in the study's own table).
 
 Schematic ring, no wiring:
 
@@ -238,11 +240,11 @@ What the runs show:
   Where the RC form holds, the model is 7 % to 40 % slow. The RC form takes the whole R_load·CL as
   the delay, while a node crosses after about ln 2 of it, and at gains near 1.5 (ff 1.32 V
   −40 °C) the pair never switches fully, so the ring swings 0.19 V where the model expects 0.25 V.
-- In the middle of the range the ring swings 1.07 to 1.19 V, almost rail to rail, while the model
+- In the middle of the range the ring swings 1.05 to 1.19 V, almost rail to rail, while the model
   clamps the swing at the balance's headroom, 0.50 to 0.62 V. The current-starved form then reads
   f up to 54 % high.
-- At the slow end (vctrl 0.96 V) the model reads the ring current 26 % to 64 % low and f follows
-  it. The loads there are mostly the diodes, whose current grows fast with VSD, and the ring's
+- At the slow end (vctrl 0.96 V) the model reads the ring current 6 % to 64 % low (26 % to 64 %
+  but at ff 1.32 V 125 °C) and f mostly follows it. The loads there are mostly the diodes, whose current grows fast with VSD, and the ring's
   nodes spend much of each period low, where the diodes carry more than at the balance. The
   mean of the loads' current over the simulated swing (the column "loads over the simulated
   swing") comes within 15 % of the simulated current at 13 of the 15 points (all but
@@ -253,8 +255,10 @@ What the runs show:
 ## Known gaps
 
 - f is flat where the headroom clamps the swing and the loads still carry more than half the tail
-  current (tt 1.2 V 27 °C from vctrl 0.23 to 0.33 V: 396.9 and 401.4 MHz, so it rises by 1 %), because
-  the current-starved form holds the tail current, not the loads', there. The search's 3 % step
+  current, because the current-starved form holds the tail current, not the loads', there. At
+  tt 1.2 V 27 °C f rises by 1 % from vctrl 0.225 to 0.330 V (396.9 and 401.4 MHz with the wiring
+  term, `regora model designs/vco.yaml --steps 9`), and three more deciding points show such a
+  step (the listed misses of test_f_falls_at_every_step). The search's 3 % step
   rule will read such a stretch as flat.
 - The swing comes from static levels at the balance's headroom, not from the oscillation, so it
   is short in the middle of the range and long at the fast end (table above).
