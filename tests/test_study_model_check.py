@@ -78,3 +78,15 @@ def test_ring_bench_bias(vco):
     assert "VDD VDD 0 1.08\n" in body and "VC vctrl 0 0.54\n" in body
     assert "IREF 0 vbn 60.0u\n" in body
     assert "XMB vbn vbn VSS VSS sg13_lv_nmos w=4.0u l=0.5u ng=4" in body
+
+
+def test_balanced_operating_point():
+    ok = {"v(outp)": 1.0448, "v(outn)": 1.0451}
+    assert study.balanced(ok, "tt") is ok
+    for a, b in ((1.19, 0.40), (0.40, 1.19), (1.0, 1.0011)):
+        with pytest.raises(study.LatchedError, match="not a balanced ring"):
+            study.balanced({"v(outp)": a, "v(outn)": b}, "tt")
+    with pytest.raises(study.LatchedError):
+        study.balanced({"v(outp)": float("nan"), "v(outn)": 1.0}, "tt")
+    with pytest.raises(KeyError):
+        study.balanced({"v(outp)": 1.0}, "tt")

@@ -79,9 +79,26 @@ def probe(folder, title, corner, body, analysis, names, temp):
                        analysis, names, temp)
 
 
+BALANCE_TOL_V = 1e-3
+
+
+class LatchedError(RuntimeError):
+    """ngspice's operating point is not the balanced ring, so it cannot stand beside the model."""
+
+
+def balanced(sim, where):
+    """The operating point, if both ring outputs sit at one common mode; raises otherwise."""
+    split = abs(sim["v(outp)"] - sim["v(outn)"])
+    if not split <= BALANCE_TOL_V:
+        raise LatchedError(f"{where}: outp and outn differ by {split * 1e3:.1f} mV at the "
+                           "operating point, not a balanced ring")
+    return sim
+
+
 def ring_op(folder, d, corner, vdd, temp, vctrl):
-    return probe(folder, "regora model check: ring operating point", corner,
-                 ring_op_body(d, vdd, vctrl), "op", OP_VECTORS, temp)
+    sim = probe(folder, "regora model check: ring operating point", corner,
+                ring_op_body(d, vdd, vctrl), "op", OP_VECTORS, temp)
+    return balanced(sim, f"{corner} {vdd:g} V {temp:g} C vctrl {vctrl:g} V")
 
 
 def stage_gain(folder, d, p):
