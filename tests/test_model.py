@@ -65,7 +65,7 @@ def test_supply_current_adds_up(vco):
     assert p.idd_parts["mirror"] == pytest.approx(60e-6, rel=1e-12)
     assert p.idd_parts["control path"] == 60e-6 and p.idd_parts["d2s"] == 350e-6
     assert p.idd == pytest.approx(sum(p.idd_parts.values()), rel=1e-12)
-    # the tail is a 1:1 copy of itail, a little above it at the tail's larger VDS
+    # the tail is a 1:1 copy of itail, off by its VDS against the diode's (59.5 uA here)
     assert 0.95 * 60e-6 < p.i_tail < 1.05 * 60e-6
 
 
