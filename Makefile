@@ -4,7 +4,9 @@ VENV    := .venv
 BIN     := $(VENV)/bin
 DESIGN  ?= designs/vco.yaml
 GDS_DIR ?= build/gds
-CELLS   := dcell ring
+# cells with a schematic (netlisted) and cells with a layout (drawn)
+NETLIST_CELLS := dcell ring ctrl
+DRAWN_CELLS   := dcell ring
 export OMP_NUM_THREADS := 1
 export PDK := ihp-sg13g2
 # the package and layout scripts of this tree, also in a copy that signoff plants a fault in
@@ -39,16 +41,17 @@ annotate: venv
 # Netlist the drawings with xschem (the LVS reference, committed).
 netlist: annotate
 	mkdir -p "$(HOME)/.xschem"
-	for c in $(CELLS); do bash xschem/netlist.sh $$c || exit 1; done
+	for c in $(NETLIST_CELLS); do bash xschem/netlist.sh $$c || exit 1; done
 
 # Draw every cell of the design point into $(GDS_DIR).
 gds: venv
-	$(BIN)/regora layout $(DESIGN) --out $(GDS_DIR) --cells $(CELLS)
+	$(BIN)/regora layout $(DESIGN) --out $(GDS_DIR) --cells $(DRAWN_CELLS)
 
 # The kit's KLayout LVS deck on one cell; it fails on a mismatch, which run_lvs.py alone does not.
 CELL ?= dcell
 .PHONY: lvs-klayout
 lvs-klayout: venv
+	$(if $(filter $(CELL),$(DRAWN_CELLS)),,$(error lvs-klayout: cell $(CELL) has no layout (drawn cells: $(DRAWN_CELLS))))
 	$(BIN)/python -m checks.klayout_lvs $(CELL)
 
 pending:
@@ -62,4 +65,4 @@ test: venv tables gds pending
 	mkdir -p "$(HOME)/.xschem"
 	$(BIN)/python -m pytest -q
 	signoff run signoff/vco.toml
-	status=0; for c in $(CELLS); do $(BIN)/python -m checks.klayout_lvs $$c || status=1; done; exit $$status
+	status=0; for c in $(DRAWN_CELLS); do $(BIN)/python -m checks.klayout_lvs $$c || status=1; done; exit $$status

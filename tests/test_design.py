@@ -1,7 +1,8 @@
 """The design point loader: every limit it holds, a case just past each, and garbled input.
 
-Each case starts from tests/cases/designs/kit_minimum.yaml (every group at the kit's minimum)
-and changes one field; the changed file is written under tmp_path.
+Each case starts from tests/cases/designs/kit_minimum.yaml (every group at the kit's minimum),
+with the ctrl section of designs/vco.yaml for the control-path cases, and changes one field; the
+changed file is written under tmp_path.
 """
 from __future__ import annotations
 
@@ -15,11 +16,19 @@ from regora import design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 BASE = os.path.join(ROOT, "tests", "cases", "designs", "kit_minimum.yaml")
+VCO = os.path.join(ROOT, "designs", "vco.yaml")
 
 
 def base():
     with open(BASE) as fh:
         return yaml.safe_load(fh)
+
+
+def with_ctrl():
+    raw = base()
+    with open(VCO) as fh:
+        raw["ctrl"] = yaml.safe_load(fh)["ctrl"]
+    return raw
 
 
 def write(tmp_path, raw, name="case.yaml"):
@@ -28,8 +37,8 @@ def write(tmp_path, raw, name="case.yaml"):
     return str(p)
 
 
-def changed(path, value):
-    raw = base()
+def changed(path, value, raw=None):
+    raw = base() if raw is None else raw
     node = raw
     keys = path.split(".")
     for k in keys[:-1]:
@@ -43,13 +52,20 @@ def changed(path, value):
 
 def test_kit_minimum_loads():
     d = design.load(BASE)
-    for g in ("pair", "load", "diode", "tail"):
+    assert sorted(d.groups) == ["load", "pair", "tail"]
+    for g in ("pair", "load", "tail"):
         assert (d.groups[g].w, d.groups[g].l, d.groups[g].nf) == (0.15, 0.13, 1)
+    assert not d.has_diode and not d.has_ctrl and list(d.ctrl_devices()) == []
 
 
 def test_default_design_loads():
-    d = design.load(os.path.join(ROOT, "designs", "vco.yaml"))
-    assert d.has_diode and d.vctrl_lo < d.vctrl_hi
+    d = design.load(VCO)
+    assert not d.has_diode and d.vctrl_lo < d.vctrl_hi
+    assert d.has_ctrl and sorted(d.ctrl) == sorted(design.CTRL_GROUPS)
+    names = [name for name, _kind, _group, _size in d.ctrl_devices()]
+    assert len(names) == len(set(names)) == 35
+    assert d.ctrl["res"] == design.Passive(w=0.5, l=130.0)
+    assert d.ctrl["comp"] == design.Passive(w=8.0, l=8.0)
 
 
 # (field, failing value, passing value): the failing one is the nearest grid value past the limit
@@ -109,10 +125,10 @@ def test_off_grid(tmp_path):
 
 
 def test_dummy_length_follows_the_cap(tmp_path):
-    d = design.load(os.path.join(ROOT, "designs", "vco.yaml"))
+    d = design.load(VCO)
     assert d.dummy_l_max == 0.5
     assert {g: dev.dummy_l for g, dev in d.groups.items()} == {
-        "pair": 0.13, "load": 0.5, "diode": 0.5, "tail": 0.5}
+        "pair": 0.13, "load": 0.5, "tail": 0.5}
     raw = changed("dummies.l_max", 0.2)
     raw["dcell"]["load"]["l"] = 0.3
     d = design.load(write(tmp_path, raw))
@@ -145,6 +161,104 @@ def test_control_range_order(tmp_path):
 def test_bad_fields(tmp_path, field, value, match):
     with pytest.raises(design.DesignError, match=match):
         design.load(write(tmp_path, changed(field, value)))
+
+
+# the control path: (field, failing value, passing value), the failing one the nearest grid value
+# past the limit; MOS groups hold the same limits as the delay cell's, one case each
+CTRL_LIMITS = [
+    ("ctrl.res.w", 0.495, 0.5),               # Rppd.a
+    ("ctrl.res.l", 0.495, 0.5),               # Rppd.e
+    ("ctrl.res.l", 500.005, 500.0),           # longest rppd body drawn
+    ("ctrl.comp.w", 1.135, 1.14),             # MIM.a
+    ("ctrl.comp.l", 1.135, 1.14),             # MIM.a
+    ("ctrl.bias_n.w", 0.145, 0.15),           # Act.a
+    ("ctrl.servo.l", 0.125, 0.13),            # Gat.a1
+    ("ctrl.delay_cap.l", 10.005, 10.0),       # generator's longest
+    ("ctrl.mirror_p.w", 200.005, 200.0),      # generator's widest
+    ("ctrl.offset.nf", 0, 1),
+    ("ctrl.bias_p.nf", 65, 64),
+]
+
+
+@pytest.mark.parametrize("field,bad,good", CTRL_LIMITS)
+def test_ctrl_limit(tmp_path, field, bad, good):
+    def case(v):
+        raw = changed(field, v, with_ctrl())
+        if field == "ctrl.bias_p.nf" and v > 1:
+            raw["ctrl"]["bias_p"]["w"] = round(0.25 * v, 3)
+        return raw
+    with pytest.raises(design.DesignError) as e:
+        design.load(write(tmp_path, case(bad), "bad.yaml"))
+    msg = str(e.value)
+    assert "bad.yaml" in msg and f": {field}: " in msg, msg
+    assert "\n" not in msg
+    design.load(write(tmp_path, case(good), "good.yaml"))
+
+
+def comp(w, l):
+    raw = with_ctrl()
+    raw["ctrl"]["comp"] = {"w": w, "l": l}
+    return raw
+
+
+@pytest.mark.parametrize("w,l", [(75.005, 75.0), (75.0, 75.005)])
+def test_mim_area_above_mim_g(tmp_path, w, l):
+    with pytest.raises(design.DesignError, match=r"ctrl\.comp: .* um2 is above .*5625 um2 \(MIM\.g\)"):
+        design.load(write(tmp_path, comp(w, l)))
+    assert design.load(write(tmp_path, comp(75.0, 75.0))).ctrl["comp"] == design.Passive(75.0, 75.0)
+
+
+def test_mim_area_below_mim_f(tmp_path):
+    # MIM.a lets both sides down to 1.14 um, which gives 1.2996 um2, just under MIM.f's 1.3 um2,
+    # so the area rule still bites at the narrowest square: one more grid step on a side clears it.
+    with pytest.raises(design.DesignError, match=r"ctrl\.comp: 1\.2996 um2 is below .*\(MIM\.f\)"):
+        design.load(write(tmp_path, comp(1.14, 1.14)))
+    for w, l in ((1.14, 1.145), (1.145, 1.14)):
+        assert design.load(write(tmp_path, comp(w, l))).ctrl["comp"] == design.Passive(w, l)
+
+
+def test_ctrl_width_per_finger(tmp_path):
+    raw = with_ctrl()
+    raw["ctrl"]["bias_p"] = {"w": 2.32, "l": 1.0, "nf": 16}      # 0.145 um a finger
+    with pytest.raises(design.DesignError, match=r"ctrl\.bias_p\.w: .*a finger"):
+        design.load(write(tmp_path, raw))
+    raw["ctrl"]["bias_p"]["w"] = 2.4
+    assert design.load(write(tmp_path, raw)).ctrl["bias_p"].wf == pytest.approx(0.15)
+
+
+@pytest.mark.parametrize("field,value,match", [
+    ("ctrl.res.w", 0.502, r"ctrl\.res\.w: .*grid"),
+    ("ctrl.res.l", 130.001, r"ctrl\.res\.l: .*grid"),
+    ("ctrl.comp.l", 8.003, r"ctrl\.comp\.l: .*grid"),
+    ("ctrl.servo.l", 0.502, r"ctrl\.servo\.l: .*grid"),
+    ("ctrl.spare", {"w": 1.0, "l": 1.0, "nf": 1}, r"ctrl\.spare: unknown key"),
+    ("ctrl.kick", KeyError, r"ctrl\.kick: missing"),
+    ("ctrl.res", KeyError, r"ctrl\.res: missing"),
+    ("ctrl.res", 67.0, r"ctrl\.res: expected a mapping of w, l"),
+    ("ctrl.bias_n", [1.0, 0.5, 1], r"ctrl\.bias_n: expected a mapping of w, l, nf"),
+    ("ctrl", ["bias_n"], r"ctrl: expected a mapping"),
+    ("ctrl.res.w", "0.5u", r"ctrl\.res\.w: expected a number"),
+    ("ctrl.comp.l", float("nan"), r"ctrl\.comp\.l: expected a number"),
+    ("ctrl.comp.w", True, r"ctrl\.comp\.w: expected a number"),
+    ("ctrl.res.l", KeyError, r"ctrl\.res\.l: missing"),
+    ("ctrl.res.nf", 1, r"ctrl\.res\.nf: unknown key"),
+    ("ctrl.servo.nf", 4.0, r"ctrl\.servo\.nf: expected a whole number"),
+    ("ctrl.servo.w", None, r"ctrl\.servo\.w: expected a number"),
+])
+def test_bad_ctrl_fields(tmp_path, field, value, match):
+    with pytest.raises(design.DesignError, match=match):
+        design.load(write(tmp_path, changed(field, value, with_ctrl())))
+
+
+def test_ctrl_section_may_be_left_out_but_not_emptied(tmp_path):
+    assert design.load(write(tmp_path, base())).ctrl is None
+    raw = with_ctrl()
+    raw["ctrl"] = {}
+    with pytest.raises(design.DesignError, match=r"ctrl\.bias_n: missing"):
+        design.load(write(tmp_path, raw))
+    text = open(BASE).read() + "ctrl:\n"
+    with pytest.raises(design.DesignError, match=r"ctrl: expected a mapping"):
+        design.load(write(tmp_path, text))
 
 
 @pytest.mark.parametrize("text,match", [

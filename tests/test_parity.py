@@ -35,6 +35,9 @@ def test_ring_netlist_oscillates():
     assert signs(report) == [1] * 5
     assert report.links == RING_LINKS
     assert report.product == -1 and report.passed
+    # cell 5 has a tail bias of its own, which the sign does not read
+    assert [c.nets["vbn"] for c in report.cells] == ["vbn"] * 4 + ["vbn5"]
+    assert {c.nets["vg"] for c in report.cells} == {"vg"}
 
 
 def test_ring_netlist_from_the_command_line():

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # Netlist xschem/CELL.sch into netlist/CELL.spice as a .subckt: the LVS reference.
-# Usage: bash xschem/netlist.sh CELL     (`make netlist` runs it for dcell)
+# Usage: bash xschem/netlist.sh CELL     (`make netlist` runs it for dcell, ring and ctrl)
 # Paths follow this script's place: a copy of xschem/ netlists into netlist/ beside the copy.
 # Needs xschem on PATH and PDK_ROOT set; xschem/xschemrc loads the kit's xschemrc.
 set -euo pipefail

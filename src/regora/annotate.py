@@ -1,13 +1,13 @@
-"""regora annotate DESIGN: write a design point's sizes into the xschem drawing of the delay cell.
+"""regora annotate DESIGN: write a design point's sizes into the xschem drawings.
 
-xschem/dcell.sch draws the cell with the kit's sg13_lv_nmos and sg13_lv_pmos symbols. Each
-instance gets w (total width), l, ng (the design's nf) and m=1 from its device group:
-pair -> MN1, MN2; load -> MP1, MP2; diode -> MP3, MP4; tail -> MN0; the pair's end dummies -> MD1,
-MD2 (see dummies()). Sizes are written in um,
-rounded to the kit's 0.005 um grid, as `w=2u l=0.13u ng=2 m=1`.
+xschem/dcell.sch gets the delay cell's groups (pair -> MN1, MN2; load -> MP1, MP2; tail -> MN0; the
+pair's end dummies -> MD1, MD2, see dummies()). When the design point has a ctrl section,
+xschem/ctrl.sch gets every control-path group (design.CTRL_GROUPS). MOS instances take w, l, ng and
+m=1 in um (`w=2u l=0.13u ng=2 m=1`); rppd and cap_cmim take w and l in metres, as their kit
+subcircuits expect (`w=0.5e-6 l=130.0e-6 b=0 m=1`). Every size is rounded to the kit's 0.005 um grid.
 
-Every check runs before anything is written; the drawing is written to a temporary name and
-renamed (design.write_atomic). The same design point gives the same bytes.
+Both drawings are read and checked before either is written, and each is written to a temporary
+name and renamed (design.write_atomic). The same design point gives the same bytes.
 """
 from __future__ import annotations
 
@@ -17,7 +17,9 @@ import re
 from regora import design
 
 CELL = "dcell"
-SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym"}
+CTRL = "ctrl"
+SYMBOL = {"nmos": "sg13g2_pr/sg13_lv_nmos.sym", "pmos": "sg13g2_pr/sg13_lv_pmos.sym",
+          "rppd": "sg13g2_pr/rppd.sym", "cmim": "sg13g2_pr/cap_cmim.sym"}
 
 # An xschem instance record: C {symbol} x y rot flip {attributes}; the attributes may span
 # lines and hold braces escaped with a backslash.
@@ -30,6 +32,15 @@ def _um(x: float) -> str:
     steps = round(x / design.GRID_UM)
     text = f"{steps * design.GRID_UM:.3f}".rstrip("0").rstrip(".")
     return f"{text}u"
+
+
+def _metres(x: float) -> str:
+    """A size in um on the kit's grid, written in metres for rppd and cap_cmim: 130 -> '130.0e-6'."""
+    steps = round(x / design.GRID_UM)
+    text = f"{steps * design.GRID_UM:.3f}".rstrip("0")
+    if text.endswith("."):
+        text += "0"
+    return f"{text}e-6"
 
 
 def _attr_end(text: str, start: int) -> int:
@@ -67,8 +78,11 @@ def _instances(text: str, sch: str) -> dict:
             raise design.DesignError(f"{sch}: file: instance record at offset {m.start()} "
                                      f"has no closing brace")
         name = _get(text[m.end():end], "name")
-        if name is not None:
-            found[name] = (m.group(1), m.end(), end)
+        if name is None:
+            continue
+        if name in found:
+            raise design.DesignError(f"{sch}: {name}: drawn twice")
+        found[name] = (m.group(1), m.end(), end)
     return found
 
 
@@ -85,7 +99,7 @@ def dummies(d: design.Design) -> dict:
 
 
 def sizes(d: design.Design) -> dict:
-    """Instance name -> {w, l, ng, m} as written into the drawing."""
+    """Instance name -> {w, l, ng, m} as written into the delay cell's drawing."""
     out = {name: {"w": _um(dev.w), "l": _um(dev.l), "ng": str(dev.nf), "m": "1"}
            for name, _kind, _group, dev in d.devices()}
     for name, (_kind, _group, w, l, ng) in dummies(d).items():
@@ -93,31 +107,37 @@ def sizes(d: design.Design) -> dict:
     return out
 
 
-def annotate(d: design.Design, xschem_dir: str) -> list[str]:
-    """Write d's sizes into xschem_dir/dcell.sch; return the paths written."""
-    sch = os.path.join(xschem_dir, f"{CELL}.sch")
-    if not d.has_diode:
-        raise design.DesignError(
-            f"{d.path}: dcell.diode: missing; {sch} draws the diode loads MP3 and MP4, "
-            f"so the design point must size them")
+def ctrl_sizes(d: design.Design) -> dict:
+    """Instance name -> attributes as written into the control path's drawing ({} without one)."""
+    out = {}
+    for name, kind, _group, size in d.ctrl_devices():
+        if kind == "rppd":
+            out[name] = {"w": _metres(size.w), "l": _metres(size.l), "b": "0", "m": "1"}
+        elif kind == "cmim":
+            out[name] = {"w": _metres(size.w), "l": _metres(size.l), "m": "1"}
+        else:
+            out[name] = {"w": _um(size.w), "l": _um(size.l), "ng": str(size.nf), "m": "1"}
+    return out
+
+
+def _annotated(sch: str, drawn, values: dict) -> str:
+    """The text of sch with values written into each drawn (instance, kind, field) record."""
     if not os.path.isfile(sch):
         raise design.DesignError(f"{sch}: file: no such schematic")
     with open(sch, newline="") as fh:
         text = fh.read()
     found = _instances(text, sch)
     new_attrs = {}
-    drawn = [(name, kind, group) for name, kind, group, _dev in d.devices()]
-    drawn += [(name, kind, group) for name, (kind, group, *_size) in dummies(d).items()]
-    for name, kind, group in drawn:
+    for name, kind, field in drawn:
         if name not in found:
             raise design.DesignError(f"{sch}: {name}: instance not in the drawing "
-                                     f"(device group dcell.{group})")
+                                     f"(device group {field})")
         symbol, start, end = found[name]
         if symbol != SYMBOL[kind]:
             raise design.DesignError(f"{sch}: {name}: drawn with {symbol}, "
                                      f"expected {SYMBOL[kind]}")
         attrs = text[start:end]
-        for key, value in sizes(d)[name].items():
+        for key, value in values[name].items():
             attrs = _set(attrs, key, value)
         new_attrs[start] = (end, attrs)
     out = []
@@ -128,5 +148,26 @@ def annotate(d: design.Design, xschem_dir: str) -> list[str]:
         out.append(attrs)
         pos = end
     out.append(text[pos:])
-    design.write_atomic(sch, "".join(out))
-    return [sch]
+    return "".join(out)
+
+
+def annotate(d: design.Design, xschem_dir: str) -> list[str]:
+    """Write d's sizes into the drawings under xschem_dir; return the paths written."""
+    sch = os.path.join(xschem_dir, f"{CELL}.sch")
+    if d.has_diode:
+        raise design.DesignError(
+            f"{d.path}: dcell.diode: {sch} has no diode loads (MP3, MP4), "
+            f"so the design point must not size them")
+    drawn = [(name, kind, f"dcell.{group}") for name, kind, group, _dev in d.devices()]
+    drawn += [(name, kind, f"dcell.{group}") for name, (kind, group, *_size) in dummies(d).items()]
+    texts = [(sch, _annotated(sch, drawn, sizes(d)))]
+
+    # control path, only when the design point has one
+    if d.has_ctrl:
+        ctrl_sch = os.path.join(xschem_dir, f"{CTRL}.sch")
+        drawn = [(name, kind, f"ctrl.{group}") for name, kind, group, _size in d.ctrl_devices()]
+        texts.append((ctrl_sch, _annotated(ctrl_sch, drawn, ctrl_sizes(d))))
+
+    for path, text in texts:
+        design.write_atomic(path, text)
+    return [path for path, _text in texts]

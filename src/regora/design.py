@@ -5,7 +5,8 @@ length l (um) and finger count nf, and the longest end dummy gate (dummies.l_max
 reader (annotate, netlist, layout) loads it through load(), which stops on the first fault with
 one line naming the file and the field. The kit's minimum sizes are those of sg13_lv_nmos and
 sg13_lv_pmos in the SG13G2 Layout Rules (Act.a: Activ width 0.15 um; Gat.a1, Gat.a2: gate
-length 0.13 um).
+length 0.13 um). The control path's resistor and capacitor follow Rppd.a, Rppd.e, MIM.a, MIM.f and
+MIM.g of the same document.
 """
 from __future__ import annotations
 
@@ -29,7 +30,42 @@ GROUPS = {
     "diode": (("MP3", "MP4"), "pmos", False),
     "tail": (("MN0",), "nmos", True),
 }
-TOP_KEYS = {"name", "origin", "dcell", "dummies", "operating"}
+# control path: group -> (instances, kind); every group is required once the section is there
+CTRL_GROUPS = {
+    "bias_n": (("MB1",), "nmos"),
+    "bias_p": (("MB2",), "pmos"),
+    "ota_tail": (("MT",), "pmos"),
+    "ota_pair": (("MA", "MB"), "pmos"),
+    "ota_load": (("MC", "MD"), "nmos"),
+    "ota_gain": (("ME",), "nmos"),
+    "ota_gain_load": (("MF",), "pmos"),
+    "comp": (("CC",), "cmim"),
+    "servo": (("MS",), "nmos"),
+    "res": (("R1",), "rppd"),
+    "offset": (("MO",), "pmos"),
+    "mirror_p": (("MP1", "MP2"), "pmos"),
+    "mirror_n": (("MN1",), "nmos"),
+    "mirror_n_out": (("MN2",), "nmos"),
+    "replica": (("MR",), "pmos"),
+    "logic_n": (("MI1", "MI3", "MI5"), "nmos"),
+    "logic_p": (("MI2", "MI4", "MI6"), "pmos"),
+    "switch_n": (("MG1", "MG4"), "nmos"),
+    "switch_p": (("MG2", "MG5"), "pmos"),
+    "hold": (("MG3", "MG6", "MD1"), "nmos"),
+    "kick": (("MK",), "nmos"),
+    "delay_source": (("MD2",), "pmos"),
+    "delay_switch": (("MD3",), "pmos"),
+    "delay_cap": (("MDC",), "pmos"),
+}
+RPPD_W_MIN_UM = 0.5      # Rppd.a
+RPPD_L_MIN_UM = 0.5      # Rppd.e, the salicide block that sets the body
+RPPD_L_MAX_UM = 500.0    # longest body the generator is meant to fold
+MIM_W_MIN_UM = 1.14      # MIM.a
+MIM_AREA_MIN_UM2 = 1.3   # MIM.f
+MIM_AREA_MAX_UM2 = 5625.0   # MIM.g
+PASSIVE_KEYS = {"w", "l"}
+
+TOP_KEYS = {"name", "origin", "dcell", "dummies", "operating", "ctrl"}
 DEVICE_KEYS = {"w", "l", "nf"}
 OPERATING_KEYS = {"itail_ua", "vctrl_lo", "vctrl_hi"}
 DUMMY_KEYS = {"l_max"}
@@ -53,6 +89,12 @@ class Device:
 
 
 @dataclass(frozen=True)
+class Passive:
+    w: float     # um
+    l: float     # um
+
+
+@dataclass(frozen=True)
 class Design:
     path: str
     name: str
@@ -62,6 +104,19 @@ class Design:
     itail_ua: float
     vctrl_lo: float
     vctrl_hi: float
+    ctrl: dict | None = None     # control-path group -> Device or Passive; None for a bare ring
+
+    @property
+    def has_ctrl(self) -> bool:
+        return self.ctrl is not None
+
+    def ctrl_devices(self):
+        """(instance, kind, group, size) for every element of the control path."""
+        if self.ctrl is None:
+            return
+        for g, (names, kind) in CTRL_GROUPS.items():
+            for n in names:
+                yield n, kind, g, self.ctrl[g]
 
     @property
     def has_diode(self) -> bool:
@@ -147,6 +202,59 @@ def _device(path, field, d, dummy_l_max):
     return Device(w=w, l=l, nf=nf, dummy_l=min(l, dummy_l_max))
 
 
+def _passive(path, field, d, kind):
+    if not isinstance(d, dict):
+        _fail(path, field, f"expected a mapping of w, l, got {d!r}")
+    for k in d:
+        if k not in PASSIVE_KEYS:
+            _fail(path, f"{field}.{k}", "unknown key (expected w, l)")
+    for k in ("w", "l"):
+        if k not in d:
+            _fail(path, f"{field}.{k}", "missing")
+    w = _number(path, f"{field}.w", d["w"])
+    l = _number(path, f"{field}.l", d["l"])
+    if kind == "rppd":
+        if w < RPPD_W_MIN_UM - 1e-9:
+            _fail(path, f"{field}.w", f"{w:g} um is below the kit's minimum rppd width {RPPD_W_MIN_UM} um (Rppd.a)")
+        if l < RPPD_L_MIN_UM - 1e-9:
+            _fail(path, f"{field}.l", f"{l:g} um is below the kit's minimum rppd length {RPPD_L_MIN_UM} um (Rppd.e)")
+        if l > RPPD_L_MAX_UM + 1e-9:
+            _fail(path, f"{field}.l", f"{l:g} um is above {RPPD_L_MAX_UM:g} um, the longest rppd body drawn")
+    else:
+        for k, v in (("w", w), ("l", l)):
+            if v < MIM_W_MIN_UM - 1e-9:
+                _fail(path, f"{field}.{k}", f"{v:g} um is below the kit's minimum MIM width {MIM_W_MIN_UM} um (MIM.a)")
+        if w * l < MIM_AREA_MIN_UM2 - 1e-9:
+            _fail(path, field, f"{w * l:g} um2 is below the kit's least MIM area {MIM_AREA_MIN_UM2} um2 (MIM.f)")
+        if w * l > MIM_AREA_MAX_UM2 + 1e-9:
+            _fail(path, field, f"{w * l:g} um2 is above the kit's largest MIM area {MIM_AREA_MAX_UM2:g} um2 (MIM.g)")
+    for k, v in (("w", w), ("l", l)):
+        if not _on_grid(v):
+            _fail(path, f"{field}.{k}", f"{v:g} um is off the kit's {GRID_UM} um grid")
+    return Passive(w=w, l=l)
+
+
+def _ctrl(path, raw, dummy_l_max):
+    if "ctrl" not in raw:
+        return None
+    c = raw["ctrl"]
+    # an empty "ctrl:" reads as None and must not pass for a design without a control path
+    if not isinstance(c, dict):
+        _fail(path, "ctrl", "expected a mapping of device groups")
+    for k in c:
+        if k not in CTRL_GROUPS:
+            _fail(path, f"ctrl.{k}", f"unknown key (expected {', '.join(CTRL_GROUPS)})")
+    out = {}
+    for g, (_names, kind) in CTRL_GROUPS.items():
+        if g not in c:
+            _fail(path, f"ctrl.{g}", "missing")
+        if kind in ("rppd", "cmim"):
+            out[g] = _passive(path, f"ctrl.{g}", c[g], kind)
+        else:
+            out[g] = _device(path, f"ctrl.{g}", c[g], dummy_l_max)
+    return out
+
+
 def load(path: str) -> Design:
     """Read and check a design point; raise DesignError with one line on any fault."""
     if not os.path.isfile(path):
@@ -200,8 +308,9 @@ def load(path: str) -> Design:
     origin = raw.get("origin", "")
     if not isinstance(origin, str):
         _fail(path, "origin", "expected text")
+    ctrl = _ctrl(path, raw, dummy_l_max)
     return Design(path=path, name=name, origin=origin, groups=groups, dummy_l_max=dummy_l_max,
-                  itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi)
+                  itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi, ctrl=ctrl)
 
 
 def write_atomic(path: str, text, mode: str = "w") -> None:

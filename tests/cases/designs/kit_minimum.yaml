@@ -4,7 +4,6 @@ origin: "tests/cases/designs: a case of the design point checks"
 dcell:
   pair:  {w: 0.15, l: 0.13, nf: 1}
   load:  {w: 0.15, l: 0.13, nf: 1}
-  diode: {w: 0.15, l: 0.13, nf: 1}
   tail:  {w: 0.15, l: 0.13, nf: 1}
 dummies: {l_max: 0.5}
 operating:

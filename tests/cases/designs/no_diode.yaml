@@ -1,4 +1,4 @@
-# design point case: no diode group; xschem/dcell.sch draws MP3, MP4, so annotate must stop naming dcell.diode.
+# design point case: no diode group, as in the drawings (dcell loads MP1, MP2 only); it must load and annotate.
 name: no_diode
 origin: "tests/cases/designs: a case of the design point checks"
 dcell:

@@ -4,7 +4,6 @@ origin: "tests/cases/designs: a case of the design point checks"
 dcell:
   pair:  {w: 2.0, l: 0.13, nf: 2, width: 2.0}
   load:  {w: 1.0, l: 0.13, nf: 2}
-  diode: {w: 0.5, l: 0.13, nf: 1}
   tail:  {w: 4.0, l: 0.5, nf: 4}
 dummies: {l_max: 0.5}
 operating:

@@ -1,0 +1,13 @@
+# design point case: a diode group (MP3, MP4), which the drawings do not have; annotate must stop with exit 2 naming dcell.diode.
+name: diode_loads
+origin: "tests/cases/designs: a case of the design point checks"
+dcell:
+  pair:  {w: 2.0, l: 0.13, nf: 2}
+  load:  {w: 1.0, l: 0.13, nf: 2}
+  diode: {w: 0.3, l: 2.0, nf: 2}
+  tail:  {w: 4.0, l: 0.5, nf: 4}
+dummies: {l_max: 0.5}
+operating:
+  itail_ua: 100
+  vctrl_lo: 0.0
+  vctrl_hi: 0.7

@@ -1,8 +1,10 @@
 # Cases for tests/test_parity.py
 
 Small ring netlists written for the test, each built around the five-cell ring of the project
-(links 1-2 crossed, 2-3 straight, 3-4 crossed, 4-5 straight, 5-1 crossed) and the dcell of the
-design point. A cell that does not invert has inp on the gate of MN1, whose drain is outn. The
+(links 1-2 crossed, 2-3 straight, 3-4 crossed, 4-5 straight, 5-1 crossed) and the dcell of an
+earlier design point, with its load gates on vctrl and the diode loads MP3, MP4. The check reads
+only inp, inn, outp and outn of a cell, so the cases stand for the ring with its vg and vbn5 ports
+as well. A cell that does not invert has inp on the gate of MN1, whose drain is outn. The
 inverting cell (dcell_inv) has MN1 from inp to outp and MN2 from inn to outn. Exit is the code of
 `python -m checks.parity FILE`.
 
