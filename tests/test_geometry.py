@@ -21,6 +21,8 @@ DESIGNS = {
 # listed misses: constants no built cell draws at exactly their value yet
 MISSES = {
     "V1_S": "regora:layout:V1_S: no cell of designs/vco.yaml places two Via1 cuts on one wire",
+    "dummies.l_max": "regora:layout:dummies_l_max: no row of designs/vco.yaml or the kit minimum has "
+                     "gates longer than the 0.5 um cap (loads and tail are 0.5 um), so no dummy is cut to it",
 }
 
 
@@ -129,19 +131,27 @@ def design_with_cap(tmp_path, l_max, name="point.yaml"):
     return str(path)
 
 
-@pytest.mark.parametrize("l_max", [0.495, 0.505])
-def test_cli_on_a_design_with_its_dummy_cap_one_step_off(tmp_path, built, capsys, l_max):
-    assert geometry.main(["--design", design_with_cap(tmp_path, l_max)] + built) == 1
+@pytest.fixture(scope="module")
+def capped(tmp_path_factory):
+    # dcell of designs/vco.yaml with its dummies capped at 0.4 um, below the loads and the tail
+    folder = tmp_path_factory.mktemp("capped")
+    point = design_with_cap(folder, 0.4)
+    cli.main(["layout", point, "--out", str(folder / "gds"), "--cells", "dcell"])
+    return point, str(folder / "gds" / "dcell.gds")
+
+
+@pytest.mark.parametrize("l_max", [0.395, 0.405])
+def test_cli_on_a_design_with_its_dummy_cap_one_step_off(tmp_path, capped, capsys, l_max):
+    _point, gds = capped
+    assert geometry.main(["--design", design_with_cap(tmp_path, l_max), gds]) == 1
     out = capsys.readouterr().out
-    assert re.search(rf"^dummies\.l_max .* {round(l_max * 1000)} +500  FAIL", out, re.M), out
+    assert re.search(rf"^dummies\.l_max .* {round(l_max * 1000)} +400  FAIL", out, re.M), out
 
 
-def test_layout_of_a_changed_dummy_cap_against_each_design(tmp_path, capsys):
-    # drawn at 0.4 um, held against its own design point and then against designs/vco.yaml; one
-    # dcell alone misses other constants, so only the dummy row is read
-    point = design_with_cap(tmp_path, 0.4)
-    cli.main(["layout", point, "--out", str(tmp_path / "gds"), "--cells", "dcell"])
-    gds = str(tmp_path / "gds" / "dcell.gds")
+def test_layout_of_a_changed_dummy_cap_against_each_design(capped, capsys):
+    # held against its own design point and then against designs/vco.yaml; one dcell alone misses
+    # other constants, so only the dummy row is read
+    point, gds = capped
     capsys.readouterr()
     geometry.main(["--design", point, gds])
     assert re.search(r"^dummies\.l_max .* 400 +400  ok", capsys.readouterr().out, re.M)

@@ -1,5 +1,5 @@
 """checks/klayout_lvs.py: the verdict on the kit deck's log, the netlist we hand the deck, and
-three real runs of the deck on dcell."""
+real runs of the deck on dcell and ring."""
 from __future__ import annotations
 
 import os
@@ -107,7 +107,7 @@ def test_ring_netlist_prepared(tmp_path):
     lvs.prepare_netlist("ring", RING, str(out))
     lines = out.read_text().splitlines()
     assert lines[0].startswith("* Written by checks/klayout_lvs.py")
-    assert len([ln for ln in lines if re.match(r"MXM\w+ .* sg13_lv_[np]mos ", ln)]) == 9
+    assert len([ln for ln in lines if re.match(r"MXM\w+ .* sg13_lv_[np]mos ", ln)]) == 7
     assert len([ln for ln in lines if re.match(r"x[1-5] .* dcell$", ln)]) == 5
     assert not [ln for ln in lines if re.match(r"XM", ln)]
 
@@ -160,7 +160,7 @@ def test_run_dir_with_other_files_is_kept(tmp_path, capsys):
     assert os.path.isfile(keep)
 
 
-# real runs of the deck on build/gds/dcell.gds
+# real runs of the deck on build/gds/dcell.gds and ring.gds
 
 def size(value):
     found = re.fullmatch(r"([0-9.]+)u", value)
@@ -188,7 +188,7 @@ def test_dcell_without_its_pair_dummies_fails(tmp_path):
     assert code == lvs.MISMATCHED, line
 
 
-@pytest.mark.parametrize("instance,key", [("XMN1", "w"), ("XMD1", "l"), ("XMD1", "w")])
+@pytest.mark.parametrize("instance,key", [("XMN1", "w"), ("XMP1", "l"), ("XMD1", "l"), ("XMD1", "w")])
 def test_one_size_changed_fails(tmp_path, instance, key):
     # one 5 nm grid step larger than drawn; signoff's lvs passes such a change on the dummy XMD1
     # (signoff/pending, regora:layout:DUMMY_L_MAX), so this deck stands in for it there
@@ -200,4 +200,16 @@ def test_one_size_changed_fails(tmp_path, instance, key):
     assert code == lvs.MISMATCHED, line
     # the deck joins MD1 and MD2, which lie in parallel, so a wider XMD1 shows in their sum
     shown = round(2 * drawn + T.GRID / 1000, 3) if (instance, key) == ("XMD1", "w") else larger
-    assert f"schematic {instance} sg13_lv_nmos" in line and f" {key.upper()}={shown:g} " in line
+    assert f"schematic {instance} sg13_lv_" in line and f" {key.upper()}={shown:g} " in line
+
+
+def test_ring_with_cell_5_on_vbn_fails(tmp_path):
+    # cell 5's tail gate drawn on vbn5; a reference that puts it on vbn must not match
+    gds = os.path.join(ROOT, "build", "gds", "ring.gds")
+    assert os.path.isfile(gds), f"{gds} is missing (make gds)"
+    text = open(RING).read()
+    changed = re.sub(r"^(x5 .*) vbn5 ", r"\1 vbn ", text, count=1, flags=re.M)
+    assert changed != text
+    code, line = lvs.run("ring", gds, write(tmp_path / "ring.spice", changed), str(tmp_path / "run"),
+                         os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+    assert code == lvs.MISMATCHED, line

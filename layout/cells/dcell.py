@@ -6,11 +6,12 @@ Floor plan, bottom to top:
     p+ ring (VSS) around the NMOS group:
         MN0 (tail): sources down to the VSS bar, drains up to the tail bar of the pair row
         MN1 | MN2 (pair): sources down to the tail bar, drains up to Metal2 tracks outn, outp
-    n+ ring (VDD) in NWell around the PMOS group (rows mirrored, sources up to VDD):
-        MP1 | MP3 | MP4 | MP2: drains down to Metal2 tracks outn, outp; MP3, MP4 gates joined to
-        their drains in Metal1; MP1, MP2 gates on the vctrl line in Metal2.
+    n+ ring (VDD) in NWell around the loads, one over the other:
+        MP1: sources down to a VDD bar, drains up to the Metal2 track outp on its gate bar
+        MP2 (mirrored): sources up to a VDD bar, drains down to the Metal2 track outn; the vg
+        line in Metal2 on its gate pad, which is joined to MP1's in Metal1
     outp joins the NMOS and PMOS tracks on the left, outn on the right, both in Metal2.
-Pins: inp, vbn, vctrl, outp on the left; inn, outn on the right; VDD and VSS on the rings.
+Pins: inp, vbn, vg, outp on the left; inn, outn on the right; VDD and VSS on the rings.
 """
 import os
 import sys
@@ -29,7 +30,7 @@ from layout.primitives.pin import pin  # noqa: E402
 from layout.primitives.via import box, layer, via1, via1_row  # noqa: E402
 
 CELL = "dcell"
-PORTS = ("inp", "inn", "outp", "outn", "vctrl", "vbn", "VDD", "VSS")
+PORTS = ("inp", "inn", "outp", "outn", "vg", "vbn", "VDD", "VSS")
 # device bounding boxes to the inner Activ edge of their ring; in x a bounding box is the
 # device's Activ, and a PMOS's pSD reaches pSD.c beyond it
 P_RING_MARGIN = max(T.PSD_S_NACT + T.PSD_ENC_PACT_PW, T.ACT_S, T.M1_S)
@@ -40,12 +41,12 @@ EXIT = 600            # Metal2 reach beyond a ring for the pins
 ROW_GAP = T.ACT_S     # Activ to Activ in a row
 
 
-def _probe(dev, kind, nets, mirror=False, pad_side="left", gate_to_drain=False, **kw):
+def _probe(dev, kind, nets, mirror=False, pad_side="left", **kw):
     """Draw a device alone at the origin and return its geometry (sizes and offsets)."""
     ly = db.Layout()
     ly.dbu = T.DBU_UM
     c = ly.create_cell("probe")
-    return draw_mos(c, "probe", kind, dev, nets, 0, 0, mirror, pad_side, gate_to_drain, **kw)
+    return draw_mos(c, "probe", kind, dev, nets, 0, 0, mirror, pad_side, **kw)
 
 
 def _hline(cell, lay, x1, x2, yc, w=T.M2_W):
@@ -78,7 +79,7 @@ def _track_vias(cell, t, xs):
 
 def _row_frame(specs, mirror):
     """Common source-bar and gate-bar heights of a row (local frame), so the devices line up."""
-    probes = [_probe(dev, kind, nets, mirror, side, diode) for _n, kind, dev, nets, side, diode in specs]
+    probes = [_probe(dev, kind, nets, mirror, side) for _n, kind, dev, nets, side in specs]
     return {"sbar_top": min(p.sbar_top_local for p in probes),
             "bar_lo": max(p.bar_lo_local for p in probes)}
 
@@ -86,8 +87,8 @@ def _row_frame(specs, mirror):
 def _row_width(specs, mirror, gap=ROW_GAP):
     fr = _row_frame(specs, mirror)
     w = 0
-    for i, (_n, kind, dev, nets, side, diode) in enumerate(specs):
-        p = _probe(dev, kind, nets, mirror, side, diode, **fr)
+    for i, (_n, kind, dev, nets, side) in enumerate(specs):
+        p = _probe(dev, kind, nets, mirror, side, **fr)
         w += p.bbox.width() + (gap if i else 0)
     return w
 
@@ -97,19 +98,19 @@ def _place_row(cell, specs, y0, mirror, x_start, gap=ROW_GAP):
     fr = _row_frame(specs, mirror)
     out = []
     x = x_start
-    for name, kind, dev, nets, side, diode in specs:
-        p = _probe(dev, kind, nets, mirror, side, diode, **fr)
-        out.append(draw_mos(cell, name, kind, dev, nets, x - p.bbox.left, y0, mirror, side, diode, **fr))
+    for name, kind, dev, nets, side in specs:
+        p = _probe(dev, kind, nets, mirror, side, **fr)
+        out.append(draw_mos(cell, name, kind, dev, nets, x - p.bbox.left, y0, mirror, side, **fr))
         x = out[-1].bbox.right + gap
     return out
 
 
 def build(d):
     """Return a klayout Layout holding cell dcell for design point d (regora.design.Design)."""
-    if not d.has_diode:
+    if d.has_diode:
         from regora.design import DesignError
-        raise DesignError(f"{d.path}: dcell.diode: missing; layout/cells/dcell.py draws the diode "
-                          "loads MP3 and MP4, so the design point must size them")
+        raise DesignError(f"{d.path}: dcell.diode: the layout has no diode loads (MP3, MP4); "
+                          "drop the group from the design point")
     ly = db.Layout()
     ly.dbu = T.DBU_UM
     top = ly.create_cell(CELL)
@@ -117,20 +118,15 @@ def build(d):
     g = d.groups
 
     # ---- NMOS group -------------------------------------------------------------------
-    tail_spec = [("MN0", "nmos", g["tail"], {"G": "vbn", "D": "tail", "S": "VSS"}, "left", False)]
-    pair_spec = [("MN1", "nmos", g["pair"], {"G": "inp", "D": "outn", "S": "tail"}, "left", False),
-                 ("MN2", "nmos", g["pair"], {"G": "inn", "D": "outp", "S": "tail"}, "right", False)]
-    # PMOS: loads in the upper row (mirrored, sources up), diodes in the lower row (sources
-    # down); outp devices (MP1 over MP3) in the left column, outn devices (MP2 over MP4) in the
-    # right, so no drain strap of one net passes a via of the other.
-    load_spec = [("MP1", "pmos", g["load"], {"G": "vctrl", "D": "outp", "S": "VDD"}, "left", False),
-                 ("MP2", "pmos", g["load"], {"G": "vctrl", "D": "outn", "S": "VDD"}, "right", False)]
-    diode_spec = [("MP3", "pmos", g["diode"], {"G": "outp", "D": "outp", "S": "VDD"}, "left", True),
-                  ("MP4", "pmos", g["diode"], {"G": "outn", "D": "outn", "S": "VDD"}, "right", True)]
+    tail_spec = [("MN0", "nmos", g["tail"], {"G": "vbn", "D": "tail", "S": "VSS"}, "left")]
+    pair_spec = [("MN1", "nmos", g["pair"], {"G": "inp", "D": "outn", "S": "tail"}, "left"),
+                 ("MN2", "nmos", g["pair"], {"G": "inn", "D": "outp", "S": "tail"}, "right")]
+    # loads stacked: MP1 (outp) below with sources down, MP2 (outn) above it mirrored
+    low_spec = [("MP1", "pmos", g["load"], {"G": "vg", "D": "outp", "S": "VDD"}, "left")]
+    high_spec = [("MP2", "pmos", g["load"], {"G": "vg", "D": "outn", "S": "VDD"}, "left")]
     w_tail = _row_width(tail_spec, False)
     w_pair = _row_width(pair_spec, False)
-    col = max(_row_width(load_spec[:1], True), _row_width(diode_spec[:1], False))
-    w_pmos = 2 * col + ROW_GAP
+    w_pmos = _row_width(low_spec, False)
     width = max(w_tail, w_pair, w_pmos)
 
     # MN0 at y = 0
@@ -156,9 +152,8 @@ def build(d):
         _track_vias(top, t, [s.x for s in m.drains()])
     for m in (mn0, mn1, mn2):
         via1(top, *m.gate_xy)
-    n_devs = (mn0, mn1, mn2)
     nb = db.Box()
-    for m in n_devs:
+    for m in (mn0, mn1, mn2):
         nb += m.bbox
     nb += db.Box(nb.left, nb.bottom, nb.right, t2 + T.V1 // 2 + T.V1_ENDCAP)
     p_inner = nb.enlarged(P_RING_MARGIN, P_RING_MARGIN)
@@ -166,46 +161,27 @@ def build(d):
 
     # ---- PMOS group --------------------------------------------------------------------
     n_inner_bottom = p_inner.top + T.RING_W + RING_GAP + T.RING_W
-    x_pl = T.snap((width - w_pmos) / 2)          # left column
-    x_pr = x_pl + col + ROW_GAP                   # right column
-
-    def column_row(specs, y0, mirror):
-        fr = _row_frame(specs, mirror)
-        out = []
-        for (name, kind, dev, nets, side, diode), x in zip(specs, (x_pl, x_pr)):
-            p = _probe(dev, kind, nets, mirror, side, diode, **fr)
-            if side == "right":
-                x = x + col - p.bbox.width()
-            out.append(draw_mos(top, name, kind, dev, nets, x - p.bbox.left, y0, mirror, side, diode, **fr))
-        return out
-
-    dfr = _row_frame(diode_spec, False)
-    dp = _probe(g["diode"], "pmos", diode_spec[0][3], False, "left", True, **dfr)
-    y_d = T.snap(n_inner_bottom + N_RING_MARGIN - dp.bbox.bottom)
-    mp3, mp4 = column_row(diode_spec, y_d, False)
-    # drain tracks above the diode row: the via pads clear the diode bridges by M1.b
-    t4 = T.snap(max(mp3.bbox.top, mp4.bbox.top) + T.M1_S + T.V1 // 2 + T.V1_ENDCAP + 5)   # outp
-    t3 = t4 + TRACK                                                                     # outn
-    # load row above, its gate line (vctrl, Metal2) one track over t3
-    lfr = _row_frame(load_spec, True)
-    lp = _probe(g["load"], "pmos", load_spec[0][3], True, "left", False, **lfr)
-    y_l = T.snap(t3 + TRACK - lp.gate_xy[1])
-    mp1, mp2 = column_row(load_spec, y_l, True)
-    for m in (mp1, mp2):
-        for s in m.drains():
-            box(top, M1, s.x - T.STRAP_W // 2, t4 if m is mp1 else t3, s.x + T.STRAP_W // 2, s.y_lo + 10)
-    for m in (mp3, mp4):
-        for s in m.drains():
-            box(top, M1, s.x - T.STRAP_W // 2, s.y_hi - 10, s.x + T.STRAP_W // 2, t4 if m is mp3 else t3)
-    _track_vias(top, t4, [s.x for s in mp1.drains() + mp3.drains()])
-    _track_vias(top, t3, [s.x for s in mp2.drains() + mp4.drains()])
-    for m in (mp1, mp2):
-        via1(top, *m.gate_xy)
-    pmos = (mp1, mp2, mp3, mp4)
-    pb = db.Box()
-    for m in pmos:
-        pb += m.bbox
-    n_inner = pb.enlarged(N_RING_MARGIN, N_RING_MARGIN)
+    x_pmos = T.snap((width - w_pmos) / 2)
+    low = _probe(g["load"], "pmos", low_spec[0][3], False, "left")
+    mp1 = _place_row(top, low_spec, n_inner_bottom + N_RING_MARGIN - low.bbox.bottom, False, x_pmos)[0]
+    # tracks between the rows: t4 (outp) on MP1's gate bar, t3 (outn) far enough above it that
+    # via pads on drains of the two rows clear each other by M1.b where they line up
+    t4 = mp1.gate_xy[1]
+    t3 = t4 + max(TRACK, 2 * (T.V1 // 2 + T.V1_ENDCAP) + T.M1_S)
+    # MP2's gate line (vg, Metal2) one track over t3
+    high = _probe(g["load"], "pmos", high_spec[0][3], True, "left")
+    mp2 = _place_row(top, high_spec, t3 + TRACK - high.gate_xy[1], True, x_pmos)[0]
+    for s in mp1.drains():
+        box(top, M1, s.x - T.STRAP_W // 2, s.y_hi - 10, s.x + T.STRAP_W // 2, t4)
+    for s in mp2.drains():
+        box(top, M1, s.x - T.STRAP_W // 2, t3, s.x + T.STRAP_W // 2, s.y_lo + 10)
+    _track_vias(top, t4, [s.x for s in mp1.drains()])
+    _track_vias(top, t3, [s.x for s in mp2.drains()])
+    # the two gate pads sit one over the other, joined in Metal1; vg reaches MP2's in Metal2
+    px = mp2.gate_pad.center().x
+    box(top, M1, px - T.PAD // 2, mp1.gate_pad.bottom, px + T.PAD // 2, mp2.gate_pad.top)
+    via1(top, *mp2.gate_xy)
+    n_inner = (mp1.bbox + mp2.bbox).enlarged(N_RING_MARGIN, N_RING_MARGIN)
 
     # rings share one width
     left = T.snap(min(p_inner.left, n_inner.left))
@@ -217,23 +193,23 @@ def build(d):
 
     # supply bars into the rings
     box(top, M1, p_inner.left - 10, mn0.sbar.bottom, p_inner.right + 10, mn0.sbar.top)
-    for m in (mp1, mp3):
+    for m in (mp1, mp2):
         box(top, M1, n_inner.left - 10, m.sbar.bottom, n_inner.right + 10, m.sbar.top)
 
     # ---- Metal2 wiring and pins ----------------------------------------------------------
     xl = p_out.left - EXIT        # left pin column
     xr = p_out.right + EXIT       # right pin column
-    # outn: T1 (NMOS) and T3 (PMOS) joined on the right, outside the rings
+    # outn: t1 (NMOS) and t3 (PMOS) joined on the right, outside the rings
     x_outn = xr - T.M2_W // 2
     x_outp = xl + T.M2_W // 2
     d1 = [s.x for s in mn1.drains()]
     d2 = [s.x for s in mn2.drains()]
-    d3 = [s.x for s in mp2.drains() + mp4.drains()]
-    d4 = [s.x for s in mp1.drains() + mp3.drains()]
+    d3 = [s.x for s in mp2.drains()]
+    d4 = [s.x for s in mp1.drains()]
     _hline(top, M2, min(d1), x_outn + T.M2_W // 2, t1)
     _hline(top, M2, min(d3), x_outn + T.M2_W // 2, t3)
     _vline(top, M2, x_outn, t1 - T.M2_W // 2, t3 + T.M2_W // 2)
-    # outp: T2 and T4 joined on the left
+    # outp: t2 and t4 joined on the left
     _hline(top, M2, x_outp - T.M2_W // 2, max(d2), t2)
     _hline(top, M2, x_outp - T.M2_W // 2, max(d4), t4)
     _vline(top, M2, x_outp, t2 - T.M2_W // 2, t4 + T.M2_W // 2)
@@ -241,12 +217,12 @@ def build(d):
     _hline(top, M2, xl, mn0.gate_xy[0], mn0.gate_xy[1])                  # vbn
     _hline(top, M2, xl, mn1.gate_xy[0], mn1.gate_xy[1])                  # inp
     _hline(top, M2, mn2.gate_xy[0], xr, mn2.gate_xy[1])                  # inn
-    _hline(top, M2, xl, mp2.gate_xy[0], mp1.gate_xy[1])                  # vctrl
+    _hline(top, M2, xl, mp2.gate_xy[0], mp2.gate_xy[1])                  # vg
     h = T.M2_W // 2
     pin(top, "Metal2", "vbn", xl, mn0.gate_xy[1] - h, xl + T.M2_W, mn0.gate_xy[1] + h)
     pin(top, "Metal2", "inp", xl, mn1.gate_xy[1] - h, xl + T.M2_W, mn1.gate_xy[1] + h)
     pin(top, "Metal2", "inn", xr - T.M2_W, mn2.gate_xy[1] - h, xr, mn2.gate_xy[1] + h)
-    pin(top, "Metal2", "vctrl", xl, mp1.gate_xy[1] - h, xl + T.M2_W, mp1.gate_xy[1] + h)
+    pin(top, "Metal2", "vg", xl, mp2.gate_xy[1] - h, xl + T.M2_W, mp2.gate_xy[1] + h)
     ym = T.snap((t2 + t4) / 2)
     pin(top, "Metal2", "outp", xl, ym - h, xl + T.M2_W, ym + h)
     ym = T.snap((t1 + t3) / 2)

@@ -7,7 +7,9 @@ the other, so each cell after a crossed link is mirrored: then both nets of ever
 run one cell pitch. The link 5 -> 1 closes the odd loop and must cross the row. Each gap between
 cells takes a Metal3 column for every pin that faces it, and every ring net runs on a Metal4
 track of its own over the cells, spread apart to keep the coupling between ring nodes low; the
-two long nets of 5 -> 1 take the outermost tracks. The supply rings are joined by Metal1 strips.
+two long nets of 5 -> 1 take the outermost tracks. Cell 5's tail gate is on vbn5, apart from the
+vbn of cells 1 to 4, so that the control path can release it later. The supply rings are joined
+by Metal1 strips.
 """
 import os
 import sys
@@ -25,7 +27,7 @@ from layout.primitives.pin import pin  # noqa: E402
 from layout.primitives.via import box, layer, via_up  # noqa: E402
 
 CELL = "ring"
-PORTS = ("outp", "outn", "vctrl", "vbn", "VDD", "VSS")
+PORTS = ("outp", "outn", "vg", "vbn", "vbn5", "VDD", "VSS")
 # link into cell k from cell k - 1 (cell 1 from cell 5)
 LINKS = {1: "crossed", 2: "crossed", 3: "straight", 4: "crossed", 5: "straight"}
 TRACK = T.M2_W + T.M2_S            # least column and track pitch (Mn.a, Mn.b hold to Metal5)
@@ -106,7 +108,9 @@ def build(d):
         return pins[name].transformed(trans[k])
 
     def net_of(k, name):
-        if name in ("vbn", "vctrl"):
+        if name == "vbn":
+            return "vbn5" if k == 5 else "vbn"
+        if name == "vg":
             return name
         if name in OUTPUTS:
             return outputs(k)[OUTPUTS.index(name)]
@@ -131,12 +135,13 @@ def build(d):
                     max(x - step * PAD, near - step * T.M2_W), y + T.M2_W // 2)
                 taps.append((net_of(k, name), x, y, "x"))
 
-    # tracks: vbn below its pins, vctrl above, the links spread between
+    # tracks: vbn and vbn5 below their pins, vg above, the links spread between
     nets = {}
     for net, x, _y, _a in taps:
         lo, hi = nets.get(net, (x, x))
         nets[net] = (min(lo, x), max(hi, x))
-    height = {"vbn": pins["vbn"].center().y - TRACK, "vctrl": pins["vctrl"].center().y + TRACK}
+    below = pins["vbn"].center().y - TRACK
+    height = {"vbn": below, "vbn5": below, "vg": pins["vg"].center().y + TRACK}
     tracks = []                     # nets on each track
     for net in sorted((n for n in nets if n not in height), key=lambda n: nets[n]):
         lo, _hi = nets[net]
@@ -146,7 +151,7 @@ def build(d):
                 break
         else:
             tracks.append([net])
-    span = max(TRACK, (height["vctrl"] - height["vbn"] - 2 * TRACK) // max(1, len(tracks) - 1))
+    span = max(TRACK, (height["vg"] - height["vbn"] - 2 * TRACK) // max(1, len(tracks) - 1))
     pitch = min(SPREAD, span - span % T.GRID)
     mid = T.snap((pins["inp"].center().y + pins["outp"].center().y) / 2)
     rows = [T.snap(mid + (j - (len(tracks) - 1) / 2) * pitch) for j in range(len(tracks))]
@@ -159,7 +164,12 @@ def build(d):
             height[net] = rows[j]
     for net, (lo, hi) in nets.items():
         h = height[net]
-        box(top, M4, lo - PAD, h - T.M2_W // 2, hi + PAD, h + T.M2_W // 2)
+        # vbn5 has one column only, so its track is lengthened to meet Mn.d
+        x1, x2 = lo - PAD, hi + PAD
+        if x2 - x1 < MIN_LEN:
+            x1 = T.snap_down((x1 + x2 - MIN_LEN) // 2)
+            x2 = x1 + MIN_LEN
+        box(top, M4, x1, h - T.M2_W // 2, x2, h + T.M2_W // 2)
 
     # columns with their vias
     for net, x, y, along in taps:
@@ -180,7 +190,7 @@ def build(d):
 
     # ports on the Metal2 of the top cell
     h = T.M2_W // 2
-    for name in ("outp", "outn", "vctrl", "vbn"):
+    for name in ("outp", "outn", "vg", "vbn", "vbn5"):
         _net, x, y, _a = next(t for t in taps if t[0] == name)
         pin(top, "Metal2", name, x - h, y - h, x + h, y + h)
     return ly
