@@ -12,11 +12,10 @@ from regora import design, model, tables
 from studies.model_check import run as study
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-DESIGN = os.path.join(ROOT, "designs", "vco.yaml")
 CASES = os.path.join(ROOT, "tests", "cases", "model")
-RING = os.path.join(ROOT, "netlist", "ring.spice")
+DESIGN = os.path.join(CASES, "candidate_g.yaml")
+CONTROL_PATH = os.path.join(ROOT, "designs", "vco.yaml")
 TT = ("tt", 1.2, 27.0)
-
 
 
 @pytest.fixture(scope="module")
@@ -108,14 +107,15 @@ def test_node_capacitance_against_ac(tmp_path, vco, bare, vctrl):
 
 
 def test_against_schematic_ring(tmp_path, vco, bare):
-    # f and ring current at both ends and the middle against a transient of netlist/ring.spice
-    # with the same bias. No bar is set on the errors; they are written to
+    # f and ring current at both ends and the middle against a transient of candidate G's
+    # schematic ring with the same bias. No bar is set on the errors; they are written to
     # build/model/schematic_tt.json and printed.
     bench = study.bench
     op = bench.op_point(os.path.relpath(DESIGN, ROOT))
+    ring = study.write_schematic(vco, str(tmp_path))
     rows = []
     for vctrl in (vco.vctrl_lo, round((vco.vctrl_lo + vco.vctrl_hi) / 2, 4), vco.vctrl_hi):
-        sim = bench.run_point(RING, "tt_1.20V_27C", vctrl, op, str(tmp_path / f"v{vctrl}"),
+        sim = bench.run_point(ring, "tt_1.20V_27C", vctrl, op, str(tmp_path / f"v{vctrl}"),
                               kind="schematic")
         p = bare.predict(*TT, vctrl)
         assert sim["live"], f"vctrl {vctrl} V: the schematic ring is dead"
@@ -225,6 +225,13 @@ def test_garbled_tables(tmp_path, vco):
         model.Model(vco, folder=str(tmp_path)).predict(*TT, 0.5)
 
 
+def test_control_path_design_is_refused():
+    d = design.load(CONTROL_PATH)
+    assert d.has_ctrl
+    with pytest.raises(design.DesignError, match=r"vco\.yaml: ctrl: .*load-gate voltage.*step 2c"):
+        model.Model(d)
+
+
 def test_design_without_diode():
     d = design.load(os.path.join(ROOT, "tests", "cases", "designs", "no_diode.yaml"))
     p = model.Model(d).predict(*TT, 0.3)
@@ -270,6 +277,19 @@ def test_command_off_reach_is_one_line(capsys):
     assert e.value.code == 2
     err = capsys.readouterr().err.strip().splitlines()
     assert len(err) == 1 and "vgs = 1.38 V" in err[0]
+
+
+def test_command_control_path_design(capsys):
+    from regora import cli
+    with pytest.raises(SystemExit) as e:
+        cli.main(["model", CONTROL_PATH])
+    assert e.value.code == 2
+    out, err = capsys.readouterr()
+    assert out == ""
+    err = err.strip().splitlines()
+    assert len(err) == 1
+    assert err[0].startswith(f"regora model: {CONTROL_PATH}: ctrl: ")
+    assert "takes the load-gate voltage" in err[0] and "not built yet (Release 1, step 2c)" in err[0]
 
 
 def test_command_bad_design(capsys, tmp_path):

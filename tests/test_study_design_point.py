@@ -7,7 +7,7 @@
 - run_point with a missing, failing, silent, truncating or hanging ngspice: each raises.
 - run.py's least and greatest picks (fmin, fmax), the strict-fall flag, the dead count in
   lo..hi and the 20 ps against 5 ps table, with unequal values in both orders.
-- One ngspice run of the study's own deck (designs/vco.yaml, tt 1.20 V 27 C, vctrl 0.12 V)
+- One ngspice run of the study's own deck (candidate G, tt 1.20 V 27 C, vctrl 0.12 V)
   with ngspice's `meas tran` added: f, supply current, v(op1) range and differential peak
   against the study's measure of the same run.
 """
@@ -219,7 +219,24 @@ G_TT = ("tt_1.20V_27C", 0.12)
 
 
 def design_g():
-    return run._from_design("designs/vco.yaml")
+    return run._from_design(run.CANDIDATE_G)
+
+
+def test_design_mode_reads_candidate_g():
+    c = design_g()
+    assert (c["pair"], c["load"], c["diode"], c["tail"]) == (
+        (4.0, 0.13, 2), (1.6, 0.5, 2), (0.3, 2.0, 2), (4.0, 0.5, 4))
+    assert (c["itail_ua"], c["lo"], c["hi"]) == (60, 0.12, 0.96)
+
+
+def test_control_path_design_is_refused(capsys, monkeypatch):
+    from regora import design
+    with pytest.raises(design.DesignError, match="designs/vco.yaml: ctrl: "):
+        run._from_design("designs/vco.yaml")
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with pytest.raises(SystemExit) as e:
+        run.main(["design", "--design", "designs/vco.yaml", "--job", "none"])
+    assert "ctrl" in str(e.value.code) and capsys.readouterr().out == ""
 
 
 def fake_ngspice(tmp_path, body):
@@ -396,7 +413,7 @@ meas tran vdmax max vd from=$&ta to=$&tb
 
 
 def test_against_ngspice_meas(tmp_path, monkeypatch):
-    """designs/vco.yaml at tt 1.20 V 27 C, vctrl 0.12 V, 140 ns, 20 ps: one ngspice run of the
+    """Candidate G at tt 1.20 V 27 C, vctrl 0.12 V, 140 ns, 20 ps: one ngspice run of the
     study's deck with ngspice's own meas added after tran. f: 100 periods from the first rising
     crossing of v(op1)-v(on1) after 40 ns (TRIG/TARG), within 1 %; supply current: avg i(vdd)
     over the same 100 periods, within 2 %; v(op1) low and high within 5 mV; differential peak

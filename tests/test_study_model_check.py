@@ -13,7 +13,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 
 @pytest.fixture(scope="module")
 def vco():
-    return design.load(os.path.join(ROOT, "designs", "vco.yaml"))
+    return design.load(os.path.join(ROOT, "tests", "cases", "model", "candidate_g.yaml"))
 
 
 def test_error_sense():
@@ -90,3 +90,79 @@ def test_balanced_operating_point():
         study.balanced({"v(outp)": float("nan"), "v(outn)": 1.0}, "tt")
     with pytest.raises(KeyError):
         study.balanced({"v(outp)": 1.0}, "tt")
+
+
+# candidate G's schematic ring
+
+def test_schematic_ring_of_candidate_g(vco):
+    text = study.schematic(vco)
+    lines = text.splitlines()
+    assert lines[0] == ".subckt ring outp outn vctrl vbn VDD VSS"
+    cells = [line for line in lines if line.startswith("X") and line.endswith(" dcell")]
+    # cell 5 drives the ring's ports, and cell 1 takes them crossed
+    assert cells[0].startswith("X1 outn outp ") and cells[4].startswith("X5 op4 on4 outp outn ")
+    assert all(" vctrl vbn VDD VSS dcell" in c for c in cells) and len(cells) == 5
+    assert ".subckt dcell inp inn outp outn vctrl vbn VDD VSS" in lines
+    devices = [line.split()[0] for line in lines if " sg13_lv_" in line]
+    assert devices == ["XMN1", "XMN2", "XMP1", "XMP2", "XMP3", "XMP4", "XMN0", "XMD1", "XMD2"]
+    assert "XMP3 outp outp VDD VDD sg13_lv_pmos w=0.300u l=2.000u ng=2 m=1" in lines
+    assert "XMD1 tail tail tail VSS sg13_lv_nmos w=4.000u l=0.130u ng=2 m=1" in lines
+
+
+def test_schematic_without_diode():
+    d = design.load(os.path.join(ROOT, "tests", "cases", "designs", "no_diode.yaml"))
+    text = study.schematic(d)
+    assert "XMP3" not in text and "XMP4" not in text
+    assert "XMP1 outp vctrl VDD VDD sg13_lv_pmos w=1.000u l=0.130u ng=2 m=1" in text
+
+
+def test_schematic_of_control_path_design_fails():
+    d = design.load(os.path.join(ROOT, "designs", "vco.yaml"))
+    with pytest.raises(design.DesignError, match="ctrl"):
+        study.schematic(d)
+    with pytest.raises(design.DesignError, match="ctrl"):
+        study.ring_op_body(d, 1.2, 0.3)
+
+
+def test_written_schematic_names_its_generator(tmp_path, vco):
+    path = study.write_schematic(vco, str(tmp_path / "run"))
+    with open(path) as fh:
+        first = fh.readline()
+    assert "candidate_g.yaml" in first and "studies/model_check/run.py" in first
+    assert study.bench.ring_ports(path) == study.bench.PORTS_VCTRL
+
+
+def test_study_stops_on_control_path_design(capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with pytest.raises(SystemExit) as e:
+        study.main(["--design", os.path.join(ROOT, "designs", "vco.yaml"), "--job", "none"])
+    assert "ctrl" in str(e.value.code)
+    assert capsys.readouterr().out == ""
+    assert not os.path.isdir(os.path.join(ROOT, "build", "runs", "model_check", "none"))
+
+
+# extracted ring results
+
+def extracted(ports=None, key="table tt_1.20V_27C 0.12 V"):
+    r = {"point": "tt_1.20V_27C", "vctrl": 0.12}
+    if ports is not None:
+        r["ports"] = list(ports)
+    return {key: r, "timing extracted 20 ps": {"ports": ["a"]}}
+
+
+def test_extracted_runs_of_candidate_g():
+    for ports in (None, study.bench.PORTS_VCTRL):
+        runs, other = study.extracted_runs(extracted(ports))
+        assert other == "" and [r["vctrl"] for r in runs] == [0.12]
+
+
+def test_extracted_runs_of_another_ring():
+    runs = extracted(study.bench.PORTS)
+    runs.update(extracted(None, "table tt_1.20V_27C 0.54 V"))
+    _, other = study.extracted_runs(runs)
+    assert other == "outp outn vg vbn vbn5 VDD VSS"
+
+
+def test_extracted_runs_garbled():
+    with pytest.raises(AttributeError):
+        study.extracted_runs([{"point": "tt_1.20V_27C"}])

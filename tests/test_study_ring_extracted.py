@@ -40,7 +40,7 @@ def test_deck_point(point, corner, vdd, temp):
     assert f"\n.include {NETLIST}\n" in text
     assert f"\nVDD VDD 0 {vdd}\n" in text
     assert f"\n.temp {temp}\n" in text
-    assert "\nVC vctrl 0 0.5400\n" in text
+    assert "\nVC vg 0 0.5400\n" in text
     assert "\ntran 20p 140.0n 0 20p\n" in text
 
 
@@ -53,7 +53,9 @@ def test_deck_step_is_a_parameter():
 def test_deck_bench_parts():
     text = study.deck(NETLIST, "tt_1.20V_27C", 0.12, OP, 140.0, 20, "x.dat")
     assert text.startswith("* ")
-    assert "\nXRING outp outn vctrl vbn VDD VSS ring\n" in text
+    # the ring since the control path: cell 5's tail bias on the bench's vbn
+    assert "\nXRING outp outn vg vbn vbn VDD VSS ring\n" in text
+    assert "\nVC vg 0 0.1200\n" in text and "vctrl" not in text
     assert "\nXMB vbn vbn VSS VSS sg13_lv_nmos w=4.000u l=0.500u ng=4 m=1\n" in text
     assert "\nIREF 0 vbn PWL(0 0 1n 0 2n 60.0u)\n" in text
     assert re.search(r"^IKICK outn VSS PWL\(", text, re.M)
@@ -64,6 +66,13 @@ def test_deck_bench_parts():
     ring_line = next(line for line in text.splitlines() if line.startswith("XRING"))
     assert "m=" not in ring_line
     assert text.rstrip().endswith(".end")
+
+
+def test_deck_of_candidate_g_ring():
+    text = study.deck(NETLIST, "tt_1.20V_27C", 0.12, OP, 140.0, 20, "x.dat", study.PORTS_VCTRL)
+    assert "\nXRING outp outn vctrl vbn VDD VSS ring\n" in text
+    assert "\nVC vctrl 0 0.1200\n" in text
+    assert "vg" not in text and "vbn5" not in text
 
 
 def test_deck_include_is_absolute(tmp_path, monkeypatch):
@@ -82,9 +91,34 @@ def test_counts_hierarchical():
     assert study.netlist_counts(case("hierarchical.spice")) == dict(devices=2, resistors=0, capacitors=2)
 
 
+def control_path_form(tmp_path, name):
+    """A case netlist with its ring's ports as they stand since the control path."""
+    text = read(name).replace(" ".join(study.PORTS_VCTRL), " ".join(study.PORTS))
+    assert " ".join(study.PORTS) in text
+    path = tmp_path / name
+    path.write_text(text)
+    return str(path)
+
+
+def test_counts_control_path_form(tmp_path):
+    path = control_path_form(tmp_path, "small.spice")
+    assert study.netlist_counts(path) == dict(devices=2, resistors=3, capacitors=2)
+    assert study.ring_ports(path) == study.PORTS
+    assert study.ring_ports(case("small.spice")) == study.PORTS_VCTRL
+
+
+def test_ports_of_another_ring_raise(tmp_path):
+    # vbn5 left out, and the load gate under the old name beside vbn5
+    for ports in ("outp outn vg vbn VDD VSS", "outp outn vctrl vbn vbn5 VDD VSS"):
+        path = tmp_path / "ring.spice"
+        path.write_text(read("small.spice").replace(" ".join(study.PORTS_VCTRL), ports))
+        with pytest.raises(study.NetlistError, match=f"has ports {ports}, the bench wants"):
+            study.ring_ports(str(path))
+
+
 def test_counts_schematic_ring():
     """netlist/ring.spice: five dcell instances times the kit devices of dcell, counted here
-    with plain patterns."""
+    with plain patterns. It is the ring of the control-path design."""
     path = os.path.join(ROOT, "netlist", "ring.spice")
     with open(path) as fh:
         text = fh.read()
@@ -93,6 +127,7 @@ def test_counts_schematic_ring():
     cells = len(re.findall(r"^x\d .* dcell$", text, re.M))
     assert cells == 5 and per_cell >= 7
     assert study.netlist_counts(path) == dict(devices=cells * per_cell, resistors=0, capacitors=0)
+    assert study.ring_ports(path) == study.PORTS
 
 
 @pytest.mark.parametrize("name,message", [
@@ -117,6 +152,26 @@ def test_study_stops_on_bad_netlist(name, message, capsys):
     with pytest.raises(SystemExit) as e:
         study.main(["table", "--existing", "--netlist", os.path.relpath(case(name), ROOT)])
     assert message in str(e.value.code)
+    assert capsys.readouterr().out == ""
+
+
+def test_study_stops_on_control_path_design(capsys):
+    with pytest.raises(SystemExit) as e:
+        study.main(["table", "--existing", "--netlist", os.path.relpath(NETLIST, ROOT),
+                    "--design", "designs/vco.yaml", "--job", "none"])
+    assert "designs/vco.yaml: ctrl: " in str(e.value.code)
+    assert capsys.readouterr().out == ""
+
+
+def test_study_stops_on_two_rings(tmp_path, capsys):
+    """An extracted netlist whose ring has the other port list than netlist/ring.spice."""
+    committed = study.ring_ports(os.path.join(ROOT, study.SCHEMATIC))
+    other = study.PORTS_VCTRL if committed == study.PORTS else study.PORTS
+    path = tmp_path / "ring.spice"
+    path.write_text(read("small.spice").replace(" ".join(study.PORTS_VCTRL), " ".join(other)))
+    with pytest.raises(SystemExit) as e:
+        study.main(["table", "--existing", "--netlist", str(path), "--job", "none"])
+    assert "not the same ring" in str(e.value.code)
     assert capsys.readouterr().out == ""
 
 
@@ -313,6 +368,18 @@ def test_run_timeout_raises(tmp_path, monkeypatch):
         study.run_point(NETLIST, *TT_MID, OP, str(tmp_path / "run"))
 
 
+def test_run_deck_follows_the_netlist(tmp_path, monkeypatch):
+    """run_point writes the deck for the ports of the ring it includes."""
+    monkeypatch.setenv("PATH", fake_tool(tmp_path, "ngspice", "exit 1") + os.pathsep + os.environ["PATH"])
+    runs = ((NETLIST, "XRING outp outn vctrl vbn VDD VSS ring"),
+            (control_path_form(tmp_path, "small.spice"), "XRING outp outn vg vbn vbn VDD VSS ring"))
+    for k, (path, line) in enumerate(runs):
+        rd = tmp_path / f"run{k}"
+        with pytest.raises(study.RunError):
+            study.run_point(path, *TT_MID, OP, str(rd))
+        assert f"\n{line}\n" in (rd / "tt_1.20V_27C_v0.540_s20.sp").read_text()
+
+
 def test_run_folder_gets_the_osdi_models(tmp_path, monkeypatch):
     monkeypatch.setenv("PATH", fake_tool(tmp_path, "ngspice", "exit 1") + os.pathsep + os.environ["PATH"])
     with pytest.raises(study.RunError):
@@ -352,6 +419,7 @@ def test_schematic_ring_against_ngspice_meas(tmp_path, monkeypatch):
         m.setdefault(name, float(val))
     assert "tper" in m and "iavg" in m, "meas missing from the ngspice log"
     assert r["live"] and r["cycles"] >= N_PER and r["t_stop_ns"] == 140.0
+    assert r["ports"] == list(study.PORTS)
     assert r["f_mhz"] == pytest.approx(N_PER / m["tper"] / 1e6, rel=0.01)
     assert r["idd_ua"] == pytest.approx(-m["iavg"] * 1e6, rel=0.02)
     assert r["analysis_s"] == study.analysis_seconds(log)

@@ -15,6 +15,7 @@ import numpy as np
 from scipy.optimize import brentq
 
 from regora import tables
+from regora.design import DesignError
 
 N_STAGES = 5
 # 1/cos(180/N degrees): the gain a stage needs for a single-pole ring of five to oscillate
@@ -101,10 +102,15 @@ class Prediction:
 
 
 class Model:
-    """The ring of a design point (regora.design.Design) on the tables in folder."""
+    """The ring of a design point (regora.design.Design) on the tables in folder. The design's
+    loads must sit on the load-gate voltage; a design with a control path raises DesignError."""
 
     def __init__(self, design, wiring_f: float = WIRING_F, margin: float = 0.0,
                  folder: str = tables.TABLES_DIR):
+        if design.has_ctrl:
+            raise DesignError(f"{design.path}: ctrl: the ring model takes the load-gate voltage, "
+                              "and its control-path front end is not built yet "
+                              "(Release 1, step 2c)")
         self.design = design
         self.wiring_f = wiring_f
         self.margin = margin

@@ -63,7 +63,8 @@ def _dev(name, d, g, s, b, kind, size):
 
 
 def dcell(c):
-    """The dcell subcircuit for candidate c (dict of pair, load, diode or None, tail)."""
+    """The dcell subcircuit for candidate c (dict of pair, load, diode or None, tail, and
+    optionally dummies: instance -> size of a dummy NMOS with gate, drain and source on tail)."""
     lines = [".subckt dcell inp inn outp outn vctrl vbn VDD VSS",
              _dev("MN1", "outn", "inp", "tail", "VSS", "nmos", c["pair"]),
              _dev("MN2", "outp", "inn", "tail", "VSS", "nmos", c["pair"]),
@@ -72,18 +73,24 @@ def dcell(c):
     if c.get("diode"):
         lines += [_dev("MP3", "outp", "outp", "VDD", "VDD", "pmos", c["diode"]),
                   _dev("MP4", "outn", "outn", "VDD", "VDD", "pmos", c["diode"])]
-    lines += [_dev("MN0", "tail", "vbn", "VSS", "VSS", "nmos", c["tail"]), ".ends dcell"]
+    lines.append(_dev("MN0", "tail", "vbn", "VSS", "VSS", "nmos", c["tail"]))
+    lines += [_dev(name, "tail", "tail", "tail", "VSS", "nmos", size)
+              for name, size in c.get("dummies", {}).items()]
+    lines.append(".ends dcell")
     return "\n".join(lines)
 
 
-def ring():
-    """Five dcell instances; cell k drives op{k}/on{k}."""
+def ring(out5=None):
+    """Five dcell instances; cell k drives op{k}/on{k}, or cell 5 drives the pair of nets out5."""
+    def outputs(k):
+        return out5 if k == 5 and out5 else (f"op{k}", f"on{k}")
+
     out = []
     for k in range(1, 6):
         j = 5 if k == 1 else k - 1              # the cell that drives cell k
-        link = LINKS[j - 1]
-        inp, inn = (f"on{j}", f"op{j}") if link == "crossed" else (f"op{j}", f"on{j}")
-        out.append(f"X{k} {inp} {inn} op{k} on{k} vctrl vbn VDD VSS dcell")
+        p, n = outputs(j)
+        inp, inn = (n, p) if LINKS[j - 1] == "crossed" else (p, n)
+        out.append(f"X{k} {inp} {inn} {' '.join(outputs(k))} vctrl vbn VDD VSS dcell")
     return "\n".join(out)
 
 

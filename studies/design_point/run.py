@@ -1,7 +1,7 @@
 """Design point study of the Regora delay cell: runs the ring decks and writes the tables.
 
     .venv/bin/python studies/design_point/run.py candidates   # every candidate, vctrl 0 to 1.08 V
-    .venv/bin/python studies/design_point/run.py design       # designs/vco.yaml, 9 steps lo..hi
+    .venv/bin/python studies/design_point/run.py design       # candidate G, 9 steps lo..hi
     .venv/bin/python studies/design_point/run.py spot         # 20 ps against 5 ps, one point
 
 Each mode writes build/runs/design_point/MODE/ (decks, logs, one .json per run, table.md,
@@ -19,7 +19,9 @@ from concurrent.futures import ThreadPoolExecutor
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
+sys.path.insert(0, os.path.join(ROOT, "src"))
 import ring  # noqa: E402
+from regora import design  # noqa: E402
 
 PARALLEL = 3
 SWEEP = [round(0.12 * i, 2) for i in range(10)]          # 0 to 1.08 V in 0.12 V steps
@@ -53,6 +55,8 @@ CANDIDATES = [
          itail_ua=60, lo=0.12, hi=0.96, cnode_ff=4.0),
 ]
 SPOT = ("ff_1.32V_-40C", "lo")     # the fastest point of the chosen design
+# the chosen design, kept as a case of the ring model since the control path replaced it
+CANDIDATE_G = "tests/cases/model/candidate_g.yaml"
 
 
 def _size(s):
@@ -152,9 +156,10 @@ def mode_candidates(outdir):
 
 
 def _from_design(path):
-    sys.path.insert(0, os.path.join(ROOT, "src"))
-    from regora import design
     d = design.load(os.path.join(ROOT, path))
+    if d.has_ctrl:
+        raise design.DesignError(f"{path}: ctrl: the study's deck drives the load gates with vctrl, "
+                                 "and this design's vctrl goes into its control path")
     g = {k: (v.w, v.l, v.nf) for k, v in d.groups.items()}
     return dict(name="design", note=f"{path}: {d.origin}", pair=g["pair"], load=g["load"],
                 diode=g.get("diode"), tail=g["tail"], itail_ua=d.itail_ua,
@@ -206,18 +211,23 @@ def spot_table(res, p, v):
     return out
 
 
-def main():
+def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("mode", choices=("candidates", "design", "spot"))
     ap.add_argument("--job", help="folder name under build/runs/design_point (default: the mode)")
-    ap.add_argument("--design", default="designs/vco.yaml")
+    ap.add_argument("--design", default=CANDIDATE_G)
     ap.add_argument("--reuse", action="store_true",
                     help="take results of earlier runs with equal sizes from the job folder")
-    a = ap.parse_args()
+    a = ap.parse_args(argv)
     global REUSE
     REUSE = a.reuse
     if "PDK_ROOT" not in os.environ:
         sys.exit("run.py: PDK_ROOT is not set")
+    if a.mode != "candidates":
+        try:
+            _from_design(a.design)
+        except design.DesignError as e:
+            sys.exit(f"run.py: {e}")
     outdir = os.path.join(ROOT, "build", "runs", "design_point", a.job or a.mode)
     os.makedirs(outdir, exist_ok=True)
     if a.mode == "candidates":

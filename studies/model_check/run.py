@@ -17,7 +17,7 @@ import math  # noqa: E402
 import numpy as np  # noqa: E402
 
 import ring  # noqa: E402
-from regora import design, model, spice  # noqa: E402
+from regora import annotate, design, model, spice  # noqa: E402
 
 
 def _bench():
@@ -30,10 +30,35 @@ def _bench():
 
 bench = _bench()
 
-SCHEMATIC = os.path.join(ROOT, "netlist", "ring.spice")
-DCELL = os.path.join(ROOT, "netlist", "dcell.spice")
+CANDIDATE_G = os.path.join(ROOT, "tests", "cases", "model", "candidate_g.yaml")
 EXTRACTED_RESULTS = os.path.join(ROOT, "build", "runs", "ring_extracted", "table", "results.json")
 PARALLEL = 4
+
+
+# the schematic ring of a design point
+
+def schematic(d):
+    """The ring and dcell subcircuits of d as netlist/ring.spice drew them before the control
+    path: load gates on vctrl, one tail bias, and the pair's end dummies on tail. Written with
+    the design point study's deck writer, in the order of that netlist's devices."""
+    if d.has_ctrl:
+        raise design.DesignError(f"{d.path}: ctrl: the schematic ring here has its load gates on "
+                                 "vctrl, and this design's vctrl goes into its control path")
+    cell = {k: (v.w, v.l, v.nf) for k, v in d.groups.items()}
+    cell["dummies"] = {name: (w, l, ng) for name, (_kind, _group, w, l, ng)
+                       in annotate.dummies(d).items()}
+    return "\n".join([".subckt ring " + " ".join(bench.PORTS_VCTRL),
+                      ring.ring(out5=("outp", "outn")), ".ends ring", ring.dcell(cell)])
+
+
+def write_schematic(d, folder):
+    """schematic(d) in folder/ring.spice, for the bench to include; returns the path."""
+    os.makedirs(folder, exist_ok=True)
+    path = os.path.join(folder, "ring.spice")
+    with open(path, "w") as fh:
+        fh.write(f"* ring and dcell of {os.path.relpath(d.path, ROOT)}: written by "
+                 f"studies/model_check/run.py\n{schematic(d)}\n")
+    return path
 
 
 # small-signal benches at the model's balance
@@ -41,7 +66,7 @@ PARALLEL = 4
 def ring_op_body(d, vdd, vctrl):
     """The schematic ring with the bench's bias, for an operating point."""
     t = d.groups["tail"]
-    return (f".include {SCHEMATIC}\nVDD VDD 0 {vdd}\nVSS VSS 0 0\nVC vctrl 0 {vctrl}\n"
+    return (f"{schematic(d)}\nVDD VDD 0 {vdd}\nVSS VSS 0 0\nVC vctrl 0 {vctrl}\n"
             f"IREF 0 vbn {d.itail_ua}u\n"
             f"XMB vbn vbn VSS VSS sg13_lv_nmos w={t.w}u l={t.l}u ng={t.nf}\n"
             "XR outp outn vctrl vbn VDD VSS ring")
@@ -55,7 +80,7 @@ def stage_body(d, vcm, vdd, vctrl, drive):
     held at vcm. drive is 'gain' (1 V AC across x1's inputs) or 'node' (x1's outputs driven in
     opposite phase, 1 V AC each, as the ring drives them, so x2's tail stays still)."""
     t = d.groups["tail"]
-    lines = [f".include {DCELL}", f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VC vctrl 0 {vctrl}",
+    lines = [schematic(d), f"VDD VDD 0 {vdd}", "VSS VSS 0 0", f"VC vctrl 0 {vctrl}",
              f"IREF 0 vbn {d.itail_ua}u",
              f"XMB vbn vbn VSS VSS sg13_lv_nmos w={t.w}u l={t.l}u ng={t.nf}",
              "X1 inp inn o1p o1n vctrl vbn VDD VSS dcell",
@@ -167,6 +192,16 @@ def compare(m, point, vctrl, sim):
     return row
 
 
+def extracted_runs(runs):
+    """The table runs of the extracted ring study's results, and the ports of any run whose ring
+    does not have its load gates on vctrl ('' when none). A run written before the study recorded
+    the ports was of candidate G's layout, whose ring had them on vctrl."""
+    table_runs = [r for k, r in sorted(runs.items()) if k.startswith("table")]
+    other = sorted({" ".join(r["ports"]) for r in table_runs
+                    if tuple(r.get("ports", bench.PORTS_VCTRL)) != bench.PORTS_VCTRL})
+    return table_runs, "; ".join(other)
+
+
 def table(rows):
     out = ["| point | vctrl (V) | f sim (MHz) | f model (MHz) | error | form | regime | "
            "ring idd sim (uA) | model (uA) | error | loads over the simulated swing (uA) | "
@@ -187,7 +222,8 @@ def table(rows):
 
 def schematic_runs(d, outdir, points):
     op = bench.op_point(os.path.relpath(d.path, ROOT))
-    jobs = [(p, v, dict(netlist=SCHEMATIC, point=p, vctrl=v, op=op, step_ps=20, kind="schematic",
+    netlist = write_schematic(d, outdir)
+    jobs = [(p, v, dict(netlist=netlist, point=p, vctrl=v, op=op, step_ps=20, kind="schematic",
                         rundir=os.path.join(outdir, f"{p}_v{v:.3f}")))
             for p in points for v in vctrls(d)]
     out = {}
@@ -201,12 +237,16 @@ def schematic_runs(d, outdir, points):
 
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--design", default=os.path.join(ROOT, "designs", "vco.yaml"))
+    ap.add_argument("--design", default=CANDIDATE_G)
     ap.add_argument("--job", default="main")
     a = ap.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         sys.exit("run.py: PDK_ROOT is not set")
-    d = design.load(a.design)
+    try:
+        d = design.load(a.design)
+        model.Model(d)
+    except design.DesignError as e:
+        sys.exit(f"run.py: {e}")
     outdir = os.path.join(ROOT, "build", "runs", "model_check", a.job)
     os.makedirs(outdir, exist_ok=True)
 
@@ -224,13 +264,17 @@ def main(argv=None):
     ext_rows = []
     if os.path.isfile(EXTRACTED_RESULTS):
         with open(EXTRACTED_RESULTS) as fh:
-            runs = json.load(fh)["runs"]
-        wired = model.Model(d)
-        ext_rows = [compare(wired, r["point"], r["vctrl"], r)
-                    for k, r in sorted(runs.items()) if k.startswith("table")]
-        ext_rows.sort(key=lambda r: (list(ring.POINTS).index(r["point"]), r["vctrl"]))
-        text += [f"# Model against the extracted ring ({os.path.relpath(EXTRACTED_RESULTS, ROOT)}), "
-                 f"wiring {model.WIRING_F * 1e15:g} fF a node", ""] + table(ext_rows) + [""]
+            runs, other = extracted_runs(json.load(fh)["runs"])
+        where = os.path.relpath(EXTRACTED_RESULTS, ROOT)
+        if other:
+            text += [f"The extracted ring results ({where}) are of a ring with ports {other}, not a "
+                     "ring with its load gates on vctrl, so the model is not put beside them.", ""]
+        else:
+            wired = model.Model(d)
+            ext_rows = [compare(wired, r["point"], r["vctrl"], r) for r in runs]
+            ext_rows.sort(key=lambda r: (list(ring.POINTS).index(r["point"]), r["vctrl"]))
+            text += [f"# Model against the extracted ring ({where}), "
+                     f"wiring {model.WIRING_F * 1e15:g} fF a node", ""] + table(ext_rows) + [""]
     else:
         text += [f"No extracted ring results ({EXTRACTED_RESULTS}); run studies/ring_extracted first.", ""]
     with open(os.path.join(outdir, "results.json"), "w") as fh:

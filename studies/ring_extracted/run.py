@@ -1,4 +1,4 @@
-"""Extracted ring study: the laid-out ring over vctrl and PVT, and what it costs to simulate."""
+"""Extracted ring study: the laid-out ring over load-gate voltage and PVT, and its simulation cost."""
 from __future__ import annotations
 
 import argparse
@@ -19,7 +19,13 @@ from regora import design  # noqa: E402
 
 EXTRACTED = "build/extracted/ring.spice"
 SCHEMATIC = "netlist/ring.spice"
-PORTS = ("outp", "outn", "vctrl", "vbn", "VDD", "VSS")
+# the ring's ports since the control path, and before it (candidate G, load gates on vctrl)
+PORTS = ("outp", "outn", "vg", "vbn", "vbn5", "VDD", "VSS")
+PORTS_VCTRL = ("outp", "outn", "vctrl", "vbn", "VDD", "VSS")
+# bench net of each ring port that is not wired by its own name
+BENCH_NETS = {"vbn5": "vbn"}
+# the bias of the ring runs: candidate G's itail, tail and load-gate range
+CANDIDATE_G = "tests/cases/model/candidate_g.yaml"
 KIT_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 EXTRACT_CMD = ["signoff", "extract", "signoff/vco.toml", "ring", "-j", "1"]
 
@@ -66,11 +72,9 @@ def _cards(path):
     return cards
 
 
-def netlist_counts(path, top="ring"):
-    """Kit devices, resistors and capacitors of subcircuit top, expanded through its instances.
-
-    Raises NetlistError when the file is missing, has no `.subckt top` with the bench's ports,
-    lacks the matching .ends, calls an unknown subcircuit or holds no kit device."""
+def _read(path, top):
+    """The subcircuits of the netlist and the ports of top, which must be one of the bench's two
+    port lists."""
     if not os.path.isfile(path):
         raise NetlistError(f"{path}: no such file; run `{' '.join(EXTRACT_CMD[:4])}` "
                            "or give --netlist")
@@ -104,9 +108,23 @@ def netlist_counts(path, top="ring"):
         raise NetlistError(f"{path}: .subckt {cur} has no .ends (truncated file?)")
     if top not in subckts:
         raise NetlistError(f"{path}: no .subckt {top}")
-    if ports[top] != PORTS:
+    if ports[top] not in (PORTS, PORTS_VCTRL):
         raise NetlistError(f"{path}: .subckt {top} has ports {' '.join(ports[top])}, "
-                           f"the bench wants {' '.join(PORTS)}")
+                           f"the bench wants {' '.join(PORTS)} or {' '.join(PORTS_VCTRL)}")
+    return subckts, ports[top]
+
+
+def ring_ports(path, top="ring"):
+    """The ports of subcircuit top, checked as netlist_counts checks them."""
+    return _read(path, top)[1]
+
+
+def netlist_counts(path, top="ring"):
+    """Kit devices, resistors and capacitors of subcircuit top, expanded through its instances.
+
+    Raises NetlistError when the file is missing, has no `.subckt top` with one of the bench's
+    port lists, lacks the matching .ends, calls an unknown subcircuit or holds no kit device."""
+    subckts, _ports = _read(path, top)
 
     def expand(name, depth=0):
         if name not in subckts:
@@ -138,28 +156,37 @@ def extract(root=ROOT):
 
 # bench
 
-def op_point(path="designs/vco.yaml"):
+def op_point(path=CANDIDATE_G):
     d = design.load(os.path.join(ROOT, path))
+    if d.has_ctrl:
+        raise design.DesignError(f"{path}: ctrl: the bench drives the load gates itself, and this "
+                                 "design's vctrl goes into its control path")
     t = d.groups["tail"]
     return dict(itail_ua=d.itail_ua, tail=(t.w, t.l, t.nf), lo=d.vctrl_lo, hi=d.vctrl_hi)
 
 
-def deck(netlist, point, vctrl, op, tstop_ns, step_ps, data_file):
+def deck(netlist, point, vctrl, op, tstop_ns, step_ps, data_file, ports=PORTS):
+    """vctrl is the load-gate voltage, on the ring's third port (vg, or vctrl before the control
+    path)."""
     corner, vdd, temp = ring.POINTS[point]
     pdk = os.environ["PDK_ROOT"]
     it = op["itail_ua"]
-    return f"""* Regora ring bench: {os.path.basename(netlist)} at {point}, vctrl {vctrl:.3f} V, step {step_ps} ps
+    gate = ports[2]
+    pins = " ".join(BENCH_NETS.get(p, p) for p in ports)
+    tied = "".join(f"* ring port {p} on the bench net {n}\n"
+                   for p, n in BENCH_NETS.items() if p in ports)
+    return f"""* Regora ring bench: {os.path.basename(netlist)} at {point}, {gate} {vctrl:.3f} V, step {step_ps} ps
 .lib {pdk}/ihp-sg13g2/libs.tech/ngspice/models/cornerMOSlv.lib {corner}
 .include {os.path.abspath(netlist)}
 VDD VDD 0 {vdd}
 VSS VSS 0 0
-VC vctrl 0 {vctrl:.4f}
+VC {gate} 0 {vctrl:.4f}
 * reference current into the bench diode MB (size of MN0), ramped 1 ns to 2 ns
 IREF 0 vbn PWL(0 0 1n 0 2n {it}u)
 {ring._dev("MB", "vbn", "vbn", "VSS", "VSS", "nmos", op["tail"])}
 * start kick on the port net outn, since no ring node may carry an .ic
 IKICK outn VSS PWL(0 0 1n 0 1.05n {ring.KICK_UA}u 2n {ring.KICK_UA}u 2.05n 0)
-XRING outp outn vctrl vbn VDD VSS ring
+{tied}XRING {pins} ring
 .temp {temp}
 .control
 set num_threads=1
@@ -235,6 +262,7 @@ def run_point(netlist, point, vctrl, op, rundir, step_ps=20, adapt=True, kind="e
 
     adapt: a point with 1 to 9 counted cycles is rerun with 14 of its periods after the settle
     time (at most ring.T_MAX_NS). The CPU figures are those of the last run."""
+    ports = ring_ports(netlist)
     os.makedirs(rundir, exist_ok=True)
     with open(os.path.join(rundir, ".spiceinit"), "w") as fh:
         fh.write(ring.SPICEINIT)
@@ -244,7 +272,7 @@ def run_point(netlist, point, vctrl, op, rundir, step_ps=20, adapt=True, kind="e
     while True:
         sp, dat, log = (os.path.join(rundir, f"{tag}.{e}") for e in ("sp", "dat", "out"))
         with open(sp, "w") as fh:
-            fh.write(deck(netlist, point, vctrl, op, tstop, step_ps, os.path.basename(dat)))
+            fh.write(deck(netlist, point, vctrl, op, tstop, step_ps, os.path.basename(dat), ports))
         if os.path.exists(dat):
             os.remove(dat)
         t0 = time.monotonic()
@@ -266,8 +294,8 @@ def run_point(netlist, point, vctrl, op, rundir, step_ps=20, adapt=True, kind="e
             break
         tstop = round(need + 1)
     res.update(point=point, vctrl=vctrl, step_ps=step_ps, ring=kind, netlist=netlist,
-               t_stop_ns=tstop, cpu_s=cpu, analysis_s=analysis, wall_s=wall, runs=runs,
-               cpu_total_s=cpu_total, rate_s_per_ns=cpu_rate(cpu, tstop))
+               ports=list(ports), t_stop_ns=tstop, cpu_s=cpu, analysis_s=analysis, wall_s=wall,
+               runs=runs, cpu_total_s=cpu_total, rate_s_per_ns=cpu_rate(cpu, tstop))
     with open(os.path.join(rundir, f"{tag}.json"), "w") as fh:
         json.dump(res, fh, indent=1)
     return res
@@ -308,7 +336,7 @@ def state_cell(r):
 
 
 def point_table(res):
-    out = ["| point | vctrl (V) | f (MHz) | state | ring idd (uA) | cycles | window (ns) | CPU (s) |",
+    out = ["| point | load gate (V) | f (MHz) | state | ring idd (uA) | cycles | window (ns) | CPU (s) |",
            "|---|---|---|---|---|---|---|---|"]
     for r in sorted(res, key=lambda r: (POINTS.index(r["point"]), r["vctrl"])):
         out.append(f"| {r['point']} | {r['vctrl']:.2f} | {f_cell(r)} | {state_cell(r)} | "
@@ -365,7 +393,7 @@ def timing_jobs(netlist, op, outdir):
 
 def report(mode, res, counts, op):
     out = [f"# Extracted ring ({mode})", "",
-           f"itail {op['itail_ua']:g} uA, vctrl {op['lo']:g} / {VCTRL_MID:g} / {op['hi']:g} V", ""]
+           f"itail {op['itail_ua']:g} uA, load gate {op['lo']:g} / {VCTRL_MID:g} / {op['hi']:g} V", ""]
     table = [r for k, r in res.items() if k.startswith("table")]
     if table:
         out += ["f of v(outp)-v(outn), max step 20 ps:", ""] + point_table(table) + [""]
@@ -375,7 +403,7 @@ def report(mode, res, counts, op):
         p, v = TIMING_POINT
         ext = {r["step_ps"]: r for r in timing if r["ring"] == "extracted"}
         sch = next(r for r in timing if r["ring"] == "schematic")
-        out += [f"Timing at {p}, vctrl {v:g} V, one thread a run:", ""] + timing_table(timing, counts) + [
+        out += [f"Timing at {p}, load gate {v:g} V, one thread a run:", ""] + timing_table(timing, counts) + [
             "",
             f"f difference: {step_difference(list(ext.values())):+.2f} % (20 ps against 5 ps)",
             f"extracted against schematic at 20 ps: {cost_ratio(ext[20], sch):.1f} x the CPU per ns",
@@ -391,22 +419,27 @@ def main(argv=None):
     ap.add_argument("--netlist", default=EXTRACTED)
     ap.add_argument("--existing", action="store_true", help="use the netlist file as it is")
     ap.add_argument("--job")
-    ap.add_argument("--design", default="designs/vco.yaml")
+    ap.add_argument("--design", default=CANDIDATE_G,
+                    help="the design point whose itail, tail and load-gate range bias the ring")
     a = ap.parse_args(argv)
     if "PDK_ROOT" not in os.environ:
         sys.exit("run.py: PDK_ROOT is not set")
     netlist = os.path.join(ROOT, a.netlist)
+    schematic = os.path.join(ROOT, SCHEMATIC)
     try:
+        op = op_point(a.design)
         if not a.existing:
             if os.path.abspath(netlist) != os.path.join(ROOT, EXTRACTED):
                 sys.exit(f"run.py: signoff extract writes {EXTRACTED}; give --existing with --netlist")
             print(f"{' '.join(EXTRACT_CMD)}", flush=True)
             extract()
-        counts = {"extracted": netlist_counts(netlist),
-                  "schematic": netlist_counts(os.path.join(ROOT, SCHEMATIC))}
-    except (NetlistError, RunError) as e:
+        counts = {"extracted": netlist_counts(netlist), "schematic": netlist_counts(schematic)}
+        # the timing puts the two side by side, so they must be the same ring
+        if ring_ports(netlist) != ring_ports(schematic):
+            raise NetlistError(f"{a.netlist} has ports {' '.join(ring_ports(netlist))} and "
+                               f"{SCHEMATIC} {' '.join(ring_ports(schematic))}; not the same ring")
+    except (NetlistError, RunError, design.DesignError) as e:
         sys.exit(f"run.py: {e}")
-    op = op_point(a.design)
     outdir = os.path.join(ROOT, "build", "runs", "ring_extracted", a.job or a.mode)
     os.makedirs(outdir, exist_ok=True)
     jobs = []

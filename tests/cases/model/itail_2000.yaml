@@ -1,4 +1,4 @@
-# model case: designs/vco.yaml with 2 mA a tail, more than its 4/0.5 um mirror carries at 1.32 V
+# model case: candidate G (candidate_g.yaml) with 2 mA a tail, more than its 4/0.5 um mirror carries at 1.32 V
 name: itail_2000
 origin: "tests/cases/model: a case of the ring model tests"
 dcell:

@@ -1,4 +1,4 @@
-# model case: designs/vco.yaml with 2.5 um loads, one step past the tables' longest L (2.0 um)
+# model case: candidate G (candidate_g.yaml) with 2.5 um loads, one step past the tables' longest L (2.0 um)
 name: load_l_2p5
 origin: "tests/cases/model: a case of the ring model tests"
 dcell:

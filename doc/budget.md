@@ -7,11 +7,12 @@ here from a measured rate instead of the schematic estimate they started from.
 
 ## The measured rate
 
-One extracted tune point was timed on the laid-out ring: tt, 1.20 V, 27 °C, vctrl 0.54 V, a
-140 ns transient, one ngspice thread, the ngspice process's own CPU time. The run is
-`PDK_ROOT=/opt/pdk .venv/bin/python studies/ring_extracted/run.py` at f1e5470 with the study's
+One extracted tune point was timed on the laid-out ring of candidate G, the design point before
+the control path (tests/cases/model/candidate_g.yaml): tt, 1.20 V, 27 °C, vctrl 0.54 V on the
+load gates, a 140 ns transient, one ngspice thread, the ngspice process's own CPU time. The run
+is `PDK_ROOT=/opt/pdk .venv/bin/python studies/ring_extracted/run.py` at f1e5470 with the study's
 files not yet committed (they went in unchanged as 20a8119). Its table is in
-studies/ring_extracted/README.md.
+studies/ring_extracted/README.md. The ring of the control-path design has not been timed yet.
 
 | netlist | kit devices | R | C | max step | CPU s per simulated ns | f (MHz) |
 |---|---|---|---|---|---|---|

@@ -1,8 +1,11 @@
 # Design point: the first sizes of the delay cell
 
-designs/vco.yaml holds candidate G of the schematic ring study in studies/design_point. It is
-the starting point that the sizer (Regora: architecture, section 6) replaces. This page records
-the candidates, the runs and what the starting point does not meet.
+Candidate G of the schematic ring study in studies/design_point was the first design point of
+the VCO, the starting point that the sizer (Regora: architecture, section 6) is to replace. The
+control-path design has since replaced it in designs/vco.yaml, and the control-path study in
+studies/control_path (doc/control-path.md) has its runs. Candidate G stays as a case of the ring
+model, tests/cases/model/candidate_g.yaml, with its loads on the load-gate voltage vctrl. This page
+records the candidates, the runs and what candidate G does not meet.
 
 ## Circuit and conditions
 
@@ -102,9 +105,12 @@ shorter diode (0.3u/1.5u), has its floor at ff 1.32 V 125 °C at 216 MHz at vctr
 
 ### The chosen point over its range
 
-Command: `.venv/bin/python studies/design_point/run.py design` (reads designs/vco.yaml; 9 equal
-steps of vctrl from vctrl_lo to vctrl_hi, as the tune bench steps it; 50 runs, 2 min 40 s with the
-spot check). Output: build/runs/design_point/design/table.md.
+Command: `.venv/bin/python studies/design_point/run.py design` at c7e653e, when it read
+designs/vco.yaml and that file held candidate G (9 equal steps of vctrl from vctrl_lo to
+vctrl_hi, as the tune bench steps it; 50 runs, 2 min 40 s with the spot check). Output:
+build/runs/design_point/design/table.md. The `design` and `spot` modes now read
+tests/cases/model/candidate_g.yaml, which holds the same sizes and range, so they write the same
+decks, and they stop on a design point with a control path.
 
 pair 4u/0.13u nf2, load 1.6u/0.5u nf2, diode 0.3u/2u nf2, tail 4u/0.5u nf4, itail 60 uA, 2 fF a ring node
 
@@ -232,7 +238,9 @@ The 20 ps step is within 0.5 % of 5 ps at the fastest point of the chosen design
 ## Files
 
 - studies/design_point/ring.py: deck writer (dcell, ring, bias, start kick, loads), ngspice
-  runner and the f and current measure (`read_wrdata`, `measure_arrays`). `run_point` raises on
+  runner and the f and current measure (`read_wrdata`, `measure_arrays`). The model check study
+  writes candidate G's schematic ring with the same `dcell` and `ring`, adding the pair's end
+  dummies and naming cell 5's outputs outp and outn. `run_point` raises on
   a missing, failing, timed-out (600 s) or truncated ngspice run, and the reader raises on a
   garbled data file.
 - tests/test_study_design_point.py: the measure on synthetic waveforms with known answers, each

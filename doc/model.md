@@ -4,8 +4,12 @@
 supply, a temperature and a load gate voltage vg: the stage delay, f, the swing, the loop gain and
 the supply current. It is the sizer's inner loop, so it runs in a fraction of a second and reads
 every transistor term from the device tables (Device tables) instead of square-law equations.
-In today's ring the load gates sit on vctrl, so vg = vctrl; once the control path exists, its
-replica sets vg and the search puts that front end on this model.
+The model is built and checked on candidate G (Design point: the first sizes of the delay cell),
+kept as tests/cases/model/candidate_g.yaml, whose load gates sit on vctrl, so vg = vctrl. The
+control-path design that replaced it in designs/vco.yaml drives the load gates from the replica
+of its control path. The model has no front end for that yet (Release 1, step 2c), so `Model`
+raises DesignError for a design point with a `ctrl` section, and `regora model designs/vco.yaml`
+stops with exit 2 and one line naming the file and the field ctrl.
 
 The frequency comes from "A Programmable CMOS Voltage Controlled Ring Oscillator for
 Radio-Frequency Diathermy On-chip Circuit", section II: f = 1/(2·N·td) (its equation 1), the
@@ -13,14 +17,17 @@ current-starved delay td = Vosc·CL/I (equations 2 and 4) and the RC delay of th
 cell, td = CL/(Kp(W/L)(VDD − Vctrl − |Vthp|)) (the second equation 5). The tables take the place
 of Kp, W/L and |Vthp|.
 
-    .venv/bin/regora model designs/vco.yaml                      # the five deciding points, three steps of vctrl
-    .venv/bin/regora model designs/vco.yaml --corner ss --vdd 1.08 --temp 125 --steps 9
-    .venv/bin/regora model designs/vco.yaml --wiring-ff 0        # the schematic ring, no wiring
+    .venv/bin/regora model tests/cases/model/candidate_g.yaml               # the five deciding points, three steps of vctrl
+    .venv/bin/regora model tests/cases/model/candidate_g.yaml --corner ss --vdd 1.08 --temp 125 --steps 9
+    .venv/bin/regora model tests/cases/model/candidate_g.yaml --wiring-ff 0 # the schematic ring, no wiring
+
+On the case file these commands, and the first with `--steps 9`, print byte for byte what they
+printed for designs/vco.yaml at 5ca7e38.
 
 ```python
 from regora import design, model
 
-m = model.Model(design.load("designs/vco.yaml"))
+m = model.Model(design.load("tests/cases/model/candidate_g.yaml"))
 p = m.predict("ss", 1.08, 125.0, 0.12)     # corner, VDD (V), T (C), vg (V)
 p.f, p.form, p.regime, p.swing, p.gain, p.idd_parts
 m.ends("tt", 1.2, 27.0)                     # at vctrl_lo and vctrl_hi
@@ -44,8 +51,9 @@ sits there before it starts.
 
 When the loads are weak, the balance falls until the tail leaves saturation and carries only
 what the loads return. The model does not need a separate case for that, because step 2 reads the
-tail in triode as well. ngspice's operating point of netlist/ring.spice agrees with the balance
-within 1.5 mV and 0.1 % of the ring current at the five deciding points (section "Checks").
+tail in triode as well. ngspice's operating point of candidate G's schematic ring agrees with the
+balance within 1.5 mV and 0.1 % of the ring current at the five deciding points (section
+"Checks").
 
 ## Swing and the two forms
 
@@ -88,14 +96,14 @@ device's own width, finger count and length:
 
 The diode node is not cgate plus cdrain. cgd, cdg and the gate-drain overlap (counted in both)
 lie inside the joined node, and in saturation cdg is large. With the sum, the model read the
-diodes of designs/vco.yaml 1.9 fF high, and the node at tt and vctrl 0.96 V came to 13.21 fF
+diodes of candidate G 1.9 fF high, and the node at tt and vctrl 0.96 V came to 13.21 fF
 against 11.39 fF in the AC run of tests/test_model.py, 16 % high. Device tables, section
 "Against ngspice" has cdiode against AC runs.
 
 The wiring term is the mean of the ten ring nodes of the extracted ring, 8.57 to 15.34 fF a node
-(`python -m checks.netcap build/extracted/ring.spice` after `signoff extract signoff/vco.toml
-ring` on the ring of 65eacb0; the same figures as the `make test` run at f1e5470 in Layout,
-section "Results"). The mean is the right average, because the period is the sum of the ten
+(`python -m checks.netcap build/extracted/ring.spice` after `signoff extract signoff/vco.toml ring`
+on the ring of 65eacb0, candidate G's layout; the same figures as the `make test` run at f1e5470 in
+Layout, section "Results"). The mean is the right average, because the period is the sum of the ten
 nodes' delays. `--wiring-ff` and `Model(wiring_f=...)` change it.
 
 ## Loop gain
@@ -146,14 +154,21 @@ plants it in a copy, runs those cases and needs the message "f is not 1/(2 N td)
 | hand calculation, current-starved | 60 uA, 0.3 V, 20 fF give 1 GHz within 1 % | hand calculation |
 | forms | f and td follow the named form; the two forms agree while unclamped | the model's own parts |
 | supply current | ring = 5 × I_tail, itail 60 uA, the allowances, the sum | hand calculation |
-| balance | vcm, v_tail and vbn within 2 mV, ring current within 1 % at four points | ngspice operating point of netlist/ring.spice |
+| balance | vcm, v_tail and vbn within 2 mV, ring current within 1 % at four points | ngspice operating point of candidate G's schematic ring |
 | loop gain | within 3 % at vctrl 0.12, 0.54 and 0.96 V (tt) | AC gain of a dcell at the model's balance |
 | node capacitance | within 3 % at the same three points | AC current into the two outputs of a dcell driven in opposite phase |
-| schematic ring | f and ring current at vctrl_lo, mid and vctrl_hi (tt), errors written to build/model/schematic_tt.json; both must fall with vctrl, no bar on the errors | transient of netlist/ring.spice |
+| schematic ring | f and ring current at vctrl_lo, mid and vctrl_hi (tt), errors written to build/model/schematic_tt.json; both must fall with vctrl, no bar on the errors | transient of candidate G's schematic ring |
 | loop-gain boundary | a margin 0.01 % under the point's gain leaves it live, 0.01 % over makes it dead | the model |
 | both ends | a margin between the two ends' gains kills one end and `live` | the model |
 | corners | f(ss 1.08 V 125 °C) < f(tt 1.2 V 27 °C) < f(ff 1.32 V −40 °C) at vctrl 0.12, 0.54, 0.96 V | the model |
 | off the reach | VDD 1.5 V (VSG 1.38 V), T 126 and −41 °C, loads of L 2.5 um and 2 mA a tail raise errors naming the field; missing and garbled tables raise | the tables' reach |
+| control path | `Model` raises DesignError for designs/vco.yaml; `regora model` prints one line naming the file and ctrl, exit 2, nothing on stdout | the design point |
+
+The tests take candidate G from tests/cases/model/candidate_g.yaml. Candidate G's schematic ring is
+the ring and dcell as netlist/ring.spice drew them up to 5ca7e38, load gates on vctrl and the pair's
+end dummies (MD1, MD2) on tail included. Since netlist/ring.spice now holds the control-path ring,
+the model check study writes this one from the case file (`schematic`, with the design point study's
+deck writer) into each run, device for device in the order of the old netlist.
 
 The model check study (`studies/model_check/run.py --job main`, the run named in the next
 section) puts the balance, the gain and CL beside ngspice with the benches that the tests use.
@@ -190,15 +205,20 @@ So the table terms are right at the balance. The errors below come from the form
 
 ## Against the ring in simulation
 
-`studies/model_check/run.py` runs netlist/ring.spice in the testbench of the extracted ring study
-(ideal 60 uA into a diode of MN0's size, a 20 uA start kick, max step 20 ps, one thread a run) at
-the five deciding points and vctrl 0.12, 0.54 and 0.96 V, and compares the model without wiring.
-It then compares the model with the wiring term against the extracted ring's runs
+`studies/model_check/run.py` runs candidate G's schematic ring in the testbench of the extracted
+ring study (ideal 60 uA into a diode of MN0's size, a 20 uA start kick, max step 20 ps, one thread a
+run) at the five deciding points and vctrl 0.12, 0.54 and 0.96 V, and compares the model without
+wiring. It then compares the model with the wiring term against the extracted ring's runs
 (`studies/ring_extracted/run.py table`). Error is model over simulation less one. Run:
 `PDK_ROOT=/opt/pdk .venv/bin/python studies/model_check/run.py --job main` in the working tree on
 top of 65eacb0 (15 transients, four at once, then 15 operating points and 6 AC runs), after
-`studies/ring_extracted/run.py table` in the same tree (its f and currents equal those of
-f1e5470 in the study's own table).
+`studies/ring_extracted/run.py table` in the same tree (its f and currents equal those of f1e5470 in
+the study's own table). That run read designs/vco.yaml and netlist/ring.spice, which then held
+candidate G, and its extracted ring was candidate G's layout. The study was run again on
+tests/cases/model/candidate_g.yaml with the schematic ring written from it (job candidate_g, in the
+working tree on top of 5ca7e38, with PARALLEL set to 2). Its schematic table, operating points and
+AC runs equal those below to the printed digit. That tree had no extracted ring results, so the
+extracted table stands from the first run only.
 
 Schematic ring, no wiring:
 
@@ -257,13 +277,13 @@ What the runs show:
 - f is flat where the headroom clamps the swing and the loads still carry more than half the tail
   current, because the current-starved form holds the tail current, not the loads', there. At
   tt 1.2 V 27 °C f rises by 1 % from vctrl 0.225 to 0.330 V (396.9 and 401.4 MHz with the wiring
-  term, `regora model designs/vco.yaml --steps 9`), and three more deciding points show such a
-  step (the listed misses of test_f_falls_at_every_step). The search's 3 % step
+  term, `regora model tests/cases/model/candidate_g.yaml --steps 9`), and three more deciding
+  points show such a step (the listed misses of test_f_falls_at_every_step). The search's 3 % step
   rule will read such a stretch as flat.
 - The swing comes from static levels at the balance's headroom, not from the oscillation, so it
   is short in the middle of the range and long at the fast end (table above).
 - The supply current is the balance's, which is low at the slow end.
 - No constant is fitted. A calibration set (tests/cases/calibration) would be the place for a
   delay factor of the RC form, which the schematic runs above put between 1.1 and 1.4.
-- The control path's front end (vr, the replica's VSG) is not in the model yet; it comes with the
-  search.
+- The control path's front end (vr, the replica's VSG) is not in the model yet, so the model
+  cannot predict the control-path design in designs/vco.yaml. It comes with Release 1, step 2c.

@@ -2,9 +2,16 @@
 
 This study simulates the ring as laid out. `signoff extract signoff/vco.toml ring` turns
 build/gds/ring.gds into a flat netlist with its wiring (build/extracted/ring.spice), and we put
-that netlist into a small testbench at three control voltages and three PVT points. It also
-measures what an extracted transient costs, against the schematic ring in the same testbench.
-Nothing here is signed off.
+that netlist into a small testbench at three load-gate voltages and three PVT points. It also
+measures what an extracted transient costs, against the schematic ring (netlist/ring.spice) in
+the same testbench. Nothing here is signed off.
+
+The bias is candidate G's (tests/cases/model/candidate_g.yaml): 60 uA a tail and the load gates at
+0.12, 0.54 and 0.96 V. The results below are of candidate G's layout at f1e5470. The layout and
+netlist/ring.spice now hold the ring of the control-path design, whose load gates are driven by
+the control path, so a run today puts that ring under candidate G's bias. Its tail is candidate
+G's size (4u/0.5u, ng=4), so the bench mirror stays 1:1. A design point with a ctrl section cannot
+give the bias, and `--design designs/vco.yaml` stops with one line.
 
 ## Testbench
 
@@ -13,10 +20,10 @@ bench transistor.
 
 | part | what it is |
 |---|---|
-| XRING | `ring outp outn vctrl vbn VDD VSS`, the extracted (or schematic) subcircuit |
+| XRING | the extracted (or schematic) subcircuit: `ring outp outn vg vbn vbn VDD VSS` for the ring since the control path (its port vbn5, cell 5's tail bias, on vbn), `ring outp outn vctrl vbn VDD VSS` for candidate G's ring; the deck follows the ports of the netlist's `.subckt ring` |
 | models | `.lib cornerMOSlv.lib mos_tt`, `mos_ss` or `mos_ff`; PSP from the kit's osdi files, loaded by a `.spiceinit` in each run folder as in the design point study |
-| VDD, VC | ideal supply and vctrl |
-| IREF, XMB | itail (60 uA, designs/vco.yaml) into a diode-connected sg13_lv_nmos of MN0's size (4u/0.5u, ng=4), ramped from 1 ns to 2 ns; vbn feeds the five tails 1:1 |
+| VDD, VC | ideal supply, and the load-gate voltage on vg (vctrl on candidate G's ring) |
+| IREF, XMB | itail (60 uA, candidate G) into a diode-connected sg13_lv_nmos of MN0's size (4u/0.5u, ng=4), ramped from 1 ns to 2 ns; vbn feeds the five tails 1:1 |
 | IKICK | 20 uA from outn to VSS between 1 ns and 2 ns, so the start is asymmetric without an `.ic` |
 
 The measure is the design point study's own (Design point: the first sizes of the delay cell,
@@ -39,14 +46,22 @@ time" is not between 0.95 and 1.25 times that figure (plus 1 s of set-up).
     .venv/bin/python studies/ring_extracted/run.py --existing --netlist PATH
 
 PDK_ROOT must be set. Output goes to build/runs/ring_extracted/JOB/ (default JOB is the mode),
-with one folder a run, table.md and results.json. A missing netlist, one without
-`.subckt ring` and its six ports, or one that is cut short stops the study with a one-line
+with one folder a run, table.md and results.json; every run records its ring's ports. A missing
+netlist, one without `.subckt ring` and one of the two port lists, one that is cut short, or an
+extracted ring whose ports differ from netlist/ring.spice's stops the study with a one-line
 message. tests/test_study_ring_extracted.py covers the deck, these checks and the figures.
+
+Its one ngspice test runs netlist/ring.spice in the bench at tt 1.20 V 27 °C, load gate 0.54 V,
+140 ns, 20 ps, and holds the study's f and supply current to ngspice's `meas` of the same run
+(within 1 % and 2 %). On the control-path ring (loads 3.2u/0.5u nf4, no diode) in the working
+tree on top of 5ca7e38 it gave f 524.20 MHz and 207.64 uA for both. On candidate G's ring it
+had given 299.4 MHz at the same point (table "Simulation cost" below).
 
 ## Results
 
 Run: `PDK_ROOT=/opt/pdk .venv/bin/python studies/ring_extracted/run.py` at commit f1e5470 with
-uncommitted changes (this study's own files), 12 runs in 3 min 30 s wall on 4 workers.
+uncommitted changes (this study's own files), 12 runs in 3 min 30 s wall on 4 workers. The ring
+was candidate G's, and the bench then drove its vctrl port.
 
 Max step 20 ps, 9 runs:
 

@@ -1,7 +1,16 @@
 # Model cases
 
-Design points for tests/test_model.py, written for those tests. Each is designs/vco.yaml with one
-value changed so that the model must stop with an error naming the table field.
+Design points for tests/test_model.py and the studies that the model was checked with, written
+for them.
+
+candidate_g.yaml is candidate G (Design point: the first sizes of the delay cell), the design
+point of designs/vco.yaml before the control path replaced it, with its loads on the load-gate
+voltage vctrl. The model's tests, the model check study, the design point study's `design` and
+`spot` modes and the extracted ring study's bias read it, so their figures stay those of the ring
+they were made on.
+
+The other cases are candidate G with one value changed, so that the model must stop with an
+error naming the table field.
 
 | file | change | what the model must say |
 |---|---|---|
