@@ -1,0 +1,453 @@
+"""Testbenches of the control-path study: the drawn ring and ctrl in schematic, with ideal sources."""
+from __future__ import annotations
+
+import math
+import os
+import re
+import subprocess
+
+import numpy as np
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+ROOT = os.path.dirname(os.path.dirname(HERE))
+RING = os.path.join(ROOT, "netlist", "ring.spice")
+CTRL = os.path.join(ROOT, "netlist", "ctrl.spice")
+
+# corner, VDD (V), T (C)
+DECIDING = {
+    "tt_1.20V_27C": ("tt", 1.20, 27),
+    "ss_1.08V_125C": ("ss", 1.08, 125),
+    "ss_1.08V_-40C": ("ss", 1.08, -40),
+    "ff_1.32V_-40C": ("ff", 1.32, -40),
+    "ff_1.32V_125C": ("ff", 1.32, 125),
+}
+ALL_POINTS = {f"{c}_{v:.2f}V_{t}C": (c, v, t)
+              for c in ("tt", "ss", "ff") for v in (1.08, 1.20, 1.32) for t in (-40, 27, 125)}
+# the skewed corners at the four ends of the supply and temperature ranges
+CROSS_POINTS = {f"{c}_{v:.2f}V_{t}C": (c, v, t)
+                for c in ("sf", "fs") for v in (1.08, 1.32) for t in (-40, 125)}
+
+WIRING_FF = 11.0       # a ring node: mean of the extracted ring's nodes (Ring model, wiring term)
+STEP_PS = 20
+EN_AT_NS = 20.0        # en rises here; before it every tail is off
+EN_RISE_NS = 0.1
+TIMEOUT_S = 900
+
+N_COUNT = 10           # cycles that make a point live and that f is taken over
+A_MIN_V = 0.1          # differential peak a counted cycle reaches on both sides
+SETTLED = 0.9          # start: every one of the next N_COUNT cycles at this share of the settled swing
+DECAY_MIN = 0.8
+
+SPICEINIT = """* models of the kit, one thread
+osdi '{osdi}/psp103.osdi'
+osdi '{osdi}/psp103_nqs.osdi'
+osdi '{osdi}/r3_cmc.osdi'
+osdi '{osdi}/mosvar.osdi'
+set num_threads=1
+"""
+
+
+class BenchError(ValueError):
+    """A deck cannot be written or a result cannot be read: never taken as a dead point."""
+
+
+def kit():
+    root = os.environ.get("PDK_ROOT", "")
+    path = os.path.join(root, "ihp-sg13g2")
+    if not root or not os.path.isdir(path):
+        raise BenchError(f"PDK_ROOT: no ihp-sg13g2 kit under {root or '(unset)'}")
+    return path
+
+
+def models(corner, res="typ", mismatch=False):
+    """.lib lines of the kit: MOS corner, rppd corner (typ, bcs, wcs) and the MIM capacitor."""
+    if corner not in ("tt", "ss", "ff", "sf", "fs"):
+        raise BenchError(f"corner {corner!r}: want tt, ss, ff, sf or fs")
+    if res not in ("typ", "bcs", "wcs"):
+        raise BenchError(f"resistor corner {res!r}: want typ, bcs or wcs")
+    lib = os.path.join(kit(), "libs.tech", "ngspice", "models")
+    mos = f"mos_{corner}_mismatch" if mismatch else f"mos_{corner}"
+    rcorner = "res_typ_mismatch" if mismatch and res == "typ" else f"res_{res}"
+    return "\n".join([f".lib {lib}/cornerMOSlv.lib {mos}", f".lib {lib}/cornerRES.lib {rcorner}",
+                      f".lib {lib}/cornerCAP.lib cap_typ"])
+
+
+def subckt(path, name):
+    """The lines of .subckt NAME ... .ends in a netlist file, and its port list."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no such netlist")
+    lines = open(path).read().splitlines()
+    start = next((i for i, x in enumerate(lines) if x.split()[:2] == [".subckt", name]), None)
+    if start is None:
+        raise BenchError(f"{path}: no .subckt {name}")
+    end = next((i for i in range(start + 1, len(lines)) if lines[i].split()[:1] == [".ends"]), None)
+    if end is None:
+        raise BenchError(f"{path}: .subckt {name} has no .ends")
+    return lines[start:end + 1], lines[start].split()[2:]
+
+
+def ring_body(ring_path=None):
+    """The ring's instances at the top level, so the bench can load its inner nodes. Returns the
+    instance lines and the ring nodes (every net a dcell output drives)."""
+    ring_path = ring_path or RING
+    lines, ports = subckt(ring_path, "ring")
+    want = ["outp", "outn", "vg", "vbn", "vbn5", "VDD", "VSS"]
+    if ports != want:
+        raise BenchError(f"{ring_path}: ring ports {' '.join(ports)}, want {' '.join(want)}")
+    inst = [x for x in lines[1:-1] if x[:1].lower() == "x"]
+    if len(inst) != 5:
+        raise BenchError(f"{ring_path}: ring holds {len(inst)} instances, want 5 dcells")
+    nodes = []
+    for x in inst:
+        f = x.split()
+        if len(f) != 10 or f[-1] != "dcell":
+            raise BenchError(f"{ring_path}: not a dcell instance: {x!r}")
+        nodes += f[3:5]
+    return inst, nodes
+
+
+def dcell_text(ring_path=None):
+    ring_path = ring_path or RING
+    lines, ports = subckt(ring_path, "dcell")
+    want = ["inp", "inn", "outp", "outn", "vg", "vbn", "VDD", "VSS"]
+    if ports != want:
+        raise BenchError(f"{ring_path}: dcell ports {' '.join(ports)}, want {' '.join(want)}")
+    return "\n".join(lines)
+
+
+def ctrl_text(ctrl_path=None, break_at=None):
+    """ctrl's netlist. break_at='servo' moves the servo's gate onto a new port gs and brings og out
+    as a port; break_at='input' moves MA's gate (the OTA's vr input) onto port fb and brings vr out.
+    A bench then closes the loop through its injection sources."""
+    ctrl_path = ctrl_path or CTRL
+    lines, ports = subckt(ctrl_path, "ctrl")
+    want = ["vctrl", "vg", "vbn", "en", "vbt", "vbt5", "kick", "VDD", "VSS"]
+    if ports != want:
+        raise BenchError(f"{ctrl_path}: ctrl ports {' '.join(ports)}, want {' '.join(want)}")
+    if break_at is None:
+        return "\n".join(lines)
+    if break_at not in BREAKS:
+        raise BenchError(f"break {break_at!r}: want {' or '.join(BREAKS)}")
+    name, driving, driven = BREAKS[break_at]
+    out = []
+    hit = 0
+    for x in lines:
+        f = x.split()
+        if f and f[0] == name:
+            if f[2] != driving:
+                raise BenchError(f"{ctrl_path}: {name}'s gate is on {f[2]}, want {driving}")
+            f[2] = driven
+            x = " ".join(f)
+            hit += 1
+        elif f and f[0] == ".subckt":
+            x = f"{x} {driving} {driven}"
+        out.append(x)
+    if hit != 1:
+        raise BenchError(f"{ctrl_path}: {name} found {hit} times, want once")
+    return "\n".join(out)
+
+
+# break point -> (instance whose gate is moved, driving net, new gate net)
+BREAKS = {"servo": ("XMS", "og", "gs"), "input": ("XMA", "vr", "fb")}
+
+
+def ctrl_at_once(text):
+    """ctrl with MI3 and MI4 driven by en instead of the delay node nd."""
+    out, hit = [], 0
+    for x in text.splitlines():
+        f = x.split()
+        if f and f[0] in ("XMI3", "XMI4"):
+            if f[2] != "nd":
+                raise BenchError(f"{f[0]}'s gate is on {f[2]}, want nd")
+            f[2] = "en"
+            x = " ".join(f)
+            hit += 1
+        out.append(x)
+    if hit != 2:
+        raise BenchError(f"MI3 and MI4 found {hit} times, want 2")
+    return "\n".join(out)
+
+
+def bias_lines(design):
+    """The ideal reference into a diode NMOS of the tail's size (1:1 to every tail)."""
+    t = design.groups["tail"]
+    return [f"IREF 0 vbn {design.itail_ua:g}u",
+            f"XMBR vbn vbn VSS VSS sg13_lv_nmos w={t.w:g}u l={t.l:g}u ng={t.nf} m=1"]
+
+
+def tran_deck(design, corner, vdd, temp, vctrl, tstop_ns, data, res="typ", wiring_ff=WIRING_FF,
+              vdd_wave=None, vctrl_wave=None, mismatch=False, ring_path=None, ctrl_path=None,
+              release="two-phase"):
+    """Ring and ctrl from en low: every tail off until EN_AT_NS, then en rises. release='at-once'
+    is a comparison only: the deck feeds en to the delayed inverter MI3/MI4 in place of the delay
+    node, so cell 5 and the kick are released with cells 1 to 4."""
+    inst, nodes = ring_body(ring_path)
+    ports = {"outp": "outp", "outn": "outn", "vg": "vg", "vbn": "vbt", "vbn5": "vbt5",
+             "VDD": "VDD", "VSS": "VSS"}
+    ring = []
+    for x in inst:
+        f = x.split()
+        ring.append(" ".join([f"XR{f[0][1:]}"] + [ports.get(n, n) for n in f[1:-1]] + ["dcell"]))
+    caps = [f"CW{i} {n} VSS {wiring_ff:g}f" for i, n in enumerate(ports.get(n, n) for n in nodes)]
+    supply = vdd_wave or f"{vdd:g}"
+    control = vctrl_wave or f"{vctrl:.5f}"
+    return "\n".join([
+        f"* control-path study: ring and ctrl, {corner} {vdd:g} V {temp:g} C, res_{res}, vctrl {vctrl:.4f} V",
+        models(corner, res, mismatch),
+        dcell_text(ring_path), ctrl_at_once(ctrl_text(ctrl_path)) if release == "at-once" else ctrl_text(ctrl_path),
+        f"VDD VDD 0 {supply}", "VSS VSS 0 0", f"VC vctrl 0 {control}",
+        f"VEN en 0 PWL(0 0 {EN_AT_NS:g}n 0 {EN_AT_NS + EN_RISE_NS:g}n {vdd:g})",
+        *bias_lines(design),
+        "XC vctrl vg vbn en vbt vbt5 outp VDD VSS ctrl",
+        *ring,
+        "* wiring of every ring node",
+        *caps,
+        f".temp {temp:g}",
+        ".options klu",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "save outp outn vdd#branch vg xc.vr vbt vbt5 " + " ".join(ports.get(n, n) for n in nodes),
+        f"tran {STEP_PS}p {tstop_ns:g}n 0 {STEP_PS}p",
+        f"wrdata {data} v(outp) v(outn) i(vdd) v(vg) v(xc.vr)",
+        "quit",
+        ".endc",
+        ".end", ""])
+
+
+def spiceinit(folder):
+    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
+        fh.write(SPICEINIT.format(osdi=os.path.join(kit(), "libs.tech", "ngspice", "osdi")))
+
+
+def run_deck(folder, name, text, seed=None):
+    """Write and run one deck in folder (one thread); return ngspice's output text."""
+    os.makedirs(folder, exist_ok=True)
+    spiceinit(folder)
+    if seed is not None:
+        # the seed goes into the deck: agauss draws at parse time, and `set rndseed` in
+        # .spiceinit gave different samples for one seed in two runs
+        title, _, rest = text.partition("\n")
+        text = f"{title}\n.options seed={int(seed)}\n{rest}"
+    deck = os.path.join(folder, f"{name}.sp")
+    with open(deck, "w") as fh:
+        fh.write(text)
+    env = dict(os.environ, OMP_NUM_THREADS="1")
+    try:
+        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
+                           text=True, env=env, timeout=TIMEOUT_S, check=False)
+    except FileNotFoundError:
+        raise BenchError("ngspice: not found on PATH") from None
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+    out = p.stdout + p.stderr
+    with open(os.path.join(folder, f"{name}.out"), "w") as fh:
+        fh.write(out)
+    if p.returncode != 0:
+        raise BenchError(f"{deck}: ngspice exit {p.returncode}; see {name}.out")
+    return out
+
+
+# measurement
+
+def read_data(path, columns, t_stop_ns=None):
+    """Rows of wrdata with wr_singlescale: time then columns values. Raises on a missing file,
+    no rows, a short or long row, a value that is not a finite number, time that does not rise,
+    and (t_stop_ns given) data that ends before the stop time."""
+    if not os.path.isfile(path):
+        raise BenchError(f"{path}: no data file")
+    if os.path.getsize(path) == 0:
+        raise BenchError(f"{path}: no data rows")
+    try:
+        a = np.loadtxt(path, ndmin=2)
+    except ValueError as e:
+        raise BenchError(f"{path}: not a table of numbers ({str(e).splitlines()[0]})") from None
+    if a.size == 0:
+        raise BenchError(f"{path}: no data rows")
+    if a.shape[1] != columns + 1:
+        raise BenchError(f"{path}: {a.shape[1]} columns, want {columns + 1}")
+    if not np.all(np.isfinite(a)):
+        raise BenchError(f"{path}: a value is not finite")
+    if np.any(np.diff(a[:, 0]) <= 0):
+        raise BenchError(f"{path}: time does not rise")
+    if t_stop_ns is not None and a[-1, 0] < t_stop_ns * 1e-9 * (1 - 1e-6):
+        raise BenchError(f"{path}: data ends at {a[-1, 0] * 1e9:.3f} ns before the stop at {t_stop_ns:g} ns")
+    return a
+
+
+def crossings(t, v):
+    """Times of the rising zero crossings of v, linear between samples."""
+    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
+    return t[i] + (t[i + 1] - t[i]) * (-v[i]) / (v[i + 1] - v[i]), i
+
+
+def oscillation(t, vp, vn, idd, vdd, t_en_ns=EN_AT_NS):
+    """f, live, start time, swing and supply current of the differential taps vp, vn.
+
+    Cycles run between rising zero crossings of vp - vn after en. A cycle counts when the
+    differential reaches +A_MIN_V and -A_MIN_V in it. The point is live when the last N_COUNT
+    cycles count and the last peak is at least DECAY_MIN of the peak N_COUNT cycles earlier.
+    f and the supply current (idd, positive into the circuit) are taken over those last cycles.
+    t_start_ns runs from en to the first crossing after which N_COUNT cycles in a row swing at
+    least SETTLED of the settled peak-to-peak (the median of the last N_COUNT cycles)."""
+    t = np.asarray(t, float); vp = np.asarray(vp, float); vn = np.asarray(vn, float)
+    idd = np.asarray(idd, float)
+    if not (len(t) == len(vp) == len(vn) == len(idd)) or len(t) < 3:
+        raise BenchError(f"arrays of unequal or short length: {len(t)}, {len(vp)}, {len(vn)}, {len(idd)}")
+    vd = vp - vn
+    m = t >= t_en_ns * 1e-9
+    if m.sum() < 3:
+        raise BenchError(f"data ends at {t[-1] * 1e9:.3f} ns, before en at {t_en_ns:g} ns")
+    t, vd, vp, idd = t[m], vd[m], vp[m], idd[m]
+    xs, xi = crossings(t, vd)
+    pp = np.array([np.ptp(vd[xi[k]:xi[k + 1] + 1]) for k in range(len(xi) - 1)])
+    hi = np.array([vd[xi[k]:xi[k + 1] + 1].max() for k in range(len(xi) - 1)])
+    lo = np.array([vd[xi[k]:xi[k + 1] + 1].min() for k in range(len(xi) - 1)])
+    counted = (hi >= A_MIN_V) & (lo <= -A_MIN_V)
+    res = {"cycles": int(len(pp)), "live": False}
+    run = 0
+    for c in counted[::-1]:
+        if not c:
+            break
+        run += 1
+    res["counted"] = run
+    if run < N_COUNT:
+        return res
+    a, b = len(xs) - 1 - N_COUNT, len(xs) - 1
+    res["decay"] = float(pp[-1] / pp[-N_COUNT])
+    res["live"] = res["decay"] >= DECAY_MIN
+    res["f_mhz"] = float(N_COUNT / (xs[b] - xs[a]) / 1e6)
+    i0, i1 = xi[a], xi[b]
+    res["idd_ua"] = float(np.trapezoid(idd[i0:i1 + 1], t[i0:i1 + 1]) / (t[i1] - t[i0]) * 1e6)
+    res["vp_min_v"] = float(vp[i0:i1 + 1].min())
+    res["vp_max_v"] = float(vp[i0:i1 + 1].max())
+    res["vd_pp_v"] = float(np.median(pp[-N_COUNT:]))
+    good = pp >= SETTLED * res["vd_pp_v"]
+    start = None
+    for k in range(len(good) - N_COUNT + 1):
+        if good[k:k + N_COUNT].all():
+            start = k
+            break
+    if start is not None:
+        res["t_start_ns"] = float(xs[start] * 1e9 - t_en_ns)
+    return res
+
+
+def mode(res, vdd):
+    """'starved' while the tap swings over at least half the supply, else 'small'."""
+    if "vp_min_v" not in res:
+        return None
+    return "starved" if res["vp_max_v"] - res["vp_min_v"] >= 0.5 * vdd else "small"
+
+
+def run_tran(folder, design, corner, vdd, temp, vctrl, res="typ", t_first_ns=400.0, t_max_ns=3000.0,
+             seed=None, **kw):
+    """One point, lengthened once when the window holds too few cycles after the start."""
+    tstop = t_first_ns
+    out = None
+    for attempt in range(2):
+        name = f"tran{attempt}"
+        text = tran_deck(design, corner, vdd, temp, vctrl, tstop, f"{name}.dat", res=res, **kw)
+        run_deck(folder, name, text, seed=seed)
+        a = read_data(os.path.join(folder, f"{name}.dat"), 5, tstop)
+        out = oscillation(a[:, 0], a[:, 1], a[:, 2], -a[:, 3], vdd)
+        out["vg_v"] = float(a[-1, 4]); out["vr_v"] = float(a[-1, 5]); out["t_stop_ns"] = tstop
+        os.remove(os.path.join(folder, f"{name}.dat"))
+        if out["live"] and out["counted"] >= 2 * N_COUNT:
+            break
+        # too few cycles: lengthen to about 3 * N_COUNT periods of what was seen, within t_max
+        f = out.get("f_mhz") or (out["cycles"] / max(tstop - EN_AT_NS, 1) * 1e3)
+        if f <= 0:
+            break
+        need = EN_AT_NS + 3 * N_COUNT * 1e3 / f + (out.get("t_start_ns") or 100.0)
+        if need <= tstop * 1.05 or need > t_max_ns:
+            break
+        tstop = math.ceil(need / 10) * 10
+    out["mode"] = mode(out, vdd)
+    return out
+
+
+# control-path loop and DC
+
+_MEAS = re.compile(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", re.M)
+
+
+def measures(text, names):
+    """name = value lines of ngspice's output; raises when one is missing or failed."""
+    found = {k: float(v) for k, v in _MEAS.findall(text)}
+    missing = [n for n in names if n not in found]
+    if missing:
+        raise BenchError(f"ngspice printed no {', '.join(missing)}")
+    return {n: found[n] for n in names}
+
+
+def ctrl_bench(design, corner, vdd, temp, res, ctrl_lines, extra):
+    """ctrl alone with the reference, en high, and ten load gates on vg."""
+    load = design.groups["load"]
+    loads = [f"XML{i} VDD vg VDD VDD sg13_lv_pmos w={load.w:g}u l={load.l:g}u ng={load.nf} m=1"
+             for i in range(10)]
+    return "\n".join([models(corner, res), ctrl_lines, f"VDD VDD 0 {vdd:g}", "VSS VSS 0 0",
+                      f"VEN en 0 {vdd:g}", *bias_lines(design), "CK kick 0 1f",
+                      "CT1 vbt 0 1f", "CT2 vbt5 0 1f", *loads, *extra, f".temp {temp:g}"])
+
+
+def loop_deck(design, corner, vdd, temp, vctrl, res="typ", at="servo", injection="v", ctrl_path=None):
+    """AC loop gain at a break point: a series voltage source from the driving net x to the
+    driven gate y carries the AC drive in the 'v' run, a current source into y in the 'i' run."""
+    _name, x, y = BREAKS[at]
+    inst = f"XC vctrl vg vbn en vbt vbt5 kick VDD VSS {x} {y} ctrl"
+    vac, iac = (1, 0) if injection == "v" else (0, 1)
+    src = [f"VINJ {y} {x} dc 0 ac {vac}", f"IINJ 0 {y} dc 0 ac {iac}"]
+    body = ctrl_bench(design, corner, vdd, temp, res, ctrl_text(ctrl_path, break_at=at),
+                      [f"VC vctrl 0 {vctrl:.5f}", inst, *src])
+    return f"""* control-path study: OTA loop broken at {at}, {injection} injection, {corner} {vdd:g} V {temp:g} C, vctrl {vctrl:.4f} V
+{body}
+.options klu
+.control
+set num_threads=1
+set wr_singlescale
+ac dec 40 1k 10g
+wrdata loop.dat real(v({x})) imag(v({x})) real(v({y})) imag(v({y})) real(i(vinj)) imag(i(vinj))
+quit
+.endc
+.end
+"""
+
+
+def read_complex(path, pairs):
+    a = read_data(path, 2 * pairs)
+    f = a[:, 0]
+    cols = [a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k] for k in range(pairs)]
+    return f, cols
+
+
+def loop_gain(vrun, irun):
+    """Middlebrook's two injections at one break. vrun: v(x), v(y) of the voltage run, where x is
+    the driving net and y the driven gate; irun: i(VINJ) of the current run, the share of the
+    injected 1 A that flows from y back into the driving side.
+    Tv = -v(x)/v(y), Ti = i/(1 - i), T = (Tv Ti - 1)/(Tv + Ti + 2)."""
+    vx, vy = vrun
+    tv = -np.asarray(vx) / np.asarray(vy)
+    i = np.asarray(irun)
+    ti = i / (1 - i)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def margins(f, t):
+    """DC gain (dB), unity-gain frequency (Hz) and phase margin (deg) of a loop gain T(f)."""
+    f = np.asarray(f, float); t = np.asarray(t, complex)
+    mag = 20 * np.log10(np.abs(t))
+    if mag[0] <= 0:
+        raise BenchError(f"loop gain {mag[0]:.1f} dB at {f[0]:g} Hz: no unity crossing above it")
+    k = np.where((mag[:-1] > 0) & (mag[1:] <= 0))[0]
+    if not len(k):
+        raise BenchError("loop gain does not fall through 0 dB in the sweep")
+    k = k[0]
+    w = mag[k] / (mag[k] - mag[k + 1])
+    fu = 10 ** (np.log10(f[k]) + w * (np.log10(f[k + 1]) - np.log10(f[k])))
+    ph = np.unwrap(np.angle(t))
+    turns = 2 * np.pi * round(ph[0] / (2 * np.pi))
+    if abs(ph[0] - turns) > np.pi / 2:
+        raise BenchError(f"loop gain phase {math.degrees(ph[0]):.0f} deg at {f[0]:g} Hz: the feedback is positive")
+    phu = ph[k] + w * (ph[k + 1] - ph[k]) - turns
+    return float(mag[0]), float(fu), float(180 + math.degrees(phu))

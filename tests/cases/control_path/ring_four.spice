@@ -1,0 +1,7 @@
+* ring of the control-path study's cases: four dcells
+.subckt ring outp outn vg vbn vbn5 VDD VSS
+x1 outn outp n1p n1n vg vbn VDD VSS dcell
+x2 n1n n1p n2p n2n vg vbn VDD VSS dcell
+x3 n2p n2n n3p n3n vg vbn VDD VSS dcell
+x4 n3n n3p outp outn vg vbn5 VDD VSS dcell
+.ends
