@@ -33,7 +33,11 @@ XMG5 vbt5 e5b vbn VDD sg13_lv_pmos w=0.5u l=0.13u ng=1 m=1
 XMG3 vbt enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMG6 vbt5 e5b VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
 XMD1 nd enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
-XMK kick e5b VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
+XMI7 kg enb VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMI8 kg e5 VSS VSS sg13_lv_nmos w=0.3u l=0.13u ng=1 m=1
+XMI9 nk enb VDD VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMI10 kg e5 nk VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
+XMK kick kg VSS VSS sg13_lv_nmos w=1u l=0.13u ng=1 m=1
 XMD2 nx vbp VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
 XMD3 nd enb nx VDD sg13_lv_pmos w=0.6u l=0.13u ng=1 m=1
 XMDC VDD nd VDD VDD sg13_lv_pmos w=2u l=2u ng=1 m=1

@@ -63,7 +63,7 @@ def test_default_design_loads():
     assert not d.has_diode and d.vctrl_lo < d.vctrl_hi
     assert d.has_ctrl and sorted(d.ctrl) == sorted(design.CTRL_GROUPS)
     names = [name for name, _kind, _group, _size in d.ctrl_devices()]
-    assert len(names) == len(set(names)) == 35
+    assert len(names) == len(set(names)) == 39
     assert d.ctrl["res"] == design.Passive(w=0.5, l=130.0)
     assert d.ctrl["comp"] == design.Passive(w=8.0, l=8.0)
 

@@ -182,7 +182,7 @@ def test_release_at_once_moves_only_the_delayed_inverter():
     plain = bench.ctrl_text().splitlines()
     once = bench.ctrl_at_once(bench.ctrl_text()).splitlines()
     diff = [(a.split()[0], b.split()[2]) for a, b in zip(plain, once) if a != b]
-    assert sorted(diff) == [("XMI3", "en"), ("XMI4", "en")]
+    assert sorted(diff) == [("XMI3", "en"), ("XMI4", "en"), ("XMK", "enb")]
 
 
 # loop gain

@@ -8,7 +8,8 @@ T {ctrl: control path of the VCO} -600 -760 0 0 0.4 0.4 {}
 T {vctrl drives an OTA that servoes vr to vctrl across the rppd R1. The servo current, less the
 offset of MO, is mirrored 1:1 and 1:3 into the replica MR, whose gate vg drives the ring's loads.
 en low holds vbt and vbt5 (the ring's tail biases) at VSS; en high passes vbn to vbt at once and
-to vbt5 after the delay node nd has charged, and kick holds the ring's outp low until then.
+to vbt5 after the delay node nd has charged. Between the two, kg (en and not e5) turns MK on, so
+kick holds the ring's outp low; with en low MK is off and the ring nodes sit at VDD.
 Sizes are written by regora annotate from the design point.} -600 -720 0 0 0.25 0.25 {}
 T {Bias} -120 -500 0 0 0.3 0.3 {}
 T {OTA} 430 -500 0 0 0.3 0.3 {}
@@ -145,10 +146,26 @@ N 3820 270 3820 240 {lab=nd}
 N 3820 330 3820 360 {lab=VSS}
 N 3780 300 3740 300 {lab=enb}
 N 3820 300 3820 330 {lab=VSS}
-N 5970 -30 5970 -60 {lab=kick}
+N 5970 -30 5970 -60 {lab=kg}
 N 5970 30 5970 60 {lab=VSS}
-N 5930 0 5890 0 {lab=e5b}
+N 5930 0 5890 0 {lab=enb}
 N 5970 0 5970 30 {lab=VSS}
+N 6270 -30 6270 -60 {lab=kg}
+N 6270 30 6270 60 {lab=VSS}
+N 6230 0 6190 0 {lab=e5}
+N 6270 0 6270 30 {lab=VSS}
+N 5970 -630 5970 -660 {lab=VDD}
+N 5970 -570 5970 -540 {lab=nk}
+N 5930 -600 5890 -600 {lab=enb}
+N 5970 -600 5970 -630 {lab=VDD}
+N 5970 -330 5970 -360 {lab=nk}
+N 5970 -270 5970 -240 {lab=kg}
+N 5930 -300 5890 -300 {lab=e5}
+N 5970 -300 6070 -300 {lab=VDD}
+N 6670 -30 6670 -60 {lab=kick}
+N 6670 30 6670 60 {lab=VSS}
+N 6630 0 6590 0 {lab=kg}
+N 6670 0 6670 30 {lab=VSS}
 N 3820 -330 3820 -360 {lab=VDD}
 N 3820 -270 3820 -240 {lab=nx}
 N 3780 -300 3740 -300 {lab=vbp}
@@ -292,20 +309,37 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 3800 300 0 0 {name=MD1 l=0.13u w=0.3u ng=1 m=1 mo
 C {devices/lab_pin.sym} 3820 240 2 0 {name=l89 sig_type=std_logic lab=nd}
 C {devices/lab_pin.sym} 3820 360 2 0 {name=l90 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 3740 300 0 0 {name=l91 sig_type=std_logic lab=enb}
-C {sg13g2_pr/sg13_lv_nmos.sym} 5950 0 0 0 {name=MK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {devices/lab_pin.sym} 5970 -60 2 0 {name=l92 sig_type=std_logic lab=kick}
+C {sg13g2_pr/sg13_lv_nmos.sym} 5950 0 0 0 {name=MI7 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 5970 -60 2 0 {name=l92 sig_type=std_logic lab=kg}
 C {devices/lab_pin.sym} 5970 60 2 0 {name=l93 sig_type=std_logic lab=VSS}
-C {devices/lab_pin.sym} 5890 0 0 0 {name=l94 sig_type=std_logic lab=e5b}
+C {devices/lab_pin.sym} 5890 0 0 0 {name=l94 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6250 0 0 0 {name=MI8 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6270 -60 2 0 {name=l95 sig_type=std_logic lab=kg}
+C {devices/lab_pin.sym} 6270 60 2 0 {name=l96 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6190 0 0 0 {name=l97 sig_type=std_logic lab=e5}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5950 -600 0 0 {name=MI9 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5970 -660 2 0 {name=l98 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 5970 -540 2 0 {name=l99 sig_type=std_logic lab=nk}
+C {devices/lab_pin.sym} 5890 -600 0 0 {name=l100 sig_type=std_logic lab=enb}
+C {sg13g2_pr/sg13_lv_pmos.sym} 5950 -300 0 0 {name=MI10 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {devices/lab_pin.sym} 5970 -360 2 0 {name=l101 sig_type=std_logic lab=nk}
+C {devices/lab_pin.sym} 5970 -240 2 0 {name=l102 sig_type=std_logic lab=kg}
+C {devices/lab_pin.sym} 5890 -300 0 0 {name=l103 sig_type=std_logic lab=e5}
+C {devices/lab_pin.sym} 6070 -300 2 0 {name=l104 sig_type=std_logic lab=VDD}
+C {sg13g2_pr/sg13_lv_nmos.sym} 6650 0 0 0 {name=MK l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {devices/lab_pin.sym} 6670 -60 2 0 {name=l105 sig_type=std_logic lab=kick}
+C {devices/lab_pin.sym} 6670 60 2 0 {name=l106 sig_type=std_logic lab=VSS}
+C {devices/lab_pin.sym} 6590 0 0 0 {name=l107 sig_type=std_logic lab=kg}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 -300 0 0 {name=MD2 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3820 -360 2 0 {name=l95 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3820 -240 2 0 {name=l96 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 3740 -300 0 0 {name=l97 sig_type=std_logic lab=vbp}
+C {devices/lab_pin.sym} 3820 -360 2 0 {name=l108 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -240 2 0 {name=l109 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 3740 -300 0 0 {name=l110 sig_type=std_logic lab=vbp}
 C {sg13g2_pr/sg13_lv_pmos.sym} 3800 0 0 0 {name=MD3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 3820 -60 2 0 {name=l98 sig_type=std_logic lab=nx}
-C {devices/lab_pin.sym} 3820 60 2 0 {name=l99 sig_type=std_logic lab=nd}
-C {devices/lab_pin.sym} 3740 0 0 0 {name=l100 sig_type=std_logic lab=enb}
-C {devices/lab_pin.sym} 3920 0 2 0 {name=l101 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3820 -60 2 0 {name=l111 sig_type=std_logic lab=nx}
+C {devices/lab_pin.sym} 3820 60 2 0 {name=l112 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 3740 0 0 0 {name=l113 sig_type=std_logic lab=enb}
+C {devices/lab_pin.sym} 3920 0 2 0 {name=l114 sig_type=std_logic lab=VDD}
 C {sg13g2_pr/sg13_lv_pmos.sym} 4050 300 0 0 {name=MDC l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {devices/lab_pin.sym} 4070 240 2 0 {name=l102 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 4070 360 2 0 {name=l103 sig_type=std_logic lab=VDD}
-C {devices/lab_pin.sym} 3990 300 0 0 {name=l104 sig_type=std_logic lab=nd}
+C {devices/lab_pin.sym} 4070 240 2 0 {name=l115 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 4070 360 2 0 {name=l116 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} 3990 300 0 0 {name=l117 sig_type=std_logic lab=nd}

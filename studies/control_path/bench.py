@@ -152,19 +152,23 @@ BREAKS = {"servo": ("XMS", "og", "gs"), "input": ("XMA", "vr", "fb")}
 
 
 def ctrl_at_once(text):
-    """ctrl with MI3 and MI4 driven by en instead of the delay node nd."""
+    """ctrl released in one step, for comparison: MI3 and MI4 take en in place of the delay node
+    nd, and MK takes enb in place of kg, so MK holds outp while en is low and lets go with every
+    tail."""
+    moves = {"XMI3": ("nd", "en"), "XMI4": ("nd", "en"), "XMK": ("kg", "enb")}
     out, hit = [], 0
     for x in text.splitlines():
         f = x.split()
-        if f and f[0] in ("XMI3", "XMI4"):
-            if f[2] != "nd":
-                raise BenchError(f"{f[0]}'s gate is on {f[2]}, want nd")
-            f[2] = "en"
+        if f and f[0] in moves:
+            was, now = moves[f[0]]
+            if f[2] != was:
+                raise BenchError(f"{f[0]}'s gate is on {f[2]}, want {was}")
+            f[2] = now
             x = " ".join(f)
             hit += 1
         out.append(x)
-    if hit != 2:
-        raise BenchError(f"MI3 and MI4 found {hit} times, want 2")
+    if hit != len(moves):
+        raise BenchError(f"MI3, MI4 and MK found {hit} times, want {len(moves)}")
     return "\n".join(out)
 
 
@@ -179,8 +183,7 @@ def tran_deck(design, corner, vdd, temp, vctrl, tstop_ns, data, res="typ", wirin
               vdd_wave=None, vctrl_wave=None, mismatch=False, ring_path=None, ctrl_path=None,
               release="two-phase"):
     """Ring and ctrl from en low: every tail off until EN_AT_NS, then en rises. release='at-once'
-    is a comparison only: the deck feeds en to the delayed inverter MI3/MI4 in place of the delay
-    node, so cell 5 and the kick are released with cells 1 to 4."""
+    is a comparison only (ctrl_at_once): cell 5 and the kick are released with cells 1 to 4."""
     inst, nodes = ring_body(ring_path)
     ports = {"outp": "outp", "outn": "outn", "vg": "vg", "vbn": "vbt", "vbn5": "vbt5",
              "VDD": "VDD", "VSS": "VSS"}
