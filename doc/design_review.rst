@@ -360,7 +360,12 @@ gives the same one in every row.
      - The control path stays biased while en is low and only the tails are gated. The startup
        bench runs both ends at all 27 points, ss 1.08 V −40 °C included (Regora: architecture,
        section 4, Bias and enable).
-     - Not built yet (``vco:spec:startup``, ``regora:cell:ctrl``).
+     - ctrl keeps its bias, OTA, mirrors and replica on while en is low; en gates only the tail
+       bias (vbt, vbt5) and the kick (Control path, section "Enable"). The enable run of
+       studies/control_path (job nor) found vg with en low within 2 mV of vg with en high at
+       the five deciding points and both ends of the range, and the ring taps at full swing 27
+       to 57 ns after en. The startup row itself is judged at out, after the d2s, and
+       is not built yet (``vco:spec:startup``).
    * - 2
      - The locked monotonic row was worded for a falling f. It read "1 when f falls strictly from
        each control point to the next", but the control path's f rises at every step (112.9 to
@@ -372,8 +377,10 @@ gives the same one in every row.
        the strictness are unchanged, and the search holds every step at least 3 % apart. A falling
        sense lost the slow end in the probe (348 MHz at ff 1.32 V 125 °C).
      - The new wording was copied into the lock copy at commit f9a5478, and the lock check of
-       ``signoff run signoff/vco.toml`` passes on it (``make test`` at df57085, lock 3 of 3). The
-       tune bench that prints monotonic is not built yet (``vco:spec:monotonic``).
+       ``signoff run signoff/vco.toml`` passes on it (``make test`` at df57085, lock 3 of 3). In the
+       control-path study (tune, job nor) f rises at every one of the nine steps at all 27 points
+       in schematic, by at least 9.4 %. The tune bench that prints monotonic is not built yet
+       (``vco:spec:monotonic``).
    * - 3
      - Pushing fails where 400 MHz meets the change of mode. At tt the change from the
        current-starved to the small-swing mode sat near 400 MHz in the reviewer's runs. At vctrl
@@ -383,7 +390,10 @@ gives the same one in every row.
      - medium
      - The search holds the change of mode at least 10 % above 400 MHz at tt, and the push bench
        shows it (Regora: architecture, section 6).
-     - Not built yet (``regora:spec:pushing``, ``regora:search``).
+     - The tail current of designs/vco.yaml (70 uA) puts the change of mode above 400 MHz at tt:
+       PUSH_FIGURES. The push bench over the extracted block is not built yet
+       (``regora:spec:pushing``), and the search that will hold the margin is not either
+       (``regora:search``).
    * - 4
      - The control current is not vctrl/R near the top of the range. The OTA's output sits below
        the input pair's source, so in the reviewer's run vr was 0.370 V for vctrl 0.45 V at ss 1.08
@@ -392,9 +402,11 @@ gives the same one in every row.
      - low
      - vr is held within 2 % of vctrl over the range at every pairing by the search, and the model
        takes vr from the OTA's operating point (Regora: architecture, section 4, OTA headroom).
-     - Not built yet (``regora:cell:ctrl``, ``regora:search``). The ring model
-       (src/regora/model.py) takes the load gate voltage as given; the control path's front end,
-       with vr from the OTA, comes with the search.
+     - The OTA has two stages, so the servo's gate reaches VDD less one saturation voltage
+       (Control path, section "Sizes and why"). The DC sweep of studies/control_path holds vr
+       within 0.29 % of vctrl from 0.10 to 0.50 V at all 27 points and at the eight resistor
+       pairings. The model's front end, with vr from the OTA's operating point, is Release 1,
+       step 2c, and the search's 2 % rule is not built yet (``regora:search``).
 
 Review of the first landing
 ---------------------------
@@ -476,3 +488,55 @@ Two faults were found by trying the project as a new user would, after the ring 
      - ``tests/test_design.py`` (limits, grid, bad fields), ``tests/test_geometry.py`` (a layout
        drawn at 0.4 um fails against designs/vco.yaml), ``tests/test_klayout_lvs.py`` (XMD1 one
        step longer or wider fails), ``regora:layout:DUMMY_L_MAX``.
+
+Control-path study
+------------------
+
+The study that built the control path (Control path, section "Study") found three faults of its
+own in the first sizing, before anything was committed. They are listed here with the same
+columns; the figures are the study's runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The ring has a stable common-mode oscillation. The current-starved cell inverts the common
+       mode with a gain well above one, so five cells make a common-mode ring beside the
+       differential one. Releasing every tail and the kick at once started it at ff 1.32 V −40 °C
+       and 125 °C at vctrl 0.15 V: all ten nodes swing together and the taps carry nothing.
+     - high
+     - A two-phase enable: cells 1 to 4 first with ring outp held low, cell 5 and the kick about
+       27 ns later, so the ring starts from a differential state. Cell 5's tail is a ring port of
+       its own (vbn5).
+     - The release run of studies/control_path (job nor): at once, 2 of 45 points dead; two-phase,
+       45 of 45 live. Every tune, pairing, skewed-corner and mismatch run of the study starts
+       through the same enable. The orbit itself is still there, and no run disturbs a running
+       ring to show it cannot be reached (``regora:ctrl:cm_orbit``).
+   * - 2
+     - A control range from 0.1 V, inside the rail at 1.08 V, does not fit a plain vctrl/R. The
+       loads must go from a few uA at the slow end to more than the tail current at the fast end,
+       a ratio above ten, so vctrl_hi would have to be above 1 V, while the PMOS-input OTA holds vr
+       to vctrl only up to about 0.5 V at ss 1.08 V −40 °C.
+     - medium
+     - A fixed offset current (one bias unit, about 1.1 uA) is taken off at the mirror diode, so
+       the loads carry 12·(vctrl/R − I_off) and 0.10 to 0.50 V covers the range. The offset is
+       taken after the servo, so the OTA's loop gain stays up at the slow end. The slow end then
+       moves more with the resistor corner and with mismatch.
+     - The tune, pairs and mc runs of studies/control_path (job nor) and the DC sweep of vr
+       (Control path, sections "Results" and "Sizes and why").
+   * - 3
+     - With the kick holding outp low through the whole time en was low, cell 5's pair pulled
+       outn down as well, and both of cell 5's loads drew through the kick: 190 to 240 uA from
+       VDD with en low at vctrl 0.5 V, against 58 to 67 uA for the control path alone.
+     - low
+     - The kick is driven by kg = en and not e5, so it is on only between en rising and cell 5's
+       release. With en low every ring node sits at VDD.
+     - The enable run of studies/control_path (job nor): every ring node at VDD with en low, and
+       31.5 to 67.4 uA from VDD. The 190 to 240 uA of the first enable come from one-off runs
+       of the study's bench at commit a39ea12 that were not kept.

@@ -145,14 +145,15 @@ def main(argv=None):
     en = load(a.job, "enable")
     if en:
         parts.append("## enable\n")
-        parts.append("| point | vctrl | ring nodes with en low (V) | vg low/high | cell 5 released (ns) | cells 1-4 split (V) | held | t_start (ns) |")
-        parts.append("|---|---|---|---|---|---|---|---|")
+        parts.append("| point | vctrl | ring nodes with en low (V) | uA with en low | vg low/high | cell 5 released (ns) | cells 1-4 split (V) | held | t_start (ns) |")
+        parts.append("|---|---|---|---|---|---|---|---|---|")
         for r in en:
             lv = r["levels"]
             parts.append(f"| {r['point']} | {r['vctrl']:.2f} | {min(lv.values()):.3f}..{max(lv.values()):.3f} | "
+                         f"{r.get('idd_off_ua', float('nan')):.1f} | "
                          f"{r['vg_low']:.3f}/{r['vg_high']:.3f} | {r['release_ns']:.1f} | "
                          f"{', '.join(f'{x:.2f}' for x in r['split_v'])} | {r['held']} | "
-                         f"{r['t_start_ns']:.1f} |" if r.get("t_start_ns") is not None else " - |")
+                         + (f"{r['t_start_ns']:.1f} |" if r.get("t_start_ns") is not None else "none |"))
     print("\n".join(parts))
 
 

@@ -332,6 +332,7 @@ def enable_job(out, d, point, vctrl):
     r = bench.oscillation(t, a[:, 1], a[:, 2], -a[:, 3], vdd)
     os.remove(os.path.join(folder, "en.dat"))
     return dict(point=point, vctrl=vctrl, levels=levels, vg_low=float(a[before, 4]), vg_high=float(a[-1, 4]),
+                idd_off_ua=float(-a[before, 3] * 1e6),
                 release_ns=t_rel * 1e9 - bench.EN_AT_NS, split_v=[float(x) for x in split],
                 held=all(e > 0.1 and abs(x - e) <= 0.05 * x for x, e in zip(split, early)), live=r["live"], t_start_ns=r.get("t_start_ns"),
                 f_mhz=r.get("f_mhz"))

@@ -84,4 +84,4 @@ revisited. This stands in `signoff/pending` as regora:budget:ci_time.
 ## CI today
 
 `.ci/run` runs no bench of the specification yet. Its time on 2 cores is recorded with the
-command that ran it in doc/ci.md.
+command that ran it in the document CI time.

@@ -3,7 +3,7 @@
 Candidate G of the schematic ring study in studies/design_point was the first design point of
 the VCO, the starting point that the sizer (Regora: architecture, section 6) is to replace. The
 control-path design has since replaced it in designs/vco.yaml, and the control-path study in
-studies/control_path (doc/control-path.md) has its runs. Candidate G stays as a case of the ring
+studies/control_path (Control path, section "Study") has its runs. Candidate G stays as a case of the ring
 model, tests/cases/model/candidate_g.yaml, with its loads on the load-gate voltage vctrl. This page
 records the candidates, the runs and what candidate G does not meet.
 
@@ -220,7 +220,7 @@ The 20 ps step is within 0.5 % of 5 ps at the fastest point of the chosen design
   before that), so five cells take about 1093 um² of the ring's 2500 um² before the links are
   routed.
 - Extracted wiring: the same run's extracted dcell has 5.07 fF on outp and 6.50 fF on outn
-  inside the cell alone (doc/layout.md), against the study's 2 fF a node. G4 (4 fF a node)
+  inside the cell alone (Layout of the delay cell and the ring), against the study's 2 fF a node. G4 (4 fF a node)
   already takes fmax at ss 1.08 V 125 °C to 496 MHz, so the starting point is expected to miss
   fmax there once the ring is extracted. The extracted ring is timed and measured in the ring
   issue; it is not run here.
