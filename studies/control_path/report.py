@@ -81,19 +81,13 @@ def main(argv=None):
             f = lambda r: f"{r.get('vd_pp_v', 0):.2f} V {'live' if r['live'] else 'DEAD'}"
             parts.append(f"| {pt} | {v:.2f} | {f(x['at-once'])} | {f(x['two-phase'])} |")
 
-    tune = load(a.job, "tune")
-    if tune:
-        t, worst = tune_table(tune, d, lambda r: r["point"])
-        parts += ["## tune, res_typ (MHz; * small-swing mode)\n", t, "", f"worst: {worst}"]
-    pairs = load(a.job, "pairs")
-    if pairs:
-        t, worst = tune_table(pairs, d, lambda r: f"res_{r['res']} {r['point']}")
-        parts += ["## resistor pairings\n", t, "", f"worst: {worst}"]
-
-    cross = load(a.job, "cross")
-    if cross:
-        t, worst = tune_table(cross, d, lambda r: r["point"])
-        parts += ["## skewed corners\n", t, "", f"worst: {worst}"]
+    for mode, title, key in (("tune", "tune, res_typ (MHz; * small-swing mode)", lambda r: r["point"]),
+                             ("pairs", "resistor pairings", lambda r: f"res_{r['res']} {r['point']}"),
+                             ("cross", "skewed corners", lambda r: r["point"])):
+        rows = load(a.job, mode)
+        if rows:
+            t, worst = tune_table(rows, d, key)
+            parts += [f"## {title}\n", t, "", f"worst: {worst}"]
 
     ota = load(a.job, "ota")
     if ota:

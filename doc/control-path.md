@@ -237,7 +237,7 @@ is 61.1 to 67.9°, against 45°.
 As a second method, the same two injections at the OTA's vr input (between vr and MA's gate) at
 tt 0.10 V gave the same loop: 47.5 dB, 31.0 MHz, 65.1°
 (tests/test_study_control_path.py holds the two breaks within 0.5° at that point in every CI run,
-and holds the formula to a loaded source whose loop gain is known by hand).
+and holds the formula to a loaded source whose loop gain has a closed form).
 
 A step of vctrl by one tune step (50 mV) at both ends, ctrl alone with the ten load gates on vg,
 vr against its final value. The response has one overshoot of at most 3.4 % and no second
