@@ -524,7 +524,7 @@ columns; the figures are the study's runs.
        a ratio above ten, so vctrl_hi would have to be above 1 V, while the PMOS-input OTA holds vr
        to vctrl only up to about 0.5 V at ss 1.08 V −40 °C.
      - medium
-     - A fixed offset current (one bias unit, about 1.1 uA) is taken off at the mirror diode, so
+     - A fixed offset current (one bias unit, 1.09 uA nominal) is taken off at the mirror diode, so
        the loads carry 12·(vctrl/R − I_off) and 0.10 to 0.50 V covers the range. The offset is
        taken after the servo, so the OTA's loop gain stays up at the slow end. The slow end then
        moves more with the resistor corner and with mismatch.

@@ -5,13 +5,14 @@ R1, so the servo NMOS MS carries vctrl/R. A fixed offset current from MO is take
 at the PMOS mirror diode MP1, MP2 copies the rest 1:1 into the NMOS diode MN1, and MN2 copies it
 1:3 into the diode-connected PMOS replica MR. The replica's gate is vg, and every load gate of the
 ring sits on vg, so each load (four fingers of the replica's one) carries four times the replica's
-current while it stays in saturation. With R1 about 67 kohm and the offset current about 1.1 uA
-(one finger of the 16-finger bias diode MB2, which carries a quarter of one tail's current), the
-load current is about
+current while it stays in saturation. The load current is then
 
-    I_load = 12 * (vctrl / R1 - I_off) = 12 * (vctrl - 73 mV) / 67 kohm
+    I_load = 12 * (vctrl / R1 - I_off)
 
-which runs from about 5 uA at vctrl_lo = 0.10 V to about 77 uA at vctrl_hi = 0.50 V. f rises with
+with R1 about 67 kohm and I_off one finger of the 16-finger bias diode MB2, which carries a
+quarter of one tail's current: 1.09 uA nominal. At tt 1.2 V 27 °C the replica carries 1.70 uA at
+vctrl_lo = 0.10 V and 19.0 uA at vctrl_hi = 0.50 V (the DC table below), so a load runs from about
+7 uA to about 76 uA, and I_off R1 comes out at about 62 mV. f rises with
 vctrl. The PMOS threshold and the supply drop out of the load current, because the loads see the
 replica's VSG, and the NMOS threshold drops out of vctrl/R, because the OTA servoes vr.
 
@@ -68,7 +69,7 @@ less one saturation voltage, so vr follows vctrl up to 0.5 V at ss 1.08 V −40 
   which decides fmin) to more than the tail current (the small-swing mode, which gives the fast
   end at ss 1.08 V 125 °C). That is a ratio of more than ten, and a plain vctrl/R from 0.1 V would
   need vctrl_hi above 1 V. Taking a fixed current off at the mirror gives the ratio inside 0.1 to
-  0.5 V: (0.50 − 0.073)/(0.10 − 0.073) is about 16. The offset is taken at xd, not at vr, so the
+  0.5 V: the replica's current at tt rises 11-fold over the range. The offset is taken at xd, not at vr, so the
   servo always carries the whole vctrl/R and the OTA's loop gain stays up at the slow end. The
   price is that the slow end is a difference of two currents: it moves more with the resistor
   corner and with mismatch than vctrl/R alone would (tables below).
@@ -360,7 +361,7 @@ to one sample), one transient per sample and end.
 | fast, 0.50 V | 40 | 0 | 1052.7 | 35.8 | 953.8 | 1112.7 | fmax_mc ≥ 500 |
 
 The slow end spreads 20 % (one sigma) against 3.4 % at the fast end: there the OTA's offset and the
-offset current's mismatch act on a difference of about 27 mV, as the plan expected ("its random
+offset current's mismatch act on a difference of about 38 mV, as the plan expected ("its random
 offset moves the slow end most").
 
 ### Enable and release
