@@ -81,9 +81,10 @@ less one saturation voltage, so vr follows vctrl up to 0.5 V at ss 1.08 V −40 
   the slow end that spreads with the corners.
 - Compensation. CC is a MIM capacitor because a MOS capacitor between og and ob would not stay in
   inversion over the range. The phase margin is 61 to 68° (table below).
-- Currents. The control path takes about 60 uA at the fast end: 17.5 uA in the bias branch,
-  11 uA in the OTA, up to 7.5 uA in the servo and its copy and about 20 uA in the replica (the
-  replica currents are in the DC table below).
+- Currents. With en low every tail is off and only the control path draws: 57 to 67 uA at
+  vctrl_hi and 32 to 37 uA at vctrl_lo (enable table below). At ff 1.32 V that is above the
+  0.06 mA the plan allots it (``regora:budget:ctrl_current``); 17.5 uA of it is the bias branch,
+  one full tail finger into MB2, which a narrower reference finger can cut.
 
 ## Enable
 
