@@ -390,8 +390,10 @@ gives the same one in every row.
      - medium
      - The search holds the change of mode at least 10 % above 400 MHz at tt, and the push bench
        shows it (Regora: architecture, section 6).
-     - The tail current of designs/vco.yaml (70 uA) puts the change of mode above 400 MHz at tt:
-       PUSH_FIGURES. The push bench over the extracted block is not built yet
+     - The tail current of designs/vco.yaml (70 uA) puts the change of mode above 400 MHz at tt.
+       In the control-path study (fine, job nor) the last full-swing step is 640.2 MHz at vctrl
+       0.37 V, 60 % above 400 MHz; 400 MHz falls at 0.3111 V, where VDD ±2 % moves f by 0.030
+       %/% in schematic at the ring taps. The push bench over the extracted block is not built yet
        (``regora:spec:pushing``), and the search that will hold the margin is not either
        (``regora:search``).
    * - 4
