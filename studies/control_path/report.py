@@ -78,7 +78,8 @@ def main(argv=None):
         for r in rel:
             by.setdefault((r["point"], r["vctrl"]), {})[r["release"]] = r
         for (pt, v), x in sorted(by.items()):
-            f = lambda r: f"{r.get('vd_pp_v', 0):.2f} V {'live' if r['live'] else 'DEAD'}"
+            f = lambda r: (f"{r['vd_pp_v']:.2f} V live" if r["live"] else
+                           f"{r['vd_pp_v']:.2f} V DEAD" if "vd_pp_v" in r else "no swing, DEAD")
             parts.append(f"| {pt} | {v:.2f} | {f(x['at-once'])} | {f(x['two-phase'])} |")
 
     for mode, title, key in (("tune", "tune, res_typ (MHz; * small-swing mode)", lambda r: r["point"]),
@@ -117,8 +118,11 @@ def main(argv=None):
         parts.append("| vctrl | f MHz | mode | tap low..high | ring+ctrl uA |")
         parts.append("|---|---|---|---|---|")
         for r in fine["rows"]:
-            parts.append(f"| {r['vctrl']:.2f} | {r.get('f_mhz', 0):.1f} | {r.get('mode')} | "
-                         f"{r.get('vp_min_v', 0):.2f}..{r.get('vp_max_v', 0):.2f} | {r.get('idd_ua', 0):.0f} |")
+            if not r["live"]:
+                parts.append(f"| {r['vctrl']:.2f} | dead | - | - | - |")
+                continue
+            parts.append(f"| {r['vctrl']:.2f} | {r['f_mhz']:.1f} | {r['mode']} | "
+                         f"{r['vp_min_v']:.2f}..{r['vp_max_v']:.2f} | {r['idd_ua']:.0f} |")
         runs = ", ".join(f"{p['vdd']:.3f} V {p['f_mhz']:.2f} MHz" for p in fine["push"])
         parts.append(f"\nvctrl of 400 MHz: {fine['v400']:.4f} V; pushing {fine['pushing']:.3f} %/% ({runs})")
         if fine["change"]:
@@ -143,6 +147,8 @@ def main(argv=None):
         parts.append("|---|---|---|---|---|---|---|---|---|")
         for r in en:
             lv = r["levels"]
+            if not r["live"]:
+                r = dict(r, t_start_ns=None)
             parts.append(f"| {r['point']} | {r['vctrl']:.2f} | {min(lv.values()):.3f}..{max(lv.values()):.3f} | "
                          f"{r.get('idd_off_ua', float('nan')):.1f} | "
                          f"{r['vg_low']:.3f}/{r['vg_high']:.3f} | {r['release_ns']:.1f} | "

@@ -278,6 +278,9 @@ def mode_fine(a, d, out):
         lambda v, s: dict(bench.run_tran(os.path.join(out, f"push_{s:+.2f}"), d, corner, v, temp, v400),
                           vdd=v),
         [(vdd * (1 + s), s) for s in (-PUSH, 0.0, PUSH)])
+    dead = [p["vdd"] for p in push if not p["live"]]
+    if dead:
+        raise SystemExit(f"run.py fine: dead at VDD {dead} V at the vctrl of 400 MHz; no pushing")
     fl, fn, fh = (p["f_mhz"] for p in push)
     change = next((i for i in range(len(rows) - 1) if rows[i]["mode"] == "starved" and rows[i + 1]["mode"] == "small"), None)
     return dict(rows=rows, v400=v400, push=push, pushing=pushing(fl, fn, fh),

@@ -375,7 +375,7 @@ runs of 300 ns. The at-once release started the common-mode oscillation at ff_1.
 | point | vctrl | at once: diff p-p / live | two-phase: diff p-p / live |
 |---|---|---|---|
 | ff_1.32V_-40C | 0.10 | 2.62 V live | 2.62 V live |
-| ff_1.32V_-40C | 0.15 | 0.00 V DEAD | 2.62 V live |
+| ff_1.32V_-40C | 0.15 | no swing, DEAD | 2.62 V live |
 | ff_1.32V_-40C | 0.20 | 2.57 V live | 2.57 V live |
 | ff_1.32V_-40C | 0.25 | 2.46 V live | 2.46 V live |
 | ff_1.32V_-40C | 0.30 | 2.04 V live | 2.04 V live |
@@ -384,7 +384,7 @@ runs of 300 ns. The at-once release started the common-mode oscillation at ff_1.
 | ff_1.32V_-40C | 0.45 | 0.55 V live | 0.55 V live |
 | ff_1.32V_-40C | 0.50 | 0.44 V live | 0.44 V live |
 | ff_1.32V_125C | 0.10 | 2.41 V live | 2.41 V live |
-| ff_1.32V_125C | 0.15 | 0.00 V DEAD | 2.54 V live |
+| ff_1.32V_125C | 0.15 | no swing, DEAD | 2.54 V live |
 | ff_1.32V_125C | 0.20 | 2.48 V live | 2.48 V live |
 | ff_1.32V_125C | 0.25 | 2.35 V live | 2.35 V live |
 | ff_1.32V_125C | 0.30 | 2.01 V live | 2.01 V live |
