@@ -9,7 +9,9 @@ from __future__ import annotations
 
 import concurrent.futures
 import hashlib
+import itertools
 import json
+import math
 import os
 import re
 import sys
@@ -595,6 +597,7 @@ class Table:
             self.defaults = {k: float(self._read(z, f"default_{k}")) for k in JUNCTION_DEFAULTS}
             self.junction_data = {k: self._read(z, f"junction_{k}") for k in JUNCTION}
         self._interp = {}
+        self._slice_data = {}
 
     def _open(self):
         try:
@@ -694,6 +697,197 @@ class Table:
                     + self.junction(vsb, geometry["as"], geometry["ps"], w, t))
         raise KeyError(f"no device field {field} (known: id, gm, gds, gmb, cgate, cdrain, "
                        "csource, cdiode)")
+
+    def slice(self, field: str, w: float, nf: int, l: float, t: float = 27.0) -> "Slice":
+        """A sized field of one device at a fixed L and T over VGS, VDS and VSB, for many
+        calls. It gives what sized gives, to rounding."""
+        return Slice(self, field, w, nf, l, t)
+
+    def _sliceable(self, field):
+        # Each field is kept again with L and T (and fw) as the leading axes, so a slice adds
+        # up contiguous blocks. lookup keeps its own copy, so a table used both ways holds
+        # each field it reads twice (11 MB for a base field).
+        if field not in self._slice_data:
+            keys = [f"width_{field}"] + ([f"width_{field}2"] if field in CAPACITANCES else [])
+            with self._open() as z:
+                base, ratios = self._read(z, field), [self._read(z, k) for k in keys]
+            shape = tuple(len(GRID[a][0]) for a in AXES)
+            width_shape = tuple(len(WIDTH_GRID[a][0]) for a in WIDTH_AXES)
+            for key, array, want in zip([field] + keys, [base] + ratios,
+                                        [shape] + [width_shape] * len(ratios)):
+                if array.shape != want:
+                    raise TablesError(f"{self.path}: {key} has shape {array.shape}, the grid "
+                                      f"{want}; rebuild with `regora tables`")
+            base = np.ascontiguousarray(base.transpose(2, 4, 0, 1, 3), dtype=float)
+            ratios = [np.ascontiguousarray(r.transpose(0, 3, 5, 1, 2, 4)) for r in ratios]
+            self._slice_data[field] = (base.reshape(base.shape[:2] + (-1,)),
+                                       [r.reshape(r.shape[:3] + (-1,)) for r in ratios])
+        return self._slice_data[field]
+
+
+# sliced lookups
+
+# Slice calls and slices built since reset_slice_counts(), for the model's bound on its
+# interpolator calls a design point. Read them as tables.SLICE_CALLS, because a name imported
+# from here is a copy that does not count.
+SLICE_CALLS = 0
+SLICES_BUILT = 0
+
+SIZED_FIELDS = {"id": "id", "gm": "gm", "gds": "gds", "gmb": "gmb", "cgate": "cgate",
+                "cdrain": "cdrain_ch", "csource": "csource_ch", "cdiode": "cdiode_ch"}
+SLICE_AXES = ("vgs", "vds", "vsb")
+
+
+def reset_slice_counts():
+    global SLICE_CALLS, SLICES_BUILT
+    SLICE_CALLS = SLICES_BUILT = 0
+
+
+def _even(grid, axes):
+    """First value, step and count of each axis, which must be evenly spaced."""
+    out = []
+    for a in axes:
+        values = grid[a][0]
+        step = (values[-1] - values[0]) / (len(values) - 1)
+        if not np.allclose(np.diff(values), step, rtol=1e-9, atol=0):
+            raise TablesError(f"tables: the {a} axis is not evenly spaced")
+        out.append((values[0], step, len(values)))
+    return np.array(out)
+
+
+# the base (column 0) and the width ratio (column 1) over VGS, VDS and VSB (rows); the call
+# indexes by arithmetic, so both grids must be even and span the same ranges
+_COUNT = np.stack([_even(GRID, SLICE_AXES)[:, 2], _even(WIDTH_GRID, SLICE_AXES)[:, 2]],
+                  axis=1).astype(np.intp)
+if not all(np.array_equal(WIDTH_GRID[a][0][[0, -1]], GRID[a][0][[0, -1]]) for a in SLICE_AXES):
+    raise TablesError("tables: the width grid does not span the grid in VGS, VDS and VSB")
+_LOW = np.array([[GRID[a][0][0]] for a in SLICE_AXES])
+_HIGH = np.array([[GRID[a][0][-1]] for a in SLICE_AXES])
+_CELLS = (_COUNT - 1)[:, :, None].astype(float)
+_TOP = _COUNT[:, :, None] - 2
+_STRIDES = np.stack([_COUNT[1] * _COUNT[2], _COUNT[2], np.ones(2, np.intp)])[:, :, None]
+_BASE_SIZE = int(np.prod(_COUNT[:, 0]))
+_START = np.array([[0], [_BASE_SIZE]])
+_OFFSETS = np.array([[0, 1, nb, nb + 1, nd * nb, nd * nb + 1, (nd + 1) * nb, (nd + 1) * nb + 1]
+                     for nd, nb in _COUNT[1:].T])[:, :, None]
+
+# The junction axis reaches the top VDS plus the top VSB, so a bias on the grid is always on it.
+(_VJ_FIRST, _VJ_STEP, _VJ_COUNT), = _even(JUNCTION_GRID, ("vj",))
+if _VJ_FIRST > 0 or _VJ_FIRST + _VJ_STEP * (_VJ_COUNT - 1) < _HIGH[1, 0] + _HIGH[2, 0] - 1e-9:
+    raise TablesError("tables: the junction grid does not reach the top VDS plus the top VSB")
+_VJ_COUNT = int(_VJ_COUNT)
+_PAIR = np.array([[0], [1]])
+
+
+def _neighbours(values, x, inverse=False):
+    """The two grid indices around x and their linear weights (in 1/x when inverse)."""
+    x = min(max(x, values[0]), values[-1])
+    i = min(int(np.searchsorted(values, x, side="right")) - 1, len(values) - 2)
+    a, b = values[i], values[i + 1]
+    if inverse:
+        a, b, x = 1.0 / a, 1.0 / b, 1.0 / x
+    u = (x - a) / (b - a)
+    return (i, 1.0 - u), (i + 1, u)
+
+
+def _blend(data, corners, out):
+    """Writes into out the blocks of data at the corners of its leading axes, weighted."""
+    first = True
+    for pick in itertools.product(*corners):
+        weight = np.float64(math.prod(u for _, u in pick))
+        if not weight:
+            continue
+        block = data[tuple(i for i, _ in pick)]
+        if first:
+            np.multiply(block, weight, out=out)
+            first = False
+        else:
+            out += weight * block
+    return out
+
+
+class Slice:
+    """One field of Table.sized for one device of width w (um) in nf fingers at L (um) and
+    T (C), over VGS, VDS and VSB. The base is cut at L and T and the width ratio at the finger
+    width, L and T once, so a call costs two trilinear interpolations, done together, and a
+    linear one in the reverse bias for a terminal with a junction."""
+
+    def __init__(self, table: Table, field: str, w: float, nf: int, l: float, t: float = 27.0):
+        global SLICES_BUILT
+        if field not in SIZED_FIELDS:
+            raise KeyError(f"no device field {field} (known: {', '.join(SIZED_FIELDS)})")
+        geometry = junction_geometry(w, nf, table.defaults)
+        fw, l, t = w / nf, float(l), float(t)
+        _check(table.where, GRID, ("l", "t"), (l, t))
+        _check(table.where, WIDTH_GRID, ("fw",), (fw,))
+        self.where, self.field, self.w, self.nf, self.l, self.t = table.where, field, w, nf, l, t
+
+        # base at L and T, width ratio at fw, L and T, in one flat array
+        channel = SIZED_FIELDS[field]
+        base, ratios = table._sliceable(channel)
+        by_inverse = channel not in CAPACITANCES
+        at_l = _neighbours(GRID["l"][0], l, by_inverse)
+        at_t = _neighbours(GRID["t"][0], t)
+        at_fw = _neighbours(WIDTH_GRID["fw"][0], fw, True)
+        self.flat = np.empty(base.shape[-1] + ratios[0].shape[-1])
+        _blend(base, (at_l, at_t), self.flat[:_BASE_SIZE])
+        ratio = self.flat[_BASE_SIZE:]
+        _blend(ratios[0], (at_fw, at_l, at_t), ratio)
+        if len(ratios) == 2 and nf > 1:
+            # per finger, a capacitance is a + b/nf, as in lookup
+            two = _blend(ratios[1], (at_fw, at_l, at_t), np.empty_like(ratio))
+            ratio *= 2 / nf - 1
+            ratio += two * (2 - 2 / nf)
+
+        # junction coefficients at T, summed over this terminal's diffusion
+        self.junction = None
+        if field in ("cdrain", "cdiode", "csource"):
+            side = "s" if field == "csource" else "d"
+            k = {name: _blend(data.T, (at_t,), np.empty(len(data)))
+                 for name, data in table.junction_data.items()}
+            self.junction = (k["area"] * geometry[f"a{side}"]
+                             + k["perimeter"] * max(geometry[f"p{side}"] - w, 0.0)
+                             + k["gate_edge"] * w)
+        SLICES_BUILT += 1
+
+    def __call__(self, vgs, vds, vsb=0.0):
+        """The field at these biases (magnitudes, broadcast together). cdiode reads VDS = VGS
+        and leaves vds unused, as sized does."""
+        global SLICE_CALLS
+        SLICE_CALLS += 1
+        vgs = np.asarray(vgs, dtype=float)
+        vds = vgs if self.field == "cdiode" else np.asarray(vds, dtype=float)
+        shape = np.broadcast_shapes(vgs.shape, vds.shape, np.shape(vsb))
+        point = np.empty((3,) + shape)
+        point[0], point[1], point[2] = vgs, vds, vsb
+        point = point.reshape(3, -1)
+
+        # on the grid, as a fraction of each axis; _check only for its message
+        z = (point - _LOW) / (_HIGH - _LOW)
+        if z.size and not (z.min() >= 0.0 and z.max() <= 1.0):
+            _check(self.where, GRID, SLICE_AXES, point)
+            point = np.clip(point, _LOW, _HIGH)
+            z = (point - _LOW) / (_HIGH - _LOW)
+
+        # base and ratio together, as (axis, grid, point)
+        s = z[:, None, :] * _CELLS
+        i = np.minimum(s.astype(np.intp), _TOP)
+        u = s - i
+        k = (i * _STRIDES).sum(axis=0) + _START
+        v = self.flat.take(k[:, None, :] + _OFFSETS).reshape((2, 2, 2, 2, -1))
+        v = v[:, :, :, 0] + u[2, :, None, None] * (v[:, :, :, 1] - v[:, :, :, 0])
+        v = v[:, :, 0] + u[1, :, None] * (v[:, :, 1] - v[:, :, 0])
+        v = v[:, 0] + u[0] * (v[:, 1] - v[:, 0])
+        value = self.w * (v[0] * v[1])
+
+        if self.junction is not None:
+            vj = point[2] if self.field == "csource" else point[1] + point[2]
+            s = (vj - _VJ_FIRST) / _VJ_STEP
+            i = np.minimum(s.astype(np.intp), _VJ_COUNT - 2)
+            j = self.junction.take(i + _PAIR)
+            value = value + (j[0] + (s - i) * (j[1] - j[0]))
+        value = value.reshape(shape)
+        return value[()] if value.ndim == 0 else value
 
 
 def triode_conductance(pmos: Table, vsg, swing, l, t=27.0, fw=1.0):
