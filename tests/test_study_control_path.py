@@ -14,7 +14,7 @@ import pytest
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import importlib.util  # noqa: E402
 
-from regora import design  # noqa: E402
+from regora import design, measure  # noqa: E402
 
 
 def _study(name):
@@ -99,9 +99,9 @@ def test_start_time_of_a_growing_oscillation():
 
 def test_unequal_or_early_data_fails():
     t, vp, vn = wave()
-    with pytest.raises(bench.BenchError, match="unequal"):
+    with pytest.raises(measure.MeasureError, match="unequal"):
         bench.oscillation(t, vp[:-1], vn, np.zeros_like(t), 1.2)
-    with pytest.raises(bench.BenchError, match="before en"):
+    with pytest.raises(measure.MeasureError, match="before 20 ns"):
         bench.oscillation(t[:500], vp[:500], vn[:500], np.zeros(500), 1.2)
 
 
@@ -114,27 +114,27 @@ def test_mode_threshold_both_sides():
 # data files
 
 def test_reader_refuses_bad_files(tmp_path):
-    with pytest.raises(bench.BenchError, match="no data file"):
+    with pytest.raises(measure.MeasureError, match="no data file"):
         bench.read_data(str(tmp_path / "none.dat"), 5)
     empty = tmp_path / "empty.dat"
     empty.write_text("")
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(measure.MeasureError):
         bench.read_data(str(empty), 5)
-    with pytest.raises(bench.BenchError, match="not a table"):
+    with pytest.raises(measure.MeasureError, match="not a table"):
         bench.read_data(os.path.join(CASES, "garbled.dat"), 5)
-    with pytest.raises(bench.BenchError):
+    with pytest.raises(measure.MeasureError):
         bench.read_data(os.path.join(CASES, "short_row.dat"), 5)
-    with pytest.raises(bench.BenchError, match="columns"):
+    with pytest.raises(measure.MeasureError, match="columns"):
         bench.read_data(os.path.join(CASES, "truncated.dat"), 4)
-    with pytest.raises(bench.BenchError, match="ends at 2.000 ns"):
+    with pytest.raises(measure.MeasureError, match="ends at 2.000 ns"):
         bench.read_data(os.path.join(CASES, "truncated.dat"), 5, t_stop_ns=400)
     back = tmp_path / "back.dat"
     back.write_text("0 1 2 3 4 5\n2e-9 1 2 3 4 5\n1e-9 1 2 3 4 5\n")
-    with pytest.raises(bench.BenchError, match="does not rise"):
+    with pytest.raises(measure.MeasureError, match="does not rise"):
         bench.read_data(str(back), 5)
     nan = tmp_path / "nan.dat"
     nan.write_text("0 1 2 3 4 5\n1e-9 1 nan 3 4 5\n")
-    with pytest.raises(bench.BenchError, match="finite"):
+    with pytest.raises(measure.MeasureError, match="finite"):
         bench.read_data(str(nan), 5)
 
 

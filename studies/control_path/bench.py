@@ -8,6 +8,9 @@ import subprocess
 
 import numpy as np
 
+from regora import measure
+from regora.measure import N_COUNT
+
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 RING = os.path.join(ROOT, "netlist", "ring.spice")
@@ -32,11 +35,6 @@ STEP_PS = 20
 EN_AT_NS = 20.0        # en rises here; before it every tail is off
 EN_RISE_NS = 0.1
 TIMEOUT_S = 900
-
-N_COUNT = 10           # cycles that make a point live and that f is taken over
-A_MIN_V = 0.1          # differential peak a counted cycle reaches on both sides
-SETTLED = 0.9          # start: every one of the next N_COUNT cycles at this share of the settled swing
-DECAY_MIN = 0.8
 
 SPICEINIT = """* models of the kit, one thread
 osdi '{osdi}/psp103.osdi'
@@ -251,89 +249,15 @@ def run_deck(folder, name, text, seed=None):
     return out
 
 
-# measurement
+# measurement (regora.measure)
 
-def read_data(path, columns, t_stop_ns=None):
-    """Rows of wrdata with wr_singlescale: time then columns values. Raises on a missing file,
-    no rows, a short or long row, a value that is not a finite number, time that does not rise,
-    and (t_stop_ns given) data that ends before the stop time."""
-    if not os.path.isfile(path):
-        raise BenchError(f"{path}: no data file")
-    if os.path.getsize(path) == 0:
-        raise BenchError(f"{path}: no data rows")
-    try:
-        a = np.loadtxt(path, ndmin=2)
-    except ValueError as e:
-        raise BenchError(f"{path}: not a table of numbers ({str(e).splitlines()[0]})") from None
-    if a.size == 0:
-        raise BenchError(f"{path}: no data rows")
-    if a.shape[1] != columns + 1:
-        raise BenchError(f"{path}: {a.shape[1]} columns, want {columns + 1}")
-    if not np.all(np.isfinite(a)):
-        raise BenchError(f"{path}: a value is not finite")
-    if np.any(np.diff(a[:, 0]) <= 0):
-        raise BenchError(f"{path}: time does not rise")
-    if t_stop_ns is not None and a[-1, 0] < t_stop_ns * 1e-9 * (1 - 1e-6):
-        raise BenchError(f"{path}: data ends at {a[-1, 0] * 1e9:.3f} ns before the stop at {t_stop_ns:g} ns")
-    return a
-
-
-def crossings(t, v):
-    """Times of the rising zero crossings of v, linear between samples."""
-    i = np.where((v[:-1] < 0) & (v[1:] >= 0))[0]
-    return t[i] + (t[i + 1] - t[i]) * (-v[i]) / (v[i + 1] - v[i]), i
+read_data = measure.read_wrdata
+crossings = measure.crossings
 
 
 def oscillation(t, vp, vn, idd, vdd, t_en_ns=EN_AT_NS):
-    """f, live, start time, swing and supply current of the differential taps vp, vn.
-
-    Cycles run between rising zero crossings of vp - vn after en. A cycle counts when the
-    differential reaches +A_MIN_V and -A_MIN_V in it. The point is live when the last N_COUNT
-    cycles count and the last peak is at least DECAY_MIN of the peak N_COUNT cycles earlier.
-    f and the supply current (idd, positive into the circuit) are taken over those last cycles.
-    t_start_ns runs from en to the first crossing after which N_COUNT cycles in a row swing at
-    least SETTLED of the settled peak-to-peak (the median of the last N_COUNT cycles)."""
-    t = np.asarray(t, float); vp = np.asarray(vp, float); vn = np.asarray(vn, float)
-    idd = np.asarray(idd, float)
-    if not (len(t) == len(vp) == len(vn) == len(idd)) or len(t) < 3:
-        raise BenchError(f"arrays of unequal or short length: {len(t)}, {len(vp)}, {len(vn)}, {len(idd)}")
-    vd = vp - vn
-    m = t >= t_en_ns * 1e-9
-    if m.sum() < 3:
-        raise BenchError(f"data ends at {t[-1] * 1e9:.3f} ns, before en at {t_en_ns:g} ns")
-    t, vd, vp, idd = t[m], vd[m], vp[m], idd[m]
-    xs, xi = crossings(t, vd)
-    pp = np.array([np.ptp(vd[xi[k]:xi[k + 1] + 1]) for k in range(len(xi) - 1)])
-    hi = np.array([vd[xi[k]:xi[k + 1] + 1].max() for k in range(len(xi) - 1)])
-    lo = np.array([vd[xi[k]:xi[k + 1] + 1].min() for k in range(len(xi) - 1)])
-    counted = (hi >= A_MIN_V) & (lo <= -A_MIN_V)
-    res = {"cycles": int(len(pp)), "live": False}
-    run = 0
-    for c in counted[::-1]:
-        if not c:
-            break
-        run += 1
-    res["counted"] = run
-    if run < N_COUNT:
-        return res
-    a, b = len(xs) - 1 - N_COUNT, len(xs) - 1
-    res["decay"] = float(pp[-1] / pp[-N_COUNT])
-    res["live"] = res["decay"] >= DECAY_MIN
-    res["f_mhz"] = float(N_COUNT / (xs[b] - xs[a]) / 1e6)
-    i0, i1 = xi[a], xi[b]
-    res["idd_ua"] = float(np.trapezoid(idd[i0:i1 + 1], t[i0:i1 + 1]) / (t[i1] - t[i0]) * 1e6)
-    res["vp_min_v"] = float(vp[i0:i1 + 1].min())
-    res["vp_max_v"] = float(vp[i0:i1 + 1].max())
-    res["vd_pp_v"] = float(np.median(pp[-N_COUNT:]))
-    good = pp >= SETTLED * res["vd_pp_v"]
-    start = None
-    for k in range(len(good) - N_COUNT + 1):
-        if good[k:k + N_COUNT].all():
-            start = k
-            break
-    if start is not None:
-        res["t_start_ns"] = float(xs[start] * 1e9 - t_en_ns)
-    return res
+    """measure.oscillation of the taps from en on. vdd is not used."""
+    return measure.oscillation(t, vp, vn, idd, t_from_ns=t_en_ns)
 
 
 def mode(res, vdd):

@@ -9,29 +9,34 @@ Start: the reference current ramps from 0 to itail between 1 ns and 2 ns, and an
 current of 20 uA pulls on1 to VSS from 1 ns to 2 ns, so the release is asymmetric in the
 circuit. No .ic or .nodeset on any ring node.
 
-Measure: rising zero crossings of v(op1) - v(on1) after T_SETTLE. A cycle counts when the
-differential voltage reaches +A_MIN and -A_MIN within it. A point is live with >= 10
-consecutive counted cycles at the end of the window and no decay (last cycle's peak
->= 0.8 x first measured peak); f = cycles / (t_last - t_first). The supply current is the
-mean of the VDD source current over the same whole periods (the ring only: the reference
-current comes from an ideal source to VSS and is not in it). A point with no counted cycle
-reports the time mean from T_SETTLE to the end of the window.
+Measure: the reading, the zero crossings and the mean over whole periods are regora.measure's.
+The study keeps its own rule on top: cycles of v(op1) - v(on1) from the crossing that straddles
+T_SETTLE, every counted cycle at the end of the window (not only the last 10) for f, current and
+decay, and f reported for 1 to 9 counted cycles, which sets the length of a rerun. A cycle
+counts when the differential reaches +A_MIN and -A_MIN within it. A point is live with >= 10
+consecutive counted cycles at the end of the window and no decay (last cycle's peak >= 0.8 x
+first measured peak). The supply current is the mean of the VDD source current over the same
+whole periods (the ring only: the reference current comes from an ideal source to VSS and is
+not in it). A point with no counted cycle reports the time mean from T_SETTLE to the end of the
+window.
 
-A missing, empty, garbled or truncated data file raises (MeasureError or OSError); it is never
-read as a dead point.
+A missing data file raises FileNotFoundError, and an empty, garbled or truncated one raises
+MeasureError; neither is read as a dead point.
 """
 from __future__ import annotations
 
 import json
-import math
 import os
 import subprocess
+
+import numpy as np
+
+from regora.measure import A_MIN_V, MeasureError, crossings, read_wrdata as _read, time_mean
 
 T_SETTLE_NS = 40.0
 T_FIRST_NS = 140.0       # first window; a point with 1 to 9 counted cycles is rerun with
                          # 14 of its periods after T_SETTLE (at most T_MAX_NS)
 T_MAX_NS = 2000.0
-A_MIN_V = 0.1            # differential peak a counted cycle must reach on both sides
 N_MIN = 10               # cycles for a live point
 DECAY_MIN = 0.8
 KICK_UA = 20.0
@@ -127,38 +132,16 @@ quit
 """
 
 
-class MeasureError(ValueError):
-    """The wrdata file or the arrays cannot be measured: never read as a dead point."""
-
-
 def read_wrdata(path, t_stop_ns=None):
-    """Read the deck's wrdata file: rows of t, v(op1), v(on1), i(vdd) (wr_singlescale).
+    """The deck's wrdata file as arrays t, v(op1), v(on1), i(vdd) (wr_singlescale).
 
-    Raises OSError when the file is missing and MeasureError when it is empty, a row does not
-    hold exactly four numbers, a value is not finite, the time does not rise, or (t_stop_ns
-    given) the data ends before the transient's stop time. measure_arrays raises when the
-    data ends before T_SETTLE_NS."""
-    t, vp, vn, ivdd = [], [], [], []
-    with open(path) as fh:
-        for k, line in enumerate(fh, 1):
-            r = line.split()
-            if len(r) != 4:
-                raise MeasureError(f"{path}:{k}: {len(r)} fields, want 4 (t v(op1) v(on1) i(vdd))")
-            try:
-                x = [float(v) for v in r]
-            except ValueError:
-                raise MeasureError(f"{path}:{k}: not a number: {line.strip()!r}") from None
-            if not all(math.isfinite(v) for v in x):
-                raise MeasureError(f"{path}:{k}: value not finite: {line.strip()!r}")
-            if t and x[0] <= t[-1]:
-                raise MeasureError(f"{path}:{k}: time {x[0]:g} s does not rise")
-            t.append(x[0]); vp.append(x[1]); vn.append(x[2]); ivdd.append(x[3])
-    if not t:
-        raise MeasureError(f"{path}: no data rows")
-    if t_stop_ns is not None and t[-1] < t_stop_ns * 1e-9 * (1 - 1e-6):
-        raise MeasureError(f"{path}: data ends at {t[-1] * 1e9:.3f} ns, "
-                           f"the transient stops at {t_stop_ns:g} ns (truncated)")
-    return t, vp, vn, ivdd
+    Raises FileNotFoundError when the file is missing and MeasureError (regora.measure) on
+    every fault of its content, and when (t_stop_ns given) the data ends before the
+    transient's stop time. measure_arrays raises when the data ends before T_SETTLE_NS."""
+    if not os.path.isfile(path):
+        raise FileNotFoundError(f"{path}: no data file")
+    a = _read(path, 3, t_stop_ns)
+    return a[:, 0], a[:, 1], a[:, 2], a[:, 3]
 
 
 def measure_arrays(t, vp, vn, ivdd):
@@ -170,47 +153,42 @@ def measure_arrays(t, vp, vn, ivdd):
     n = len(t)
     if not n or any(len(a) != n for a in (vp, vn, ivdd)):
         raise MeasureError(f"arrays of unequal or zero length: {n}, {len(vp)}, {len(vn)}, {len(ivdd)}")
-    vd = [a - b for a, b in zip(vp, vn)]
-    idd = [-x for x in ivdd]
-    ts = T_SETTLE_NS * 1e-9
-    i0 = next((i for i, x in enumerate(t) if x >= ts), None)
-    if i0 is None:
+    t, vp, vn = (np.asarray(a, float) for a in (t, vp, vn))
+    idd = -np.asarray(ivdd, float)
+    vd = vp - vn
+    i0 = int(np.searchsorted(t, T_SETTLE_NS * 1e-9))
+    if i0 == n:
         raise MeasureError(f"data ends at {t[-1] * 1e9:.3f} ns, before T_SETTLE {T_SETTLE_NS:g} ns")
-    xs, xi = [], []
-    for i in range(max(i0, 1), n):
-        if vd[i - 1] < 0 <= vd[i]:
-            xs.append(t[i - 1] + (t[i] - t[i - 1]) * (-vd[i - 1]) / (vd[i] - vd[i - 1]))
-            xi.append(i)
+
+    # crossings from the one between the last sample before T_SETTLE and the first after it;
+    # xi is the sample after each crossing
+    xs, xi = crossings(t, vd)
+    keep = xi + 1 >= max(i0, 1)
+    xs, xi = xs[keep], xi[keep] + 1
+
     # counted cycles: consecutive, ending at the last crossing
     pk = []
-    good = 0
     for k in range(len(xi) - 1, 0, -1):
         seg = vd[xi[k - 1]:xi[k] + 1]
-        if max(seg) >= A_MIN_V and min(seg) <= -A_MIN_V:
-            good += 1
-            pk.insert(0, (max(seg) - min(seg)) / 2)
+        if seg.max() >= A_MIN_V and seg.min() <= -A_MIN_V:
+            pk.insert(0, float(seg.max() - seg.min()) / 2)
         else:
             break
-    res = {"cycles": good, "t_end_ns": t[-1] * 1e9,
-           "vp_min_v": min(vp[i0:]), "vp_max_v": max(vp[i0:])}
+    good = len(pk)
+    res = {"cycles": good, "t_end_ns": float(t[-1] * 1e9),
+           "vp_min_v": float(vp[i0:].min()), "vp_max_v": float(vp[i0:].max())}
     if good >= 1:
         a, b = xi[-1 - good], xi[-1]
-        res["f_mhz"] = good / (xs[-1] - xs[-1 - good]) / 1e6
-        res["idd_ua"] = _mean(t, idd, a, b) * 1e6
+        res["f_mhz"] = float(good / (xs[-1] - xs[-1 - good]) / 1e6)
+        res["idd_ua"] = time_mean(t, idd, xs[-1 - good], xs[-1]) * 1e6
         res["vd_pk_v"] = pk[-1]
         res["decay"] = pk[-1] / pk[0]
-        res["vp_min_v"] = min(vp[a:b + 1]); res["vp_max_v"] = max(vp[a:b + 1])
+        res["vp_min_v"] = float(vp[a:b + 1].min()); res["vp_max_v"] = float(vp[a:b + 1].max())
     else:
         # no counted cycle: time mean from the first sample after T_SETTLE to the end
-        res["idd_ua"] = _mean(t, idd, i0, n - 1) * 1e6 if n - 1 > i0 else idd[i0] * 1e6
+        res["idd_ua"] = (time_mean(t, idd, t[i0], t[-1]) if n - 1 > i0 else float(idd[i0])) * 1e6
     res["live"] = good >= N_MIN and res.get("decay", 0) >= DECAY_MIN
     return res
-
-
-def _mean(t, y, a, b):
-    """Time mean of y from sample a to sample b (trapezoids; b > a)."""
-    q = sum((t[i] - t[i - 1]) * (y[i] + y[i - 1]) / 2 for i in range(a + 1, b + 1))
-    return q / (t[b] - t[a])
 
 
 def measure(path, vdd=None, t_stop_ns=None):
