@@ -1,14 +1,16 @@
 """The ring model (src/regora/model.py) against hand calculations and ngspice."""
 from __future__ import annotations
 
+import dataclasses
 import json
 import math
 import os
 import shutil
+import sys
 
 import pytest
 
-from regora import design, model, tables
+from regora import design, model, spice, tables
 from studies.model_check import run as study
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -43,36 +45,49 @@ def test_starved_form_hand_calculation():
     assert f == pytest.approx(1e9, rel=0.01), "f is not I/(2 N Vosc CL)"
 
 
+def test_edge_form_hand_calculation():
+    # a stage delay of 1 ns in five stages: 1/(2 * 5 * 1 ns) = 100 MHz
+    f = model.delay_frequency(1e-9, n=5)
+    assert f == pytest.approx(100e6, rel=0.01), "f is not 1/(2 N td)"
+
+
 def test_prediction_follows_its_form(vco):
     m = model.Model(vco)
-    fast, slow = m.ends(*TT)
-    assert fast.form == "rc" and not fast.clamped
-    assert fast.f == pytest.approx(1 / (2 * 5 * fast.r_load * fast.cl), rel=1e-9)
-    assert fast.f_starved == pytest.approx(fast.f_rc, rel=1e-6)
-    assert slow.form == "current-starved" and slow.clamped
-    assert slow.f == pytest.approx(slow.i_tail / (2 * 5 * slow.swing * slow.cl), rel=1e-9)
-    assert slow.f_rc < slow.f_starved
+    fast, slow = m.predict(*TT, vco.vctrl_lo), m.predict(*TT, 0.54)
+    assert fast.form == "rc" and fast.f_rc > fast.f_starved
+    assert fast.f == pytest.approx(model.RC_FACTOR * math.tan(math.pi / 5)
+                                   / (2 * math.pi * fast.r_load * fast.cl_balance), rel=1e-9)
+    assert fast.cl == fast.cl_balance
+    assert slow.form == "current-starved" and slow.f_starved > slow.f_rc
+    assert slow.f == pytest.approx(1 / (5 * (slow.t_rise + slow.t_fall)), rel=1e-9)
     for p in (fast, slow):
         assert p.td == pytest.approx(1 / (2 * 5 * p.f), rel=1e-9)
-        assert p.cl == pytest.approx(sum(p.cl_parts.values()), rel=1e-12)
         assert p.cl_parts["wiring"] == model.WIRING_F
 
 
 def test_supply_current_adds_up(vco):
-    p = model.Model(vco).predict(*TT, vco.vctrl_lo)
-    assert p.idd_parts["ring"] == pytest.approx(5 * p.i_tail, rel=1e-12)
-    assert p.idd_parts["mirror"] == pytest.approx(60e-6, rel=1e-12)
-    assert p.idd_parts["control path"] == 60e-6 and p.idd_parts["d2s"] == 350e-6
-    assert p.idd == pytest.approx(sum(p.idd_parts.values()), rel=1e-12)
+    m = model.Model(vco)
+    fast, slow = m.predict(*TT, vco.vctrl_lo), m.predict(*TT, 0.54)
+    assert fast.idd_parts["ring"] == pytest.approx(5 * fast.i_tail, rel=1e-12)
+    # current-starved: every load carries its pulled-down current, and the rising node's charge
+    # comes on top once a period
+    charge = slow.cl * slow.swing
+    assert slow.idd_parts["ring"] == pytest.approx(5 * slow.i_load + 10 * charge * slow.f,
+                                                   rel=1e-9)
+    for p in (fast, slow):
+        assert p.idd_parts["mirror"] == pytest.approx(60e-6, rel=1e-12)
+        assert p.idd_parts["control path"] == 60e-6 and p.idd_parts["d2s"] == 350e-6
+        assert p.idd == pytest.approx(sum(p.idd_parts.values()), rel=1e-12)
     # the tail is a 1:1 copy of itail, off by its VDS against the diode's (59.5 uA here)
-    assert 0.95 * 60e-6 < p.i_tail < 1.05 * 60e-6
+    assert 0.95 * 60e-6 < fast.i_tail < 1.05 * 60e-6
 
 
-def test_wiring_slows_the_ring(vco):
-    with_wiring = model.Model(vco).predict(*TT, vco.vctrl_lo)
-    without = model.Model(vco, wiring_f=0.0).predict(*TT, vco.vctrl_lo)
-    assert with_wiring.cl - without.cl == pytest.approx(model.WIRING_F, rel=1e-9)
-    assert with_wiring.f == pytest.approx(without.f * without.cl / with_wiring.cl, rel=1e-9)
+@pytest.mark.parametrize("vctrl", [0.12, 0.54, 0.96])
+def test_wiring_slows_the_ring(vco, vctrl):
+    with_wiring = model.Model(vco).predict(*TT, vctrl)
+    without = model.Model(vco, wiring_f=0.0).predict(*TT, vctrl)
+    assert with_wiring.cl_balance - without.cl_balance == pytest.approx(model.WIRING_F, rel=1e-9)
+    assert with_wiring.f < without.f
 
 
 # second simulations
@@ -89,7 +104,7 @@ def test_balance_against_ring_operating_point(tmp_path, vco, bare, corner, vdd, 
     assert p.vcm == pytest.approx(sim["v(outp)"], abs=0.002)
     assert p.v_tail == pytest.approx(sim["v(xr.x1.tail)"], abs=0.002)
     assert p.vbn == pytest.approx(sim["v(vbn)"], abs=0.002)
-    assert p.idd_parts["ring"] == pytest.approx(-sim["i(vdd)"], rel=0.01, abs=0)
+    assert 5 * p.i_tail == pytest.approx(-sim["i(vdd)"], rel=0.01, abs=0)
 
 
 @pytest.mark.parametrize("vctrl", [0.12, 0.54, 0.96])
@@ -103,7 +118,8 @@ def test_loop_gain_against_ac(tmp_path, bare, vco, vctrl):
 def test_node_capacitance_against_ac(tmp_path, vco, bare, vctrl):
     p = bare.predict(*TT, vctrl)
     c = study.node_capacitance(tmp_path, vco, p)
-    assert p.cl == pytest.approx(c, rel=0.03, abs=0), f"model {p.cl * 1e15:.2f} fF, AC {c * 1e15:.2f} fF"
+    assert p.cl_balance == pytest.approx(c, rel=0.03, abs=0), \
+        f"model {p.cl_balance * 1e15:.2f} fF, AC {c * 1e15:.2f} fF"
 
 
 def test_against_schematic_ring(tmp_path, vco, bare):
@@ -189,7 +205,7 @@ def test_corner_names(vco):
 # off the tables' reach
 
 @pytest.mark.parametrize("args,field", [
-    (("tt", 1.5, 27.0, 0.12), "vgs = 1.38 V"),     # the load's VSG past 1.32 V
+    (("tt", 1.5, 27.0, 0.12), "vdd = 1.5 V"),      # the load's VSG past 1.32 V
     (("tt", 1.2, 126.0, 0.5), "t = 126 C"),
     (("tt", 1.2, -41.0, 0.5), "t = -41 C"),
 ])
@@ -225,11 +241,22 @@ def test_garbled_tables(tmp_path, vco):
         model.Model(vco, folder=str(tmp_path)).predict(*TT, 0.5)
 
 
-def test_control_path_design_is_refused():
+def test_control_path_design_goes_through_its_front_end():
     d = design.load(CONTROL_PATH)
-    assert d.has_ctrl
-    with pytest.raises(design.DesignError, match=r"vco\.yaml: ctrl: .*load-gate voltage.*step 2c"):
-        model.Model(d)
+    m = model.Model(d)
+    steps = m.steps(*TT)
+    assert len(steps) == 9 and all(p.live for p in steps)
+    assert [p.vctrl for p in steps] == pytest.approx([0.10 + 0.05 * k for k in range(9)])
+    ends = m.front_end.solve(*TT, [0.10, 0.50], "typ")
+    assert steps[0].vg == pytest.approx(ends.vg[0], abs=1e-12)
+    assert steps[-1].vg == pytest.approx(ends.vg[1], abs=1e-12)
+    # f rises with vctrl: the replica current grows and vg falls
+    assert steps[-1].f > steps[0].f and steps[-1].vg < steps[0].vg
+
+
+def test_bare_ring_has_no_front_end(vco):
+    with pytest.raises(design.DesignError, match="ctrl: this design has no control path"):
+        model.Model(vco).front_end
 
 
 def test_design_without_diode():
@@ -241,21 +268,25 @@ def test_design_without_diode():
 
 # f over the tune bench's nine steps
 
-FLAT = ("f is flat or rises where the headroom clamps the swing while the loads still carry more "
-        "than half the tail current, because the current-starved form holds the tail current "
-        "there (Ring model, section \"Known gaps\")")
+FLAT = ("with the triode loads off, candidate G's diode loads alone set f, so the model's f is "
+        "flat within 0.4 MHz over the last four steps at ss 1.08 V -40 C (23.2 to 22.9 MHz); the "
+        "model check study's schematic runs of candidate G read 83.2 and 34.1 MHz at vctrl 0.54 "
+        "and 0.96 V (studies/model_check, job main)")
 
 
 @pytest.mark.parametrize("point", [
-    pytest.param(("tt", 1.2, 27.0), marks=pytest.mark.xfail(strict=True, reason=FLAT)),
-    ("ss", 1.08, 125.0),
-    pytest.param(("ss", 1.08, -40.0), marks=pytest.mark.xfail(strict=True, reason=FLAT)),
-    pytest.param(("ff", 1.32, -40.0), marks=pytest.mark.xfail(strict=True, reason=FLAT)),
-    pytest.param(("ff", 1.32, 125.0), marks=pytest.mark.xfail(strict=True, reason=FLAT)),
-])
+    p if p[:2] != ("ss", 1.08) or p[2] != -40.0
+    else pytest.param(p, marks=pytest.mark.xfail(strict=True, reason=FLAT))
+    for p in model.DECIDING_POINTS])
 def test_f_falls_at_every_step(vco, point):
     f = [p.f for p in model.Model(vco).steps(*point)]
     assert all(b < a for a, b in zip(f, f[1:])), [round(x / 1e6, 1) for x in f]
+
+
+@pytest.mark.parametrize("point", model.DECIDING_POINTS)
+def test_control_path_f_rises_at_every_step(point):
+    f = [p.f for p in model.Model(design.load(CONTROL_PATH)).steps(*point)]
+    assert all(b > a for a, b in zip(f, f[1:])), [round(x / 1e6, 1) for x in f]
 
 
 # command line
@@ -273,23 +304,21 @@ def test_command_prints_the_steps(capsys):
 def test_command_off_reach_is_one_line(capsys):
     from regora import cli
     with pytest.raises(SystemExit) as e:
-        cli.main(["model", DESIGN, "--corner", "tt", "--vdd", "1.5"])
+        cli.main(["model", os.path.join(CASES, "load_l_2p5.yaml"), "--corner", "tt"])
     assert e.value.code == 2
-    err = capsys.readouterr().err.strip().splitlines()
-    assert len(err) == 1 and "vgs = 1.38 V" in err[0]
+    out, err = capsys.readouterr()
+    err = err.strip().splitlines()
+    assert len(err) == 1 and "l = 2.5 um" in err[0]
 
 
 def test_command_control_path_design(capsys):
     from regora import cli
-    with pytest.raises(SystemExit) as e:
-        cli.main(["model", CONTROL_PATH])
-    assert e.value.code == 2
-    out, err = capsys.readouterr()
-    assert out == ""
-    err = err.strip().splitlines()
-    assert len(err) == 1
-    assert err[0].startswith(f"regora model: {CONTROL_PATH}: ctrl: ")
-    assert "takes the load-gate voltage" in err[0] and "not built yet (Release 1, step 2c)" in err[0]
+    cli.main(["model", CONTROL_PATH, "--corner", "tt", "--steps", "3"])
+    out = capsys.readouterr().out.splitlines()
+    assert "vctrl" in out[1] and "vg" in out[1] and "vr" in out[1]
+    rows = out[2:]
+    assert len(rows) == 3
+    assert [float(r.split()[3]) for r in rows] == pytest.approx([0.10, 0.30, 0.50])
 
 
 def test_command_bad_design(capsys, tmp_path):
@@ -298,3 +327,92 @@ def test_command_bad_design(capsys, tmp_path):
         cli.main(["model", str(tmp_path / "none.yaml")])
     assert e.value.code == 2
     assert "no such design point file" in capsys.readouterr().err
+
+
+# the terms over the oscillation, each against its own simulation
+
+STARVED = os.path.join(ROOT, "tests", "cases", "calibration", "c01.yaml")
+
+
+@pytest.fixture(scope="module")
+def starved():
+    """c01 of the calibration set at tt and vg 0.75 V, a current-starved point, with the wiring
+    of the ground truth's bench."""
+    d = design.load(STARVED)
+    return d, model.Model(d, wiring_f=8e-15).predict(*TT, 0.75)
+
+
+def _device_current(folder, kind, size, vgs, vds, vsb, temp):
+    sign = 1 if kind == "nmos" else -1
+    body = (f"vg g 0 {sign * vgs:.6f}\nvd d 0 {sign * vds:.6f}\nvb b 0 {-sign * vsb:.6f}\n"
+            f"XM d g 0 b sg13_lv_{kind} w={size.w:g}u l={size.l:g}u ng={size.nf}")
+    sim = spice.probe(str(folder), "regora model: one device", spice.model_lib(), "mos_tt", body,
+                      "op", ["i(vd)"], temp)
+    return abs(sim["i(vd)"])
+
+
+def test_load_current_against_dc(tmp_path, starved):
+    d, p = starved
+    assert p.form == "current-starved"
+    i = _device_current(tmp_path, "pmos", d.groups["load"], 1.2 - 0.75, 1.2 - p.v_low, 0.0, 27.0)
+    assert p.i_load == pytest.approx(i, rel=0.02), f"model {p.i_load * 1e9:.1f} nA, DC {i * 1e9:.1f} nA"
+
+
+def test_switching_level_against_dc(tmp_path, starved):
+    # at the switching level the next pair carries TRIGGER times the load current
+    d, p = starved
+    i = _device_current(tmp_path, "nmos", d.groups["pair"], p.v_on - p.v_tail_low,
+                        1.2 - p.v_tail_low, p.v_tail_low, 27.0)
+    assert i == pytest.approx(model.TRIGGER * p.i_load, rel=0.03), \
+        f"pair {i * 1e6:.3f} uA at {p.v_on:.3f} V, want {model.TRIGGER} x {p.i_load * 1e6:.3f} uA"
+
+
+def test_swing_levels_against_transient(starved):
+    # the ground truth's run of this point: the tap swings from its floor to near VDD
+    sys.path.insert(0, os.path.join(ROOT, "studies", "model_truth"))
+    import run as truth
+    rows = truth.read_fixture(os.path.join(ROOT, "tests", "cases", "calibration", "truth.csv"))
+    sim = next(r for r in rows if (r["design"], r["point"], r["vg"]) == ("c01", "tt_1.20V_27C", 0.75))
+    _, p = starved
+    assert p.v_low == pytest.approx(sim["vp_min_v"], abs=0.05)
+    assert p.v_top == pytest.approx(sim["vp_max_v"], abs=0.08)
+    assert p.v_low < 0.5 * p.v_top
+
+
+def test_averaged_capacitance_against_ac(tmp_path, starved):
+    # the node at the middle of the swing in an AC run of two dcells, against the model's
+    # capacitance averaged over the swing
+    d, p = starved
+    mid = dataclasses.replace(p, vcm=(p.v_low + p.v_top) / 2)
+    c = study.node_capacitance(tmp_path, d, mid) + 8e-15
+    assert p.cl == pytest.approx(c, rel=0.15), f"model {p.cl * 1e15:.2f} fF, AC {c * 1e15:.2f} fF"
+
+
+def test_boundary_picks_the_two_forms(vco):
+    # between the fast end (RC) and the middle (current-starved) the forms give the same f; a
+    # step of the load current either side picks each form, and f does not jump
+    m = model.Model(vco)
+    lo, hi = vco.vctrl_lo, 0.54
+    assert m.predict(*TT, lo).form == "rc" and m.predict(*TT, hi).form == "current-starved"
+    for _ in range(40):
+        mid = (lo + hi) / 2
+        if m.predict(*TT, mid).form == "rc":
+            lo = mid
+        else:
+            hi = mid
+    a, b = m.predict(*TT, lo - 1e-4), m.predict(*TT, hi + 1e-4)
+    assert a.form == "rc" and b.form == "current-starved"
+    assert a.i_load > b.i_load
+    assert b.f == pytest.approx(a.f, rel=0.01)
+
+
+def test_interpolator_calls_a_design_point():
+    d = design.load(CONTROL_PATH)
+    m = model.Model(d)
+    m.design_point()
+    tables.reset_slice_counts()
+    model.Model(d).design_point()
+    assert tables.SLICE_CALLS <= CALLS_A_DESIGN_POINT, tables.SLICE_CALLS
+
+
+CALLS_A_DESIGN_POINT = 400

@@ -9,7 +9,7 @@ import argparse
 import os
 import sys
 
-from regora import design, spice, tables
+from regora import design, frontend, model, spice, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NOT_BUILT = {
@@ -45,19 +45,46 @@ def _layout(args):
         print(f"regora layout: wrote {out}")
 
 
+MODEL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+
+
+def _model_options(args):
+    """An option off its range stops `regora model` with one line naming it, before any output."""
+    v_top = float(min(tables.GRID["vgs"][0][-1], tables.GRID["vds"][0][-1]))
+    t_low, t_high = float(tables.GRID["t"][0][0]), float(tables.GRID["t"][0][-1])
+    corners = MODEL_CORNERS + tuple(f"mos_{c}" for c in MODEL_CORNERS)
+    why = None
+    if args.steps < 2:
+        why = f"--steps {args.steps}: want at least 2 (the two ends of the vctrl range)"
+    elif args.corner is not None and args.corner not in corners:
+        why = f"--corner {args.corner}: want one of {', '.join(MODEL_CORNERS)} (or mos_tt and its kin)"
+    elif not 0 < args.vdd <= v_top:
+        why = f"--vdd {args.vdd:g}: want above 0 up to {v_top:g} V (the device tables' voltage grid)"
+    elif not t_low <= args.temp <= t_high:
+        why = (f"--temp {args.temp:g}: want {t_low:g} to {t_high:g} C "
+               f"(the device tables' temperature grid)")
+    if why:
+        print(f"regora model: {why}", file=sys.stderr)
+        sys.exit(2)
+
+
 def _model(args):
     from regora import model
+    _model_options(args)
     d = design.load(args.design)
     m = model.Model(d, wiring_f=args.wiring_ff * 1e-15, margin=args.margin)
     points = [(args.corner, args.vdd, args.temp)] if args.corner else list(model.DECIDING_POINTS)
     print(f"{d.name}: {model.N_STAGES} stages, wiring {args.wiring_ff:g} fF a node, "
           f"loop gain at least {model.GAIN_MIN * (1 + args.margin):.3f}")
-    print(f"{'corner':7} {'vdd':>5} {'T':>5} {'vctrl':>6} {'f MHz':>8} {'form':16} {'regime':13} "
-          f"{'swing':>6} {'gain':>6} {'CL fF':>6} {'ring uA':>8} {'idd uA':>7}")
+    front = d.has_ctrl
+    inputs = f"{'vctrl':>6} {'vr':>6} {'vg':>6}" if front else f"{'vg':>6}"
+    print(f"{'corner':7} {'vdd':>5} {'T':>5} {inputs} {'f MHz':>8} {'form':15} "
+          f"{'regime':19} {'swing':>6} {'gain':>6} {'CL fF':>6} {'ring uA':>8} {'idd uA':>7}")
     for corner, vdd, temp in points:
-        for p in m.steps(corner, vdd, temp, args.steps):
+        for p in m.steps(corner, vdd, temp, args.steps, args.res):
             f = f"{p.f / 1e6:8.1f}" if p.live else f"{'dead':>8}"
-            print(f"{p.corner:7} {vdd:5.2f} {temp:5g} {p.vg:6.3f} {f} {p.form:16} {p.regime:13} "
+            at = f"{p.vctrl:6.3f} {p.vr:6.3f} {p.vg:6.3f}" if front else f"{p.vg:6.3f}"
+            print(f"{p.corner:7} {vdd:5.2f} {temp:5g} {at} {f} {p.form:15} {p.regime:19} "
                   f"{p.swing:6.3f} {p.gain:6.2f} {p.cl * 1e15:6.1f} "
                   f"{p.idd_parts['ring'] * 1e6:8.1f} {p.idd * 1e6:7.1f}")
 
@@ -85,6 +112,8 @@ def main(argv=None):
     mo.add_argument("--vdd", type=float, default=1.2)
     mo.add_argument("--temp", type=float, default=27.0)
     mo.add_argument("--steps", type=int, default=3, help="equal steps of vctrl over the range")
+    mo.add_argument("--res", choices=("typ", "bcs", "wcs"), default="typ",
+                    help="rppd corner of the control path's resistor")
     mo.add_argument("--wiring-ff", type=float, default=None, help="wiring a ring node (fF)")
     mo.add_argument("--margin", type=float, default=0.0, help="loop-gain margin (0.2 is 20 %%)")
     mo.set_defaults(func=_model)
@@ -109,7 +138,8 @@ def main(argv=None):
         args.wiring_ff = model.WIRING_F * 1e15
     try:
         args.func(args)
-    except (design.DesignError, tables.TablesError, tables.OffGrid, spice.SpiceError) as e:
+    except (design.DesignError, tables.TablesError, tables.OffGrid, spice.SpiceError,
+            model.ModelError, frontend.FrontEndError) as e:
         print(f"regora {args.step}: {e}", file=sys.stderr)
         sys.exit(2)
 

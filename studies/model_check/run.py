@@ -188,7 +188,7 @@ def compare(m, point, vctrl, sim):
     # the ring current if each side's loads ran evenly over the simulated swing
     vsd = np.clip(np.linspace(vdd - sim["vp_max_v"], vdd - sim["vp_min_v"], 61), 0.0, 1.32)
     row["loads_over_sim_swing_ua"] = (2e6 * model.N_STAGES
-                                      * float(np.mean(m._loads(corner, vdd, vctrl, vsd, temp))))
+                                      * float(np.mean(m._loads(m.group(corner, temp), vdd, vctrl, vsd))))
     return row
 
 
@@ -244,7 +244,7 @@ def main(argv=None):
         sys.exit("run.py: PDK_ROOT is not set")
     try:
         d = design.load(a.design)
-        model.Model(d)
+        schematic(d)
     except design.DesignError as e:
         sys.exit(f"run.py: {e}")
     outdir = os.path.join(ROOT, "build", "runs", "model_check", a.job)
