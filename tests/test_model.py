@@ -6,7 +6,6 @@ import json
 import math
 import os
 import shutil
-import sys
 
 import pytest
 
@@ -369,8 +368,7 @@ def test_switching_level_against_dc(tmp_path, starved):
 
 def test_swing_levels_against_transient(starved):
     # the ground truth's run of this point: the tap swings from its floor to near VDD
-    sys.path.insert(0, os.path.join(ROOT, "studies", "model_truth"))
-    import run as truth
+    from studies.model_truth import run as truth
     rows = truth.read_fixture(os.path.join(ROOT, "tests", "cases", "calibration", "truth.csv"))
     sim = next(r for r in rows if (r["design"], r["point"], r["vg"]) == ("c01", "tt_1.20V_27C", 0.75))
     _, p = starved
@@ -415,4 +413,4 @@ def test_interpolator_calls_a_design_point():
     assert tables.SLICE_CALLS <= CALLS_A_DESIGN_POINT, tables.SLICE_CALLS
 
 
-CALLS_A_DESIGN_POINT = 400
+CALLS_A_DESIGN_POINT = 150

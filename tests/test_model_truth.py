@@ -4,17 +4,14 @@ from __future__ import annotations
 import filecmp
 import glob
 import os
-import sys
 
 import pytest
 
 from regora import design, model
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, os.path.join(ROOT, "studies", "model_truth"))
-import compare  # noqa: E402
-import generate  # noqa: E402
-import run as truth  # noqa: E402
+from studies.model_truth import compare, generate  # noqa: E402
+from studies.model_truth import run as truth  # noqa: E402
 
 CASES = os.path.join(ROOT, "tests", "cases")
 # two points of the check set simulated again in CI, each decided in its

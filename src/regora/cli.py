@@ -69,7 +69,6 @@ def _model_options(args):
 
 
 def _model(args):
-    from regora import model
     _model_options(args)
     d = design.load(args.design)
     m = model.Model(d, wiring_f=args.wiring_ff * 1e-15, margin=args.margin)
@@ -134,7 +133,6 @@ def main(argv=None):
                                                     sys.exit(3)))
     args = p.parse_args(argv)
     if getattr(args, "wiring_ff", 0) is None:
-        from regora import model
         args.wiring_ff = model.WIRING_F * 1e15
     try:
         args.func(args)

@@ -9,11 +9,11 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "src"))
 
-import run as truth  # noqa: E402
 from regora import design, model  # noqa: E402
+from studies.model_truth import run as truth  # noqa: E402
 
 LIMIT = 0.15             # f and ring current within this share of the simulated
 AIM = 0.9                # of the live points

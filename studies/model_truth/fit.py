@@ -9,11 +9,11 @@ import sys
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
-sys.path.insert(0, HERE)
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "src"))
 
-import compare  # noqa: E402
 from regora import model  # noqa: E402
+from studies.model_truth import compare  # noqa: E402
 
 GRID = {
     "TRIGGER": (3.0, 4.0, 5.0, 6.0, 8.0),
