@@ -1,10 +1,10 @@
 Design review
 =============
 
-The plan for the ring VCO went through four reviews before and during the work: a first review of
+The plan for the ring VCO went through five reviews before and during the work: a first review of
 the plan and the locked specification, a second reading of the plan, a third review of the plan
-as revised for the second, and a review of the change to a control path in front of the load
-gates. The tables below hold every finding of those reviews, how bad it would be if left alone,
+as revised for the second, a review of the change to a control path in front of the load gates,
+and a review of the ring model's second form. The tables below hold every finding of those reviews, how bad it would be if left alone,
 what the plan now does about it, and what in the project covers it today. Where nothing is built
 yet, the row says so and names the pending row that holds it.
 
@@ -542,3 +542,76 @@ columns; the figures are the study's runs.
      - The enable run of studies/control_path (job nor): every ring node at VDD with en low, and
        31.5 to 67.4 uA from VDD. The 190 to 240 uA of the first enable come from one-off runs
        of the study's bench at commit a39ea12 that were not kept.
+
+Model over the oscillation
+--------------------------
+
+The first model missed the schematic ring by −58 % to +54 % in f and a prediction cost about
+90 ms. One reviewer read the plan, the model's document and code and timed its lookups, and the
+plan's model section was rewritten for the five findings below. The last column holds our runs of
+the model that answers them (Ring model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - The current-starved form with a rail-to-rail Vosc reads the control-path probe's slow end
+       at tt 1.2 V 27 °C as 20 MHz against 112.9 MHz simulated, and a form without threshold or
+       supply cannot follow the probe's spread over 27 points.
+     - high
+     - The current-starved form integrates the node's rise on its loads up to the switching
+       level, where the next pair carries TRIGGER times the load current, and its fall on the
+       tail current across the steering step, with the tables' current and capacitance at each
+       voltage. Two stage delays equal one such edge, which is the review's half VGS.
+     - tests/test_model.py holds the load current and the switching level to DC runs and the
+       swing levels to a transient. Calibration point c01 at tt and vg 0.75 V: 52.9 MHz against
+       49.4 MHz simulated. Beside the control-path study the slow end (vctrl 0.10 V) is 6.9 % to
+       18.5 % high (``studies/model_truth/control.py study``). The check set's aim is missed
+       (``regora:model:accuracy``).
+   * - 2
+     - Two mode boundaries: half the tail current in sections 4 and the control-path bullet,
+       where the loads set the swing in the model bullet. The probe's steep step lies where the
+       loads carry 0.8 to 0.9 of the tail current, so the half rule puts the change of mode three
+       steps early.
+     - medium
+     - One boundary: a prediction's regime is "triode load" where the loads carry the whole
+       tail current within the steering step, and there the current-starved form has no fall.
+       The form with the shorter delay gives f, so f is continuous where the form changes.
+     - test_boundary_picks_the_two_forms in tests/test_model.py: a step either side picks each
+       form, f within 1 % across. The search's change-of-mode rule is the search's issue.
+   * - 3
+     - Slicing alone misses the speed budget fifteen times: an interpolator call on a sliced
+       grid costs 97 us and 99 predictions need about 1.5 s against 0.1 s.
+     - medium
+     - The base and width ratio are cut at L, finger width and T once a corner and temperature
+       (``Table.slice``), evaluated by the project's own trilinear interpolation, and every point
+       of a corner and temperature is solved together on voltage grids without a root finder.
+       Base and ratio stay two arrays in one slice, because a product of interpolations on two
+       grids is not one interpolation, and folding them would break the equality with the full
+       lookup.
+     - ``studies/model_truth/speed.py`` at d535f61: 0.066 s least, 0.074 s median for a fresh
+       designs/vco.yaml at 11 pairings and 9 steps on one core. tests/test_tables_slice.py holds
+       sliced and full lookups equal to 1e-9; tests/test_model.py bounds a design point at 150
+       slice calls (105).
+   * - 4
+     - The report's budget leaves out its twenty searches: 20 CPU min of search before 7 CPU min
+       of simulation, against 10 CPU min.
+     - medium
+     - The report's sized designs are committed outputs of ``regora size``; CI re-sizes two.
+     - Not built: the report is a later issue (``regora:report``).
+   * - 5
+     - The check set drives vg directly, so the front end would first be checked in the report
+       (the probe measured vr 0.370 V for vctrl 0.45 V at ss 1.08 V −40 °C).
+     - medium
+     - The front end is checked on its own against DC runs of ctrl, and the model with its front
+       end is put beside the control-path study and three check-set rings driven through ctrl.
+     - tests/test_frontend.py against ``studies/front_end/run.py``: vr within 0.11 mV, replica
+       current within 0.41 %, vg within 0.58 mV at the deciding points and both resistor
+       pairings. ``studies/model_truth/control.py`` (Ring model, section "Through the control
+       path").

@@ -28,7 +28,7 @@ empty HOME.
 ## Steps one by one
 
     make tables                                    # device tables per corner -> build/tables (regora tables)
-    .venv/bin/regora model tests/cases/model/candidate_g.yaml   # the ring model (load gates on the control voltage)
+    .venv/bin/regora model designs/vco.yaml        # the ring model through the control path's front end
     .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch and ctrl.sch
     make netlist                                   # xschem -> netlist/dcell.spice, ring.spice, ctrl.spice (committed)
     make gds                                       # klayout.db -> build/gds/dcell.gds, ring.gds
@@ -36,9 +36,7 @@ empty HOME.
     make lvs-klayout CELL=ring                     # the kit's KLayout LVS deck, failing on a mismatch
 
 `designs/vco.yaml` is the single source of every size, the longest end dummy gate
-(`dummies.l_max`) and the control path's resistor and capacitor included. The ring model has no
-front end for the control path yet, so `regora model designs/vco.yaml` stops with exit 2; its own
-design point is the case file above. Bad input (a missing file, an unknown key,
+(`dummies.l_max`) and the control path's resistor and capacitor included. Bad input (a missing file, an unknown key,
 a size below the kit's minimum of W 0.15 um and L 0.13 um, an rppd narrower than 0.5 um) stops a step with one line naming the
 file and the field, exit 2, and nothing written.
 
@@ -58,10 +56,12 @@ shorted dummy gate at each end of each row. No kit PCell and no kit cell is used
 
 Built: the device tables of sg13_lv_nmos and sg13_lv_pmos at the five cornerMOSlv corners with
 their lookups at finger widths from 0.15 to 4 um, L from 0.13 to 2 um and any finger count
-(`regora tables`, `src/regora/tables.py`); the ring model on those tables, which gives f by the
-RC and the current-starved forms, the swing, the loop gain (dead below 1/cos 36°) and the supply
-current (`regora model`, `src/regora/model.py`), built on candidate G with its load gates on the
-control voltage; the control path `ctrl` (xschem drawing, annotation and netlist; no layout yet),
+(`regora tables`, `src/regora/tables.py`, with sliced lookups); the ring model on those tables,
+which gives f by the RC and the current-starved forms taken over the oscillation, the swing, the
+loop gain (dead below 1/cos 36°) and the supply current, with the control path's front end from
+vctrl to vg (`regora model`, `src/regora/model.py`, `src/regora/frontend.py`), held to 24
+generated design points it was never fitted on (its aim of nine in ten within 15 % is missed,
+`regora:model:accuracy`); the control path `ctrl` (xschem drawing, annotation and netlist; no layout yet),
 which turns vctrl into the load gate voltage vg and holds the enable, and its schematic study with
 the ring over PVT, the resistor corners and mismatch; the delay cell `dcell` and the five-cell
 `ring` (xschem drawings, annotation, netlists, layouts), both signed off for drc, lvs and pex by
@@ -74,8 +74,8 @@ specification's rows need the top cell and its benches (Release 2) and stand in 
 with their reasons, as do the rest of Release 1 and Release 3.
 
 Docs: `doc/tables.md` (the device tables, their checks against ngspice, how they scale with
-finger width), `doc/model.md` (the ring model, its constants, and its errors against the
-schematic and the extracted ring), `doc/design-point.md` (the starting sizes and the schematic study that chose them),
+finger width), `doc/model.md` (the ring model, its forms and constants, and its errors against
+the generated design points, the control-path study and the extracted ring), `doc/design-point.md` (the starting sizes and the schematic study that chose them),
 `doc/control-path.md` (the control path, its sizes and its study), `doc/layout.md` (the
 generators and their results), `doc/design_review.rst` (every review finding
 with its severity, its fix and what covers it), `doc/budget.md` (the simulation budget from the
@@ -87,6 +87,8 @@ their plots), `studies/design_point` (ring candidates at five PVT points),
 `studies/bias_tempco` (a plain beta multiplier over PVT and on VDD ramps), `studies/rule_draw`
 (layout rule constants cut one at a time, and what catches each cut), `studies/ring_extracted`
 (the extracted ring at three PVT points, and the cost of an extracted transient),
-`studies/model_check` (the model against the schematic ring at five PVT points and against the
-extracted ring), `studies/control_path` (the ring with ctrl at the 27 points, the resistor
+`studies/model_check` (the first model against candidate G's schematic and extracted ring),
+`studies/model_truth` (the generated design points, their ground truth in ngspice, the model
+beside them, its fit and its speed), `studies/front_end` (ctrl alone in DC against the model's
+front end), `studies/control_path` (the ring with ctrl at the 27 points, the resistor
 pairings, the skewed corners, mismatch, the OTA's loop and the enable).

@@ -1,133 +1,93 @@
 # Ring model
 
 `src/regora/model.py` predicts what the five-stage ring of a design point does at a corner, a
-supply, a temperature and a load gate voltage vg: the stage delay, f, the swing, the loop gain and
-the supply current. It is the sizer's inner loop, so it runs in a fraction of a second and reads
-every transistor term from the device tables (Device tables) instead of square-law equations.
-The model is built and checked on candidate G (Design point: the first sizes of the delay cell),
-kept as tests/cases/model/candidate_g.yaml, whose load gates sit on vctrl, so vg = vctrl. The
-control-path design that replaced it in designs/vco.yaml drives the load gates from the replica
-of its control path. The model has no front end for that yet (Release 1, step 2c), so `Model`
-raises DesignError for a design point with a `ctrl` section, and `regora model designs/vco.yaml`
-stops with exit 2 and one line naming the file and the field ctrl.
+supply, a temperature and an input: f, the stage delay, the swing, the loop gain and the supply
+current. It is the sizer's inner loop, so every transistor term comes from the device tables
+(Device tables) and one design point at all of the search's pairings costs a few tens of
+milliseconds. A design without a control path is driven by its load-gate voltage vg. A design with
+one, such as designs/vco.yaml, is driven by vctrl, and the control path's front end
+(`src/regora/frontend.py`) gives vg.
 
-The frequency comes from "A Programmable CMOS Voltage Controlled Ring Oscillator for
-Radio-Frequency Diathermy On-chip Circuit", section II: f = 1/(2·N·td) (its equation 1), the
-current-starved delay td = Vosc·CL/I (equations 2 and 4) and the RC delay of the differential
-cell, td = CL/(Kp(W/L)(VDD − Vctrl − |Vthp|)) (the second equation 5). The tables take the place
-of Kp, W/L and |Vthp|.
-
-    .venv/bin/regora model tests/cases/model/candidate_g.yaml               # the five deciding points, three steps of vctrl
-    .venv/bin/regora model tests/cases/model/candidate_g.yaml --corner ss --vdd 1.08 --temp 125 --steps 9
-    .venv/bin/regora model tests/cases/model/candidate_g.yaml --wiring-ff 0 # the schematic ring, no wiring
-
-On the case file these commands, and the first with `--steps 9`, print byte for byte what they
-printed for designs/vco.yaml at 5ca7e38.
+    .venv/bin/regora model designs/vco.yaml                    # the five deciding points, three steps of vctrl
+    .venv/bin/regora model designs/vco.yaml --corner ss --vdd 1.08 --temp 125 --steps 9 --res wcs
+    .venv/bin/regora model tests/cases/model/candidate_g.yaml --wiring-ff 0   # a bare ring on vg
 
 ```python
 from regora import design, model
 
-m = model.Model(design.load("tests/cases/model/candidate_g.yaml"))
-p = m.predict("ss", 1.08, 125.0, 0.12)     # corner, VDD (V), T (C), vg (V)
-p.f, p.form, p.regime, p.swing, p.gain, p.idd_parts
-m.ends("tt", 1.2, 27.0)                     # at vctrl_lo and vctrl_hi
-m.live("ff", 1.32, -40.0)                   # the loop-gain condition at both ends
+m = model.Model(design.load("designs/vco.yaml"))
+m.steps("tt", 1.2, 27.0)                    # nine steps of vctrl through the front end
+m.control("ss", 1.08, 125.0, [0.1, 0.5], "wcs")
+m.design_point()                            # the search's 11 pairings, 9 steps each
+model.Model(design.load("tests/cases/calibration/c01.yaml")).predict("tt", 1.2, 27.0, 0.75)
 ```
 
-## Operating point
+## Operating point and loop gain
 
-Every figure starts from the balanced stage, the state in which both pair devices carry half the
-tail current and inputs and outputs sit at one common mode vcm, as in the ring, whose every node
-sits there before it starts.
+Every prediction starts from the balanced stage, in which both pair devices carry half the tail
+current and inputs and outputs sit at one common mode vcm, as in a ring at rest. The tail current
+comes from a 1:1 mirror of itail at the tail's own VDS. The balance is solved on a grid of the
+tail node that is geometric near 0 V, because a weak ring's tail sits at a few millivolts.
+tests/test_model.py holds it to ngspice's operating point of candidate G's ring within 2 mV at
+four points.
 
-1. vbn is the gate voltage at which a diode of MN0's size carries itail (the bench's reference
-   mirror, 1:1).
-2. For a trial tail node v_tail, the tail carries I_tail = id(MN0, VGS = vbn, VDS = v_tail). One
-   pair device carries I_tail/2 with its gate and drain both at vcm and its source at v_tail, which
-   fixes vcm = v_tail + VGS (the table read at VSB = v_tail).
-3. The loads of one side (the triode PMOS at VSG = VDD − vg, and the diode at VSG = VSD, where the
-   design has one) must carry I_tail/2 at VSD = VDD − vcm. Brent's method finds the v_tail at
-   which they do, between 0 V and the VSB reach of the tables (1.0 V).
-
-When the loads are weak, the balance falls until the tail leaves saturation and carries only
-what the loads return. The model does not need a separate case for that, because step 2 reads the
-tail in triode as well. ngspice's operating point of candidate G's schematic ring agrees with the
-balance within 1.5 mV and 0.1 % of the ring current at the five deciding points (section
-"Checks").
-
-## Swing and the two forms
-
-With one pair device fully on, its side's loads carry the whole tail current at the low output.
-The swing Vosc is the VSD at which they do, I_load(Vosc) = I_tail. The low output cannot fall
-below the tail node, which then sits the VGS of the whole tail current below the high input (taken
-at VDD), so the headroom is VDD − v_tail,switched and the swing is clamped there. R_load is the
-large-signal Vosc/I_load(Vosc) of the loads at the swing.
-
-| form | f | holds when |
-|---|---|---|
-| RC | 1/(2·N·R_load·CL) | the loads set the swing (Vosc = I_tail·R_load, below the headroom) |
-| current-starved | I_tail/(2·N·Vosc·CL) | the headroom clamps the swing |
-
-While the loads set the swing the two forms give the same f, because R_load = Vosc/I_tail. Once
-the headroom clamps it, the loads no longer decide how far a node moves, the tail current slews
-the node across the clamped swing, and the current-starved form gives f. Both are reported
-(`f_rc`, `f_starved`) and `form` names the one that gives f. f is continuous where the clamp sets
-in.
-
-`regime` says how the loads stand against the tail: a "starved tail" when the loads' current at
-the headroom is below half the mirror's current, so the tail cannot carry what the mirror asks,
-and a "triode load" otherwise. Regora: architecture, section 6 picks the form by this regime.
-We do not, because with I_tail in the current-starved form that choice makes f jump up by a
-factor of 2 as vctrl rises across the boundary, and f must fall with vctrl.
-
-## Load capacitance
-
-CL of a ring node is the driving cell's pair drain, triode load drain and diode node, the driven
-cell's pair gate, and the wiring, every term read at the balance from `Table.sized` with the
-device's own width, finger count and length:
-
-| part | table term | bias |
-|---|---|---|
-| pair drain | cdrain (channel, overlap and drain junction) | VGS = VDS = vcm − v_tail, VSB = v_tail |
-| triode load drain | cdrain | VSG = VDD − vg, VSD = VDD − vcm |
-| diode node | cdiode (gate and drain joined) | VSG = VSD = VDD − vcm |
-| next pair gate | cgate (cgg and both overlaps) | as the pair drain |
-| wiring | `WIRING_F`, 11.0 fF | a constant a node |
-
-The diode node is not cgate plus cdrain. cgd, cdg and the gate-drain overlap (counted in both)
-lie inside the joined node, and in saturation cdg is large. With the sum, the model read the
-diodes of candidate G 1.9 fF high, and the node at tt and vctrl 0.96 V came to 13.21 fF
-against 11.39 fF in the AC run of tests/test_model.py, 16 % high. Device tables, section
-"Against ngspice" has cdiode against AC runs.
-
-The wiring term is the mean of the ten ring nodes of the extracted ring, 8.57 to 15.34 fF a node
-(`python -m checks.netcap build/extracted/ring.spice` after `signoff extract signoff/vco.toml ring`
-on the ring of 65eacb0, candidate G's layout; the same figures as the `make test` run at f1e5470 in
-Layout, section "Results"). The mean is the right average, because the period is the sum of the ten
-nodes' delays. `--wiring-ff` and `Model(wiring_f=...)` change it.
-
-## Loop gain
-
-The ring is live at a point when the small-signal stage gain at the balance reaches the gain a
-single-pole ring of five needs, 1/cos 36° = 1.236, times (1 + margin):
+The ring is live when the small-signal stage gain at the balance reaches 1/cos 36° = 1.236 times
+(1 + margin), the gain a single-pole ring of five needs:
 
     gain = gm(pair) / (gds(pair) + gds(triode load) + gm(diode) + gds(diode))
 
-Below that the prediction is dead. `f` and `td` are then None, never a clamped figure, and the
-other figures stay so that a dead point still says why. The margin is the caller's (default 0);
-`ends` and `live` judge both ends of the range.
+Below that `f` and `td` are None, never a clamped figure, and the other figures stay, so a dead
+point still says why.
 
-## Supply current
+## Two forms
 
-| part | value | source |
+The frequency keeps the paper's f = 1/(2·N·td) ("A Programmable CMOS Voltage Controlled Ring
+Oscillator for Radio-Frequency Diathermy On-chip Circuit", section II, equation 1). The model
+computes two delays and takes the shorter, that is the higher f. Both are continuous in the
+input, so f is continuous where the form changes.
+
+**Current-starved form.** This is the paper's td = Vosc·CL/I (equations 2 and 4) taken over the
+oscillation. In a simulated ring whose loads act as current sources, each node climbs slowly on
+its loads for about half a period and falls fast once the next-but-one cell switches. A cell
+switches when its rising input has climbed by the switching step, so that its pair pulls the
+other output down. Each cell's event is then set by a ramp that started two events earlier, so
+two stage delays equal one ramp (in the tt run of calibration point c01 at vg 0.75 V the ramp
+took 3.6 ns and td was 2.0 ns). That is the review's "half the next pair's VGS" in
+td = Vosc·CL/I. Where the loads are strong, the slow edge is the fall instead: the node falls from
+its top on the tail current less the loads' current, and the next cell's pair steers once the
+falling input is a steering step below the other. The model adds both edges:
+
+    2·td = t_rise + t_fall
+    t_rise = ∫ C(V)/I_load(V) dV   from v_low to v_on,   plus  Cgd·(VDD − v_low)/I_load(v_on)
+    t_fall = ∫ C(V)/(I_tail − I_load(V)) dV   over the steering step below the node's top
+
+| term | what | from |
 |---|---|---|
-| ring | 5 × I_tail at the balance | the tables |
-| mirror | itail | the reference branch, 1:1 |
-| control path | 60 uA | allowance (Regora: architecture, section 12, Budgets) |
-| d2s | 350 uA | allowance, the d2s budget at the fmax of ff 1.32 V −40 °C (same section) |
+| I_load(V) | one side's loads (triode PMOS and diode) at VSD = VDD − V | tables, every 1/110 of VDD |
+| C(V) | pair drain, load drain, diode, next pair gate and wiring at V | tables, same grid |
+| v_low | node pulled down: the tail carries the loads' current in triode, or the loads carry the whole tail current higher up | tail and load tables |
+| v_on | switching level: the next pair carries TRIGGER times I_load(v_low) with its source on the pulled-down tail node | pair table |
+| Cgd | next pair's gate-drain charge, paid as its drain falls the whole swing | (cgate + cdrain − cdiode)/2 of the pair |
+| steering step | VGS at 0.95 of the switched tail current less VGS at 0.05 (STEER_SHARE), both on the switched tail node | pair table |
+| top | where the rise has got to in half a period; a diode-only load stops short of VDD | the same integral, two passes |
 
-The allowances stand until the control path and the d2s are sized. The studies compare the ring
-part, because their benches feed the mirror from an ideal source.
+The ring current of this form is what the ten loads carry: 5·I_load(v_low) for the pulled-down
+nodes plus the charge of every rising node once a period, 10·C·swing·f.
+
+**RC form.** Where the loads carry the tail current within a small swing, the stage is nearly
+linear and the five-stage phase condition gives f = tan(π/N)/(2π·R·C), 1.16 times 1/(2N·R·C),
+with R the small-signal resistance of a ring node at the balance and C the node at the balance,
+times RC_FACTOR. The ring current of this form is five tail currents at the balance. Two other
+resistances were tried on the calibration set and read worse. A large-signal R over the switched
+swing (the VSD at which the loads carry the tail current, over that current), in a prototype of
+the forms, put 14 % of the live points within 15 % by the RC form alone against 31 % with the
+small-signal R. A describing function (the loads' conductance at the amplitude where the
+stage's large-signal gain falls to 1.236) put 273 of 381 within 15 % with both forms, at its best
+factor of 1.0, against 303.
+
+`Prediction.form` names the form that gives f and `Prediction.regime` the plan's boundary of
+Regora: architecture, section 4: "triode load" where the loads carry the whole tail current
+within the steering step (the fall form has no fall there), "current-source load" elsewhere.
 
 ## Constants
 
@@ -135,155 +95,280 @@ part, because their benches feed the mirror from an ideal source.
 |---|---|---|
 | N_STAGES | 5 | the ring |
 | GAIN_MIN | 1/cos(π/5) = 1.2361 | single-pole ring of five |
-| WIRING_F | 11.0 fF | mean wiring a ring node of the extracted ring (above) |
+| PHASE_FACTOR | tan(π/5)·2N/(2π) = 1.156 | five-stage phase condition |
+| TRIGGER | 5 | fitted on tests/cases/calibration |
+| STEER_SHARE | 0.05 | fitted on tests/cases/calibration |
+| RC_FACTOR | 0.9 | fitted on tests/cases/calibration |
+| WIRING_F | 11.0 fF | mean wiring a node of the extracted ring of f1e5470 (Layout, section "Results") |
 | ALLOWANCES_A | control path 60 uA, d2s 350 uA | Regora: architecture, section 12 |
-| VOLTAGE_STEP | 2 mV | grid on which a device's current is inverted for its voltage |
 
-No constant is fitted. tests/cases/calibration does not exist yet, because nothing has been
-fitted.
+The three fitted constants come from a grid of 75 combinations (`studies/model_truth/fit.py`,
+grid TRIGGER 3 to 8, STEER_SHARE 0.02 to 0.1, RC_FACTOR 0.8 to 1.0), scored by the live points of
+the calibration set with f within 15 %, then with the ring current within 15 %. TRIGGER 5,
+STEER_SHARE 0.05 and RC_FACTOR 0.9 give 303 of 381; STEER_SHARE 0.02 ties. The check set took no
+part in the fit.
 
-## Checks
+## Control path in the model
 
-tests/test_model.py runs in `make test`. The hand-calculated cases are the ones the drop_2n fault
-must fail (tests/faults/drop_2n.patch, which divides by N in place of 2N). signoff's faults check
-plants it in a copy, runs those cases and needs the message "f is not 1/(2 N td)".
+`FrontEnd.solve(corner, vdd, t, vctrl, res)` takes vctrl to vg the way ctrl does. R1 is rppd's
+sheet resistance times the drawn length over the drawn width plus the model's width offset, with
+the kit's temperature terms and the end resistance of its two heads, at res_typ, res_bcs or
+res_wcs. vr comes from the OTA's own operating point, not from vctrl: the two stages, the servo's
+VGS at the control current and the top of the range where og cannot rise far enough and vr falls
+short. The offset current comes from the bias unit, the mirrors carry it with each device at its
+own VDS, and the replica's VSG at its current gives vg = VDD − VSG. Every term is a table slice.
 
-| test | what it holds | against |
-|---|---|---|
-| hand calculation, RC | R_load 10 kohm, CL 20 fF, N = 5 give 500 MHz within 1 % | hand calculation |
-| hand calculation, current-starved | 60 uA, 0.3 V, 20 fF give 1 GHz within 1 % | hand calculation |
-| forms | f and td follow the named form; the two forms agree while unclamped | the model's own parts |
-| supply current | ring = 5 × I_tail, itail 60 uA, the allowances, the sum | hand calculation |
-| balance | vcm, v_tail and vbn within 2 mV, ring current within 1 % at four points | ngspice operating point of candidate G's schematic ring |
-| loop gain | within 3 % at vctrl 0.12, 0.54 and 0.96 V (tt) | AC gain of a dcell at the model's balance |
-| node capacitance | within 3 % at the same three points | AC current into the two outputs of a dcell driven in opposite phase |
-| schematic ring | f and ring current at vctrl_lo, mid and vctrl_hi (tt), errors written to build/model/schematic_tt.json; both must fall with vctrl, no bar on the errors | transient of candidate G's schematic ring |
-| loop-gain boundary | a margin 0.01 % under the point's gain leaves it live, 0.01 % over makes it dead | the model |
-| both ends | a margin between the two ends' gains kills one end and `live` | the model |
-| corners | f(ss 1.08 V 125 °C) < f(tt 1.2 V 27 °C) < f(ff 1.32 V −40 °C) at vctrl 0.12, 0.54, 0.96 V | the model |
-| off the reach | VDD 1.5 V (VSG 1.38 V), T 126 and −41 °C, loads of L 2.5 um and 2 mA a tail raise errors naming the field; missing and garbled tables raise | the tables' reach |
-| control path | `Model` raises DesignError for designs/vco.yaml; `regora model` prints one line naming the file and ctrl, exit 2, nothing on stdout | the design point |
+Against DC runs of ctrl alone (`studies/front_end/run.py`, 7 sweeps of vctrl, fixture
+tests/cases/front_end/dc.csv), over the nine tune steps at the five deciding points and both
+resistor pairings:
 
-The tests take candidate G from tests/cases/model/candidate_g.yaml. Candidate G's schematic ring is
-the ring and dcell as netlist/ring.spice drew them up to 5ca7e38, load gates on vctrl and the pair's
-end dummies (MD1, MD2) on tail included. Since netlist/ring.spice now holds the control-path ring,
-the model check study writes this one from the case file (`schematic`, with the design point study's
-deck writer) into each run, device for device in the order of the old netlist.
-
-The model check study (`studies/model_check/run.py --job main`, the run named in the next
-section) puts the balance, the gain and CL beside ngspice with the benches that the tests use.
-The balance against the ring's operating point at the five deciding points:
-
-| point | vctrl (V) | vcm, ngspice | model | v_tail, ngspice | model | ring current, ngspice (uA) | model (uA) |
-|---|---|---|---|---|---|---|---|
-| tt_1.20V_27C | 0.12 | 1.0448 | 1.0446 | 0.4819 | 0.4821 | 297.5 | 297.5 |
-| tt_1.20V_27C | 0.54 | 0.5367 | 0.5360 | 0.0605 | 0.0606 | 137.1 | 137.0 |
-| tt_1.20V_27C | 0.96 | 0.3876 | 0.3877 | 0.0065 | 0.0068 | 17.6 | 17.6 |
-| ss_1.08V_125C | 0.12 | 0.8280 | 0.8276 | 0.2894 | 0.2892 | 270.3 | 270.2 |
-| ss_1.08V_125C | 0.54 | 0.4377 | 0.4369 | 0.0244 | 0.0245 | 50.0 | 50.0 |
-| ss_1.08V_125C | 0.96 | 0.3356 | 0.3349 | 0.0038 | 0.0040 | 8.2 | 8.2 |
-| ss_1.08V_-40C | 0.12 | 0.9198 | 0.9195 | 0.2928 | 0.2933 | 266.4 | 266.6 |
-| ss_1.08V_-40C | 0.54 | 0.5045 | 0.5040 | 0.0078 | 0.0082 | 24.0 | 24.0 |
-| ss_1.08V_-40C | 0.96 | 0.4475 | 0.4465 | 0.0013 | 0.0014 | 4.0 | 4.0 |
-| ff_1.32V_-40C | 0.12 | 1.2086 | 1.2084 | 0.6435 | 0.6439 | 320.0 | 320.1 |
-| ff_1.32V_-40C | 0.54 | 1.0339 | 1.0329 | 0.4858 | 0.4854 | 302.6 | 302.5 |
-| ff_1.32V_-40C | 0.96 | 0.4219 | 0.4214 | 0.0141 | 0.0144 | 43.9 | 44.0 |
-| ff_1.32V_125C | 0.12 | 1.1585 | 1.1583 | 0.6815 | 0.6816 | 322.8 | 322.8 |
-| ff_1.32V_125C | 0.54 | 0.8830 | 0.8816 | 0.4329 | 0.4322 | 299.6 | 299.5 |
-| ff_1.32V_125C | 0.96 | 0.3314 | 0.3309 | 0.0265 | 0.0268 | 56.3 | 56.3 |
-
-Stage gain and node capacitance at tt 1.2 V 27 °C, against AC runs of two dcells at the model's
-balance:
-
-| vctrl (V) | gain, model | gain, AC | error | CL, model (fF) | CL, AC (fF) | error |
-|---|---|---|---|---|---|---|
-| 0.12 | 2.06 | 2.05 | +0.1 % | 13.05 | 13.17 | -0.9 % |
-| 0.54 | 10.23 | 10.29 | -0.6 % | 11.75 | 11.86 | -0.9 % |
-| 0.96 | 4.16 | 4.16 | -0.2 % | 11.30 | 11.39 | -0.8 % |
-
-So the table terms are right at the balance. The errors below come from the forms.
+| figure | largest error |
+|---|---|
+| vr | 0.11 mV |
+| control current | 0.04 % |
+| offset current | 0.08 % |
+| replica current | 0.41 % |
+| vg | 0.58 mV |
+| top of regulation (vr 2 % short) | 0.3 mV of vctrl |
 
 ## Against the ring in simulation
 
-`studies/model_check/run.py` runs candidate G's schematic ring in the testbench of the extracted
-ring study (ideal 60 uA into a diode of MN0's size, a 20 uA start kick, max step 20 ps, one thread a
-run) at the five deciding points and vctrl 0.12, 0.54 and 0.96 V, and compares the model without
-wiring. It then compares the model with the wiring term against the extracted ring's runs
-(`studies/ring_extracted/run.py table`). Error is model over simulation less one. Run:
-`PDK_ROOT=/opt/pdk .venv/bin/python studies/model_check/run.py --job main` in the working tree on
-top of 65eacb0 (15 transients, four at once, then 15 operating points and 6 AC runs), after
-`studies/ring_extracted/run.py table` in the same tree (its f and currents equal those of f1e5470 in
-the study's own table). That run read designs/vco.yaml and netlist/ring.spice, which then held
-candidate G, and its extracted ring was candidate G's layout. The study was run again on
-tests/cases/model/candidate_g.yaml with the schematic ring written from it (job candidate_g, in the
-working tree on top of 5ca7e38, with PARALLEL set to 2). Its schematic table, operating points and
-AC runs equal those below to the printed digit. That tree had no extracted ring results, so the
-extracted table stands from the first run only.
+Two sets of 24 design points each were drawn by `studies/model_truth/generate.py` (seed 2512) over
+the search's variables: pair, triode load, diode load or none, tail and tail current, each length
+over the tables' reach. tests/cases/calibration holds the first 24, tests/cases/model_check the
+next 24. `studies/model_truth/run.py` simulated every point's schematic ring (the dcell at those
+sizes with its end dummies, the ring bench's ideal reference into a diode of the tail's size, a
+20 uA start kick, 8 fF on every ring node) at the five deciding points and vg 0.12, 0.33, 0.54,
+0.75 and 0.96 V, one thread a run and a run folder a worker, each run lengthened to about 36
+periods of what the one before saw (at most 400 us). The calibration set took 1.36 CPU h and the
+check set 1.69 CPU h (both at cb55cef with the study uncommitted; the files name the command),
+3.05 CPU h against the budget of 3 (`regora:budget:model_truth`). In
+CI two points of the check set are simulated again and must equal the fixture within 1 %.
 
-Schematic ring, no wiring:
+`studies/model_truth/compare.py --set NAME` puts the model (8 fF of wiring) beside a fixture.
+Error is model over simulation less one.
 
-| point | vctrl (V) | f sim (MHz) | f model (MHz) | error | form | regime | ring idd sim (uA) | model (uA) | error | loads over the simulated swing (uA) | swing sim (V) | model (V) | gain |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1.20V_27C | 0.12 | 1551.5 | 1080.2 | -30 % | rc | triode load | 300.6 | 297.5 | -1 % | 315.1 | 0.348 | 0.422 | 2.06 |
-| tt_1.20V_27C | 0.54 | 299.4 | 409.9 | +37 % | current-starved | starved tail | 133.2 | 137.0 | +3 % | 129.5 | 1.187 | 0.569 | 10.23 |
-| tt_1.20V_27C | 0.96 | 89.9 | 66.0 | -27 % | current-starved | starved tail | 27.6 | 17.6 | -36 % | 24.8 | 0.625 | 0.473 | 4.16 |
-| ss_1.08V_125C | 0.12 | 734.4 | 727.8 | -1 % | current-starved | triode load | 261.3 | 270.2 | +3 % | 295.4 | 0.840 | 0.611 | 3.55 |
-| ss_1.08V_125C | 0.54 | 142.2 | 180.1 | +27 % | current-starved | starved tail | 52.8 | 50.0 | -5 % | 48.0 | 1.068 | 0.501 | 8.68 |
-| ss_1.08V_125C | 0.96 | 48.6 | 35.4 | -27 % | current-starved | starved tail | 12.8 | 8.2 | -36 % | 11.8 | 0.542 | 0.424 | 3.27 |
-| ss_1.08V_-40C | 0.12 | 1212.3 | 608.7 | -50 % | current-starved | triode load | 270.3 | 266.6 | -1 % | 310.3 | 0.523 | 0.683 | 2.81 |
-| ss_1.08V_-40C | 0.54 | 83.2 | 76.7 | -8 % | current-starved | starved tail | 37.9 | 24.0 | -37 % | 29.4 | 1.078 | 0.564 | 10.91 |
-| ss_1.08V_-40C | 0.96 | 34.1 | 14.3 | -58 % | current-starved | starved tail | 11.4 | 4.0 | -64 % | 15.1 | 0.532 | 0.514 | 3.05 |
-| ff_1.32V_-40C | 0.12 | 2041.1 | 1901.8 | -7 % | rc | triode load | 321.4 | 320.1 | -0 % | 324.5 | 0.192 | 0.245 | 1.50 |
-| ff_1.32V_-40C | 0.54 | 582.2 | 802.1 | +38 % | current-starved | triode load | 285.0 | 302.5 | +6 % | 321.4 | 1.136 | 0.617 | 6.80 |
-| ff_1.32V_-40C | 0.96 | 173.6 | 146.5 | -16 % | current-starved | starved tail | 59.5 | 44.0 | -26 % | 51.7 | 0.744 | 0.506 | 5.53 |
-| ff_1.32V_125C | 0.12 | 1568.8 | 1250.2 | -20 % | rc | triode load | 324.6 | 322.8 | -1 % | 328.0 | 0.308 | 0.379 | 1.72 |
-| ff_1.32V_125C | 0.54 | 583.2 | 898.2 | +54 % | current-starved | triode load | 273.5 | 299.5 | +10 % | 290.5 | 1.152 | 0.538 | 7.05 |
-| ff_1.32V_125C | 0.96 | 202.5 | 229.4 | +13 % | current-starved | starved tail | 60.2 | 56.3 | -6 % | 53.0 | 0.772 | 0.423 | 5.49 |
+| set | points | live and dead agree | live in both | f within 15 % | ring current within 15 % |
+|---|---|---|---|---|---|
+| calibration | 600 | 563 | 381 | 303 (80 %) | 334 (88 %) |
+| check | 600 | 567 | 416 | 305 (73 %) | 306 (74 %) |
+| check, no diode (11 designs) | 275 | 244 | 164 | 140 (85 %) | 164 (100 %) |
+| check, diode (13 designs) | 325 | 323 | 252 | 165 (65 %) | 142 (56 %) |
 
-Extracted ring, 11.0 fF of wiring a node in the model:
+The aim is nine in ten. It is met for the current of the rings without a diode and missed for
+the rest. The check set holds 13 designs with a diode load against 5 in the calibration set, and
+the diode rings carry most of the misses. The first comparison of the check set, made with the
+constants above and before any change was made after reading it, gave 306 and 306 of 416; the
+figures above are of the model as committed, which differs from that one by a second pass for the
+node's top and the balance grid. Every disagreement is listed in tests/cases/model_check/misses.csv
+(generated by `studies/model_truth/compare.py --set model_check --write`), and
+tests/test_model_truth.py fails when a point misses that is not listed or a listed point is now
+within.
 
-| point | vctrl (V) | f sim (MHz) | f model (MHz) | error | form | regime | ring idd sim (uA) | model (uA) | error | loads over the simulated swing (uA) | swing sim (V) | model (V) | gain |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1.20V_27C | 0.12 | 969.0 | 586.2 | -40 % | rc | triode load | 298.6 | 297.5 | -0 % | 316.6 | 0.338 | 0.422 | 2.06 |
-| tt_1.20V_27C | 0.54 | 172.3 | 211.7 | +23 % | current-starved | starved tail | 129.7 | 137.0 | +6 % | 129.4 | 1.166 | 0.569 | 10.23 |
-| tt_1.20V_27C | 0.96 | 52.8 | 33.4 | -37 % | current-starved | starved tail | 27.9 | 17.6 | -37 % | 24.7 | 0.631 | 0.473 | 4.16 |
-| ss_1.08V_125C | 0.12 | 394.3 | 382.0 | -3 % | current-starved | triode load | 257.0 | 270.2 | +5 % | 300.8 | 0.857 | 0.611 | 3.55 |
-| ss_1.08V_125C | 0.54 | 79.8 | 90.4 | +13 % | current-starved | starved tail | 51.7 | 50.0 | -3 % | 48.0 | 1.054 | 0.501 | 8.68 |
-| ss_1.08V_125C | 0.96 | 28.0 | 17.6 | -37 % | current-starved | starved tail | 13.1 | 8.2 | -37 % | 11.8 | 0.541 | 0.424 | 3.27 |
-| ff_1.32V_-40C | 0.12 | 1344.7 | 1055.9 | -21 % | rc | triode load | 318.8 | 320.1 | +0 % | 326.8 | 0.191 | 0.245 | 1.50 |
-| ff_1.32V_-40C | 0.54 | 324.7 | 422.1 | +30 % | current-starved | triode load | 279.9 | 302.5 | +8 % | 324.3 | 1.142 | 0.617 | 6.80 |
-| ff_1.32V_-40C | 0.96 | 101.5 | 76.0 | -25 % | current-starved | starved tail | 59.2 | 44.0 | -26 % | 51.5 | 0.742 | 0.506 | 5.53 |
+What the misses are:
 
-What the runs show:
+- Live and dead: 33 check points and 37 calibration points. Nearly all are rings whose loads are
+  below threshold (vg 0.75 or 0.96 V at ss 1.08 V −40 °C, ring current under 1 uA), which ngspice
+  reads dead because the differential never reaches 0.1 V, while their small-signal gain is high.
+- Diode loads at middle vg: the ring swings from near ground to below VDD − |Vthp| with the tails
+  in triode, neither a linear stage nor current-source loads. The RC form reads the current 20 %
+  to 58 % low there.
+- Near the gain limit (gain 1.3 to 2.7) the RC form reads f up to 50 % high where the swing is
+  already large.
 
-- The fast end (vctrl 0.12 V) at ss 1.08 V 125 °C, the point that decides fmax, is within 3 %.
-  Where the RC form holds, the model is 7 % to 40 % slow. The RC form takes the whole R_load·CL as
-  the delay, while a node crosses after about ln 2 of it, and at gains near 1.5 (ff 1.32 V
-  −40 °C) the pair never switches fully, so the ring swings 0.19 V where the model expects 0.25 V.
-- In the middle of the range the ring swings 1.05 to 1.19 V, almost rail to rail, while the model
-  clamps the swing at the balance's headroom, 0.50 to 0.62 V. The current-starved form then reads
-  f up to 54 % high.
-- At the slow end (vctrl 0.96 V) the model reads the ring current 6 % to 64 % low (26 % to 64 %
-  but at ff 1.32 V 125 °C) and f mostly follows it. The loads there are mostly the diodes, whose current grows fast with VSD, and the ring's
-  nodes spend much of each period low, where the diodes carry more than at the balance. The
-  mean of the loads' current over the simulated swing (the column "loads over the simulated
-  swing") comes within 15 % of the simulated current at 13 of the 15 points (all but
-  ss 1.08 V −40 °C at 0.54 and 0.96 V), so a swing predicted in full would fix most of this
-  error.
-- The tables are not the cause: the balance, the gain and CL agree with ngspice within 1 %.
+## Through the control path
 
-## Known gaps
+`studies/model_truth/control.py` puts the model with its front end beside three sets of runs.
+Errors are model over simulation less one; a miss beyond 15 % is in bold. Where the bench's supply
+current includes ctrl's own, only f, vg and vr are compared.
 
-- f is flat where the headroom clamps the swing and the loads still carry more than half the tail
-  current, because the current-starved form holds the tail current, not the loads', there. At
-  tt 1.2 V 27 °C f rises by 1 % from vctrl 0.225 to 0.330 V (396.9 and 401.4 MHz with the wiring
-  term, `regora model tests/cases/model/candidate_g.yaml --steps 9`), and three more deciding
-  points show such a step (the listed misses of test_f_falls_at_every_step). The search's 3 % step
-  rule will read such a stretch as flat.
-- The swing comes from static levels at the balance's headroom, not from the oscillation, so it
-  is short in the middle of the range and long at the fast end (table above).
-- The supply current is the balance's, which is low at the slow end.
-- No constant is fitted. A calibration set (tests/cases/calibration) would be the place for a
-  delay factor of the RC form, which the schematic runs above put between 1.1 and 1.4.
-- The control path's front end (vr, the replica's VSG) is not in the model yet, so the model
-  cannot predict the control-path design in designs/vco.yaml. It comes with Release 1, step 2c.
+The control-path study's own runs (job nor, the ring with ctrl in schematic, 11 fF a ring node,
+27 PVT points at res_typ and the eight resistor pairings, 9 steps), against the model at d535f61
+with the same wiring (`control.py study`; it reads the study's results under build/, which a
+clean clone does not hold). Of 315 live steps f is within 15 % at 213 (the 27 points 166 of 243,
+the pairings 47 of 72), and live and dead agree at all 315. vg and vr agree within 0.6 %. The
+misses cluster at vctrl 0.30 and 0.35 V, where the simulated taps still swing over half the supply
+while the RC form already gives the higher f (tt 1.20 V 27 °C at 0.30 V: RC form 523 MHz,
+current-starved form 410 MHz, simulation 385 MHz), and at the slow end at 1.32 V or 125 °C, 15 %
+to 19 % high.
+
+| point | res | live agree | 0.10 V | 0.15 V | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V | 0.50 V | f within 15 % | worst f | worst vg | worst vr |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ff_1.08V_-40C | typ | 9/9 | +10.8 % | +9.9 % | +8.5 % | +6.8 % | **+38.4 %** | **+36.4 %** | +7.7 % | +2.2 % | +1.7 % | 7/9 | **+38.4 %** | +0.3 % | -0.2 % |
+| ff_1.08V_125C | typ | 9/9 | **+16.2 %** | +11.6 % | +6.2 % | +1.1 % | +13.9 % | **+23.8 %** | +9.5 % | +3.5 % | +2.3 % | 7/9 | **+23.8 %** | +0.2 % | -0.1 % |
+| ff_1.08V_27C | typ | 9/9 | +13.4 % | +11.5 % | +8.7 % | +5.7 % | **+27.4 %** | **+32.8 %** | +8.3 % | +2.1 % | +1.3 % | 7/9 | **+32.8 %** | -0.3 % | -0.2 % |
+| ff_1.20V_-40C | typ | 9/9 | +12.2 % | +14.1 % | +14.1 % | +12.7 % | **+46.8 %** | **+30.7 %** | +5.9 % | +1.8 % | +1.8 % | 7/9 | **+46.8 %** | +0.3 % | -0.1 % |
+| ff_1.20V_125C | typ | 9/9 | **+17.3 %** | +14.9 % | +10.3 % | +5.3 % | **+19.5 %** | **+24.6 %** | +8.5 % | +3.2 % | +2.4 % | 6/9 | **+24.6 %** | +0.1 % | -0.1 % |
+| ff_1.20V_27C | typ | 9/9 | +14.8 % | **+15.5 %** | +13.8 % | +11.0 % | **+34.6 %** | **+30.2 %** | +6.5 % | +1.7 % | +1.3 % | 6/9 | **+34.6 %** | -0.1 % | +0.1 % |
+| ff_1.32V_-40C | typ | 9/9 | +12.6 % | **+18.3 %** | **+19.3 %** | **+17.2 %** | **+51.2 %** | **+25.3 %** | +4.6 % | +1.6 % | +1.9 % | 4/9 | **+51.2 %** | -0.2 % | -0.1 % |
+| ff_1.32V_125C | typ | 9/9 | **+17.5 %** | **+17.8 %** | +13.7 % | +8.3 % | **+24.1 %** | **+24.6 %** | +7.6 % | +3.1 % | +2.5 % | 5/9 | **+24.6 %** | +0.2 % | +0.1 % |
+| ff_1.32V_27C | typ | 9/9 | **+15.4 %** | **+19.0 %** | **+18.2 %** | +14.7 % | **+39.2 %** | **+27.3 %** | +5.5 % | +1.5 % | +1.5 % | 4/9 | **+39.2 %** | +0.2 % | -0.1 % |
+| ss_1.08V_-40C | typ | 9/9 | +7.2 % | +5.5 % | +3.8 % | +2.0 % | **+31.7 %** | **+50.7 %** | +9.5 % | +0.3 % | -0.8 % | 7/9 | **+50.7 %** | -0.5 % | -0.0 % |
+| ss_1.08V_125C | typ | 9/9 | +12.9 % | +8.9 % | +4.1 % | -0.8 % | +13.9 % | **+29.2 %** | +11.5 % | +2.1 % | +0.0 % | 8/9 | **+29.2 %** | -0.1 % | -0.0 % |
+| ss_1.08V_27C | typ | 9/9 | +9.5 % | +7.3 % | +4.7 % | +1.8 % | **+23.9 %** | **+42.0 %** | +9.8 % | +0.1 % | -1.5 % | 7/9 | **+42.0 %** | +0.3 % | +0.0 % |
+| ss_1.20V_-40C | typ | 9/9 | +9.5 % | +9.4 % | +9.5 % | +9.0 % | **+45.3 %** | **+46.1 %** | +6.4 % | -0.5 % | -0.7 % | 7/9 | **+46.1 %** | -0.6 % | -0.0 % |
+| ss_1.20V_125C | typ | 9/9 | **+15.5 %** | +12.9 % | +9.0 % | +5.1 % | **+20.7 %** | **+32.6 %** | +8.9 % | +1.0 % | -0.3 % | 6/9 | **+32.6 %** | -0.2 % | -0.1 % |
+| ss_1.20V_27C | typ | 9/9 | +11.9 % | +11.3 % | +10.0 % | +8.3 % | **+33.8 %** | **+42.4 %** | +7.1 % | -0.6 % | -1.4 % | 7/9 | **+42.4 %** | +0.3 % | -0.0 % |
+| ss_1.32V_-40C | typ | 9/9 | +11.4 % | +13.3 % | +14.9 % | **+15.1 %** | **+55.8 %** | **+36.8 %** | +4.2 % | -0.8 % | -0.7 % | 6/9 | **+55.8 %** | -0.4 % | -0.1 % |
+| ss_1.32V_125C | typ | 9/9 | **+17.4 %** | **+16.5 %** | +13.3 % | +9.8 % | **+27.9 %** | **+32.4 %** | +7.1 % | +0.7 % | -0.2 % | 5/9 | **+32.4 %** | -0.1 % | +0.1 % |
+| ss_1.32V_27C | typ | 9/9 | +13.8 % | **+15.1 %** | **+15.1 %** | +13.9 % | **+42.9 %** | **+36.8 %** | +4.8 % | -1.1 % | -1.3 % | 5/9 | **+42.9 %** | +0.4 % | +0.1 % |
+| tt_1.08V_-40C | typ | 9/9 | +8.7 % | +7.3 % | +5.8 % | +4.1 % | **+36.8 %** | **+45.0 %** | +9.3 % | +1.9 % | +1.1 % | 7/9 | **+45.0 %** | +0.6 % | -0.0 % |
+| tt_1.08V_125C | typ | 9/9 | **+15.1 %** | +10.5 % | +5.2 % | +0.3 % | +14.4 % | **+27.3 %** | +10.8 % | +3.1 % | +1.5 % | 7/9 | **+27.3 %** | -0.3 % | -0.1 % |
+| tt_1.08V_27C | typ | 9/9 | +11.8 % | +9.3 % | +6.5 % | +3.6 % | **+26.6 %** | **+39.3 %** | +9.7 % | +1.7 % | +0.5 % | 7/9 | **+39.3 %** | -0.3 % | -0.1 % |
+| tt_1.20V_-40C | typ | 9/9 | +10.7 % | +11.5 % | +11.4 % | +10.6 % | **+48.1 %** | **+37.8 %** | +6.6 % | +1.3 % | +1.1 % | 7/9 | **+48.1 %** | +0.3 % | -0.1 % |
+| tt_1.20V_125C | typ | 9/9 | **+17.0 %** | +14.2 % | +9.7 % | +5.3 % | **+21.4 %** | **+29.0 %** | +9.0 % | +2.6 % | +1.5 % | 6/9 | **+29.0 %** | +0.3 % | +0.1 % |
+| tt_1.20V_27C | typ | 9/9 | +13.7 % | +13.4 % | +11.7 % | +9.5 % | **+36.1 %** | **+36.0 %** | +7.3 % | +1.1 % | +0.6 % | 7/9 | **+36.1 %** | -0.3 % | -0.1 % |
+| tt_1.32V_-40C | typ | 9/9 | +12.2 % | **+15.7 %** | **+16.9 %** | **+16.3 %** | **+55.2 %** | **+30.6 %** | +5.0 % | +1.1 % | +1.2 % | 4/9 | **+55.2 %** | +0.2 % | -0.1 % |
+| tt_1.32V_125C | typ | 9/9 | **+17.8 %** | **+17.4 %** | +13.7 % | +9.2 % | **+27.2 %** | **+28.7 %** | +7.8 % | +2.3 % | +1.6 % | 5/9 | **+28.7 %** | -0.2 % | -0.1 % |
+| tt_1.32V_27C | typ | 9/9 | +14.9 % | **+17.4 %** | **+16.6 %** | +14.5 % | **+43.4 %** | **+31.9 %** | +5.5 % | +0.8 % | +0.6 % | 5/9 | **+43.4 %** | +0.2 % | +0.1 % |
+| ff_1.32V_-40C | bcs | 9/9 | +14.7 % | **+19.2 %** | **+18.8 %** | **+33.4 %** | **+42.6 %** | +6.7 % | +1.7 % | +1.9 % | +2.5 % | 5/9 | **+42.6 %** | +0.2 % | -0.2 % |
+| ff_1.32V_-40C | wcs | 9/9 | +10.2 % | **+17.3 %** | **+19.4 %** | **+18.5 %** | **+26.8 %** | **+52.6 %** | **+15.6 %** | +3.5 % | +1.5 % | 3/9 | **+52.6 %** | +0.3 % | -0.1 % |
+| ff_1.32V_125C | bcs | 9/9 | **+18.7 %** | **+16.6 %** | +11.4 % | +9.5 % | **+29.5 %** | +10.1 % | +3.4 % | +2.5 % | +2.8 % | 6/9 | **+29.5 %** | +0.1 % | -0.1 % |
+| ff_1.32V_125C | wcs | 9/9 | **+15.7 %** | **+18.5 %** | **+15.4 %** | +10.8 % | +5.4 % | **+29.4 %** | **+18.8 %** | +6.2 % | +3.0 % | 4/9 | **+29.4 %** | -0.1 % | -0.1 % |
+| ss_1.08V_-40C | bcs | 9/9 | +6.9 % | +4.9 % | +3.1 % | +4.3 % | **+53.9 %** | +14.8 % | +0.7 % | -0.8 % | +0.0 % | 8/9 | **+53.9 %** | -0.5 % | -0.0 % |
+| ss_1.08V_-40C | wcs | 9/9 | +7.3 % | +6.0 % | +4.3 % | +3.0 % | +1.0 % | **+47.2 %** | **+37.2 %** | +6.5 % | -0.0 % | 7/9 | **+47.2 %** | -0.5 % | -0.0 % |
+| ss_1.08V_125C | bcs | 9/9 | +12.3 % | +7.3 % | +1.9 % | -2.5 % | **+27.7 %** | **+15.8 %** | +2.6 % | +0.0 % | -0.3 % | 7/9 | **+27.7 %** | -0.3 % | -0.1 % |
+| ss_1.08V_125C | wcs | 9/9 | +13.1 % | +10.2 % | +5.8 % | +1.5 % | -3.5 % | **+23.2 %** | **+26.5 %** | +8.7 % | +1.7 % | 7/9 | **+26.5 %** | +0.3 % | -0.1 % |
+
+Three rings of the check set (m01, m02 and m03, the first three) driven through ctrl at
+designs/vco.yaml's sizes, at vctrl 0.10, 0.30 and 0.50 V and the five deciding points (res_typ,
+11 fF a ring node, the reference diode and itail of the check ring; 45 runs, 2639 CPU s, fixture
+tests/cases/model_control/through_ctrl.csv by `control.py ctrl` at d535f61). Of 37 live runs f
+is within 15 % at 21, and live and dead agree at 45. m01 and m02 have diode loads.
+
+| design | point | vctrl (V) | f model (MHz) | f sim (MHz) | f error | vg model (V) | vg sim (V) | vg error | vr model (V) | vr sim (V) | vr error |
+|---|---|---|---|---|---|---|---|---|---|---|---|
+| m01 | tt_1.20V_27C | 0.10 | 210.4 | 230.7 | -8.8 % | 0.623 | 0.623 | +0.1 % | 0.100 | 0.100 | +0.0 % |
+| m01 | tt_1.20V_27C | 0.30 | 203.2 | 230.8 | -12.0 % | 0.420 | 0.420 | +0.0 % | 0.299 | 0.299 | -0.0 % |
+| m01 | tt_1.20V_27C | 0.50 | 194.3 | 227.1 | -14.5 % | 0.300 | 0.299 | +0.3 % | 0.499 | 0.499 | +0.0 % |
+| m01 | ss_1.08V_125C | 0.10 | 143.4 | 156.8 | -8.6 % | 0.500 | 0.500 | +0.1 % | 0.100 | 0.100 | -0.1 % |
+| m01 | ss_1.08V_125C | 0.30 | 139.6 | 168.5 | **-17.1 %** | 0.271 | 0.271 | -0.0 % | 0.299 | 0.299 | -0.0 % |
+| m01 | ss_1.08V_125C | 0.50 | 136.9 | 183.2 | **-25.3 %** | 0.154 | 0.153 | +0.7 % | 0.499 | 0.499 | -0.0 % |
+| m01 | ss_1.08V_-40C | 0.10 | 120.4 | 120.2 | +0.2 % | 0.447 | 0.447 | +0.1 % | 0.100 | 0.100 | -0.0 % |
+| m01 | ss_1.08V_-40C | 0.30 | 111.8 | 142.1 | **-21.3 %** | 0.281 | 0.281 | +0.1 % | 0.300 | 0.300 | -0.0 % |
+| m01 | ss_1.08V_-40C | 0.50 | 127.6 | 166.7 | **-23.4 %** | 0.181 | 0.180 | +0.5 % | 0.499 | 0.499 | -0.0 % |
+| m01 | ff_1.32V_-40C | 0.10 | 293.4 | 340.1 | -13.8 % | 0.775 | 0.774 | +0.1 % | 0.100 | 0.100 | -0.0 % |
+| m01 | ff_1.32V_-40C | 0.30 | 273.9 | 288.2 | -5.0 % | 0.585 | 0.585 | +0.1 % | 0.299 | 0.300 | -0.0 % |
+| m01 | ff_1.32V_-40C | 0.50 | 244.2 | 254.2 | -4.0 % | 0.474 | 0.473 | +0.2 % | 0.499 | 0.499 | -0.0 % |
+| m01 | ff_1.32V_125C | 0.10 | 259.8 | 313.9 | **-17.2 %** | 0.839 | 0.839 | +0.1 % | 0.100 | 0.100 | -0.2 % |
+| m01 | ff_1.32V_125C | 0.30 | 251.1 | 303.3 | **-17.2 %** | 0.588 | 0.588 | +0.1 % | 0.299 | 0.299 | -0.1 % |
+| m01 | ff_1.32V_125C | 0.50 | 237.6 | 288.8 | **-17.7 %** | 0.445 | 0.445 | -0.1 % | 0.498 | 0.498 | -0.0 % |
+| m02 | tt_1.20V_27C | 0.10 | 122.9 | 140.0 | -12.2 % | 0.961 | 0.954 | +0.7 % | 0.100 | 0.100 | +0.1 % |
+| m02 | tt_1.20V_27C | 0.30 | 262.9 | 202.9 | **+29.6 %** | 0.487 | 0.487 | -0.0 % | 0.300 | 0.300 | -0.0 % |
+| m02 | tt_1.20V_27C | 0.50 | dead | dead | dead | 0.346 | 0.346 | -0.0 % | 0.499 | 0.499 | +0.0 % |
+| m02 | ss_1.08V_125C | 0.10 | 82.3 | 91.6 | -10.2 % | 0.785 | 0.784 | +0.2 % | 0.100 | 0.100 | -0.1 % |
+| m02 | ss_1.08V_125C | 0.30 | 211.4 | 173.1 | **+22.2 %** | 0.345 | 0.345 | +0.0 % | 0.300 | 0.300 | +0.0 % |
+| m02 | ss_1.08V_125C | 0.50 | dead | dead | dead | 0.192 | 0.191 | +0.1 % | 0.500 | 0.500 | -0.0 % |
+| m02 | ss_1.08V_-40C | 0.10 | 87.8 | 94.7 | -7.3 % | 0.847 | 0.747 | +13.4 % | 0.100 | 0.100 | +0.1 % |
+| m02 | ss_1.08V_-40C | 0.30 | 247.8 | 184.2 | **+34.6 %** | 0.334 | 0.334 | -0.1 % | 0.300 | 0.300 | +0.0 % |
+| m02 | ss_1.08V_-40C | 0.50 | dead | dead | dead | 0.217 | 0.217 | -0.0 % | 0.500 | 0.500 | -0.0 % |
+| m02 | ff_1.32V_-40C | 0.10 | 169.8 | 202.8 | **-16.3 %** | 1.125 | 1.082 | +4.0 % | 0.100 | 0.100 | -0.0 % |
+| m02 | ff_1.32V_-40C | 0.30 | 320.3 | 251.6 | **+27.3 %** | 0.648 | 0.648 | +0.0 % | 0.300 | 0.300 | -0.0 % |
+| m02 | ff_1.32V_-40C | 0.50 | dead | dead | dead | 0.518 | 0.518 | +0.0 % | 0.499 | 0.499 | -0.0 % |
+| m02 | ff_1.32V_125C | 0.10 | 129.2 | 153.9 | **-16.0 %** | 1.019 | 1.019 | +0.1 % | 0.101 | 0.101 | -0.1 % |
+| m02 | ff_1.32V_125C | 0.30 | 253.8 | 210.7 | **+20.5 %** | 0.672 | 0.671 | +0.0 % | 0.299 | 0.299 | +0.0 % |
+| m02 | ff_1.32V_125C | 0.50 | dead | dead | dead | 0.503 | 0.503 | +0.0 % | 0.499 | 0.499 | -0.0 % |
+| m03 | tt_1.20V_27C | 0.10 | dead | dead | dead | 0.976 | 0.961 | +1.5 % | 0.100 | 0.100 | +0.0 % |
+| m03 | tt_1.20V_27C | 0.30 | 85.0 | 76.3 | +11.4 % | 0.509 | 0.507 | +0.3 % | 0.300 | 0.300 | +0.0 % |
+| m03 | tt_1.20V_27C | 0.50 | 148.9 | 134.5 | +10.7 % | 0.360 | 0.361 | -0.1 % | 0.499 | 0.499 | +0.0 % |
+| m03 | ss_1.08V_125C | 0.10 | 1.4 | 1.4 | +3.0 % | 0.794 | 0.790 | +0.4 % | 0.100 | 0.100 | +0.0 % |
+| m03 | ss_1.08V_125C | 0.30 | 79.7 | 71.9 | +10.8 % | 0.352 | 0.354 | -0.4 % | 0.300 | 0.300 | -0.0 % |
+| m03 | ss_1.08V_125C | 0.50 | 132.2 | 121.7 | +8.6 % | 0.196 | 0.196 | -0.3 % | 0.500 | 0.500 | -0.0 % |
+| m03 | ss_1.08V_-40C | 0.10 | dead | dead | dead | 0.894 | 0.837 | +6.9 % | 0.100 | 0.100 | +0.0 % |
+| m03 | ss_1.08V_-40C | 0.30 | 65.4 | 61.6 | +6.1 % | 0.365 | 0.370 | -1.2 % | 0.300 | 0.300 | -0.0 % |
+| m03 | ss_1.08V_-40C | 0.50 | 120.8 | 114.9 | +5.2 % | 0.237 | 0.237 | +0.2 % | 0.500 | 0.500 | -0.0 % |
+| m03 | ff_1.32V_-40C | 0.10 | dead | dead | dead | 1.138 | 1.123 | +1.4 % | 0.100 | 0.100 | -0.0 % |
+| m03 | ff_1.32V_-40C | 0.30 | 92.8 | 83.4 | +11.3 % | 0.684 | 0.683 | +0.2 % | 0.300 | 0.300 | +0.0 % |
+| m03 | ff_1.32V_-40C | 0.50 | 168.1 | 149.7 | +12.3 % | 0.540 | 0.540 | +0.1 % | 0.499 | 0.499 | -0.0 % |
+| m03 | ff_1.32V_125C | 0.10 | 13.0 | 12.3 | +5.6 % | 1.022 | 1.021 | +0.0 % | 0.101 | 0.101 | +0.0 % |
+| m03 | ff_1.32V_125C | 0.30 | 115.3 | 99.5 | **+15.9 %** | 0.676 | 0.675 | +0.2 % | 0.299 | 0.300 | -0.0 % |
+| m03 | ff_1.32V_125C | 0.50 | 186.7 | 161.3 | **+15.7 %** | 0.506 | 0.506 | +0.0 % | 0.499 | 0.499 | +0.0 % |
+
+designs/vco.yaml's schematic and extracted rings driven on vg directly, at the vg the
+control-path study measured at vctrl 0.10, 0.30 and 0.50 V (the extracted-ring study's bench;
+30 runs, 515 CPU s, fixture tests/cases/model_control/vco_rings.csv by `control.py vco` at
+da408b4). The schematic ring has no wiring capacitance and the model none; the extracted ring
+(`signoff extract signoff/vco.toml ring`) is against the model with its 11 fF wiring term. The
+schematic ring is within 15 % at 14 of 15 in f and 15 of 15 in current. The extracted ring is
+within at 10 of 15 in f: at vctrl 0.50 V it is 16 % to 20 % faster than the model, because this
+ring's own extracted wiring is 5.4 to 8.8 fF a node (Layout of the delay cell and the ring), not
+the older ring's 11 fF. The search's wiring term, fitted on the project's extracted cells, is
+the fix (Release 1, step 3).
+
+| ring | point | vctrl (V) | vg (V) | f model (MHz) | f sim (MHz) | f error | ring uA model | ring uA sim | current error |
+|---|---|---|---|---|---|---|---|---|---|
+| schematic | tt_1.20V_27C | 0.10 | 0.696 | 192.6 | 186.3 | +3.3 % | 59.6 | 62.3 | -4.3 % |
+| schematic | tt_1.20V_27C | 0.30 | 0.443 | 957.1 | 847.0 | +13.0 % | 339.6 | 322.8 | +5.2 % |
+| schematic | tt_1.20V_27C | 0.50 | 0.318 | 1804.2 | 1717.1 | +5.1 % | 347.6 | 349.2 | -0.5 % |
+| schematic | ss_1.08V_125C | 0.10 | 0.572 | 198.8 | 189.4 | +5.0 % | 56.8 | 58.6 | -3.1 % |
+| schematic | ss_1.08V_125C | 0.30 | 0.296 | 807.5 | 801.0 | +0.8 % | 315.8 | 285.5 | +10.6 % |
+| schematic | ss_1.08V_125C | 0.50 | 0.165 | 1498.8 | 1449.5 | +3.4 % | 327.7 | 329.9 | -0.7 % |
+| schematic | ss_1.08V_-40C | 0.10 | 0.509 | 173.2 | 171.4 | +1.0 % | 54.5 | 55.3 | -1.4 % |
+| schematic | ss_1.08V_-40C | 0.30 | 0.305 | 850.1 | 763.5 | +11.3 % | 307.4 | 279.2 | +10.1 % |
+| schematic | ss_1.08V_-40C | 0.50 | 0.198 | 1806.2 | 1753.2 | +3.0 % | 317.1 | 319.1 | -0.6 % |
+| schematic | ff_1.32V_-40C | 0.10 | 0.852 | 184.4 | 186.2 | -1.0 % | 61.3 | 65.3 | -6.2 % |
+| schematic | ff_1.32V_-40C | 0.30 | 0.611 | 1088.9 | 908.1 | **+19.9 %** | 362.7 | 351.1 | +3.3 % |
+| schematic | ff_1.32V_-40C | 0.50 | 0.492 | 2054.7 | 1912.9 | +7.4 % | 369.4 | 370.6 | -0.3 % |
+| schematic | ff_1.32V_125C | 0.10 | 0.909 | 237.5 | 242.2 | -1.9 % | 72.3 | 76.5 | -5.4 % |
+| schematic | ff_1.32V_125C | 0.30 | 0.610 | 1009.6 | 937.5 | +7.7 % | 366.7 | 354.2 | +3.5 % |
+| schematic | ff_1.32V_125C | 0.50 | 0.462 | 1773.3 | 1643.1 | +7.9 % | 373.5 | 374.5 | -0.3 % |
+| extracted | tt_1.20V_27C | 0.10 | 0.696 | 108.8 | 111.5 | -2.4 % | 63.3 | 58.6 | +8.0 % |
+| extracted | tt_1.20V_27C | 0.30 | 0.443 | 529.6 | 513.8 | +3.1 % | 339.6 | 316.5 | +7.3 % |
+| extracted | tt_1.20V_27C | 0.50 | 0.318 | 1056.2 | 1290.8 | **-18.2 %** | 347.6 | 347.3 | +0.1 % |
+| extracted | ss_1.08V_125C | 0.10 | 0.572 | 109.6 | 114.1 | -4.0 % | 59.7 | 55.8 | +7.1 % |
+| extracted | ss_1.08V_125C | 0.30 | 0.296 | 437.0 | 499.5 | -12.5 % | 315.8 | 279.0 | +13.2 % |
+| extracted | ss_1.08V_125C | 0.50 | 0.165 | 862.8 | 1062.3 | **-18.8 %** | 327.7 | 328.6 | -0.3 % |
+| extracted | ss_1.08V_-40C | 0.10 | 0.509 | 94.2 | 106.0 | -11.2 % | 56.9 | 53.2 | +6.9 % |
+| extracted | ss_1.08V_-40C | 0.30 | 0.305 | 466.6 | 470.7 | -0.9 % | 307.4 | 272.9 | +12.7 % |
+| extracted | ss_1.08V_-40C | 0.50 | 0.198 | 1056.6 | 1312.2 | **-19.5 %** | 317.1 | 317.2 | -0.0 % |
+| extracted | ff_1.32V_-40C | 0.10 | 0.852 | 107.7 | 109.2 | -1.4 % | 65.9 | 60.6 | +8.7 % |
+| extracted | ff_1.32V_-40C | 0.30 | 0.611 | 617.3 | 555.5 | +11.1 % | 362.7 | 346.1 | +4.8 % |
+| extracted | ff_1.32V_-40C | 0.50 | 0.492 | 1224.2 | 1473.9 | **-16.9 %** | 369.4 | 368.3 | +0.3 % |
+| extracted | ff_1.32V_125C | 0.10 | 0.909 | 143.2 | 137.2 | +4.4 % | 76.7 | 72.9 | +5.2 % |
+| extracted | ff_1.32V_125C | 0.30 | 0.610 | 561.1 | 590.5 | -5.0 % | 366.7 | 349.8 | +4.8 % |
+| extracted | ff_1.32V_125C | 0.50 | 0.462 | 1040.1 | 1243.5 | **-16.4 %** | 373.5 | 372.9 | +0.1 % |
+
+## Monotonic steps
+
+f moves strictly one way over the nine steps at the five deciding points for designs/vco.yaml
+(rising with vctrl, tests/test_model.py). At candidate G's ss 1.08 V −40 °C the diode alone sets
+f over the last four steps and f is flat within 0.4 MHz (a listed miss). Over the check set's 120
+design and deciding points, f is not monotonic at 53 (listed with their figures in
+tests/cases/model_check/not_one_way.csv), nearly all diode rings whose simulated f is flat or
+turns up at the slow end too (m01 at tt: 263.4, 252.5, 258.3, 252.4 and 251.1 MHz over the five
+steps of vg).
+
+## Speed
+
+The tables are sliced at each device's L, finger width and T once a corner and temperature
+(`Table.slice`, equal to `Table.sized` to 1e-9, tests/test_tables_slice.py), and all points of
+one corner and temperature are solved together on voltage grids, with no per-point root finder.
+`studies/model_truth/speed.py` times a fresh model of designs/vco.yaml at the search's 11
+pairings and 9 steps (99 predictions, 7 distinct pairings through the front end) on one core.
+At d535f61, with other jobs on the machine, `.venv/bin/python studies/model_truth/speed.py
+--repeat 20 --cpu 7` gave 0.066 s least and 0.074 s median (0.091 s at most), against the
+budget of 0.1 s. A fresh design point builds 80 slices and makes 105 slice calls; the front end's
+share is about 13 ms (`studies/front_end/bench_speed.py`).
+
+## Checks
+
+tests/test_model.py, tests/test_model_truth.py, tests/test_frontend.py and
+tests/test_tables_slice.py run in `make test`. The hand-calculated cases are the ones the drop_2n
+fault must fail (tests/faults/drop_2n.patch divides by N in place of 2N in all three forms).
+
+| test | what it holds | against |
+|---|---|---|
+| hand calculations | R_load 10 kohm and CL 20 fF give 500 MHz; 60 uA, 0.3 V and 20 fF give 1 GHz; td 1 ns gives 100 MHz | hand calculation |
+| forms | f and td follow the named form; RC and current-starved currents add up | the model's own parts |
+| load current | I_load at v_low, c01 at tt and vg 0.75 V, within 2 % | DC run of the load |
+| switching level | the pair carries TRIGGER times I_load at v_on, within 3 % | DC run of the pair |
+| swing levels | v_low within 50 mV and the top within 80 mV | the ground truth's run of that point |
+| averaged CL | within 15 % | AC run of two dcells at the middle of the swing, plus the wiring |
+| boundary | a step either side of the change of form picks each form; f within 1 % across it | the model |
+| balance, gain, CL at the balance | within 2 mV, 1 % and 3 % at candidate G's points | ngspice operating point and AC runs |
+| calls | a fresh design point at the 11 pairings costs at most 150 slice calls (105 at d535f61) | the slice counter |
+| check set | the misses are exactly the listed ones; live and dead, f and current | tests/cases/model_check/truth.csv |
+| one way | the points where f is not monotonic are exactly the listed ones | tests/cases/model_check/not_one_way.csv |
+| re-simulation | m01 at tt and vg 0.54 V and m02 at ss 1.08 V 125 °C and 0.33 V equal the fixture within 1 % | the ground truth's bench |
+| front end | vr, currents and vg at the deciding points and both resistor pairings | DC runs of ctrl |
+| bad input | `--steps 0`, `--corner nokit`, `--vdd 2.0`, `--temp 126`: one line, exit 2 | tests/test_cli_model.py |
