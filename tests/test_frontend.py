@@ -1,4 +1,4 @@
-"""The control path's front end (src/regora/frontend.py) against rppd by hand and DC runs of ctrl."""
+"""The control path's front end (src/regora/frontend.py) against rppd's own terms and DC runs of ctrl."""
 from __future__ import annotations
 
 import csv
@@ -108,7 +108,7 @@ def runs(vco):
     return by
 
 
-# the control current against rppd by hand
+# the control current against vctrl over R worked out from rppd's terms
 
 @pytest.mark.parametrize("t,res,rsh,tcr,tce", [
     (27, "typ", 260.0, 1.0, 1.0),

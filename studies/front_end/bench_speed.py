@@ -5,7 +5,6 @@ from __future__ import annotations
 import argparse
 import os
 import statistics
-import subprocess
 import sys
 import time
 
@@ -15,9 +14,11 @@ os.environ["OMP_NUM_THREADS"] = "1"
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "src"))
+sys.path.insert(0, ROOT)
 import numpy as np  # noqa: E402
 
 from regora import design, frontend, tables  # noqa: E402
+from studies.model_truth.run import git_commit  # noqa: E402
 
 COMMAND = "PDK_ROOT=/opt/pdk .venv/bin/python studies/front_end/bench_speed.py"
 # (corner, VDD, T, resistor corner)
@@ -34,17 +35,6 @@ STEPS = 9
 # the budget: a fresh FrontEnd over every pairing, and one pairing warm (ms)
 FRESH_MS = 15.0
 WARM_MS = 2.0
-
-
-def git_commit():
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-    try:
-        dirty = git("status", "--porcelain")
-        return git("rev-parse", "--short", "HEAD") + (" with changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def main(argv=None):

@@ -8,7 +8,6 @@ import datetime
 import importlib.util
 import json
 import os
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor, as_completed
@@ -18,7 +17,9 @@ import numpy as np
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "src"))
+sys.path.insert(0, ROOT)
 from regora import design  # noqa: E402
+from studies.model_truth.run import git_commit  # noqa: E402
 
 
 def _bench():
@@ -148,17 +149,6 @@ def job(out, d, point, res):
     return dict(point=point, res=res, rows=rows, vctrl_top=top_of_regulation(x, cols["vr"]),
                 sweep={"vctrl": x.tolist(), **{n: c.tolist() for n, c in cols.items()}},
                 wall_s=time.time() - started)
-
-
-def git_commit():
-    def git(*args):
-        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
-                              check=True).stdout.strip()
-    try:
-        dirty = git("status", "--porcelain")
-        return git("rev-parse", "--short", "HEAD") + (" with changes" if dirty else "")
-    except (OSError, subprocess.CalledProcessError):
-        return "unknown"
 
 
 def write_csv(path, fields, rows, command):

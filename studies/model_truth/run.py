@@ -13,14 +13,15 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
-import numpy as np
 
 HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "src"))
+sys.path.insert(0, ROOT)
 sys.path.insert(0, os.path.join(ROOT, "studies", "design_point"))
 
 import ring  # noqa: E402
+from studies.control_path import bench  # noqa: E402
 from regora import annotate, design, measure  # noqa: E402
 
 SETS = ("calibration", "model_check")
@@ -49,25 +50,8 @@ TIMEOUT_S = 1800
 FIELDS = ("design", "point", "vg", "live", "f_mhz", "period_ns", "idd_ua", "swing_v", "vp_min_v", "vp_max_v",
           "vd_pp_v", "counted", "t_stop_ns", "step_ps")
 
-SPICEINIT = """* models of the kit, one thread
-osdi '{osdi}/psp103.osdi'
-osdi '{osdi}/psp103_nqs.osdi'
-osdi '{osdi}/r3_cmc.osdi'
-osdi '{osdi}/mosvar.osdi'
-set num_threads=1
-"""
-
-
 class TruthError(RuntimeError):
     """A run that cannot be made or read: never a dead point."""
-
-
-def kit():
-    root = os.environ.get("PDK_ROOT", "")
-    path = os.path.join(root, "ihp-sg13g2")
-    if not root or not os.path.isdir(path):
-        raise TruthError(f"PDK_ROOT: no ihp-sg13g2 kit under {root or '(unset)'}")
-    return path
 
 
 def design_files(set_name):
@@ -88,7 +72,7 @@ def dcell_lines(d):
 
 def deck(d, point, vg, tstop_ns, step_ps, data):
     corner, vdd, temp = POINTS[point]
-    lib = os.path.join(kit(), "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
+    lib = os.path.join(bench.kit(), "libs.tech", "ngspice", "models", "cornerMOSlv.lib")
     tail = d.groups["tail"]
     nodes = [f"{p}{k}" for k in range(1, 5) for p in ("op", "on")] + ["outp", "outn"]
     caps = "\n".join(f"CW{i} {n} VSS {WIRING_FF:g}f" for i, n in enumerate(nodes))
@@ -119,8 +103,7 @@ quit
 
 def _ngspice(folder, name, text):
     os.makedirs(folder, exist_ok=True)
-    with open(os.path.join(folder, ".spiceinit"), "w") as fh:
-        fh.write(SPICEINIT.format(osdi=os.path.join(kit(), "libs.tech", "ngspice", "osdi")))
+    bench.spiceinit(folder)
     with open(os.path.join(folder, f"{name}.sp"), "w") as fh:
         fh.write(text)
     env = dict(os.environ, OMP_NUM_THREADS="1")
@@ -203,14 +186,14 @@ def row(res):
 
 
 def git_commit():
+    """The commit a generated file names, with "with changes" for a dirty tree."""
+    def git(*args):
+        return subprocess.run(["git", *args], cwd=ROOT, capture_output=True, text=True,
+                              check=True).stdout.strip()
     try:
-        r = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=ROOT, capture_output=True,
-                           text=True, check=True)
-        dirty = subprocess.run(["git", "status", "--porcelain"], cwd=ROOT, capture_output=True,
-                               text=True, check=True).stdout.strip()
-        return r.stdout.strip() + (" with changes" if dirty else "")
+        return git("rev-parse", "--short", "HEAD") + (" with changes" if git("status", "--porcelain") else "")
     except (OSError, subprocess.CalledProcessError):
-        return "unknown"
+        raise TruthError("git: cannot read the commit for a generated file's header") from None
 
 
 def write_fixture(path, rows, command, cpu_s):
