@@ -367,6 +367,11 @@ class Model:
         gd = 0.5 * (g("pair", "cgate", gd_gs[None, :], gd_gs[None, :], low_tail[:, None])
                     + g("pair", "cdrain", gd_gs[None, :], gd_gs[None, :], low_tail[:, None])
                     - g("pair", "cdiode", gd_gs[None, :], gd_gs[None, :], low_tail[:, None]))
+        v_on = low_tail + _first_reach(gates, pair_on, TRIGGER * i_load)
+        v_on = np.minimum(np.where(np.isfinite(v_on), v_on, vdd), vdd - TOP_MARGIN)
+        c_gd = np.maximum(_at(gd_gs[1], gd, np.maximum(v_on - low_tail, 0.0)), 0.0)
+        t_rise = (np.maximum(_at(dv, rise, v_on) - _at(dv, rise, v_low), 0.0)
+                  + c_gd * (vdd - v_low) / _at(dv, load_i, v_on))
 
         # fall: from the node's top with the tail current less the loads', across the steering
         # step. The top is where the rise got to in half a period, so the two are solved
@@ -377,12 +382,6 @@ class Model:
         v_top = vdd - TOP_MARGIN
         for _ in range(TOP_PASSES):
             top = np.minimum(v_top, vdd - TOP_MARGIN)
-            v_on = low_tail + _first_reach(gates, pair_on, TRIGGER * i_load)
-            v_on = np.minimum(np.where(np.isfinite(v_on), v_on, vdd), vdd - TOP_MARGIN)
-            on_gs = np.maximum(v_on - low_tail, 0.0)
-            c_gd = np.maximum(_at(gd_gs[1], gd, on_gs), 0.0)
-            t_rise = (np.maximum(_at(dv, rise, v_on) - _at(dv, rise, v_low), 0.0)
-                      + c_gd * (vdd - v_low) / _at(dv, load_i, v_on))
             start = np.maximum(top - steer, v_low)
             span = (v >= start[:, None] - dv[:, None]) & (v <= top[:, None])
             stalls = np.any(span & (net <= 0), axis=-1)
