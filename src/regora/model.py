@@ -68,10 +68,10 @@ V_TOP = float(tables.GRID["vgs"][0][-1])
 VSB_TOP = float(tables.GRID["vsb"][0][-1])
 VOLTAGE_POINTS = 111     # a node's voltage grid from 0 to VDD
 GATE_STEP = 0.01         # grid on which a device's current is inverted for its VGS
-BALANCE_STEP = 0.005     # the same for the balance, whose gain decides live or dead
+BALANCE_STEP = 0.01      # the same for the balance, whose gain decides live or dead
 # tail node grid of the balance: geometric near 0, where a weak ring's tail sits at a few mV
-TAIL_NODES = np.concatenate([[0.0], np.geomspace(1e-4, 0.05, 70),
-                             np.linspace(0.06, float(tables.GRID["vsb"][0][-1]), 48)])
+TAIL_NODES = np.concatenate([[0.0], np.geomspace(1e-4, 0.05, 40),
+                             np.linspace(0.06, float(tables.GRID["vsb"][0][-1]), 30)])
 TAIL_POINTS = 101        # tail VDS grid of a pulled-down cell
 LOW_MARGIN = 0.005       # a pulled-down node sits this far above the tail node
 TOP_MARGIN = 0.002       # a node's top, below VDD, where the off pair lets go of it
