@@ -595,10 +595,10 @@ the model that answers them (Ring model).
        Base and ratio stay two arrays in one slice, because a product of interpolations on two
        grids is not one interpolation, and folding them would break the equality with the full
        lookup.
-     - ``studies/model_truth/speed.py`` at d535f61: 0.066 s least, 0.074 s median for a fresh
-       designs/vco.yaml at 11 pairings and 9 steps on one core. tests/test_tables_slice.py holds
-       sliced and full lookups equal to 1e-9; tests/test_model.py bounds a design point at 150
-       slice calls (105).
+     - ``studies/model_truth/speed.py`` at 201da93: a fresh designs/vco.yaml at 11 pairings and
+       9 steps on one core, medians of 0.057 to 0.089 s on five cores. tests/test_tables_slice.py
+       holds sliced and full lookups equal to 1e-9; tests/test_model.py bounds a design point at
+       150 slice calls (105).
    * - 4
      - The report's budget leaves out its twenty searches: 20 CPU min of search before 7 CPU min
        of simulation, against 10 CPU min.
