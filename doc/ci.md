@@ -1,18 +1,22 @@
 # CI time
 
 `.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-three ngspice runs for each of ten devices and corners), pytest (913 tests: the tables against
-ngspice at finger widths, lengths and finger counts, the ring model against hand calculations,
-ngspice operating points, AC runs and a schematic transient, design point loader with the control path's section, annotation and
-netlists of dcell, ring and ctrl, layout inputs, the layout rule constants against the built GDS, the ring's loop parity,
-the KLayout LVS check's own cases, the studies' measures with their ngspice comparisons, the control-path study's loop gain at two
-breaks and its seeds), then
+three ngspice runs for each of ten devices and corners), pytest (1103 tests: the tables against
+ngspice at finger widths, lengths and finger counts, sliced lookups against full ones, the ring
+model against hand calculations, ngspice DC, operating-point and AC runs and the generated check
+set's fixture, two of whose points are simulated again, the control path's front end against DC
+runs of ctrl, the measurement against synthetic waveforms and ngspice's own meas, design point
+loader with the control path's section, annotation and netlists of dcell, ring and ctrl, layout
+inputs, the layout rule constants against the built GDS, the ring's loop parity, the KLayout LVS
+check's own cases, the studies' measures with their ngspice comparisons, the control-path study's
+loop gain at two breaks and its seeds), then
 `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the faults
 poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's KLayout LVS deck on dcell
 and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at b536ecd, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 770 s (make test 769 s) | 285.0 s | 1096 passed, 7 listed misses (V1_S, dummies_l_max, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
 | fresh clone of main at 463343d, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 789 s (make test 789 s) | 261.1 s | 903 passed, 10 listed misses (V1_S, dummies_l_max, flat_steps); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
 | fresh clone of main at 0dc7777, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 522 s (make test 521 s) | 174.2 s | 800 passed, 7 listed misses (V1_S, flat_steps); SIGNOFF OPEN, only pending rows failing, faults 4 of 4 with drop_2n; KLayout LVS match on dcell and ring |
 | fresh clone of main at 3bc064e, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 329 s | 110.4 s | 751 passed, 3 listed misses (V1_S); SIGNOFF OPEN, only pending rows failing; KLayout LVS match on dcell and ring |
