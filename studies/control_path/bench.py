@@ -221,8 +221,10 @@ def spiceinit(folder):
         fh.write(SPICEINIT.format(osdi=os.path.join(kit(), "libs.tech", "ngspice", "osdi")))
 
 
-def run_deck(folder, name, text, seed=None):
-    """Write and run one deck in folder (one thread); return ngspice's output text."""
+def run_deck(folder, name, text, seed=None, timeout=None):
+    """Write and run one deck in folder (one thread); return ngspice's output text. timeout is
+    in seconds, TIMEOUT_S unless given."""
+    timeout = timeout or TIMEOUT_S
     os.makedirs(folder, exist_ok=True)
     spiceinit(folder)
     if seed is not None:
@@ -236,11 +238,11 @@ def run_deck(folder, name, text, seed=None):
     env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
         p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                           text=True, env=env, timeout=TIMEOUT_S, check=False)
+                           text=True, env=env, timeout=timeout, check=False)
     except FileNotFoundError:
         raise BenchError("ngspice: not found on PATH") from None
     except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck}: ngspice ran past {TIMEOUT_S} s") from None
+        raise BenchError(f"{deck}: ngspice ran past {timeout} s") from None
     out = p.stdout + p.stderr
     with open(os.path.join(folder, f"{name}.out"), "w") as fh:
         fh.write(out)
@@ -268,14 +270,14 @@ def mode(res, vdd):
 
 
 def run_tran(folder, design, corner, vdd, temp, vctrl, res="typ", t_first_ns=400.0, t_max_ns=3000.0,
-             seed=None, **kw):
+             seed=None, timeout=None, **kw):
     """One point, lengthened once when the window holds too few cycles after the start."""
     tstop = t_first_ns
     out = None
     for attempt in range(2):
         name = f"tran{attempt}"
         text = tran_deck(design, corner, vdd, temp, vctrl, tstop, f"{name}.dat", res=res, **kw)
-        run_deck(folder, name, text, seed=seed)
+        run_deck(folder, name, text, seed=seed, timeout=timeout)
         a = read_data(os.path.join(folder, f"{name}.dat"), 5, tstop)
         out = oscillation(a[:, 0], a[:, 1], a[:, 2], -a[:, 3], vdd)
         out["vg_v"] = float(a[-1, 4]); out["vr_v"] = float(a[-1, 5]); out["t_stop_ns"] = tstop

@@ -417,10 +417,11 @@ def ctrl_job(d, ring_path, point, vctrl, folder, reuse):
             old = json.load(fh)
         if old.get("deck") == first and not slow(old["result"]):
             return old["result"]
-    r = bench.run_tran(folder, d, corner, vdd, t, vctrl, ring_path=ring_path)
+    r = bench.run_tran(folder, d, corner, vdd, t, vctrl, ring_path=ring_path,
+                       timeout=SLOW_TIMEOUT_S)
     if slow(r):
         r = bench.run_tran(folder, d, corner, vdd, t, vctrl, ring_path=ring_path,
-                           t_first_ns=SLOW_NS, t_max_ns=SLOW_NS)
+                           t_first_ns=SLOW_NS, t_max_ns=SLOW_NS, timeout=SLOW_TIMEOUT_S)
     r.update(design=d.name, point=point, vctrl=vctrl)
     if "vp_max_v" in r:
         r["swing_v"] = r["vp_max_v"] - r["vp_min_v"]
@@ -435,7 +436,6 @@ def ctrl_vctrls(vco):
 
 
 def simulate_ctrl(a, vco):
-    bench.TIMEOUT_S = max(bench.TIMEOUT_S, SLOW_TIMEOUT_S)
     check_sizes(bench.CTRL, "ctrl", annotate.ctrl_sizes(vco))
     out = os.path.join(RUNS, "ctrl")
     designs = check_designs()

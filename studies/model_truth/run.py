@@ -102,22 +102,10 @@ quit
 
 
 def _ngspice(folder, name, text):
-    os.makedirs(folder, exist_ok=True)
-    bench.spiceinit(folder)
-    with open(os.path.join(folder, f"{name}.sp"), "w") as fh:
-        fh.write(text)
-    env = dict(os.environ, OMP_NUM_THREADS="1")
     try:
-        p = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True,
-                           text=True, env=env, timeout=TIMEOUT_S, check=False)
-    except FileNotFoundError:
-        raise TruthError("ngspice: not found on PATH") from None
-    except subprocess.TimeoutExpired:
-        raise TruthError(f"{folder}/{name}.sp: ngspice ran past {TIMEOUT_S} s") from None
-    with open(os.path.join(folder, f"{name}.out"), "w") as fh:
-        fh.write(p.stdout + p.stderr)
-    if p.returncode != 0:
-        raise TruthError(f"{folder}/{name}.sp: ngspice exit {p.returncode}; see {name}.out")
+        bench.run_deck(folder, name, text, timeout=TIMEOUT_S)
+    except bench.BenchError as e:
+        raise TruthError(str(e)) from None
 
 
 def simulate(d, point, vg, folder, tstop_ns, step_ps, name):
