@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import csv
+import dataclasses
 import importlib.util
 import math
 import os
@@ -13,7 +14,8 @@ import pytest
 from regora import design, frontend, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-VCO = os.path.join(ROOT, "designs", "vco.yaml")
+# the design point the DC runs were simulated on
+CONTROL_PATH = os.path.join(ROOT, "tests", "cases", "designs", "control_path.yaml")
 BARE_RING = os.path.join(ROOT, "tests", "cases", "model", "candidate_g.yaml")
 FIXTURE = os.path.join(ROOT, "tests", "cases", "front_end", "dc.csv")
 TOPS = os.path.join(ROOT, "tests", "cases", "front_end", "regulation.csv")
@@ -27,7 +29,8 @@ POINTS = {
     "ff_1.32V_125C": ("ff", 1.32, 125),
 }
 PAIRINGS = [(p, "typ") for p in POINTS] + [("ss_1.08V_125C", "wcs"), ("ff_1.32V_125C", "bcs")]
-FIELDS = ("point", "res", "vctrl", "vr", "i_ctrl_ua", "i_off_ua", "i_replica_ua", "vg", "og")
+FIELDS = ("point", "res", "vctrl", "vr", "i_ctrl_ua", "i_off_ua", "i_replica_ua", "vg", "og",
+          "i_vdd_ua")
 
 # against the DC runs
 VR_V = 1e-3
@@ -37,6 +40,10 @@ I_REPLICA_REL = 0.02
 VG_V = 3e-3
 OG_V = 5e-3
 TOP_V = 5e-3
+# ctrl's supply current: the sum was 0.41 % low at worst (ff, top step) and 0.25 % low at tt's
+# top step, mostly because MP2 sits at a higher VSD than the diode MP1 and carries 2 % more
+I_SUPPLY_REL = 0.01
+I_SUPPLY_POINT_REL = 0.005
 
 
 class FixtureError(Exception):
@@ -86,7 +93,7 @@ def _study():
 
 @pytest.fixture(scope="module")
 def vco():
-    return design.load(VCO)
+    return design.load(CONTROL_PATH)
 
 
 @pytest.fixture(scope="module")
@@ -151,6 +158,28 @@ def test_against_dc_runs(front, runs, point, res):
               if abs(e[k]) > limit]
     assert not misses, f"{point} res_{res}: " + "; ".join(misses)
     assert np.all(p.regulated), f"{point} res_{res}: the servo lets go inside the design's range"
+
+
+@pytest.mark.parametrize("point,res", PAIRINGS, ids=[f"{p}-{r}" for p, r in PAIRINGS])
+def test_supply_current(front, runs, point, res):
+    rows = sorted(runs[(point, res)], key=lambda r: r["vctrl"])
+    corner, vdd, t = POINTS[point]
+    x = np.array([r["vctrl"] for r in rows])
+    p = front.solve(corner, vdd, t, x, res)
+    e = p.i_supply / (np.array([r["i_vdd_ua"] for r in rows]) * 1e-6) - 1
+    k = int(np.argmax(np.abs(e)))
+    assert abs(e[k]) <= I_SUPPLY_REL, f"{point} res_{res}: i_supply {e[k]:+.2%} at vctrl {x[k]:.3f}"
+
+
+def test_supply_current_misses_no_branch(front, runs):
+    # At the top step MO is the least branch (1.2 of 63 uA), so a sum this close to the run
+    # neither drops a branch nor counts one twice.
+    row = max(runs[("tt_1.20V_27C", "typ")], key=lambda r: r["vctrl"])
+    p = front.solve("tt", 1.20, 27, [row["vctrl"]], "typ")
+    least = min(p.i_off[0], p.i_ctrl[0] - p.i_off[0], p.i_replica[0])
+    assert least / p.i_supply[0] > 2 * I_SUPPLY_POINT_REL
+    e = p.i_supply[0] / (row["i_vdd_ua"] * 1e-6) - 1
+    assert abs(e) <= I_SUPPLY_POINT_REL, f"i_supply {e:+.2%} at tt vctrl {row['vctrl']:.2f} V"
 
 
 @pytest.mark.parametrize("point,res", PAIRINGS, ids=[f"{p}-{r}" for p, r in PAIRINGS])
@@ -353,6 +382,13 @@ def test_fixture_has_every_step(runs):
     assert len(runs) == len(PAIRINGS)
 
 
+@pytest.mark.parametrize("path", [FIXTURE, TOPS])
+def test_fixture_names_its_design(path):
+    with open(path) as fh:
+        first = fh.readline()
+    assert f"--design {os.path.relpath(CONTROL_PATH, ROOT)}" in first
+
+
 # the study's own measurement
 
 def test_top_just_past_the_limit():
@@ -363,6 +399,32 @@ def test_top_just_past_the_limit():
     assert got == pytest.approx(0.55, abs=1e-9)
     with pytest.raises(_study().bench.BenchError, match="start"):
         top(x, x * 0.9)
+
+
+def test_ctrl_at_the_sizes_of_its_design(vco):
+    study = _study()
+    text = study.bench.ctrl_text()
+    longer = dataclasses.replace(vco, ctrl=dict(vco.ctrl, res=design.Passive(w=0.5, l=200.0)))
+    base = study.sized(text, vco).splitlines()
+    got = study.sized(text, longer).splitlines()
+    assert "XMS xd og vr VSS sg13_lv_nmos w=8u l=0.5u ng=4 m=1" in base
+    assert [(x, y) for x, y in zip(base, got) if x != y] == [
+        ("XR1 vr VSS VSS rppd w=0.5e-6 l=130.0e-6 m=1 b=0",
+         "XR1 vr VSS VSS rppd w=0.5e-6 l=200.0e-6 m=1 b=0")]
+
+
+def test_ctrl_sizes_that_do_not_fit(vco):
+    study = _study()
+    lines = study.bench.ctrl_text().splitlines()
+    extra = lines[:-1] + ["XMZ a b VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1", lines[-1]]
+    with pytest.raises(study.bench.BenchError, match="XMZ has no size"):
+        study.sized("\n".join(extra), vco)
+    with pytest.raises(study.bench.BenchError, match="lacks MR"):
+        study.sized("\n".join(x for x in lines if not x.startswith("XMR ")), vco)
+    no_ng = [" ".join(w for w in x.split() if not w.startswith("ng=")) if x.startswith("XMS ") else x
+             for x in lines]
+    with pytest.raises(study.bench.BenchError, match="XMS has no ng"):
+        study.sized("\n".join(no_ng), vco)
 
 
 def test_sense_source_on_r1():

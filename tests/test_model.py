@@ -15,7 +15,8 @@ from studies.model_check import run as study
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "model")
 DESIGN = os.path.join(CASES, "candidate_g.yaml")
-CONTROL_PATH = os.path.join(ROOT, "designs", "vco.yaml")
+# the control-path study's design point
+CONTROL_PATH = os.path.join(ROOT, "tests", "cases", "designs", "control_path.yaml")
 TT = ("tt", 1.2, 27.0)
 
 

@@ -3,6 +3,7 @@ faulty netlists and data, and two short ngspice runs against a second method."""
 from __future__ import annotations
 
 import cmath
+import dataclasses
 import math
 import os
 import shutil
@@ -10,6 +11,7 @@ import sys
 
 import numpy as np
 import pytest
+import yaml
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 import importlib.util  # noqa: E402
@@ -183,6 +185,41 @@ def test_release_at_once_moves_only_the_delayed_inverter():
     once = bench.ctrl_at_once(bench.ctrl_text()).splitlines()
     diff = [(a.split()[0], b.split()[2]) for a, b in zip(plain, once) if a != b]
     assert sorted(diff) == [("XMI3", "en"), ("XMI4", "en"), ("XMK", "enb")]
+
+
+def test_netlists_at_the_sizes_of_the_design():
+    run.check_netlists(design.load(VCO))
+
+
+@pytest.mark.parametrize("change,names", [
+    (lambda d: dict(ctrl=dict(d.ctrl, res=design.Passive(w=d.ctrl["res"].w, l=d.ctrl["res"].l + 1))),
+     "ctrl's R1 not"),
+    (lambda d: dict(groups=dict(d.groups, load=dataclasses.replace(d.groups["load"], nf=d.groups["load"].nf + 2))),
+     "dcell's MP1, MP2 not"),
+])
+def test_netlists_of_another_design_fail(change, names):
+    d = design.load(VCO)
+    with pytest.raises(bench.BenchError, match=names):
+        run.check_netlists(dataclasses.replace(d, **change(d)))
+
+
+def test_netlist_with_a_device_more_fails(tmp_path):
+    lines = bench.ctrl_text().splitlines()
+    path = tmp_path / "ctrl.spice"
+    path.write_text("\n".join(lines[:-1] + ["XMZ a b VSS VSS sg13_lv_nmos w=1u l=1u ng=1 m=1",
+                                            lines[-1]]) + "\n")
+    with pytest.raises(bench.BenchError, match="ctrl's MZ not"):
+        run.check_netlists(design.load(VCO), ctrl_path=str(path))
+
+
+def test_study_stops_on_a_design_its_netlists_do_not_carry(tmp_path):
+    raw = yaml.safe_load(open(VCO))
+    raw["ctrl"]["res"]["l"] += 1
+    other = tmp_path / "other.yaml"
+    other.write_text(yaml.safe_dump(raw))
+    with pytest.raises(SystemExit, match="R1 not at the sizes of"):
+        run.main(["tune", "--design", str(other), "--job", "none"])
+    assert not os.path.isdir(os.path.join(ROOT, "build", "runs", "control_path", "tune", "none"))
 
 
 # loop gain

@@ -390,6 +390,8 @@ class Point:
     vg: np.ndarray
     og: np.ndarray
     regulated: np.ndarray
+    i_supply: np.ndarray = None   # ctrl's own supply current with the tails running
+    ratio: float = 1.0            # the reference's ratio at this point (regora.reference)
     nodes: dict = field(default_factory=dict)   # vbn, vbp, xd, yd, ot, oa, ob
 
     def as_dict(self) -> dict:
@@ -405,10 +407,12 @@ class FrontEnd:
     systematic offset and falls short of vctrl past the top of the range."""
 
     def __init__(self, design, folder: str = tables.TABLES_DIR, rppd: Rppd | None = None,
-                 tables_from=None):
+                 tables_from=None, reference=None):
         """tables_from gives the Table of (device, corner), the corner named as in the tables
         (mos_tt), or is a dict of them under those keys to share and fill, so the ring model's
-        Table objects (Model.table) can serve here too and no table is loaded twice."""
+        Table objects (Model.table) can serve here too and no table is loaded twice. reference
+        gives the reference current's ratio at a point (regora.reference), which scales itail
+        and so every current taken from vbn; None is the ideal reference."""
         if not design.has_ctrl:
             raise DesignError(f"{design.path}: ctrl: missing; the front end needs the control path")
         self.design = design
@@ -420,6 +424,7 @@ class FrontEnd:
             self._tables_from = tables_from
         elif tables_from is not None:
             self._tables = tables_from
+        self.reference = reference
         self._terms = {}
         self._bias = {}
 
@@ -468,7 +473,8 @@ class FrontEnd:
         key = (corner, vdd, t)
         if key not in self._bias:
             # reference diode, MB1 into MB2
-            vbn, off = _scan(terms["tail"].diagonal, self.design.itail_ua * 1e-6)
+            ratio = 1.0 if self.reference is None else self.reference.ratio(corner, vdd, t)
+            vbn, off = _scan(terms["tail"].diagonal, self.design.itail_ua * 1e-6 * ratio)
             _check(off, where, "the reference diode (tail) does not carry itail")
             drains = _rail(vdd - NODES)
             mb1 = terms["bias_n"].at(vbn, drains)
@@ -477,6 +483,7 @@ class FrontEnd:
             offset = terms["offset"].rows(vsg_bias)
             self._bias[key] = dict(
                 vdd=vdd, vbn=float(vbn), vsg_bias=float(vsg_bias), offset=offset, drains=drains,
+                ratio=ratio, i_bias=float(np.interp(vsg_bias, NODES, terms["bias_p"].diagonal)),
                 tail=terms["ota_tail"].rows(vsg_bias),
                 gain_load=terms["ota_gain_load"].rows(vsg_bias),
                 xd_curve=terms["mirror_p"].diagonal + offset)
@@ -557,9 +564,14 @@ class FrontEnd:
         i_replica = np.interp(vsg, NODES, terms["replica"].diagonal)
         i_off = np.interp(vsg_p, NODES, bias["offset"])
         i_ctrl = vr / r
+        # MP1 with MO, MP2 (as MP1 less the offset), MR, MB2, MT and MF; the enable draws
+        # nothing once the delay node has charged
+        i_supply = (2 * i_ctrl - i_off + i_replica + bias["i_bias"] + state["i_tail"]
+                    + state["i_gain"])
         return Point(corner=corner, vdd=vdd, t=t, res=res, r=r, vctrl=vctrl, vr=vr, i_ctrl=i_ctrl,
                      i_off=i_off, i_replica=i_replica, vsg=vsg, vg=vdd - vsg, og=state["og"],
-                     regulated=np.abs(vr / vctrl - 1) <= REG_TOL,
+                     regulated=np.abs(vr / vctrl - 1) <= REG_TOL, i_supply=i_supply,
+                     ratio=bias["ratio"],
                      nodes=dict(vbn=bias["vbn"], vbp=vdd - bias["vsg_bias"], xd=vdd - vsg_p, yd=yd,
                                 ot=state["ot"], oa=state["oa"], ob=state["ob"]))
 
@@ -608,7 +620,7 @@ class FrontEnd:
         # MA, MB and ME read the grid's end where their branch is off, which is how the OTA
         # saturates past the top. A trial vr whose og would pass VDD lies above the root.
         state = dict(vsg_p=vsg_p, og=og, ob=ob, oa=oa, ot=ot, ot_next=guess, off_xd=off_xd,
-                     off_servo=off_servo, off_load=off_load)
+                     off_servo=off_servo, off_load=off_load, i_tail=i_tail, i_gain=i_gain)
         residual = ot - vsg_b - vctrl
         return np.where(og < vdd, residual, 1.0 + og - vdd), state
 

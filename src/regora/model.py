@@ -37,7 +37,8 @@ TRIGGER = 5.0
 STEER_SHARE = 0.05
 RC_FACTOR = 0.9
 
-# supply current the model does not compute yet (Regora: architecture, section 12, Budgets)
+# supply current the model does not compute (Regora: architecture, section 12, Budgets); with a
+# control path the front end gives its own current in place of its allowance
 ALLOWANCES_A = {
     "control path": 60e-6,
     "d2s": 350e-6,
@@ -144,9 +145,22 @@ class Prediction:
     vctrl: float | None = None   # with a control path: the input, its resistor corner and vr
     res: str | None = None
     vr: float | None = None
+    i_ctrl: float | None = None      # control current vr/R
+    i_replica: float | None = None   # the replica's current, which sets the loads'
+    ratio: float = 1.0               # the reference's ratio: the tail current is itail times it
 
     def as_dict(self) -> dict:
         return asdict(self)
+
+
+def _through(predictions, point, res):
+    """Predictions made at the front end's vg: their vctrl, vr, control current and the control
+    path's own supply current in place of its allowance."""
+    for k, p in enumerate(predictions):
+        p.vctrl, p.res, p.vr = float(point.vctrl[k]), res, float(point.vr[k])
+        p.i_ctrl, p.i_replica = float(point.i_ctrl[k]), float(point.i_replica[k])
+        p.idd_parts["control path"] = float(point.i_supply[k])
+        p.idd = sum(p.idd_parts.values())
 
 
 # vectorized helpers
@@ -216,11 +230,15 @@ class Model:
     end to vg."""
 
     def __init__(self, design, wiring_f: float = WIRING_F, margin: float = 0.0,
-                 folder: str = tables.TABLES_DIR):
+                 folder: str = tables.TABLES_DIR, reference=None):
+        """reference gives the reference current's ratio at a corner, VDD and T
+        (regora.reference.Spread); the tail current there is itail times it. None is the ideal
+        reference of the benches."""
         self.design = design
         self.wiring_f = wiring_f
         self.margin = margin
         self.folder = folder
+        self.reference = reference
         self._groups = {}
         self._front_end = None
 
@@ -249,7 +267,8 @@ class Model:
                               "the model takes the load-gate voltage vg")
         if self._front_end is None:
             from regora import frontend
-            self._front_end = frontend.FrontEnd(self.design, self.folder, tables_from=self.table)
+            self._front_end = frontend.FrontEnd(self.design, self.folder, tables_from=self.table,
+                                                reference=self.reference)
         return self._front_end
 
     def _loads(self, g, vdd, vg, vsd, name="id"):
@@ -262,8 +281,15 @@ class Model:
 
     # the evaluation of every point of one corner and T
 
-    def _solve(self, corner, t, vdd, vg):
-        """Every figure at one corner and T for arrays vdd and vg (same shape, 1-D)."""
+    def ratio(self, corner, vdd, t):
+        """The reference current's ratio at a point: 1 with the ideal reference."""
+        if self.reference is None:
+            return 1.0
+        return float(self.reference.ratio(corner_name(corner)[4:], float(vdd), float(t)))
+
+    def _solve(self, corner, t, vdd, vg, ratio=1.0):
+        """Every figure at one corner and T for arrays vdd and vg (same shape, 1-D), with the
+        tail current itail times ratio."""
         g = self.group(corner, t)
         d = self.design
         vdd = np.asarray(vdd, float)
@@ -274,7 +300,7 @@ class Model:
                                  f"(above 0 to {V_TOP:g} V)")
         if np.any(vg < 0) or np.any(vg > vdd):
             raise tables.OffGrid(f"{where}: vg = {vg.max():g} V is outside 0 to VDD")
-        itail = d.itail_ua * 1e-6
+        itail = d.itail_ua * 1e-6 * ratio
         gates = np.arange(0.0, V_TOP + GATE_STEP / 2, GATE_STEP)
 
         # reference diode: vbn
@@ -418,7 +444,25 @@ class Model:
         """Predictions at one corner and T for every (vdd, vg) pair (arrays or scalars)."""
         vdd, vg = np.broadcast_arrays(np.atleast_1d(np.asarray(vdd, float)),
                                       np.atleast_1d(np.asarray(vg, float)))
-        s = self._solve(corner, float(t), vdd, vg)
+        supplies = np.unique(vdd)
+        ratios = {v: self.ratio(corner, v, t) for v in supplies}
+        if len(set(ratios.values())) == 1:
+            ratio = ratios[supplies[0]]
+            s = self._solve(corner, float(t), vdd, vg, ratio)
+            scale = np.full(len(vdd), ratio)
+        else:
+            # one solve a supply, since the tail current differs between them
+            s, scale = {}, np.array([ratios[v] for v in vdd])
+            for v in supplies:
+                pick = vdd == v
+                part = self._solve(corner, float(t), vdd[pick], vg[pick], ratios[v])
+                for key, value in part.items():
+                    if key == "c_parts":
+                        target = s.setdefault(key, {n: np.zeros(len(vdd)) for n in value})
+                        for n, p in value.items():
+                            target[n][pick] = p
+                    else:
+                        s.setdefault(key, np.zeros(len(vdd), np.asarray(value).dtype))[pick] = value
         out = []
         for k in range(len(vdd)):
             gain_min = GAIN_MIN * (1 + self.margin)
@@ -426,7 +470,8 @@ class Model:
             f_form = float(s["f_rc"][k] if rc else s["f_starved"][k])
             live = bool(s["gain"][k] >= gain_min and f_form > 0)
             f = f_form if live else None
-            idd_parts = {"ring": float(s["idd_ring"][k]), "mirror": self.design.itail_ua * 1e-6}
+            idd_parts = {"ring": float(s["idd_ring"][k]),
+                         "mirror": self.design.itail_ua * 1e-6 * float(scale[k])}
             idd_parts.update(ALLOWANCES_A)
             out.append(Prediction(
                 corner=corner_name(corner), vdd=float(vdd[k]), t=float(t), vg=float(vg[k]),
@@ -444,7 +489,8 @@ class Model:
                 cl_parts={n: float(p[k]) for n, p in s["c_parts"].items()} | {"wiring": self.wiring_f},
                 gain=float(s["gain"][k]), gain_min=gain_min, vbn=float(s["vbn"][k]),
                 vcm=float(s["vcm"][k]), v_tail=float(s["v_tail"][k]),
-                i_tail=float(s["i_tail"][k]), idd=sum(idd_parts.values()), idd_parts=idd_parts))
+                i_tail=float(s["i_tail"][k]), idd=sum(idd_parts.values()), idd_parts=idd_parts,
+                ratio=float(scale[k])))
         return out
 
     def predict(self, corner, vdd, t, vg) -> Prediction:
@@ -457,9 +503,7 @@ class Model:
         vctrl = np.atleast_1d(np.asarray(vctrl, float))
         point = self.front_end.solve(corner, vdd, t, vctrl, res)
         out = self.predict_many(corner, vdd, t, np.asarray(point.vg, float))
-        for p, vc, vr in zip(out, vctrl, np.atleast_1d(point.vr)):
-            p.vctrl, p.res, p.vr = float(vc), res, float(vr)
-            p.idd_parts["control path"] = p.idd_parts.get("control path", 0.0)
+        _through(out, point, res)
         return out
 
     def steps(self, corner, vdd, t, count=9, res="typ"):
@@ -473,21 +517,25 @@ class Model:
             return self.control(corner, vdd, t, values, res)
         return self.predict_many(corner, vdd, t, values)
 
-    def design_point(self, count=9):
-        """Predictions at every search pairing over count steps of the control range: pairing
-        name -> list of predictions. Each corner and temperature is solved once for all its
-        pairings; pairings that differ only in the end they judge share their predictions."""
+    def design_point(self, count=9, pairings=None):
+        """Predictions at the search pairings (every one, or the names given) over count steps
+        of the control range: pairing name -> list of predictions. Each corner and temperature
+        is solved once for all its pairings; pairings that differ only in the end they judge
+        share their predictions."""
         d = self.design
         values = np.linspace(d.vctrl_lo, d.vctrl_hi, count)
+        wanted = list(SEARCH_PAIRINGS) if pairings is None else list(pairings)
         runs = {}
-        for name, (corner, vdd, t, res) in SEARCH_PAIRINGS.items():
+        for name in wanted:
+            corner, vdd, t, res = SEARCH_PAIRINGS[name]
             runs.setdefault((corner, t), {}).setdefault((vdd, res), []).append(name)
         out = {}
         for (corner, t), sets in runs.items():
-            vdds, vgs, keys = [], [], []
+            vdds, vgs, keys, fronts = [], [], [], []
             for (vdd, res), names in sets.items():
                 if d.has_ctrl:
-                    vg = np.asarray(self.front_end.solve(corner, vdd, t, values, res).vg, float)
+                    fronts.append(self.front_end.solve(corner, vdd, t, values, res))
+                    vg = np.asarray(fronts[-1].vg, float)
                 else:
                     vg = values
                 vdds.append(np.full(count, vdd))
@@ -497,11 +545,10 @@ class Model:
             for k, (vdd, res, names) in enumerate(keys):
                 chunk = preds[k * count:(k + 1) * count]
                 if d.has_ctrl:
-                    for p, vc in zip(chunk, values):
-                        p.vctrl, p.res = float(vc), res
+                    _through(chunk, fronts[k], res)
                 for name in names:
                     out[name] = chunk
-        return {name: out[name] for name in SEARCH_PAIRINGS}
+        return {name: out[name] for name in wanted}
 
     def ends(self, corner, vdd, t, res="typ"):
         """Predictions at vctrl_lo and vctrl_hi."""

@@ -15,7 +15,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, HERE)
 sys.path.insert(0, os.path.join(ROOT, "src"))
 import bench  # noqa: E402
-from regora import design  # noqa: E402
+from regora import annotate, design  # noqa: E402
 
 STEPS = 9
 DECIDING_LOOP = ("tt_1.20V_27C", "ss_1.08V_125C", "ff_1.32V_-40C")
@@ -31,6 +31,26 @@ PUSH = 0.02              # VDD +-2 %
 F_PUSH_MHZ = 400.0
 VR_TOL = 0.02
 DC_STEP_V = 0.005
+
+
+def check_netlists(d, ctrl_path=None, ring_path=None):
+    """Raise unless ctrl and the dcell in netlist/ carry the sizes of design d. The benches
+    take both from there and only the bias, the loads on vg and the vctrl range from d, so a
+    run on another design point would mix two designs."""
+    for path, name, sizes in ((ctrl_path or bench.CTRL, "ctrl", annotate.ctrl_sizes(d)),
+                              (ring_path or bench.RING, "dcell", annotate.sizes(d))):
+        lines, _ports = bench.subckt(path, name)
+        drawn = {}
+        for x in lines[1:-1]:
+            f = x.split()
+            if f and f[0][:1] == "X":
+                drawn[f[0][1:]] = dict(w.split("=", 1) for w in f if "=" in w)
+        differ = {n for n in set(sizes) & set(drawn)
+                  if any(drawn[n].get(k) != v for k, v in sizes[n].items())}
+        differ |= set(sizes) ^ set(drawn)
+        if differ:
+            raise bench.BenchError(f"{os.path.relpath(path, ROOT)}: {name}'s {', '.join(sorted(differ))} "
+                                   f"not at the sizes of {os.path.relpath(d.path, ROOT)}")
 
 
 def steps(d, count=STEPS):
@@ -377,6 +397,10 @@ def main(argv=None):
     d = design.load(a.design)
     if not d.has_ctrl:
         raise SystemExit(f"run.py: {a.design}: no ctrl section")
+    try:
+        check_netlists(d)
+    except bench.BenchError as e:
+        raise SystemExit(f"run.py: {e}") from None
     out = os.path.join(ROOT, "build", "runs", "control_path", a.mode, a.job)
     os.makedirs(out, exist_ok=True)
     result = MODES[a.mode](a, d, out)

@@ -18,7 +18,7 @@ HERE = os.path.dirname(os.path.abspath(__file__))
 ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "src"))
 sys.path.insert(0, ROOT)
-from regora import design  # noqa: E402
+from regora import annotate, design  # noqa: E402
 from studies.model_truth.run import git_commit  # noqa: E402
 
 
@@ -46,7 +46,8 @@ SWEEP_STEP_V = 0.005
 # the sweep runs on past vctrl_hi to find where the servo lets vr fall short
 SWEEP_TOP_V = 0.90
 REG_TOL = 0.02
-FIELDS = ("point", "res", "vctrl", "vr", "i_ctrl_ua", "i_off_ua", "i_replica_ua", "vg", "og")
+FIELDS = ("point", "res", "vctrl", "vr", "i_ctrl_ua", "i_off_ua", "i_replica_ua", "vg", "og",
+          "i_vdd_ua")
 TOP_FIELDS = ("point", "res", "vctrl_top")
 
 # saved vectors: (column name, ngspice vector, scale); currents are taken as magnitudes
@@ -57,6 +58,9 @@ VECTORS = (
     ("i_replica_ua", "@n.xc.xmr.nsg13_lv_pmos[ids]", 1e6),
     ("vg", "v(vg)", 1.0),
     ("og", "v(xc.og)", 1.0),
+    # The bench's VDD source feeds ctrl alone: IREF is fed from ground and the ten load gates
+    # on vg draw only gate leakage.
+    ("i_vdd_ua", "i(vdd)", 1e6),
     ("i_servo_ua", "@n.xc.xms.nsg13_lv_nmos[ids]", 1e6),
     ("vbp", "v(xc.vbp)", 1.0),
     ("xd", "v(xc.xd)", 1.0),
@@ -70,6 +74,32 @@ VECTORS = (
 
 def steps(d):
     return [round(v, 4) for v in np.linspace(d.vctrl_lo, d.vctrl_hi, STEPS)]
+
+
+def sized(text, d):
+    """ctrl with every device at the sizes of design d. netlist/ctrl.spice follows
+    designs/vco.yaml, and a run on another design point must not take its sizes from there."""
+    sizes = annotate.ctrl_sizes(d)
+    out, seen = [], set()
+    for x in text.splitlines():
+        f = x.split()
+        if f and f[0][:1] == "X":
+            given = sizes.get(f[0][1:])
+            if given is None:
+                raise bench.BenchError(f"ctrl's {f[0]} has no size in {d.path}")
+            keys = {w.split("=", 1)[0] for w in f if "=" in w}
+            if not keys >= set(given):
+                raise bench.BenchError(f"ctrl's {f[0]} has no {', '.join(sorted(set(given) - keys))}")
+            words = []
+            for w in f:
+                key = w.split("=", 1)[0]
+                words.append(f"{key}={given[key]}" if "=" in w and key in given else w)
+            x = " ".join(words)
+            seen.add(f[0][1:])
+        out.append(x)
+    if seen != set(sizes):
+        raise bench.BenchError(f"ctrl lacks {', '.join(sorted(set(sizes) - seen))} of {d.path}")
+    return "\n".join(out)
 
 
 def sensed(text):
@@ -92,7 +122,7 @@ def sensed(text):
 
 
 def dc_deck(d, corner, vdd, temp, res, data):
-    body = bench.ctrl_bench(d, corner, vdd, temp, res, sensed(bench.ctrl_text()), [
+    body = bench.ctrl_bench(d, corner, vdd, temp, res, sensed(sized(bench.ctrl_text(), d)), [
         f"VC vctrl 0 {d.vctrl_lo:.5f}", "XC vctrl vg vbn en vbt vbt5 kick VDD VSS ctrl"])
     saves = " ".join(v for _, v, _ in VECTORS if v.startswith("@"))
     return f"""* front end: ctrl alone, vctrl swept, {corner} {vdd:g} V {temp:g} C, res_{res}
@@ -188,7 +218,8 @@ def main(argv=None):
         json.dump(results, fh, indent=1)
 
     # the fixture
-    command = COMMAND + (f" --jobs {a.jobs}" if a.jobs != 2 else "")
+    command = (f"{COMMAND} --design {os.path.relpath(os.path.abspath(a.design), ROOT)}"
+               + (f" --jobs {a.jobs}" if a.jobs != 2 else ""))
     write_csv(FIXTURE, FIELDS, [r for res in results for r in res["rows"]], command)
     write_csv(TOPS, TOP_FIELDS, results, command)
     t = os.times()
