@@ -2,6 +2,7 @@
 PYTHON  ?= python3.11
 VENV    := .venv
 BIN     := $(VENV)/bin
+SPEC    ?= specs/vco.yaml
 DESIGN  ?= designs/vco.yaml
 GDS_DIR ?= build/gds
 # cells with a schematic (netlisted) and cells with a layout (drawn)
@@ -14,7 +15,7 @@ export PYTHONPATH := $(CURDIR)/src:$(CURDIR)
 HOME    ?= $(CURDIR)/build/home
 export HOME
 
-.PHONY: all venv tables annotate netlist gds signoff test pending
+.PHONY: all venv tables size annotate netlist gds signoff test pending
 .DELETE_ON_ERROR:
 
 all: signoff
@@ -33,6 +34,11 @@ $(TABLES_DONE): src/regora/tables.py src/regora/spice.py | $(BIN)/regora
 	touch $@
 
 tables: $(TABLES_DONE)
+
+# Size the design point from the spec (optuna over the ring model; committed, and a test holds
+# the committed file equal to what this writes).
+size: tables
+	$(BIN)/regora size $(SPEC) --out $(DESIGN)
 
 # Write the design point's sizes into the xschem drawings.
 annotate: venv
@@ -58,7 +64,9 @@ pending:
 	@echo "signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
-signoff: tables netlist gds pending
+# size first, so that the drawings, netlists and GDS are made from the file it writes
+signoff: size
+	$(MAKE) --no-print-directory netlist gds pending
 	signoff run signoff/vco.toml
 
 test: venv tables gds pending

@@ -13,7 +13,6 @@ from regora import design, frontend, model, spice, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NOT_BUILT = {
-    "size": "Release 1 (the sizer) is not built yet",
     "netlist": "Release 1 (the jinja2 netlist writer) is not built yet",
     "report": "Release 1 (the 20-case report) is not built yet",
     "views": "Release 2 (views) is not built yet",
@@ -46,6 +45,8 @@ def _layout(args):
 
 
 MODEL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
+# how the design file names the reference the sizer applied (the path alone would differ by clone)
+REFERENCE_NAME = "tables/reference_spread.csv, the plain beta multiplier's measured spread"
 
 
 def _model_options(args):
@@ -88,6 +89,36 @@ def _model(args):
                   f"{p.idd_parts['ring'] * 1e6:8.1f} {p.idd * 1e6:7.1f}")
 
 
+def _size(args):
+    from regora import reference, search, spec, wiring
+    if args.trials < 1:
+        raise spec.SpecError(f"--trials {args.trials}: want at least 1")
+    s = spec.load(args.spec)
+    out = args.out or os.path.join("designs", f"{s.name}.yaml")
+    spread = reference.Spread.load()
+    command = f"regora size {args.spec} --trials {args.trials} --seed {args.seed}"
+    tty = sys.stderr.isatty()
+
+    def progress(done, trials, best, met):
+        if tty or done % 50 == 0 or done == trials:
+            state = "none scored" if best is None else f"best {best:.3f}" + (" mA" if met else " (misses)")
+            start = "\r" if tty else ""
+            print(f"{start}regora size: {done}/{trials} trials, {state}",
+                  end="" if tty and done < trials else "\n", file=sys.stderr, flush=True)
+
+    result = search.size(s, args.trials, args.seed, reference=spread, wiring=wiring.per_node,
+                         progress=progress)
+    pruned = ", ".join(f"{n} {cause}" for cause, n in result.pruned.items())
+    print(f"regora size: {result.met} of {args.trials} trials met {args.spec}; pruned: {pruned}", flush=True)
+    if not result.verdict.met:
+        raise search.SearchError(f"{args.spec}: no trial met the specification; nearest "
+                                 f"(trial {result.best_trial}): {search.nearest(result)}")
+    text = search.render(result, command, wiring.per_node(result.design) * 1e15, REFERENCE_NAME)
+    design.write_atomic(out, text)
+    print(f"regora size: wrote {out} (trial {result.best_trial}, "
+          f"{result.verdict.idd_fmax * 1e3:.3f} mA at fmax)")
+
+
 def _tables(args):
     for path in tables.main(args):
         print(f"regora tables: wrote {path}")
@@ -116,6 +147,12 @@ def main(argv=None):
     mo.add_argument("--wiring-ff", type=float, default=None, help="wiring a ring node (fF)")
     mo.add_argument("--margin", type=float, default=0.0, help="loop-gain margin (0.2 is 20 %%)")
     mo.set_defaults(func=_model)
+    si = sub.add_parser("size", help="size a design point for a specification (optuna over the model)")
+    si.add_argument("spec")
+    si.add_argument("--trials", type=int, default=400)
+    si.add_argument("--seed", type=int, default=1)
+    si.add_argument("--out", help="design file (default designs/NAME.yaml)")
+    si.set_defaults(func=_size)
     t = sub.add_parser("tables", help="device tables per cornerMOSlv corner (one ngspice run each)")
     t.add_argument("--devices", nargs="*", help="sg13_lv_nmos, sg13_lv_pmos (default both)")
     t.add_argument("--corners", nargs="*", help="sections of cornerMOSlv.lib (default all)")
@@ -134,10 +171,12 @@ def main(argv=None):
     args = p.parse_args(argv)
     if getattr(args, "wiring_ff", 0) is None:
         args.wiring_ff = model.WIRING_F * 1e15
+    from regora import reference, search, spec, wiring
     try:
         args.func(args)
     except (design.DesignError, tables.TablesError, tables.OffGrid, spice.SpiceError,
-            model.ModelError, frontend.FrontEndError) as e:
+            model.ModelError, frontend.FrontEndError, spec.SpecError, search.SearchError,
+            reference.SpreadError, wiring.WiringError) as e:
         print(f"regora {args.step}: {e}", file=sys.stderr)
         sys.exit(2)
 

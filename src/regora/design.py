@@ -65,9 +65,11 @@ MIM_AREA_MIN_UM2 = 1.3   # MIM.f
 MIM_AREA_MAX_UM2 = 5625.0   # MIM.g
 PASSIVE_KEYS = {"w", "l"}
 
-TOP_KEYS = {"name", "origin", "dcell", "dummies", "operating", "ctrl"}
+TOP_KEYS = {"name", "origin", "dcell", "dummies", "operating", "ctrl", "sized", "prediction"}
 DEVICE_KEYS = {"w", "l", "nf"}
 OPERATING_KEYS = {"itail_ua", "vctrl_lo", "vctrl_hi"}
+SENSES = ("rising", "falling")
+PREDICTION_KEYS = {"f", "idd_fmax_ma"}
 DUMMY_KEYS = {"l_max"}
 
 
@@ -105,6 +107,9 @@ class Design:
     vctrl_lo: float
     vctrl_hi: float
     ctrl: dict | None = None     # control-path group -> Device or Passive; None for a bare ring
+    sense: str | None = None     # of f against vctrl, as the sizer states it
+    sized: dict | None = None    # the sizer's record: spec, seed, trials and what it reached
+    prediction: dict | None = None   # pairing -> {"f": MHz at each step (None dead), "idd_fmax_ma"}
 
     @property
     def has_ctrl(self) -> bool:
@@ -293,8 +298,11 @@ def load(path: str) -> Design:
     if not isinstance(op, dict):
         _fail(path, "operating", "expected a mapping")
     for k in op:
-        if k not in OPERATING_KEYS:
-            _fail(path, f"operating.{k}", f"unknown key (expected {', '.join(sorted(OPERATING_KEYS))})")
+        if k not in OPERATING_KEYS | {"sense"}:
+            _fail(path, f"operating.{k}", f"unknown key (expected {', '.join(sorted(OPERATING_KEYS | {'sense'}))})")
+    sense = op.get("sense")
+    if sense is not None and sense not in SENSES:
+        _fail(path, "operating.sense", f"expected {' or '.join(SENSES)}, got {sense!r}")
     for k in OPERATING_KEYS:
         if k not in op:
             _fail(path, f"operating.{k}", "missing")
@@ -309,8 +317,39 @@ def load(path: str) -> Design:
     if not isinstance(origin, str):
         _fail(path, "origin", "expected text")
     ctrl = _ctrl(path, raw, dummy_l_max)
+    sized = raw.get("sized")
+    if sized is not None and not isinstance(sized, dict):
+        _fail(path, "sized", "expected a mapping")
     return Design(path=path, name=name, origin=origin, groups=groups, dummy_l_max=dummy_l_max,
-                  itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi, ctrl=ctrl)
+                  itail_ua=itail, vctrl_lo=lo, vctrl_hi=hi, ctrl=ctrl, sense=sense, sized=sized,
+                  prediction=_prediction(path, raw))
+
+
+def _prediction(path, raw):
+    """The sizer's predicted f per pairing, which the benches read as their targets."""
+    if "prediction" not in raw:
+        return None
+    rows = raw["prediction"]
+    if not isinstance(rows, dict) or not rows:
+        _fail(path, "prediction", "expected a mapping of pairings")
+    out = {}
+    for name, row in rows.items():
+        field = f"prediction.{name}"
+        if not isinstance(row, dict):
+            _fail(path, field, "expected a mapping of f and idd_fmax_ma")
+        for k in row:
+            if k not in PREDICTION_KEYS:
+                _fail(path, f"{field}.{k}", f"unknown key (expected {', '.join(sorted(PREDICTION_KEYS))})")
+        for k in PREDICTION_KEYS:
+            if k not in row:
+                _fail(path, f"{field}.{k}", "missing")
+        f = row["f"]
+        if not isinstance(f, list) or len(f) < 2:
+            _fail(path, f"{field}.f", "expected a list of f (MHz) at the steps, null where dead")
+        values = [None if v is None else _number(path, f"{field}.f", v) for v in f]
+        out[str(name)] = {"f": values, "idd_fmax_ma": _number(path, f"{field}.idd_fmax_ma",
+                                                               row["idd_fmax_ma"])}
+    return out
 
 
 def write_atomic(path: str, text, mode: str = "w") -> None:

@@ -28,12 +28,22 @@ empty HOME.
 ## Steps one by one
 
     make tables                                    # device tables per corner -> build/tables (regora tables)
+    .venv/bin/regora size specs/vco.yaml           # the sizer: specs/vco.yaml -> designs/vco.yaml (make size)
     .venv/bin/regora model designs/vco.yaml        # the ring model through the control path's front end
     .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch and ctrl.sch
     make netlist                                   # xschem -> netlist/dcell.spice, ring.spice, ctrl.spice (committed)
     make gds                                       # klayout.db -> build/gds/dcell.gds, ring.gds
     signoff run signoff/vco.toml                   # drc, lvs, pex, spec, faults
     make lvs-klayout CELL=ring                     # the kit's KLayout LVS deck, failing on a mismatch
+
+A spec (`specs/NAME.yaml`) gives the frequency range (`f_lo_mhz`, `f_hi_mhz`) and the budget for
+the supply current at fmax (`idd_max_ma`), with `name`, `kit: ihp-sg13g2`, `vdd: 1.2` and
+optionally `area_max_um2`. `regora size` searches the ring's and the control path's sizes with
+optuna's TPE sampler (400 trials, seed 1 unless `--trials` and `--seed` say otherwise), judges each
+trial by the ring model at the search's eleven pairings over nine steps of vctrl, and writes
+`designs/NAME.yaml` (or `--out`) with the sizes, the range, the model's f at every pairing and
+the run that made it. A spec that no trial meets stops with exit 2 and the figures the nearest
+trial reached, and writes nothing.
 
 `designs/vco.yaml` is the single source of every size, the longest end dummy gate
 (`dummies.l_max`) and the control path's resistor and capacitor included. Bad input (a missing file, an unknown key,
