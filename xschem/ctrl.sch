@@ -187,7 +187,7 @@ C {devices/opin.sym} -500 -50 2 0 {name=p6 lab=vbt5}
 C {devices/opin.sym} -500 10 2 0 {name=p7 lab=kick}
 C {devices/iopin.sym} -500 70 2 0 {name=p8 lab=VDD}
 C {devices/iopin.sym} -500 130 2 0 {name=p9 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MB1 l=0.5u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 150 0 0 {name=MB1 l=0.7u w=1.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 20 90 2 0 {name=l1 sig_type=std_logic lab=vbp}
 C {devices/lab_pin.sym} 20 210 2 0 {name=l2 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} -60 150 0 0 {name=l3 sig_type=std_logic lab=vbn}
@@ -229,7 +229,7 @@ C {devices/lab_pin.sym} 1870 -110 2 0 {name=l28 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1870 10 2 0 {name=l29 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1790 -50 0 0 {name=l30 sig_type=std_logic lab=og}
 C {devices/lab_pin.sym} 1970 -50 2 0 {name=l31 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/rppd.sym} 1870 250 0 0 {name=R1 w=0.5e-6 l=130.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rppd.sym} 1870 250 0 0 {name=R1 w=0.5e-6 l=128.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1870 190 2 0 {name=l32 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1870 310 2 0 {name=l33 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -350 0 0 {name=MO l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -246,11 +246,11 @@ C {devices/lab_pin.sym} 2590 -350 0 0 {name=l41 sig_type=std_logic lab=xd}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2650 150 0 0 {name=MN1 l=1u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2670 90 2 0 {name=l42 sig_type=std_logic lab=yd}
 C {devices/lab_pin.sym} 2670 210 2 0 {name=l43 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2950 150 0 0 {name=MN2 l=1u w=6u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2950 150 0 0 {name=MN2 l=1u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 2970 90 2 0 {name=l44 sig_type=std_logic lab=vg}
 C {devices/lab_pin.sym} 2970 210 2 0 {name=l45 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2890 150 0 0 {name=l46 sig_type=std_logic lab=yd}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -350 0 0 {name=MR l=0.5u w=0.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2950 -350 0 0 {name=MR l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 2970 -410 2 0 {name=l47 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 2970 -290 2 0 {name=l48 sig_type=std_logic lab=vg}
 C {sg13g2_pr/sg13_lv_nmos.sym} 3450 0 0 0 {name=MI1 l=0.13u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}

@@ -49,19 +49,19 @@ C {devices/ipin.sym} 0 -170 3 0 {name=p5 lab=vg}
 C {devices/ipin.sym} -80 120 0 0 {name=p6 lab=vbn}
 C {devices/iopin.sym} -240 -300 2 0 {name=p7 lab=VDD}
 C {devices/iopin.sym} -60 180 2 0 {name=p8 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 0 {name=MN1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 1 {name=MN2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=MP1 l=0.5u w=3.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} -140 -200 0 1 {name=MP2 l=0.5u w=3.2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=MN0 l=0.5u w=4u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -180 0 0 0 {name=MN1 l=0.13u w=4.8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 180 0 0 1 {name=MN2 l=0.13u w=4.8u ng=6 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 140 -200 0 0 {name=MP1 l=0.5u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} -140 -200 0 1 {name=MP2 l=0.5u w=2.4u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} -20 120 0 0 {name=MN0 l=0.7u w=5.2u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} -240 -200 0 0 {name=l2 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 240 -200 2 0 {name=l3 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} -80 0 2 0 {name=l5 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 0 0 0 {name=l6 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 80 120 2 0 {name=l7 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 0 60 3 0 {name=l8 sig_type=std_logic lab=tail}
-C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MD1 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MD2 l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 340 300 0 0 {name=MD1 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 540 300 0 0 {name=MD2 l=0.13u w=1.6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {devices/lab_pin.sym} 360 270 2 0 {name=l21 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 320 300 0 0 {name=l22 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 360 330 2 0 {name=l23 sig_type=std_logic lab=tail}
