@@ -131,7 +131,7 @@ def test_table_agrees_with_the_fit():
         if row["flow"] != "pass":
             continue
         folder = {"generated": "tests/cases/wiring", "layout_sweep": "studies/layout_sweep/cases",
-                  "design": "designs"}[row["set"]]
+                  "design": "designs", "control_path": "tests/cases/designs"}[row["set"]]
         predicted = wiring.per_node(design.load(os.path.join(ROOT, folder, name + ".yaml"))) * 1e15
         assert predicted == pytest.approx(float(row["fit_ff"]), abs=0.001), name
         assert float(row["min_ff"]) <= float(row["mean_ff"]) <= float(row["max_ff"]), name
@@ -191,7 +191,7 @@ def test_drawn_width_must_follow_the_widest_row():
     fit = study("fit")
     cases = [{"case": n, "set": "design", "path": p, "ok": True, "mean_f": 6e-15, "min_f": 5e-15,
               "max_f": 9e-15, "dcell_um": [w, 13.3]}
-             for n, p, w in (("vco", "designs/vco.yaml", 7.80),
+             for n, p, w in (("control_path", "tests/cases/designs/control_path.yaml", 7.80),
                              ("wide", "studies/layout_sweep/cases/wide.yaml", 9.85))]
     with pytest.raises(fit.FitError, match="does not follow the widest row"):
         fit.table_rows(cases, wiring.FIT, {})
