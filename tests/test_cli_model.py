@@ -61,3 +61,21 @@ def test_steps_zero_as_a_command():
     assert p.returncode == 2
     assert p.stdout == ""
     assert p.stderr == "regora model: --steps 0: want at least 2 (the two ends of the vctrl range)\n"
+
+
+def test_wiring_defaults_to_the_fit(capsys):
+    from regora import design, wiring
+    cli.main(["model", DESIGN, "--corner", "tt", "--steps", "2"])
+    head = capsys.readouterr().out.splitlines()[0]
+    assert f"wiring {wiring.per_node(design.load(DESIGN)) * 1e15:g} fF a node" in head
+    cli.main(["model", DESIGN, "--corner", "tt", "--steps", "2", "--wiring-ff", "11"])
+    assert "wiring 11 fF a node" in capsys.readouterr().out
+
+
+def test_diode_design_needs_its_wiring(capsys):
+    g = os.path.join(ROOT, "tests", "cases", "model", "candidate_g.yaml")
+    with pytest.raises(SystemExit) as e:
+        cli.main(["model", g, "--corner", "tt", "--steps", "2"])
+    assert e.value.code == 2
+    assert capsys.readouterr().err.strip().endswith("give --wiring-ff")
+    cli.main(["model", g, "--corner", "tt", "--steps", "2", "--wiring-ff", "11"])

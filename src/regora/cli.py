@@ -72,6 +72,12 @@ def _model_options(args):
 def _model(args):
     _model_options(args)
     d = design.load(args.design)
+    if args.wiring_ff is None:
+        from regora import wiring
+        try:
+            args.wiring_ff = wiring.per_node(d) * 1e15
+        except wiring.WiringError as e:
+            raise wiring.WiringError(f"{e}; give --wiring-ff") from None
     m = model.Model(d, wiring_f=args.wiring_ff * 1e-15, margin=args.margin)
     points = [(args.corner, args.vdd, args.temp)] if args.corner else list(model.DECIDING_POINTS)
     print(f"{d.name}: {model.N_STAGES} stages, wiring {args.wiring_ff:g} fF a node, "
@@ -144,7 +150,8 @@ def main(argv=None):
     mo.add_argument("--steps", type=int, default=3, help="equal steps of vctrl over the range")
     mo.add_argument("--res", choices=("typ", "bcs", "wcs"), default="typ",
                     help="rppd corner of the control path's resistor")
-    mo.add_argument("--wiring-ff", type=float, default=None, help="wiring a ring node (fF)")
+    mo.add_argument("--wiring-ff", type=float, default=None,
+                    help="wiring a ring node (fF; default the fit on extracted rings for these sizes)")
     mo.add_argument("--margin", type=float, default=0.0, help="loop-gain margin (0.2 is 20 %%)")
     mo.set_defaults(func=_model)
     si = sub.add_parser("size", help="size a design point for a specification (optuna over the model)")
@@ -169,8 +176,6 @@ def main(argv=None):
         s.set_defaults(func=lambda args, why=why: (print(f"regora {args.step}: {why}", file=sys.stderr),
                                                     sys.exit(3)))
     args = p.parse_args(argv)
-    if getattr(args, "wiring_ff", 0) is None:
-        args.wiring_ff = model.WIRING_F * 1e15
     from regora import reference, search, spec, wiring
     try:
         args.func(args)
