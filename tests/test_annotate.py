@@ -296,6 +296,10 @@ def test_annotate_changes_only_the_sizes(work):
 
 def test_vco_design_point_reaches_the_netlist(work):
     d = design.load(VCO)
+    with open(VCO) as fh:
+        raw = yaml.safe_load(fh)
+    pair, l_max = raw["dcell"]["pair"], raw["dummies"]["l_max"]
+    assert pair["nf"] % 2 == 0, "an odd pair has no dummy on tail at its drain end"
     xdir = work / "xschem"
     r = regora_annotate(VCO, xdir)
     assert r.returncode == 0, r.stderr
@@ -315,8 +319,8 @@ def test_vco_design_point_reaches_the_netlist(work):
         dev = d.groups[group]
         w, l, nf = dev.w, dev.l, dev.nf
         if name in DUMMIES:
-            # two end dummies of the 2-finger pair device, each one 2 um finger, L as the pair's
-            w, l, nf = 4.0, 0.13, 2
+            # both row ends of the pair devices, one pair finger each, L up to the cap
+            w, l, nf = 2 * pair["w"] / pair["nf"], min(pair["l"], l_max), 2
         assert nodes == (dn, gn, sn, bn), name
         assert mdl == model, name
         assert um(p["w"]) == pytest.approx(w, abs=1e-9), name
@@ -438,8 +442,10 @@ def test_netlist_fails_on_a_missing_cell(work):
     (2, 0.5, 0.3, 2, 2.0, 0.3),       # a shorter cap in the design point
 ])
 def test_pair_dummies_as_drawn(tmp_path, nf, l, l_max, ng, w, dummy_l):
-    text = open(VCO).read().replace("pair:  {w: 4.0, l: 0.13, nf: 2}",
-                                    f"pair:  {{w: {nf * 1.0}, l: {l}, nf: {nf}}}")
+    text = open(os.path.join(CASES, "control_path.yaml")).read()
+    drawn = "pair:  {w: 4.0, l: 0.13, nf: 2}"
+    assert text.count(drawn) == 1
+    text = text.replace(drawn, f"pair:  {{w: {nf * 1.0}, l: {l}, nf: {nf}}}")
     text = re.sub(r"^  l_max: 0\.5\b", f"  l_max: {l_max}", text, count=1, flags=re.M)
     assert f"nf: {nf}" in text and f"l_max: {l_max}" in text
     path = tmp_path / "point.yaml"

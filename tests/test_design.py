@@ -60,12 +60,17 @@ def test_kit_minimum_loads():
 
 def test_default_design_loads():
     d = design.load(VCO)
+    with open(VCO) as fh:
+        raw = yaml.safe_load(fh)
     assert not d.has_diode and d.vctrl_lo < d.vctrl_hi
     assert d.has_ctrl and sorted(d.ctrl) == sorted(design.CTRL_GROUPS)
     names = [name for name, _kind, _group, _size in d.ctrl_devices()]
     assert len(names) == len(set(names)) == 39
-    assert d.ctrl["res"] == design.Passive(w=0.5, l=130.0)
-    assert d.ctrl["comp"] == design.Passive(w=8.0, l=8.0)
+    for group, size in raw["dcell"].items():
+        dev = d.groups[group]
+        assert (dev.w, dev.l, dev.nf) == (size["w"], size["l"], size["nf"]), group
+    assert d.ctrl["res"] == design.Passive(**raw["ctrl"]["res"])
+    assert d.ctrl["comp"] == design.Passive(**raw["ctrl"]["comp"])
 
 
 # (field, failing value, passing value): the failing one is the nearest grid value past the limit

@@ -11,7 +11,7 @@ import pytest
 from checks import geometry
 from layout.primitives import tech as T
 from layout.primitives.via import box, layer, via1_row
-from regora import cli
+from regora import cli, design
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 DESIGNS = {
@@ -21,8 +21,6 @@ DESIGNS = {
 # listed misses: constants no built cell draws at exactly their value yet
 MISSES = {
     "V1_S": "regora:layout:V1_S: no cell of designs/vco.yaml places two Via1 cuts on one wire",
-    "dummies.l_max": "regora:layout:dummies_l_max: no row of designs/vco.yaml or the kit minimum has "
-                     "gates longer than the 0.5 um cap (loads and tail are 0.5 um), so no dummy is cut to it",
 }
 
 
@@ -98,6 +96,31 @@ def test_least_over_cells_in_either_order(constants, cells):
     assert [c.measure("CNT_GATE_S") for c in dcells] == [140, 110]
 
 
+def gate_rows(cell):
+    """Gate lengths in nm, left to right, of every Activ row with three gates or more."""
+    rows = set()
+    for act in cell.regions["Activ"].each():
+        if act.holes():
+            continue
+        gates = sorted((g.bbox() for g in (cell.gate & db.Region(act)).each()), key=lambda b: b.left)
+        if len(gates) >= 3:
+            rows.add(tuple(g.width() for g in gates))
+    return rows
+
+
+def test_rows_past_the_cap_end_in_dummies_at_it(cells):
+    # checks/geometry.py measures dummies.l_max on rows like these only, so designs/vco.yaml needs one
+    d = design.load(DESIGNS["vco"])
+    cap = round(d.dummy_l_max * 1000)
+    longer = {g: dev for g, dev in d.groups.items() if dev.l > d.dummy_l_max}
+    assert longer, "no row of designs/vco.yaml has gates longer than its dummy cap"
+    for cell in cells[1:]:
+        rows = gate_rows(cell)
+        for group, dev in longer.items():
+            assert (cap,) + (round(dev.l * 1000),) * dev.nf + (cap,) in rows, (cell.path, group)
+        assert geometry.dummy_length(cell) == cap
+
+
 def test_kit_minimum_against_its_design_point(cells):
     # 0.15 um fingers, 0.13 um gates, every device one finger
     kit = cells[0]
@@ -152,11 +175,13 @@ def test_layout_of_a_changed_dummy_cap_against_each_design(capped, capsys):
     # held against its own design point and then against designs/vco.yaml; one dcell alone misses
     # other constants, so only the dummy row is read
     point, gds = capped
+    cap = round(design.load(DESIGNS["vco"]).dummy_l_max * 1000)
+    assert cap != 400
     capsys.readouterr()
     geometry.main(["--design", point, gds])
     assert re.search(r"^dummies\.l_max .* 400 +400  ok", capsys.readouterr().out, re.M)
     assert geometry.main(["--design", DESIGNS["vco"], gds]) == 1
-    assert re.search(r"^dummies\.l_max .* 500 +400  FAIL", capsys.readouterr().out, re.M)
+    assert re.search(rf"^dummies\.l_max .* {cap} +400  FAIL", capsys.readouterr().out, re.M)
 
 
 def test_missing_or_garbled_design_fails(tmp_path, built, capsys):
