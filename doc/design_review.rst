@@ -72,8 +72,14 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
        −40 and 125 °C and ff 1.32 V −40 and 125 °C (Design point: the first sizes of the delay
        cell). The ring model (src/regora/model.py) reads every corner, VDD and T it is given
        and returns a dead point, with no f, when gm·R_load is below 1.236·(1 + margin);
-       tests/test_model.py holds a point just below that dead and one just above it live. The
-       sizer's eight pairings are not built yet (``regora:search``).
+       tests/test_model.py holds a point just below that dead and one just above it live.
+       ``regora size`` (Sizer) judges every trial by the model at the eleven pairings of Regora:
+       architecture, section 6, over nine steps from vctrl_lo to vctrl_hi, and a dead step
+       misses its live condition. The design file lists f at every pairing under a name that
+       carries the corner, VDD and T. tests/test_search.py puts each condition just inside and
+       just outside its limit and takes the worst of two pairings in both orders. vctrl_lo and
+       vctrl_hi are search variables, but the diode load is not offered yet
+       (``regora:search:diode``).
    * - 4
      - The VSB grid stopped below the tail node. In the reviewer's balanced operating points
        V(tail) was above 0.3 V at 13 of 27 points at vctrl 0 V (up to 0.51 V at ff 1.32 V 125 °C),
@@ -87,12 +93,22 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
        tests/test_tables.py fails VSB 1.01 V, VGS 1.33 V and T 126 °C (and one step past either
        end of every axis) with an error naming the axis and the value, and passes the ends
        themselves. The first grid stopped at 0.6 V as planned, but the ring model put the tail
-       node of designs/vco.yaml at 0.644 V at ff 1.32 V −40 °C and vctrl 0.12 V (ngspice's
-       operating point of netlist/ring.spice gives 0.6435 V), so the reach went to 1.0 V, and
-       tests/test_model.py holds the model's tail node to that operating point within 5 mV. Pruning and counting off-grid trials waits for the search
-       (``regora:search``). The L axis reaches 2.0 um, the diode loads' length in
-       designs/vco.yaml, and the finger width runs from 0.15 to 4 um; one step past either end
-       of both fails the same way (Device tables).
+       node of candidate G (then designs/vco.yaml) at 0.644 V at ff 1.32 V −40 °C and vctrl
+       0.12 V (ngspice's operating point of netlist/ring.spice gives 0.6435 V), so the reach went
+       to 1.0 V, and tests/test_model.py holds the model's tail node to that operating point
+       within 5 mV. The L axis reaches 2.0 um, the length of candidate G's diode loads, and the
+       finger width runs from 0.15 to 4 um; one step past either end of both fails the same way
+       (Device tables). The sizer prunes a trial that leaves the grid or whose control path has
+       no operating point, and the design file counts the pruned trials (1 of 400 for
+       designs/vco.yaml). The pruning has no short test of its own. In tests/test_search.py,
+       test_default_design_is_the_sizers holds designs/vco.yaml, count included, equal byte for
+       byte to what ``regora size specs/vco.yaml`` writes, and test_same_seed_same_file finds
+       the same file twice from one seed and another file from another seed. Exit 2 is kept for
+       the user's input: a missing or garbled spec, an unknown key, f_lo at f_hi, a budget at or
+       below zero, a VDD of 3.3 V, the kit nokit and ``--trials 0`` each stop with one line and
+       write nothing (test_bad_spec_writes_nothing, test_zero_trials). A spec that no trial
+       meets exits 2 as well and names what the nearest trial reached
+       (test_unmeetable_spec_names_what_it_reached).
    * - 5
      - Fixed windows judged the time, not the circuit. In the reviewer's runs ss 1.08 V −40 °C ran
        at 134 MHz at vctrl 0.5 V and 12.7 MHz at 0.6 V, and a 65 ns window called both dead. A
@@ -158,8 +174,16 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
        −40 °C, and the sizer's current objective uses the biased tail current at each temperature.
        The second review's case 4 and the third review's finding 2 reset these budgets (Regora:
        architecture, section 12).
-     - Not built yet. The sizer's objective with the biased tail current waits for the search
-       (``regora:search``) and the bias for Release 3 (``bias:*``).
+     - The sizer scores a trial that meets every condition by its worst supply current at fmax
+       over the eleven pairings. Each tail current there is itail times the reference's measured
+       ratio at that corner, VDD and T (the plain beta multiplier of studies/bias_tempco, 0.678
+       to 1.689, Ring model, section "Reference spread"), and ctrl's own current and the d2s
+       allowance of 0.35 mA are added. In tests/test_search.py,
+       test_spread_scales_the_tail_share_at_fmax holds the tail share at fmax to a ratio of 1.5
+       (the reference exactly, the ring within 6 %), and test_the_worst_of_two_pairings picks
+       the greater current in both orders. designs/vco.yaml
+       draws 1.123 mA at its worst pairing (res_bcs, ff 1.32 V 125 °C) against the spec's
+       1.5 mA. The bias itself waits for Release 3 (``bias:*``).
    * - 10
      - Release 3 doubled the sign-off time without a budget. The biased VCO signed off against the
        same rows is a second 27-point, 40-sample run with the same faults, at least 300 CPU min.
@@ -205,7 +229,8 @@ shortest schematic simulation that shows it.
        paths per design. The locked vco files stay as they are, and a test holds the limits written
        for specs/vco.yaml equal to them (Regora: architecture, section 6).
      - Held, by reading, because signoff/vco.toml includes the locked limits and no step carries a
-       spec's figures into rows or benches. No simulation shows more. Not built yet
+       spec's figures into rows or benches. No simulation shows more. ``regora size`` writes
+       only the design file so far, and the sign-off files per spec are not built yet
        (``regora:review:per_spec_signoff``).
    * - 2
      - No bench showed the beta multiplier leaving its zero-current state when VDD ramps from 0 V.
@@ -248,7 +273,9 @@ shortest schematic simulation that shows it.
        the 27 points (13.69 uA at ss 1.08 V −40 °C to 34.14 uA at ff 1.32 V 125 °C), against the
        1.5× that ±20 % allows. A second sizing in moderate to weak inversion gives 1.57× and 2.24×.
        With the measured spread the budget is 0.7 × 1.689 + 0.069 + 0.35 = 1.60 mA against 1.5 mA.
-       Open (``regora:review:bias_tempco``).
+       The sizer now applies that spread at every pairing (first review, row 9), so the ring is
+       sized to fit 1.5 mA under the plain reference's spread. The compensated reference is
+       still open (``regora:review:bias_tempco``).
 
 Third review
 ------------
@@ -279,8 +306,13 @@ plan was being fixed and carries no severity of its own.
      - The design point study shows the same flat top for candidate G
        (``.venv/bin/python studies/design_point/run.py design``, schematic, 2 fF a node, five of
        the 27 points). There f is flat at 30 MHz from vctrl 0.77 V to 0.96 V at ss 1.08 V −40 °C,
-       and the study's strict-fall test fails. The tune bench and the search are not built yet
-       (``vco:spec:monotonic``, ``regora:search``).
+       and the study's strict-fall test fails. The sizer holds f at least 3 % up from every step
+       to the next at every pairing (test_steps_three_percent_apart in tests/test_search.py, a
+       step at 3.01 % and 2.99 %). Judged by the sizer against specs/vco.yaml with its loads on
+       vctrl (falling sense), candidate G misses fmax (the fast end) at ss 1.08 V 125 °C and the
+       strict change at ss 1.08 V −40 °C, where its f stays within 3 % over the last four steps
+       (test_candidate_g_fails_fmax_and_the_strict_change). The tune bench is not built yet
+       (``vco:spec:monotonic``).
    * - 2
      - The planned CTAT current rose with temperature. In the reviewer's run the multiplier's VGS1
        was 0.525, 0.575 and 0.694 V at −40, 27 and 125 °C (tt 1.2 V), so VGS1 over an rppd resistor
@@ -379,8 +411,9 @@ gives the same one in every row.
      - The new wording was copied into the lock copy at commit f9a5478, and the lock check of
        ``signoff run signoff/vco.toml`` passes on it (``make test`` at df57085, lock 3 of 3). In the
        control-path study (tune, job nor) f rises at every one of the nine steps at all 27 points
-       in schematic, by at least 9.4 %. The tune bench that prints monotonic is not built yet
-       (``vco:spec:monotonic``).
+       in schematic, by at least 9.4 %. The sizer holds every step at least 3 % apart at every
+       pairing (test_steps_three_percent_apart in tests/test_search.py). The tune bench that
+       prints monotonic is not built yet (``vco:spec:monotonic``).
    * - 3
      - Pushing fails where 400 MHz meets the change of mode. At tt the change from the
        current-starved to the small-swing mode sat near 400 MHz in the reviewer's runs. At vctrl
@@ -390,12 +423,15 @@ gives the same one in every row.
      - medium
      - The search holds the change of mode at least 10 % above 400 MHz at tt, and the push bench
        shows it (Regora: architecture, section 6).
-     - The tail current of designs/vco.yaml (70 uA) puts the change of mode above 400 MHz at tt.
-       In the control-path study (fine, job nor) the last full-swing step is 640.2 MHz at vctrl
-       0.37 V, 60 % above 400 MHz; 400 MHz falls at 0.3111 V, where VDD ±2 % moves f by 0.030
-       %/% in schematic at the ring taps. The push bench over the extracted block is not built yet
-       (``regora:spec:pushing``), and the search that will hold the margin is not either
-       (``regora:search``).
+     - The tail current of the control-path design (70 uA, tests/cases/designs/control_path.yaml)
+       puts the change of mode above 400 MHz at tt. In the control-path study (fine, job nor)
+       the last full-swing step is 640.2 MHz at vctrl 0.37 V, 60 % above 400 MHz; 400 MHz falls
+       at 0.3111 V, where VDD ±2 % moves f by 0.030 %/% in schematic at the ring taps. The sizer
+       wants the change of mode at tt at 440 MHz or above. On 41 points of the range it takes f
+       just before the loads first carry the whole tail current or the RC form first gives the
+       higher f (test_change_of_mode_at_tt in tests/test_search.py, either side of 440 MHz and
+       both kinds of change). designs/vco.yaml has it at 451.1 MHz in the model. The push bench
+       over the extracted block is not built yet (``regora:spec:pushing``).
    * - 4
      - The control current is not vctrl/R near the top of the range. The OTA's output sits below
        the input pair's source, so in the reviewer's run vr was 0.370 V for vctrl 0.45 V at ss 1.08
@@ -407,8 +443,10 @@ gives the same one in every row.
      - The OTA has two stages, so the servo's gate reaches VDD less one saturation voltage
        (Control path, section "Sizes and why"). The DC sweep of studies/control_path holds vr
        within 0.29 % of vctrl from 0.10 to 0.50 V at all 27 points and at the eight resistor
-       pairings. The model's front end, with vr from the OTA's operating point, is Release 1,
-       step 2c, and the search's 2 % rule is not built yet (``regora:search``).
+       pairings. The model's front end takes vr from the OTA's operating point, within 0.11 mV
+       of DC runs of ctrl (tests/test_frontend.py). The sizer holds vr within 2 % of vctrl at
+       every step and pairing, and test_each_condition_either_side in tests/test_search.py puts
+       a step at 1.99 % and 2.01 % off.
 
 Review of the first landing
 ---------------------------
@@ -584,7 +622,9 @@ the model that answers them (Ring model).
        tail current within the steering step, and there the current-starved form has no fall.
        The form with the shorter delay gives f, so f is continuous where the form changes.
      - test_boundary_picks_the_two_forms in tests/test_model.py: a step either side picks each
-       form, f within 1 % across. The search's change-of-mode rule is the search's issue.
+       form, f within 1 % across. The sizer's change-of-mode condition takes the same boundary,
+       or the RC form first giving the higher f if that comes first (test_change_of_mode_at_tt in
+       tests/test_search.py).
    * - 3
      - Slicing alone misses the speed budget fifteen times: an interpolator call on a sliced
        grid costs 97 us and 99 predictions need about 1.5 s against 0.1 s.
@@ -595,7 +635,7 @@ the model that answers them (Ring model).
        Base and ratio stay two arrays in one slice, because a product of interpolations on two
        grids is not one interpolation, and folding them would break the equality with the full
        lookup.
-     - ``studies/model_truth/speed.py`` at 201da93: a fresh designs/vco.yaml at 11 pairings and
+     - ``studies/model_truth/speed.py`` at 201da93: a fresh control-path design at 11 pairings and
        9 steps on one core, medians of 0.057 to 0.089 s on five cores. tests/test_tables_slice.py
        holds sliced and full lookups equal to 1e-9; tests/test_model.py bounds a design point at
        150 slice calls (105).

@@ -293,7 +293,8 @@ def test_control_path_f_rises_at_every_step(point):
 
 def test_command_prints_the_steps(capsys):
     from regora import cli
-    cli.main(["model", DESIGN, "--corner", "ss", "--vdd", "1.08", "--temp", "125", "--steps", "3"])
+    cli.main(["model", DESIGN, "--corner", "ss", "--vdd", "1.08", "--temp", "125", "--steps", "3",
+              "--wiring-ff", "11"])
     out = capsys.readouterr().out.splitlines()
     assert out[0].startswith("vco: 5 stages, wiring 11 fF a node")
     rows = [line.split() for line in out[2:]]
@@ -304,7 +305,7 @@ def test_command_prints_the_steps(capsys):
 def test_command_off_reach_is_one_line(capsys):
     from regora import cli
     with pytest.raises(SystemExit) as e:
-        cli.main(["model", os.path.join(CASES, "load_l_2p5.yaml"), "--corner", "tt"])
+        cli.main(["model", os.path.join(CASES, "load_l_2p5.yaml"), "--corner", "tt", "--wiring-ff", "11"])
     assert e.value.code == 2
     out, err = capsys.readouterr()
     err = err.strip().splitlines()

@@ -306,3 +306,29 @@ def test_candidate_g_fails_fmax_and_the_strict_change():
     assert "lo_ss_1.08V_-40C" in v.where["steps"]
     f = [p.f for p in v.predictions["lo_ss_1.08V_-40C"]]
     assert max(f[-4:]) / min(f[-4:]) < 1 + search.STEP_RISE
+
+
+def test_trials_off_the_grid_are_pruned_and_counted(monkeypatch):
+    """A trial that leaves the tables' reach is pruned, not scored, and the count is kept."""
+    from regora import frontend, tables
+    real = search.judge
+    seen = []
+
+    def judge(m, s, whole=False):
+        if whole:
+            return real(m, s, whole)
+        seen.append(len(seen))
+        if len(seen) % 3 == 1:
+            raise tables.OffGrid("vsb = 0.7 V is off the table grid")
+        if len(seen) % 3 == 2:
+            raise frontend.FrontEndError("the servo has no operating point")
+        return real(m, s, whole)
+
+    monkeypatch.setattr(search, "judge", judge)
+    s = spec.load(os.path.join(ROOT, "tests", "cases", "specs", "easy.yaml"))
+    r = search.size(s, 12, 1)
+    assert r.pruned == {"off the tables' grid": 4, "no operating point of the control path": 4,
+                        "no figure from the model": 0}
+    assert r.best_trial % 3 == 2
+    text = search.render(r, "x", 10.0, "x")
+    assert "  pruned: 8\n" in text

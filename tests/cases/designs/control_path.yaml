@@ -1,5 +1,5 @@
 # Design point of the control-path study (Control path, section "Study"), kept as the design the front-end, control-path and model-through-ctrl fixtures were simulated on.
-# Design point of the default VCO (specs/vco.yaml): the single source of every size.
+# It was the design point of the default VCO until `regora size specs/vco.yaml` re-sized designs/vco.yaml.
 # Units: um for w and l (w is the total width of one device over its nf fingers), uA, V.
 # The ring of the control-path study with the control path drawn for it; its runs and what it
 # does not meet are in the document Control path.

@@ -71,7 +71,11 @@ which gives f by the RC and the current-starved forms taken over the oscillation
 loop gain (dead below 1/cos 36°) and the supply current, with the control path's front end from
 vctrl to vg (`regora model`, `src/regora/model.py`, `src/regora/frontend.py`), held to 24
 generated design points it was never fitted on (its aim of nine in ten within 15 % is missed,
-`regora:model:accuracy`); the control path `ctrl` (xschem drawing, annotation and netlist; no layout yet),
+`regora:model:accuracy`); the sizer (`regora size`, `src/regora/search.py`), which turns a spec's frequency range and current
+budget into a design point by an optuna search over the model, with the wiring of a ring node
+fitted on extracted rings (`src/regora/wiring.py`) and the reference's measured spread applied
+(`src/regora/reference.py`), and which sized the present `designs/vco.yaml` from `specs/vco.yaml`;
+the control path `ctrl` (xschem drawing, annotation and netlist; no layout yet),
 which turns vctrl into the load gate voltage vg and holds the enable, and its schematic study with
 the ring over PVT, the resistor corners and mismatch; the delay cell `dcell` and the five-cell
 `ring` (xschem drawings, annotation, netlists, layouts), both signed off for drc, lvs and pex by
@@ -85,7 +89,8 @@ with their reasons, as do the rest of Release 1 and Release 3.
 
 Docs: `doc/tables.md` (the device tables, their checks against ngspice, how they scale with
 finger width), `doc/model.md` (the ring model, its forms and constants, and its errors against
-the generated design points, the control-path study and the extracted ring), `doc/design-point.md` (the starting sizes and the schematic study that chose them),
+the generated design points, the control-path study and the extracted ring), `doc/search.md` (the sizer, its conditions and its run on specs/vco.yaml),
+`doc/design-point.md` (the sized design point in schematic simulation, and the hand-picked candidate G beside it),
 `doc/control-path.md` (the control path, its sizes and its study), `doc/layout.md` (the
 generators and their results), `doc/design_review.rst` (every review finding
 with its severity, its fix and what covers it), `doc/budget.md` (the simulation budget from the

@@ -8,19 +8,28 @@ milliseconds. A design without a control path is driven by its load-gate voltage
 one, such as designs/vco.yaml, is driven by vctrl, and the control path's front end
 (`src/regora/frontend.py`) gives vg.
 
+`regora model` puts the wiring of the fit on extracted rings on every ring node (section
+"Wiring"), and `--wiring-ff` overrides it. A design with diode loads must give `--wiring-ff`,
+because the fit has none.
+
     .venv/bin/regora model designs/vco.yaml                    # the five deciding points, three steps of vctrl
     .venv/bin/regora model designs/vco.yaml --corner ss --vdd 1.08 --temp 125 --steps 9 --res wcs
     .venv/bin/regora model tests/cases/model/candidate_g.yaml --wiring-ff 0   # a bare ring on vg
 
 ```python
-from regora import design, model
+from regora import design, model, reference, wiring
 
-m = model.Model(design.load("designs/vco.yaml"))
+d = design.load("designs/vco.yaml")
+m = model.Model(d, wiring_f=wiring.per_node(d), reference=reference.Spread.load())
 m.steps("tt", 1.2, 27.0)                    # nine steps of vctrl through the front end
-m.control("ss", 1.08, 125.0, [0.1, 0.5], "wcs")
+m.control("ss", 1.08, 125.0, [0.1, 0.38], "wcs")
 m.design_point()                            # the search's 11 pairings, 9 steps each
+m.design_point(9, pairings=["wcs_ss_1.08V_125C", "tt_1.20V_27C"])
 model.Model(design.load("tests/cases/calibration/c01.yaml")).predict("tt", 1.2, 27.0, 0.75)
 ```
+
+Without `wiring_f` the model puts WIRING_F (11 fF) on every node, and without `reference` the
+tail mirror is fed exactly itail, as from the benches' ideal reference.
 
 ## Operating point and loop gain
 
@@ -100,7 +109,7 @@ within the steering step (the fall form has no fall there), "current-source load
 | STEER_SHARE | 0.05 | fitted on tests/cases/calibration |
 | RC_FACTOR | 0.9 | fitted on tests/cases/calibration |
 | WIRING_F | 11.0 fF | mean wiring a node of the extracted ring of f1e5470 (Layout, section "Results") |
-| ALLOWANCES_A | control path 60 uA, d2s 350 uA | Regora: architecture, section 12 |
+| ALLOWANCES_A | control path 60 uA (a design without one), d2s 350 uA | Regora: architecture, section 12 |
 
 The three fitted constants come from a grid of 75 combinations (`studies/model_truth/fit.py`,
 grid TRIGGER 3 to 8, STEER_SHARE 0.02 to 0.1, RC_FACTOR 0.8 to 1.0), scored by the live points of
@@ -108,6 +117,13 @@ the calibration set with f within 15 %, then with the ring current within 15 %
 (`.venv/bin/python studies/model_truth/fit.py` at 201da93). TRIGGER 5, STEER_SHARE 0.05 and
 RC_FACTOR 0.9 give 303 and 333 of 381; the next best, STEER_SHARE 0.02, gives 302. The check set
 took no part in the fit.
+
+WIRING_F is the model's default wiring. The comparisons with the control-path design below are
+made at this figure, because the control-path study's benches put 11 fF on every ring node and
+the extracted ring was first compared at it. The ground truth has its own 8 fF. The sizer and
+`regora model` take each design's wiring from the fit instead (section "Wiring"). A design with
+a control path has the front end's own supply current in place of the 60 uA allowance (section
+"Control path in the model").
 
 ## Control path in the model
 
@@ -119,9 +135,16 @@ VGS at the control current and the top of the range where og cannot rise far eno
 short. The offset current comes from the bias unit, the mirrors carry it with each device at its
 own VDS, and the replica's VSG at its current gives vg = VDD − VSG. Every term is a table slice.
 
-Against DC runs of ctrl alone (`studies/front_end/run.py`, 7 sweeps of vctrl, fixture
-tests/cases/front_end/dc.csv), over the nine tune steps at the five deciding points and both
-resistor pairings:
+The front end also gives ctrl's own supply current (`Point.i_supply`). It is the sum of MP1 with
+MO (the control current), MP2 (the control current less the offset), the replica MR, the bias
+diode MB2, the OTA's tail MT and its second stage's MF. The enable draws nothing once its delay
+node has charged. Whenever the design has a control path, this sum replaces the 60 uA allowance
+in the model's supply current.
+
+Against DC runs of ctrl alone at the control-path design
+(`studies/front_end/run.py --design tests/cases/designs/control_path.yaml`, 7 sweeps of vctrl,
+fixture tests/cases/front_end/dc.csv), over the nine tune steps at the five deciding points and
+both resistor pairings:
 
 | figure | largest error |
 |---|---|
@@ -129,8 +152,97 @@ resistor pairings:
 | control current | 0.04 % |
 | offset current | 0.08 % |
 | replica current | 0.41 % |
+| ctrl's supply current | 0.41 % low |
 | vg | 0.58 mV |
 | top of regulation (vr 2 % short) | 0.3 mV of vctrl |
+
+tests/test_frontend.py holds ctrl's supply current within 1 % of the run's (column i_vdd_ua) at
+every row of the fixture. The sum reads low mostly because MP2 sits at a higher VSD than the
+diode MP1 and carries 2 % more in the run.
+
+## Wiring
+
+Every ring node carries the wiring of its output and link tracks beside the devices' own
+capacitance. A fit on extracted rings gives the mean wiring of a node from the drawn sizes
+(`src/regora/wiring.py`, coefficients in tables/wiring_fit.csv):
+
+    C = 2.4340 + 0.3467·X + 0.2044·(w_pair + w_load)/2 + 0.8366·nf_pair/2 + 0.3202·nf_load/2   fF
+
+X is the cell's widest row in um as the layout generator draws it, the pair row counting both
+pair devices and the gap between them. w is a device's total width in um and nf its finger
+count. The tracks span the cell, and each node holds the nf/2 drain straps of one pair device and
+of one load, which is where the other terms come from. For example, the re-sized
+designs/vco.yaml has X = 9.10 um (the load row), pair 4.8 um in 6 fingers and loads 2.4 um in 8,
+so a node gets 2.434 + 0.3467·9.10 + 0.2044·3.6 + 0.8366·3 + 0.3202·4 = 10.12 fF.
+
+The fit comes from 24 generated design points without diode loads, each drawn, passed through
+sign-off's drc, lvs and pex and read node by node (Wiring of a ring node). The run was
+`taskset -c 6,7 .venv/bin/python studies/wiring/run.py` on the tree of 9ca2d87 (521 CPU s,
+358 s wall), then `studies/wiring/run.py --only vco control_path` at fc7af27 and
+`studies/wiring/fit.py`. Three points stop in the layout, because their loads are 0.145 um long
+(`regora:layout:odd_length`), and the sizer leaves that length out. Over the other 21 the fit is
+within 0.538 fF (4.3 %) with an rms error of 0.219 fF. With each point left out of the fit in
+turn, the rms is 0.276 fF and the largest error 0.660 fF.
+
+Points that took no part in the fit (error is the fit over the extraction less one):
+
+| design | extracted mean (fF) | fit (fF) | error |
+|---|---|---|---|
+| designs/vco.yaml, re-sized | 10.04 (8.66 to 14.11 over its ten nodes) | 10.12 | +0.7 % |
+| control-path design | 6.58 | 6.58 | +0.0 % |
+| layout sweep, the other four cases | | | within 4.4 % |
+| layout sweep, odd_fingers | 7.36 | 6.43 | −12.6 % |
+| layout sweep, kit_minimum | 5.58 | 4.51 | −19.2 % |
+
+The fit counts nf/2 drain straps a device, so it holds for even finger counts only, which are
+the only ones the sizer draws. A row with an odd count ends in a drain whose dummy joins the
+straps and adds wiring the fit does not have.
+
+Note that the model puts the mean on every node. The greatest node is outn on the 5 to 1 link,
+up to 1.55 times the mean among the fitted points, so the two nodes of that link are slower than
+the model assumes. `wiring.per_node` refuses a design with diode loads, since the layout draws
+none and the fit has no such rows.
+
+## Reference spread
+
+In the ring the tail mirror and the front end's bias are fed from a reference current, which in
+Release 3 comes from a beta multiplier and moves with corner, VDD and T. The model takes this as
+a ratio to the reference at tt 1.20 V 27 °C. At every point the tail current is itail times the
+ratio there, and the front end's bias is scaled by the same ratio. `Model(design, reference=...)`
+applies it, with the ratios of `reference.Spread.load()` from tables/reference_spread.csv. The
+sizer uses that table. `regora model` keeps the ideal reference (ratio 1), as do the benches
+until Release 3.
+
+The table holds the 27 points of tt, ss and ff at 1.08, 1.20 and 1.32 V and −40, 27 and 125 °C.
+Each ratio is the current of the bias_tempco study's plain beta multiplier (sizing S,
+beta_plain, ss with res_wcs and ff with res_bcs) over its 20.21 uA at tt 1.20 V 27 °C. It was
+written by `python3 studies/bias_tempco/spread.py main` from that study's run `main` (`python3
+studies/bias_tempco/run.py main`, 30 s wall on 2 workers) at 9ca2d87. At the points that decide
+the range:
+
+| point | ratio |
+|---|---|
+| tt 1.20 V 27 °C | 1.000 |
+| ss 1.08 V −40 °C | 0.678 (the least of the 27) |
+| ss 1.08 V 125 °C | 1.143 |
+| ff 1.32 V −40 °C | 0.924 |
+| ff 1.32 V 125 °C | 1.689 (the greatest) |
+
+The lookup does not know the resistor corner, so the ss and ff rows are applied at the typ
+resistor pairings too.
+
+The ratio also scales ctrl's offset current of one bias unit, and that moves the slow end a lot.
+At vctrl_lo the control current is only a little above the offset, so a larger offset leaves the
+replica, and with it the loads, very little. At the control-path design (11 fF a node) a ratio
+of 1.5 at ss 1.08 V 125 °C takes the replica current at vctrl 0.10 V from 1.69 to 0.19 uA and
+the slow end from 110 to 17 MHz in the model.
+
+tests/test_search.py (test_spread_scales_the_tail_share_at_fmax) sets a ratio of 1.5 at ss
+1.08 V 125 °C and drives the control-path design, with its loads doubled, at vctrl 0.4 V, where
+the loads carry the whole tail current. The reference's share of the supply current grows by
+exactly 1.5 times and the ring's by 1.5 times within 6 %, since the tails sit at a lower VDS
+than the reference diode once it carries more. At tt 1.20 V 27 °C, where the ratio is 1, the
+supply current does not move.
 
 ## Against the ring in simulation
 
@@ -187,12 +299,13 @@ current includes ctrl's own, only f, vg and vr are compared.
 The control-path study's own runs (job nor, the ring with ctrl in schematic, 11 fF a ring node,
 27 PVT points at res_typ and the eight resistor pairings, 9 steps), against the model at 201da93
 with the same wiring (`control.py study`; it reads the study's results under build/, which a
-clean clone does not hold). Of 315 live steps f is within 15 % at 213 (the 27 points 166 of 243,
-the pairings 47 of 72), and live and dead agree at all 315. vg and vr agree within 0.6 %. The
-misses cluster at vctrl 0.30 and 0.35 V, where the simulated taps still swing over half the supply
-while the RC form already gives the higher f (tt 1.20 V 27 °C at 0.30 V: RC form 523 MHz,
-current-starved form 410 MHz, simulation 385 MHz), and at the slow end at 1.32 V or 125 °C, 15 %
-to 19 % high.
+clean clone does not hold; at 017c9c3
+`control.py study --design tests/cases/designs/control_path.yaml` gives the same table). Of 315
+live steps f is within 15 % at 213 (the 27 points 166 of 243, the pairings 47 of 72), and live
+and dead agree at all 315. vg and vr agree within 0.6 %. The misses cluster at vctrl 0.30 and
+0.35 V, where the simulated taps still swing over half the supply while the RC form already
+gives the higher f (tt 1.20 V 27 °C at 0.30 V: RC form 523 MHz, current-starved form 410 MHz,
+simulation 385 MHz), and at the slow end at 1.32 V or 125 °C, 15 % to 19 % high.
 
 | point | res | live agree | 0.10 V | 0.15 V | 0.20 V | 0.25 V | 0.30 V | 0.35 V | 0.40 V | 0.45 V | 0.50 V | f within 15 % | worst f | worst vg | worst vr |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
@@ -232,12 +345,14 @@ to 19 % high.
 | ss_1.08V_125C | bcs | 9/9 | +12.3 % | +7.3 % | +1.9 % | -2.6 % | **+27.5 %** | **+15.8 %** | +2.4 % | -0.1 % | -0.4 % | 7/9 | **+27.5 %** | -0.3 % | -0.1 % |
 | ss_1.08V_125C | wcs | 9/9 | +13.1 % | +10.2 % | +5.8 % | +1.5 % | -3.5 % | **+23.2 %** | **+26.2 %** | +8.5 % | +1.6 % | 7/9 | **+26.2 %** | +0.3 % | -0.1 % |
 
-Three rings of the check set (m01, m02 and m03, the first three) driven through ctrl at
-designs/vco.yaml's sizes, at vctrl 0.10, 0.30 and 0.50 V and the five deciding points (res_typ,
-11 fF a ring node, the reference diode and itail of the check ring; 45 runs, 2639 CPU s, fixture
-tests/cases/model_control/through_ctrl.csv by `control.py ctrl` at d535f61, compared at 201da93
-by `control.py ctrl --no-run`). Of 37 live runs f is within 15 % at 21, and live and dead agree
-at 45. m01 and m02 have diode loads.
+Three rings of the check set (m01, m02 and m03, the first three) driven through ctrl at the
+sizes of the control-path design (tests/cases/designs/control_path.yaml), at vctrl 0.10, 0.30
+and 0.50 V and the five deciding points (res_typ, 11 fF a ring node, the reference diode and
+itail of the check ring; 45 runs, 2639 CPU s, fixture tests/cases/model_control/through_ctrl.csv
+by `control.py ctrl` at d535f61, compared at 201da93 by `control.py ctrl --no-run`, and at
+017c9c3 to the same table by
+`control.py ctrl --no-run --design tests/cases/designs/control_path.yaml`). Of 37 live runs f is
+within 15 % at 21, and live and dead agree at 45. m01 and m02 have diode loads.
 
 | design | point | vctrl (V) | f model (MHz) | f sim (MHz) | f error | vg model (V) | vg sim (V) | vg error | vr model (V) | vr sim (V) | vr error |
 |---|---|---|---|---|---|---|---|---|---|---|---|
@@ -287,16 +402,18 @@ at 45. m01 and m02 have diode loads.
 | m03 | ff_1.32V_125C | 0.30 | 115.3 | 99.5 | **+15.9 %** | 0.676 | 0.675 | +0.2 % | 0.299 | 0.300 | -0.0 % |
 | m03 | ff_1.32V_125C | 0.50 | 186.7 | 161.3 | **+15.7 %** | 0.506 | 0.506 | +0.0 % | 0.499 | 0.499 | +0.0 % |
 
-designs/vco.yaml's schematic and extracted rings driven on vg directly, at the vg the
+The control-path design's schematic and extracted rings driven on vg directly, at the vg the
 control-path study measured at vctrl 0.10, 0.30 and 0.50 V (the extracted-ring study's bench;
 30 runs, 515 CPU s, fixture tests/cases/model_control/vco_rings.csv by `control.py vco` at
-da408b4, compared at 201da93 by `control.py vco --no-run`). The schematic ring has no wiring
-capacitance and the model none; the extracted ring (`signoff extract signoff/vco.toml ring`) is
-against the model with its 11 fF wiring term. The schematic ring is within 15 % at 14 of 15 in f
-and 15 of 15 in current. The extracted ring is within at 10 of 15 in f: at vctrl 0.50 V it is
-16 % to 20 % faster than the model, because this ring's own extracted wiring is 5.4 to 8.8 fF a
-node (Layout of the delay cell and the ring), not the older ring's 11 fF. The search's wiring
-term, fitted on the project's extracted cells, is the fix (Release 1, step 3).
+da408b4, compared at 201da93 by `control.py vco --no-run`, and at 017c9c3 to the same table by
+`control.py vco --no-run --design tests/cases/designs/control_path.yaml`). The schematic ring
+has no wiring capacitance and the model none; the extracted ring
+(`signoff extract signoff/vco.toml ring`) is against the model with its 11 fF wiring term. The
+schematic ring is within 15 % at 14 of 15 in f and 15 of 15 in current. The extracted ring is
+within at 10 of 15 in f: at vctrl 0.50 V it is 16 % to 20 % faster than the model, because this
+ring's own extracted wiring is 5.4 to 8.8 fF a node (Layout of the delay cell and the ring), not
+the older ring's 11 fF. The wiring fit gives this design 6.58 fF a node, its extracted mean
+(section "Wiring"), and the comparison keeps the 11 fF it was made with.
 
 | ring | point | vctrl (V) | vg (V) | f model (MHz) | f sim (MHz) | f error | ring uA model | ring uA sim | current error |
 |---|---|---|---|---|---|---|---|---|---|
@@ -333,34 +450,37 @@ term, fitted on the project's extracted cells, is the fix (Release 1, step 3).
 
 ## Monotonic steps
 
-f moves strictly one way over the nine steps at the five deciding points for designs/vco.yaml
-(rising with vctrl, tests/test_model.py). At candidate G's ss 1.08 V −40 °C the diode alone sets
-f over the last four steps and f is flat within 0.4 MHz (a listed miss). Over the check set's 120
-design and deciding points, f is not monotonic at 53 (listed with their figures in
-tests/cases/model_check/not_one_way.csv). 51 of them are diode rings, whose simulated f is flat
-or turns at the slow end too (m01 at tt: 263.4, 252.5, 258.3, 252.4 and 251.1 MHz over the five
-steps of vg). The other two turn where the form changes (m15 at ss 1.08 V 125 °C: 155.7 then
-156.4 MHz; m16 at ff 1.32 V 125 °C: 147.6 then 156.2 MHz).
+f moves strictly one way over the nine steps at the five deciding points for the control-path
+design (tests/cases/designs/control_path.yaml, rising with vctrl, tests/test_model.py). At
+candidate G's ss 1.08 V −40 °C the diode alone sets f over the last four steps and f is flat
+within 0.4 MHz (a listed miss). Over the check set's 120 design and deciding points, f is not
+monotonic at 53 (listed with their figures in tests/cases/model_check/not_one_way.csv). 51 of
+them are diode rings, whose simulated f is flat or turns at the slow end too (m01 at tt: 263.4,
+252.5, 258.3, 252.4 and 251.1 MHz over the five steps of vg). The other two turn where the form
+changes (m15 at ss 1.08 V 125 °C: 155.7 then 156.4 MHz; m16 at ff 1.32 V 125 °C: 147.6 then
+156.2 MHz).
 
 ## Speed
 
 The tables are sliced at each device's L, finger width and T once a corner and temperature
 (`Table.slice`, equal to `Table.sized` to 1e-9, tests/test_tables_slice.py), and all points of
 one corner and temperature are solved together on voltage grids, with no per-point root finder.
-`studies/model_truth/speed.py` times a fresh model of designs/vco.yaml at the search's 11
-pairings and 9 steps (99 predictions, 7 distinct pairings through the front end) on one core.
-At 201da93, on an otherwise idle machine, `.venv/bin/python studies/model_truth/speed.py
---repeat 30 --cpu N` on cores 1, 3, 4, 6 and 7 gave medians of 0.057 to 0.089 s (least 0.051 s,
-most 0.120 s), against the budget of 0.1 s. The cores of this machine differ by up to 1.6 times
-from run to run, and while the constant fit ran beside it one core's median reached 0.105 s. A
-fresh design point builds 80 slices and makes 105 slice calls; the front end's share is about
-13 ms (`studies/front_end/bench_speed.py`).
+`studies/model_truth/speed.py` times a fresh model of a design point (designs/vco.yaml unless one
+is given) at the search's 11 pairings and 9 steps (99 predictions, 7 distinct pairings through
+the front end) on one core. At 201da93 designs/vco.yaml was the control-path design, now
+tests/cases/designs/control_path.yaml. On an otherwise idle machine,
+`.venv/bin/python studies/model_truth/speed.py --repeat 30 --cpu N` on cores 1, 3, 4, 6 and 7
+gave medians of 0.057 to 0.089 s (least 0.051 s, most 0.120 s), against the budget of 0.1 s. The
+cores of this machine differ by up to 1.6 times from run to run, and while the constant fit ran
+beside it one core's median reached 0.105 s. A fresh design point builds 80 slices and makes 105
+slice calls; the front end's share is about 13 ms (`studies/front_end/bench_speed.py`).
 
 ## Checks
 
-tests/test_model.py, tests/test_model_truth.py, tests/test_frontend.py and
-tests/test_tables_slice.py run in `make test`. The hand-calculated cases are the ones the drop_2n
-fault must fail (tests/faults/drop_2n.patch divides by N in place of 2N in all three forms).
+tests/test_model.py, tests/test_model_truth.py, tests/test_frontend.py,
+tests/test_tables_slice.py, tests/test_wiring.py and tests/test_reference.py run in `make test`,
+and so does the spread test in tests/test_search.py. The hand-calculated cases are the ones the
+drop_2n fault must fail (tests/faults/drop_2n.patch divides by N in place of 2N in all three forms).
 
 | test | what it holds | against |
 |---|---|---|
@@ -376,5 +496,7 @@ fault must fail (tests/faults/drop_2n.patch divides by N in place of 2N in all t
 | check set | the misses are exactly the listed ones; live and dead, f and current | tests/cases/model_check/truth.csv |
 | one way | the points where f is not monotonic are exactly the listed ones | tests/cases/model_check/not_one_way.csv |
 | re-simulation | m01 at tt and vg 0.54 V and m02 at ss 1.08 V 125 °C and 0.33 V equal the fixture within 1 % | the ground truth's bench |
-| front end | vr, currents and vg at the deciding points and both resistor pairings | DC runs of ctrl |
+| front end | vr, currents, vg and ctrl's supply current at the deciding points and both resistor pairings | DC runs of ctrl |
+| wiring | the hand calculation at the control-path design; a larger device gives no less wiring; the re-sized designs/vco.yaml within 2 % of its own extraction; diode loads and garbled fit files fail | tests/test_wiring.py, tables/wiring.csv |
+| reference spread | the committed table reads back as the study's currents; off-grid points and garbled tables fail; a ratio of 1.5 scales the reference and the tails at fmax | tests/test_reference.py, tests/test_search.py |
 | bad input | `--steps 0`, `--corner nokit`, `--vdd 2.0`, `--temp 126`: one line, exit 2 | tests/test_cli_model.py |

@@ -26,8 +26,9 @@ from each strap to its Metal2 track.
 | pair_drains | 1 | 0.8366 | a pair drain strap's run across the gate bar to its track |
 | load_drains | 1 | 0.3202 | a load drain strap's run to its track |
 
-At designs/vco.yaml, X is 5.58 um (the loads and the tail), so the node gets
-2.434 + 0.3467·5.58 + 0.2044·3.6 + 0.8366·1 + 0.3202·2 = 6.58 fF against 6.58 fF extracted.
+At the control-path design (tests/cases/designs/control_path.yaml), X is 5.58 um (the loads and
+the tail), so the node gets 2.434 + 0.3467·5.58 + 0.2044·3.6 + 0.8366·1 + 0.3202·2 = 6.58 fF
+against 6.58 fF extracted.
 
 ## Design points and flow
 
@@ -36,7 +37,8 @@ Latin hypercube that is even in their logarithm (pair 0.5 to 4 um, load 0.3 to 4
 4 um), finger counts are even from 2 to 8, and lengths take the tables' grid values (pair 0.13 to
 0.3 um, load 0.13 to 1.0 um, tail 0.3 to 1.0 um), each value about equally often. No point has
 diode loads, since the layout stops on them, and none has a ctrl section, which dcell and ring do
-not need. The six cases of the layout sweep and designs/vco.yaml are run too, but not fitted.
+not need. The six cases of the layout sweep, designs/vco.yaml and the control-path design are run
+too, but not fitted.
 
 `run.py` unpacks the committed tree at HEAD (`git archive`) into
 build/runs/wiring/JOB/CASE/tree, so work in progress in the working tree stays out, and puts the
@@ -100,7 +102,8 @@ Not in the fit:
 
 | case | sizes | X (um) | extracted mean (fF) | least to greatest node (fF) | fit (fF) | error (fF) |
 |---|---|---|---|---|---|---|
-| vco (designs/vco.yaml) | 4/0.13 nf2, 3.2/0.5 nf4, 4/0.5 nf4 | 5.58 | 6.58 | 5.45 to 8.78 | 6.58 | +0.00 (+0.0 %) |
+| vco (designs/vco.yaml, as sized by `regora size specs/vco.yaml`; `run.py --only vco control_path` at fc7af27) | 4.8/0.13 nf6, 2.4/0.5 nf8, 5.2/0.7 nf4 | 9.10 | 10.04 | 8.66 to 14.11 | 10.12 | +0.07 (+0.7 %) |
+| control_path (the design point before the sizer) | 4/0.13 nf2, 3.2/0.5 nf4, 4/0.5 nf4 | 5.58 | 6.58 | 5.45 to 8.78 | 6.58 | +0.00 (+0.0 %) |
 | big_load | 2/0.13 nf2, 12/0.13 nf6, 1/2 nf1 | 4.89 | 7.70 | 6.59 to 10.01 | 7.36 | -0.34 (-4.4 %) |
 | kit_minimum | 0.15/0.13 nf1 for every device | 4.23 | 5.58 | 4.56 to 8.42 | 4.51 | -1.07 (-19.2 %) |
 | long_load | 4/0.13 nf2, 1.6/2 nf2, 4/0.5 nf4 | 6.82 | 6.45 | 5.20 to 8.90 | 6.53 | +0.08 (+1.2 %) |
