@@ -239,6 +239,50 @@ def test_control_path_design_is_refused(capsys, monkeypatch):
     assert "ctrl" in str(e.value.code) and capsys.readouterr().out == ""
 
 
+# node load and vctrl values
+
+@pytest.mark.parametrize("node_ff, want", [(None, "2.0f"), (11.0, "11.0f")])
+def test_node_load_reaches_the_deck(node_ff, want, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    text = ring.deck(run._from_design(run.CANDIDATE_G, node_ff), *G_TT, 140.0, 20, "x.dat")
+    caps = re.findall(r"^C(?:op|on)\d \S+ VSS (\S+)$", text, re.M)
+    assert caps == [want] * 10
+
+
+@pytest.mark.parametrize("count, want", [
+    (10, [0.12, 0.2133, 0.3067, 0.4, 0.4933, 0.5867, 0.68, 0.7733, 0.8667, 0.96]),
+    (9, [0.12, 0.225, 0.33, 0.435, 0.54, 0.645, 0.75, 0.855, 0.96]),
+    (2, [0.12, 0.96]),
+])
+def test_design_values(count, want):
+    assert run.design_values(design_g(), count) == want
+
+
+def test_one_design_value_raises():
+    with pytest.raises(ValueError, match="at least 2"):
+        run.design_values(design_g(), 1)
+
+
+@pytest.mark.parametrize("args, said", [
+    (["design", "--node-ff", "0"], "--node-ff 0"),
+    (["design", "--node-ff", "-1"], "--node-ff -1"),
+    (["candidates", "--node-ff", "11"], "--node-ff 11"),
+    (["design", "--values", "1"], "--values 1"),
+    (["spot", "--values", "9"], "--values 9"),
+])
+def test_bad_options_stop_before_a_run(args, said, capsys, monkeypatch):
+    monkeypatch.setenv("PDK_ROOT", os.environ.get("PDK_ROOT", "/opt/pdk"))
+    with pytest.raises(SystemExit) as e:
+        run.main(args + ["--job", "none"])
+    assert said in str(e.value.code) and capsys.readouterr().out == ""
+
+
+def test_garbled_node_load_is_refused(capsys):
+    with pytest.raises(SystemExit) as e:
+        run.main(["design", "--node-ff", "11fF"])
+    assert e.value.code == 2 and "--node-ff" in capsys.readouterr().err
+
+
 def fake_ngspice(tmp_path, body):
     d = tmp_path / "bin"
     d.mkdir()

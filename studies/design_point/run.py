@@ -2,6 +2,7 @@
 
     .venv/bin/python studies/design_point/run.py candidates   # every candidate, vctrl 0 to 1.08 V
     .venv/bin/python studies/design_point/run.py design       # candidate G, 9 steps lo..hi
+    .venv/bin/python studies/design_point/run.py design --node-ff 11 --values 9
     .venv/bin/python studies/design_point/run.py spot         # 20 ps against 5 ps, one point
 
 Each mode writes build/runs/design_point/MODE/ (decks, logs, one .json per run, table.md,
@@ -155,24 +156,34 @@ def mode_candidates(outdir):
     return res, "\n".join(out)
 
 
-def _from_design(path):
+def _from_design(path, node_ff=None):
     d = design.load(os.path.join(ROOT, path))
     if d.has_ctrl:
         raise design.DesignError(f"{path}: ctrl: the study's deck drives the load gates with vctrl, "
                                  "and this design's vctrl goes into its control path")
     g = {k: (v.w, v.l, v.nf) for k, v in d.groups.items()}
-    return dict(name="design", note=f"{path}: {d.origin}", pair=g["pair"], load=g["load"],
-                diode=g.get("diode"), tail=g["tail"], itail_ua=d.itail_ua,
-                lo=d.vctrl_lo, hi=d.vctrl_hi)
+    c = dict(name="design", note=f"{path}: {d.origin}", pair=g["pair"], load=g["load"],
+             diode=g.get("diode"), tail=g["tail"], itail_ua=d.itail_ua,
+             lo=d.vctrl_lo, hi=d.vctrl_hi)
+    if node_ff is not None:
+        c["cnode_ff"] = node_ff
+    return c
 
 
-def mode_design(outdir, path):
-    c = _from_design(path)
-    vs = [round(c["lo"] + (c["hi"] - c["lo"]) * i / 9, 4) for i in range(10)]
+def design_values(c, count=10):
+    """count equal vctrl values from lo to hi, both ends included."""
+    if count < 2:
+        raise ValueError(f"{count} vctrl values: want at least 2 (the two ends of the range)")
+    return [round(c["lo"] + (c["hi"] - c["lo"]) * i / (count - 1), 4) for i in range(count)]
+
+
+def mode_design(outdir, path, node_ff=None, count=10):
+    c = _from_design(path, node_ff)
+    vs = design_values(c, count)
     res = run_all([(c, list(ring.POINTS), vs)], outdir)
-    out = [f"# Design point {path}: 9 equal vctrl steps from {c['lo']:g} V to {c['hi']:g} V", "",
+    out = [f"# Design point {path}: {count - 1} equal vctrl steps from {c['lo']:g} V to {c['hi']:g} V", "",
            f"pair {_size(c['pair'])}, load {_size(c['load'])}, diode {_size(c['diode'])}, "
-           f"tail {_size(c['tail'])}, itail {c['itail_ua']:g} uA, 2 fF a ring node", "",
+           f"tail {_size(c['tail'])}, itail {c['itail_ua']:g} uA, {c.get('cnode_ff', 2.0):g} fF a ring node", "",
            "f (MHz):", "", grid(res, c, vs, _fcell), "",
            "ring supply current (uA):", "", grid(res, c, vs, lambda r: f"{r['idd_ua']:.0f}"), "",
            "v(op1) low..high over the measured periods (V):", "",
@@ -183,8 +194,8 @@ def mode_design(outdir, path):
     return res, "\n".join(out) + "\n"
 
 
-def mode_spot(outdir, path):
-    c = _from_design(path)
+def mode_spot(outdir, path, node_ff=None):
+    c = _from_design(path, node_ff)
     p, end = SPOT
     v = c[end]
     res = [ring.run_point(c, p, v, os.path.join(outdir, "design"), s) for s in (20, 5)]
@@ -216,6 +227,10 @@ def main(argv=None):
     ap.add_argument("mode", choices=("candidates", "design", "spot"))
     ap.add_argument("--job", help="folder name under build/runs/design_point (default: the mode)")
     ap.add_argument("--design", default=CANDIDATE_G)
+    ap.add_argument("--node-ff", type=float,
+                    help="load on every ring node in fF, design and spot (default 2)")
+    ap.add_argument("--values", type=int,
+                    help="vctrl values from lo to hi, design mode only (default 10)")
     ap.add_argument("--reuse", action="store_true",
                     help="take results of earlier runs with equal sizes from the job folder")
     a = ap.parse_args(argv)
@@ -223,6 +238,10 @@ def main(argv=None):
     REUSE = a.reuse
     if "PDK_ROOT" not in os.environ:
         sys.exit("run.py: PDK_ROOT is not set")
+    if a.node_ff is not None and (a.mode == "candidates" or not a.node_ff > 0):
+        sys.exit(f"run.py: --node-ff {a.node_ff:g}: want a load above 0 fF, in the design or spot mode")
+    if a.values is not None and (a.mode != "design" or a.values < 2):
+        sys.exit(f"run.py: --values {a.values}: want at least 2 (the two ends of the range), in the design mode")
     if a.mode != "candidates":
         try:
             _from_design(a.design)
@@ -233,9 +252,9 @@ def main(argv=None):
     if a.mode == "candidates":
         res, text = mode_candidates(outdir)
     elif a.mode == "design":
-        res, text = mode_design(outdir, a.design)
+        res, text = mode_design(outdir, a.design, a.node_ff, a.values or 10)
     else:
-        res, text = mode_spot(outdir, a.design)
+        res, text = mode_spot(outdir, a.design, a.node_ff)
     with open(os.path.join(outdir, "results.json"), "w") as fh:
         json.dump(res, fh, indent=1)
     with open(os.path.join(outdir, "table.md"), "w") as fh:

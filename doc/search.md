@@ -142,8 +142,11 @@ machine, pinned with `taskset -c N` and run beside other jobs, took:
 | 39905ff | 7 | 71.9 s | 70.8 s |
 | 082e0d1 | 0 | 65.6 s | 64.5 s |
 | 082e0d1 | 1 | 71.3 s | 70.2 s |
+| 44261a6, nothing else running | 2 | 58.5 s | 57.3 s |
+| 44261a6, beside the run on core 2 | 3 | 73.5 s | 72.2 s |
 
-Every run wrote the committed designs/vco.yaml byte for byte. The budget is missed
+Every run wrote the committed designs/vco.yaml byte for byte. The cores of this machine differ
+by about a quarter in speed, and the budget is met on the fastest core only
 (`regora:budget:search` in signoff/pending). The model's own benchmark
 (`studies/model_truth/speed.py --repeat 30 --cpu N`, a fresh designs/vco.yaml at the eleven
 pairings and nine steps) gave 0.091 s median on core 0 and 0.092 s on core 1 at 082e0d1, inside
