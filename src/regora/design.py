@@ -260,18 +260,24 @@ def _ctrl(path, raw, dummy_l_max):
     return out
 
 
-def load(path: str) -> Design:
-    """Read and check a design point; raise DesignError with one line on any fault."""
+def read_mapping(path: str, what: str, fail) -> dict:
+    """The top-level mapping of a YAML file; fail(path, field, message) raises on a fault."""
     if not os.path.isfile(path):
-        _fail(path, "file", "no such design point file")
+        fail(path, "file", f"no such {what} file")
     try:
         with open(path) as fh:
             raw = yaml.safe_load(fh)
     except yaml.YAMLError as e:
         first = str(e).splitlines()[0] if str(e) else "unreadable"
-        _fail(path, "file", f"not valid YAML ({first})")
+        fail(path, "file", f"not valid YAML ({first})")
     if not isinstance(raw, dict):
-        _fail(path, "file", "expected a mapping at the top level")
+        fail(path, "file", "expected a mapping at the top level")
+    return raw
+
+
+def load(path: str) -> Design:
+    """Read and check a design point; raise DesignError with one line on any fault."""
+    raw = read_mapping(path, "design point", _fail)
     for k in raw:
         if k not in TOP_KEYS:
             _fail(path, str(k), f"unknown key (expected {', '.join(sorted(TOP_KEYS))})")

@@ -1,22 +1,10 @@
-"""Specification files (specs/NAME.yaml): the frequency range and the current budget to size for.
-
-    name: vco
-    kit: ihp-sg13g2
-    vdd: 1.2            # V, nominal; the corners run at 1.08 and 1.32 V
-    f_lo_mhz: 200       # the range must reach down to f_lo and up to f_hi at every corner
-    f_hi_mhz: 500
-    idd_max_ma: 1.5     # supply current at fmax, VDD pin plus the reference current
-    area_max_um2: 12000 # optional, the specification's area row
-
-Every fault stops with one line naming the file and the field.
-"""
+"""Specification files (specs/NAME.yaml): the frequency range and the current budget to size for."""
 from __future__ import annotations
 
 import math
-import os
 from dataclasses import dataclass
 
-import yaml
+from regora import design
 
 KIT = "ihp-sg13g2"
 # sg13_lv devices at 1.2 V; the device tables reach 1.08 to 1.32 V, the corners' +-10 %
@@ -56,16 +44,7 @@ def _number(path, field, value):
 
 
 def load(path: str) -> Spec:
-    if not os.path.isfile(path):
-        _fail(path, "file", "no such specification file")
-    try:
-        with open(path) as fh:
-            raw = yaml.safe_load(fh)
-    except yaml.YAMLError as e:
-        first = str(e).splitlines()[0] if str(e) else "unreadable"
-        _fail(path, "file", f"not valid YAML ({first})")
-    if not isinstance(raw, dict):
-        _fail(path, "file", "expected a mapping at the top level")
+    raw = design.read_mapping(path, "specification", _fail)
     for key in raw:
         if key not in REQUIRED and key not in OPTIONAL:
             _fail(path, str(key), f"unknown key (expected {', '.join(REQUIRED + tuple(OPTIONAL))})")

@@ -28,7 +28,7 @@ BIN = os.path.join(ROOT, ".venv", "bin")
 RUNS = os.path.join(ROOT, "build", "runs", "wiring")
 # A signoff run keeps about two cores busy, so one case runs at a time unless asked.
 JOBS_MAX = 2
-# generated points are fitted; the layout sweep's cases and the design point are held out
+# generated points are fitted; the layout sweep's cases and the two design points are not
 SETS = {
     "generated": os.path.join(ROOT, "tests", "cases", "wiring", "*.yaml"),
     "layout_sweep": os.path.join(ROOT, "studies", "layout_sweep", "cases", "*.yaml"),
