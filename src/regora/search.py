@@ -8,10 +8,7 @@ trial that meets, by how far it misses, so the sampler is drawn towards the cond
 """
 from __future__ import annotations
 
-import dataclasses
-import math
 import os
-import sys
 from dataclasses import dataclass, field
 
 import numpy as np
@@ -74,7 +71,7 @@ MIRROR_N_FINGER = (1.0, 1.0)    # um: mirror_n_out is made of mirror_n's fingers
 
 # optuna's multivariate TPE (its default for one objective) with more random trials first and
 # more candidates a trial than its defaults (10 and 24): on specs/vco.yaml this met the spec at
-# more seeds (Sizer, section "Search")
+# more seeds (Sizer, section "How a trial is judged")
 SAMPLER = dict(n_startup_trials=30, n_ei_candidates=64)
 
 
