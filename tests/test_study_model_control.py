@@ -3,6 +3,7 @@ its fixtures and its tables remade without simulation."""
 from __future__ import annotations
 
 import dataclasses
+import json
 import os
 
 import pytest
@@ -139,3 +140,242 @@ def test_tables_of_another_design_stop(tmp_path, monkeypatch):
         control.main(["ctrl", "--no-run", "--design", str(other)])
     assert "simulated on tests/cases/designs/control_path.yaml" in str(e.value.code)
     assert not (tmp_path / "control_ctrl.md").exists()
+
+
+# fast: the extracted ring at the fast end
+
+VCO = os.path.join(ROOT, "designs", "vco.yaml")
+NODES = ("n1p", "n1n", "n2p", "n2n", "n3p", "n3n", "n4p", "n4n", "outp", "outn")
+
+
+def extracted_text(d, load_w=None, drop=0):
+    """A flat ring as Magic writes it: every finger a device, the nets in pieces, end dummies and
+    wiring on every ring node."""
+    pair, load, tail = (d.groups[g] for g in ("pair", "load", "tail"))
+    lines = ["* ring, extracted by Magic", ".subckt ring outp outn vg vbn vbn5 VDD VSS"]
+
+    def device(d_, g, s, kind, w, l):
+        lines.append(f"X{len(lines)} {d_} {g} {s} {'VDD' if kind == 'pmos' else 'VSS'} "
+                     f"sg13_lv_{kind} ad=0.1p pd=1u as=0 ps=0 w={w:g}u l={l:g}u pre_layout=0")
+
+    for cell in range(1, 6):
+        tail_net = f"x{cell}_tail__a_{cell}_460t0"
+        for _ in range(2 * pair.nf):
+            device(f"n{cell}p__a_1_2t1", "n0p", tail_net, "nmos", pair.wf, pair.l)
+        for _ in range(2 * load.nf):
+            device(f"n{cell}p__a_1_2t0", f"vg__label2xt{cell}", "VDD__label5xt1", "pmos",
+                   load_w or load.wf, load.l)
+        for _ in range(tail.nf):
+            device(tail_net, "vbn5__label4xt0" if cell == 5 else "vbn", "VSS__label6xt1", "nmos",
+                   tail.wf, tail.l)
+        device("VDD__label5xt1", "VDD__label5xt2", "VDD__label5xt3", "pmos", load.wf, load.l)
+        device(f"{tail_net}t8", f"{tail_net}t7", tail_net, "nmos", pair.wf, pair.l)
+    del lines[2:2 + drop]
+    lines += [f"Cw{k} {n}__a_1_2n0 VSS {10 + k * 0.1:g}f" for k, n in enumerate(NODES)]
+    return "\n".join(lines + [".ends", ""])
+
+
+@pytest.fixture
+def sized():
+    return design.load(VCO)
+
+
+def test_fast_end_and_its_limit(sized):
+    assert control.fast_vctrl(sized) == sized.vctrl_hi
+    assert control.fast_vctrl(dataclasses.replace(sized, sense="falling")) == sized.vctrl_lo
+    assert control.f_hi(sized) == 500.0
+    for record in (None, {}, {"f_hi_mhz": "500"}, {"f_hi_mhz": 0}):
+        with pytest.raises(control.ControlError, match="no f_hi_mhz"):
+            control.f_hi(dataclasses.replace(sized, sized=record))
+
+
+def test_extracted_ring_of_the_design_passes(tmp_path, sized):
+    path = tmp_path / "ring.spice"
+    path.write_text(extracted_text(sized))
+    control.check_extracted(str(path), sized)
+    got = control.extracted_fingers(str(path))
+    assert got[("load", 0.3, 0.5)] == 80 and got[("pair", 0.8, 0.13)] == 60
+    assert got[("tail", 1.3, 0.7)] == 20 and len(got) == 3
+
+
+@pytest.mark.parametrize("change", [dict(load_w=0.31), dict(drop=1)])
+def test_extracted_ring_of_other_sizes_fails(tmp_path, sized, change):
+    path = tmp_path / "ring.spice"
+    path.write_text(extracted_text(sized, **change))
+    with pytest.raises(control.ControlError, match="Run make gds and extract again"):
+        control.check_extracted(str(path), sized)
+
+
+def test_extracted_ring_of_the_old_design_fails(tmp_path, sized):
+    path = tmp_path / "ring.spice"
+    path.write_text(extracted_text(design.load(CONTROL_PATH)))
+    with pytest.raises(control.ControlError, match="40 load 0.8/0.5"):
+        control.check_extracted(str(path), sized)
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ("w=0.3u", "w=0.3", "want microns"),
+    ("w=0.3u", "", "not a device line"),
+    ("vg__label2xt1", "VSS", "no device of the ring"),
+])
+def test_garbled_extracted_ring_fails(tmp_path, sized, old, new, what):
+    path = tmp_path / "ring.spice"
+    path.write_text(extracted_text(sized).replace(old, new, 1))
+    with pytest.raises(control.ControlError, match=what):
+        control.check_extracted(str(path), sized)
+
+
+def test_missing_or_empty_extracted_ring_fails(tmp_path, sized):
+    with pytest.raises(control.ControlError, match="no extracted ring"):
+        control.check_extracted(str(tmp_path / "none.spice"), sized)
+    (tmp_path / "empty.spice").write_text(".subckt ring outp outn vg vbn vbn5 VDD VSS\n.ends\n")
+    with pytest.raises(control.ControlError, match="no device of the ring"):
+        control.check_extracted(str(tmp_path / "empty.spice"), sized)
+
+
+def test_diode_loads_stop_the_check(tmp_path, sized):
+    load = sized.groups["load"]
+    diode = dataclasses.replace(load, w=0.3, nf=2)
+    with pytest.raises(control.ControlError, match="diode loads"):
+        control.check_extracted(str(tmp_path / "none.spice"),
+                                dataclasses.replace(sized, groups=dict(sized.groups, diode=diode)))
+
+
+def test_wired_ring_loads_every_node_inside_the_ring(tmp_path):
+    path = control.wired_ring(str(tmp_path), 11.0)
+    assert control.extracted.ring_ports(path) == control.extracted.ring_ports(control.bench.RING)
+    lines, _ = control.bench.subckt(path, "ring")
+    caps = [x.split() for x in lines if x.startswith("CW")]
+    assert sorted(c[1] for c in caps) == sorted(NODES)
+    assert {c[2] for c in caps} == {"VSS"} and {c[3] for c in caps} == {"11f"}
+
+
+def test_node_wiring_reads_the_ring_nodes(tmp_path, sized):
+    path = tmp_path / "ring.spice"
+    path.write_text(extracted_text(sized))
+    wiring = control.node_wiring(str(path))
+    assert wiring["n1p"] == pytest.approx(10.0) and wiring["outn"] == pytest.approx(10.9)
+    path.write_text(extracted_text(sized).replace("Cw9 outn", "Cw9 other"))
+    with pytest.raises(control.ControlError, match="no wiring on outn"):
+        control.node_wiring(str(path))
+
+
+def study_run(point, res, vctrl, vg=0.15, f=520.0):
+    return dict(point=point, res=res, vctrl=vctrl, live=True, vg_v=vg, vr_v=vctrl, f_mhz=f,
+                swing_v=0.8, idd_ua=400.0, t_stop_ns=400.0)
+
+
+def write_study(root, tune, pairs):
+    for mode, runs in (("tune", tune), ("pairs", pairs)):
+        folder = root / mode / "sized"
+        folder.mkdir(parents=True, exist_ok=True)
+        (folder / "results.json").write_text(json.dumps(runs))
+
+
+def deciding(vctrl=0.38):
+    return [study_run(p, "typ", vctrl) for p in control.bench.DECIDING]
+
+
+def test_fast_study_takes_the_fast_end(tmp_path, monkeypatch):
+    monkeypatch.setattr(control, "STUDY_RUNS", str(tmp_path))
+    tune = deciding() + deciding(0.345) + [study_run("tt_1.08V_27C", "typ", 0.38)]
+    write_study(tmp_path, tune, [study_run("ss_1.08V_125C", "wcs", 0.38, f=521.1),
+                                 study_run("ss_1.08V_125C", "wcs", 0.345)])
+    got = control.fast_study("sized", 0.38)
+    assert sorted(got) == sorted([(p, "typ") for p in control.bench.DECIDING]
+                                 + [("ss_1.08V_125C", "wcs")])
+    assert got[("ss_1.08V_125C", "wcs")]["f_mhz"] == 521.1
+
+
+@pytest.mark.parametrize("tune,pairs,what", [
+    ("short", "one", "no tune run at vctrl 0.38 V at ff_1.32V_125C"),
+    ("all", "none", "no pairing"),
+    ("all", "twice", "two runs at ss_1.08V_125C res wcs"),
+    ("all", "elsewhere", "which the ring bench does not run"),
+])
+def test_fast_study_fails_on_a_missing_or_doubled_run(tmp_path, monkeypatch, tune, pairs, what):
+    monkeypatch.setattr(control, "STUDY_RUNS", str(tmp_path))
+    one = study_run("ss_1.08V_125C", "wcs", 0.38)
+    runs = {"one": [one], "none": [study_run("ss_1.08V_125C", "wcs", 0.1)], "twice": [one, one],
+            "elsewhere": [one, study_run("tt_1.08V_27C", "wcs", 0.38)]}
+    write_study(tmp_path, deciding()[:-1] if tune == "short" else deciding(), runs[pairs])
+    with pytest.raises(control.ControlError, match=what):
+        control.fast_study("sized", 0.38)
+
+
+def test_fast_study_without_results_fails(tmp_path, monkeypatch):
+    monkeypatch.setattr(control, "STUDY_RUNS", str(tmp_path))
+    with pytest.raises(control.ControlError, match="no results"):
+        control.fast_study("sized", 0.38)
+
+
+@pytest.mark.parametrize("f,short", [(500.1, False), (499.9, True), (None, True)])
+def test_margin_just_either_side_of_the_limit(f, short):
+    m = control.margin(f, 500.0)
+    assert (m is None or m < 0) == short
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_least_in_either_order(order):
+    rows = [dict(live=True, f_mhz=530.0), dict(live=True, f_mhz=501.2),
+            dict(live=False, f_mhz=None)][::order]
+    assert control.least(rows)["f_mhz"] == 501.2
+    assert control.least([dict(live=False, f_mhz=None)]) is None
+
+
+def fast_rows(extracted_f=(501.2, 841.0)):
+    rows = []
+    for (point, res), f in zip((("ss_1.08V_125C", "wcs"), ("tt_1.20V_27C", "typ")), extracted_f):
+        for ring, value in (("study", 521.1), ("schematic_wired", 527.8), ("schematic", 1079.5),
+                            ("extracted", f)):
+            rows.append(dict(ring=ring, point=point, res=res, vctrl=0.38, vg_v=0.149,
+                             live=value is not None, f_mhz=value, swing_v=0.8))
+    return rows
+
+
+WIRING = {n: 10.0 for n in NODES}
+
+
+def test_fast_table_marks_a_fast_end_below_the_limit(sized):
+    lines = control.fast_lines(fast_rows((499.9, 841.0)), sized, "# x", WIRING)
+    row = next(x for x in lines if x.startswith("| ss_1.08V_125C | wcs"))
+    assert row.endswith("| **-0.0 %** |")
+    assert lines[-1] == "Below 500 MHz or dead: ss_1.08V_125C res wcs."
+    lines = control.fast_lines(fast_rows((500.1, 841.0)), sized, "# x", WIRING)
+    assert lines[-1] == "Below 500 MHz or dead: none."
+    assert "The least f of the extracted ring is 500.1 MHz at ss_1.08V_125C res wcs" in lines[-2]
+
+
+def test_fast_table_counts_a_dead_ring_short(sized):
+    lines = control.fast_lines(fast_rows((501.2, None)), sized, "# x", WIRING)
+    assert lines[-1] == "Below 500 MHz or dead: tt_1.20V_27C res typ."
+
+
+def test_fast_table_without_a_run_fails(sized):
+    rows = [r for r in fast_rows() if not (r["ring"] == "schematic" and r["res"] == "typ")]
+    with pytest.raises(control.ControlError, match="no row for tt_1.20V_27C res typ schematic"):
+        control.fast_lines(rows, sized, "# x", WIRING)
+    rows = fast_rows() + [dict(fast_rows()[0], ring="other")]
+    with pytest.raises(control.ControlError, match="ring 'other'"):
+        control.fast_lines(rows, sized, "# x", WIRING)
+    with pytest.raises(control.ControlError, match="two rows for ss_1.08V_125C res wcs study"):
+        control.fast_lines(fast_rows() + fast_rows()[:1], sized, "# x", WIRING)
+
+
+def test_fast_report_remade_without_simulation(tmp_path, monkeypatch, sized):
+    monkeypatch.setattr(control, "FAST_RUNS", str(tmp_path))
+    (tmp_path / "ring_extracted.spice").write_text(extracted_text(sized))
+    first = ("# generated by studies/model_truth/control.py; command: x; design: designs/vco.yaml; "
+             "commit 0000000; do not edit")
+    control.write_fixture(str(tmp_path / "results.csv"), control.FAST_FIELDS, fast_rows(), first)
+    control.main(["fast", "--no-run", "--design", VCO])
+    text = (tmp_path / "report.md").read_text()
+    row = "| ss_1.08V_125C | wcs | 0.1490 | 521.1 | 527.8 | 1079.5 | 501.2 | -3.8 % | +0.2 % |"
+    assert row in text
+    assert "mean 10.45 fF" in text
+
+    other = tmp_path / "other.yaml"
+    other.write_text(open(VCO).read().replace("itail_ua: 82 ", "itail_ua: 80 "))
+    with pytest.raises(SystemExit) as e:
+        control.main(["fast", "--no-run", "--design", str(other)])
+    assert "simulated on designs/vco.yaml" in str(e.value.code)

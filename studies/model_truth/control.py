@@ -14,6 +14,7 @@ import re
 import shutil
 import sys
 import time
+from collections import Counter
 from concurrent.futures import ThreadPoolExecutor, as_completed
 
 HERE = os.path.dirname(os.path.abspath(__file__))
@@ -21,6 +22,7 @@ ROOT = os.path.dirname(os.path.dirname(HERE))
 sys.path.insert(0, os.path.join(ROOT, "src"))
 sys.path.insert(0, ROOT)
 
+from checks import netcap  # noqa: E402
 from regora import annotate, design, model  # noqa: E402
 from studies.model_truth.run import git_commit  # noqa: E402
 
@@ -559,6 +561,13 @@ def study_vg(job, vctrls):
     return out
 
 
+def bench_op(d):
+    """The ring bench's bias: d's tail current and tail size, and its vctrl range."""
+    tail = d.groups["tail"]
+    return dict(itail_ua=d.itail_ua, tail=(tail.w, tail.l, tail.nf), lo=d.vctrl_lo,
+                hi=d.vctrl_hi)
+
+
 def vco_job(kind, netlist, point, vctrl, vg, op, folder, reuse):
     tag = f"{point}_v{vg:.3f}_s20"
     saved = os.path.join(folder, f"{tag}.json")
@@ -588,9 +597,7 @@ def simulate_vco(a, vco):
                            "--existing")
     if extracted.ring_ports(netlist) != extracted.ring_ports(bench.RING):
         raise ControlError(f"{netlist}: ports differ from {bench.RING}'s")
-    tail = vco.groups["tail"]
-    op = dict(itail_ua=vco.itail_ua, tail=(tail.w, tail.l, tail.nf), lo=vco.vctrl_lo,
-              hi=vco.vctrl_hi)
+    op = bench_op(vco)
     vgs = study_vg(a.job, ctrl_vctrls(vco))
     items = [(kind, path, p, v, vg, op, os.path.join(out, f"{kind}_{p}_{v:.2f}"), a.reuse)
              for kind, path in (("schematic", bench.RING), ("extracted", netlist))
@@ -678,7 +685,286 @@ def mode_vco(a):
     report("vco", "Schematic and extracted rings of the design point", lines)
 
 
-MODES = {"study": mode_study, "ctrl": mode_ctrl, "vco": mode_vco}
+# fast: the extracted ring at the fast end of the range
+
+FAST_KINDS = ("schematic_wired", "schematic", "extracted")
+FAST_FIELDS = ("ring", "point", "res", "vctrl", "vg_v", "live", "f_mhz", "idd_ua", "swing_v",
+               "cycles", "t_stop_ns", "cpu_s")
+FAST_RUNS = os.path.join(RUNS, "fast")
+
+
+def fast_vctrl(d):
+    return d.vctrl_lo if d.sense == "falling" else d.vctrl_hi
+
+
+def f_hi(d):
+    """The spec's fmax that the design was sized for, in MHz."""
+    value = (d.sized or {}).get("f_hi_mhz")
+    if not isinstance(value, (int, float)) or isinstance(value, bool) or value <= 0:
+        raise ControlError(f"{relative(d.path)}: no f_hi_mhz in its sized record, so no fmax "
+                           "to hold the fast end against")
+    return float(value)
+
+
+def fast_study(job, vctrl):
+    """The control-path study's runs at vctrl: the deciding points at res typ and every resistor
+    pairing, keyed (point, res)."""
+    out = {}
+    for r in study_rows(job):
+        if abs(r["vctrl"] - vctrl) > 1e-9:
+            continue
+        if r["study"] == "tune" and (r["res"] != "typ" or r["point"] not in bench.DECIDING):
+            continue
+        key = (r["point"], r["res"])
+        if key in out:
+            raise ControlError(f"control-path study {job}: two runs at {key[0]} res {key[1]} "
+                               f"vctrl {vctrl:.2f} V")
+        if r["point"] not in bench.DECIDING:
+            raise ControlError(f"control-path study {job}: pairing at {r['point']}, which the ring "
+                               "bench does not run")
+        out[key] = r
+    missing = [p for p in bench.DECIDING if (p, "typ") not in out]
+    if missing:
+        raise ControlError(f"control-path study {job}: no tune run at vctrl {vctrl:.2f} V at "
+                           f"{', '.join(missing)}")
+    if not any(res != "typ" for _, res in out):
+        raise ControlError(f"control-path study {job}: no pairing at vctrl {vctrl:.2f} V")
+    return out
+
+
+def microns(text, where):
+    found = re.fullmatch(r"([0-9.]+(?:e-?\d+)?)u", text)
+    if not found:
+        raise ControlError(f"{where}: size {text!r}, want microns such as 0.8u")
+    return round(float(found.group(1)), 4)
+
+
+def extracted_fingers(path):
+    """Counter of (group, w, l) over the extracted ring's fingers, dummies left out. A finger
+    whose gate, drain and source are one net is a dummy; the others are told by their gate."""
+    if not os.path.isfile(path):
+        raise ControlError(f"{path}: no extracted ring")
+    out = Counter()
+    for number, line in enumerate(open(path).read().splitlines(), 1):
+        f = line.split()
+        if not f or f[0][:1].upper() != "X" or not any(w.startswith("sg13_lv_") for w in f):
+            continue
+        where = f"{path}:{number}"
+        words = dict(w.split("=", 1) for w in f if "=" in w)
+        if len(f) < 6 or "w" not in words or "l" not in words:
+            raise ControlError(f"{where}: not a device line with w and l")
+        drain, gate, source = (netcap.base(n) for n in f[1:4])
+        kind = next(w for w in f if w.startswith("sg13_lv_"))
+        if drain == gate == source:
+            continue
+        if kind == "sg13_lv_pmos" and gate == "vg":
+            group = "load"
+        elif kind == "sg13_lv_nmos" and gate in ("vbn", "vbn5"):
+            group = "tail"
+        elif kind == "sg13_lv_nmos":
+            group = "pair"
+        else:
+            raise ControlError(f"{where}: {kind} with its gate on {gate}, no device of the ring")
+        out[(group, microns(words["w"], where), microns(words["l"], where))] += 1
+    if not out:
+        raise ControlError(f"{path}: no device of the ring")
+    return out
+
+
+def check_extracted(path, d):
+    """Raise unless the extracted ring holds exactly d's fingers, so a layout of another design
+    point is never simulated as this one."""
+    if d.has_diode:
+        raise ControlError(f"{relative(d.path)}: diode loads, which the layout does not draw")
+    cells = {"pair": 10, "load": 10, "tail": 5}      # fingers of a group = cells x devices x nf
+    want = Counter({(g, round(d.groups[g].wf, 4), round(d.groups[g].l, 4)): n * d.groups[g].nf
+                    for g, n in cells.items()})
+    got = extracted_fingers(path)
+    if got != want:
+        def text(c):
+            return ", ".join(f"{n} {g} {w:g}/{l:g}" for (g, w, l), n in sorted(c.items()))
+
+        raise ControlError(f"{path}: fingers {text(got)}; {relative(d.path)} gives {text(want)}. "
+                           "Run make gds and extract again")
+
+
+def wired_ring(folder, wiring_ff):
+    """netlist/ring.spice with wiring_ff on every ring node inside the ring, as the control-path
+    study's bench loads them."""
+    lines, _ports = bench.subckt(bench.RING, "ring")
+    _inst, nodes = bench.ring_body(bench.RING)
+    caps = [f"CW{k} {n} VSS {wiring_ff:g}f" for k, n in enumerate(nodes)]
+    cell, _ = bench.subckt(bench.RING, "dcell")
+    path = os.path.join(folder, "ring_wired.spice")
+    os.makedirs(folder, exist_ok=True)
+    with open(path, "w") as fh:
+        fh.write("\n".join([f"* netlist/ring.spice with {wiring_ff:g} fF on every ring node; "
+                            "written by studies/model_truth/control.py",
+                            *lines[:-1], *caps, lines[-1], "", *cell, ""]))
+    return path
+
+
+def node_wiring(path):
+    """The wiring of every ring node in the extracted ring, fF."""
+    _inst, nodes = bench.ring_body(bench.RING)
+    try:
+        per_net, _total = netcap.read(path)
+    except netcap.InputError as e:
+        raise ControlError(str(e)) from None
+    missing = [n for n in nodes if n not in per_net]
+    if missing:
+        raise ControlError(f"{path}: no wiring on {', '.join(missing)}")
+    return {n: per_net[n] * 1e15 for n in nodes}
+
+
+def fast_job(kind, netlist, point, res, vctrl, vg, op, folder, reuse):
+    return dict(vco_job(kind, netlist, point, vctrl, vg, op, folder, reuse), res=res)
+
+
+def simulate_fast(a, vco):
+    out = FAST_RUNS
+    os.makedirs(out, exist_ok=True)
+    check_sizes(bench.RING, "dcell", annotate.sizes(vco))
+    netlist = os.path.join(out, "ring_extracted.spice")
+    if not a.existing:
+        print(" ".join(extracted.EXTRACT_CMD), flush=True)
+        shutil.copyfile(extracted.extract(), netlist)
+    elif not os.path.isfile(netlist):
+        raise ControlError(f"{os.path.relpath(netlist, ROOT)}: no extracted ring; run without "
+                           "--existing")
+    check_extracted(netlist, vco)
+    if extracted.ring_ports(netlist) != extracted.ring_ports(bench.RING):
+        raise ControlError(f"{netlist}: ports differ from {bench.RING}'s")
+    rings = {"extracted": netlist, "schematic_wired": wired_ring(out, bench.WIRING_FF),
+             "schematic": bench.RING}
+    vctrl = fast_vctrl(vco)
+    study = fast_study(a.job, vctrl)
+    op = bench_op(vco)
+    items = [(kind, rings[kind], p, res, vctrl, round(r["vg_v"], 4), op,
+              os.path.join(out, f"{kind}_{p}_res{res}"), a.reuse)
+             for kind in FAST_KINDS for (p, res), r in study.items()]
+    cpu0 = children_cpu()
+    rows = pool("fast", fast_job, items, a.jobs)
+    cpu = children_cpu() - cpu0
+    for (p, res), r in study.items():
+        rows.append(dict(r, ring="study", vg_v=round(r["vg_v"], 4), cycles=None, cpu_s=None))
+    command = "PYTHONPATH=src .venv/bin/python studies/model_truth/control.py fast" + \
+        f" --design {relative(a.design)} --job {a.job}" + \
+        (f" --jobs {a.jobs}" if a.jobs != JOBS_MAX else "") + \
+        (" --existing" if a.existing else "") + (" --reuse" if a.reuse else "")
+    path = os.path.join(out, "results.csv")
+    write_fixture(path, FAST_FIELDS, rows, header(command, a.design, len(items), cpu))
+    print(f"control.py fast: wrote {os.path.relpath(path, ROOT)} ({cpu:.0f} CPU s)")
+
+
+def mhz_row(r):
+    return r["f_mhz"] if r["live"] else None
+
+
+def fast_f(r, vdd):
+    """f of a row in MHz, with * in the small-swing mode, or dead."""
+    if not r["live"]:
+        return "dead"
+    small = r["swing_v"] is not None and r["swing_v"] < 0.5 * vdd
+    return f"{r['f_mhz']:.1f}" + ("*" if small else "")
+
+
+def margin(f_mhz, limit_mhz):
+    """f / limit - 1, or None for a dead ring."""
+    return None if f_mhz is None else f_mhz / limit_mhz - 1
+
+
+def least(rows):
+    """The live row of least f, or None."""
+    live = [r for r in rows if r["live"]]
+    return min(live, key=lambda r: r["f_mhz"]) if live else None
+
+
+def fast_lines(rows, d, first, wiring):
+    """The report's text from the rows of results.csv."""
+    limit = f_hi(d)
+    by = {}
+    for r in rows:
+        key = (r["point"], r["res"], r["ring"])
+        if r["ring"] not in FAST_KINDS + ("study",):
+            raise ControlError(f"results: ring {r['ring']!r}, want study or "
+                               f"{', '.join(FAST_KINDS)}")
+        if key in by:
+            raise ControlError(f"results: two rows for {key[0]} res {key[1]} {key[2]}")
+        by[key] = r
+    keys = sorted({(r["point"], r["res"]) for r in rows},
+                  key=lambda k: (k[1] != "typ", k[1], list(bench.DECIDING).index(k[0])
+                                 if k[0] in bench.DECIDING else 99))
+    missing = [f"{p} res {res} {k}" for p, res in keys for k in FAST_KINDS + ("study",)
+               if (p, res, k) not in by]
+    if missing:
+        raise ControlError(f"results: no row for {', '.join(missing)}")
+    wired = f"{bench.WIRING_FF:g} fF"
+    table = [f"| point | res | vg (V) | study, {wired}, through ctrl | schematic, {wired}, on vg | "
+             "schematic, on vg | extracted, on vg | extracted / study | margin on "
+             f"{limit:g} MHz |", "|---" * 9 + "|"]
+    short = []
+    for p, res in keys:
+        vdd = point_of(p)[1]
+        cells = [fast_f(by[(p, res, k)], vdd) for k in ("study",) + FAST_KINDS]
+        ext, study = by[(p, res, "extracted")], by[(p, res, "study")]
+        ratio = error(mhz_row(ext), mhz_row(study))
+        m = margin(mhz_row(ext), limit)
+        if m is None or m < 0:
+            short.append(f"{p} res {res}")
+        mark = "-" if m is None else f"{m * 100:+.1f} %"
+        if m is None or m < 0:
+            mark = f"**{mark}**"
+        table.append(f"| {p} | {res} | {study['vg_v']:.4f} | " + " | ".join(cells)
+                     + f" | {pct(ratio, False)} | {mark} |")
+    low = least([by[(p, res, "extracted")] for p, res in keys])
+    values = sorted(wiring.values())
+    lines = [
+        f"The simulated rows are build/runs/model_truth/fast/results.csv ({first[2:]}).",
+        "",
+        f"{relative(d.path)}'s ring is driven on vg directly, without ctrl, at the vg that the "
+        f"control-path study measured at vctrl {fast_vctrl(d):.2f} V (the last sample of its "
+        "run). The bench is the extracted-ring study's (ideal reference into a diode of the "
+        "tail's size, vbn5 on vbn, a start kick). The extracted ring is `signoff extract "
+        f"signoff/vco.toml ring`, whose ring nodes carry {values[0]:.2f} to {values[-1]:.2f} fF "
+        f"of wiring (mean {sum(values) / len(values):.2f} fF). The schematic ring is "
+        f"netlist/ring.spice with {bench.WIRING_FF:g} fF on every ring node, as in the study, and "
+        "with none. f is in MHz, * marks the small-swing mode, and the margin is the extracted "
+        f"ring's f over {limit:g} MHz less one.",
+        "",
+        *table,
+        "",
+    ]
+    if low is None:
+        lines.append("The extracted ring is dead at every point.")
+    else:
+        lines.append(f"The least f of the extracted ring is {low['f_mhz']:.1f} MHz at "
+                     f"{low['point']} res {low['res']}, "
+                     f"{margin(low['f_mhz'], limit) * 100:+.1f} % on {limit:g} MHz.")
+    lines.append(f"Below {limit:g} MHz or dead: " + (", ".join(short) + "." if short else "none."))
+    return lines
+
+
+def mode_fast(a):
+    vco = design.load(a.design)
+    f_hi(vco)
+    if not a.no_run:
+        simulate_fast(a, vco)
+    path = os.path.join(FAST_RUNS, "results.csv")
+    rows, first = read_fixture(path, FAST_FIELDS, ("ring", "point", "res"))
+    check_design(path, first, vco)
+    netlist = os.path.join(FAST_RUNS, "ring_extracted.spice")
+    check_extracted(netlist, vco)
+    lines = fast_lines(rows, vco, first, node_wiring(netlist))
+    text = "\n".join(["# The extracted ring at the fast end", ""] + lines) + "\n"
+    out = os.path.join(FAST_RUNS, "report.md")
+    with open(out, "w") as fh:
+        fh.write(text)
+    print(text)
+    print(f"control.py fast: wrote {os.path.relpath(out, ROOT)}")
+
+
+MODES = {"study": mode_study, "ctrl": mode_ctrl, "vco": mode_vco, "fast": mode_fast}
 
 
 def main(argv=None):
@@ -688,12 +974,14 @@ def main(argv=None):
     p.add_argument("--job", default="nor", help="the control-path study's run folder name")
     p.add_argument("--jobs", type=int, default=JOBS_MAX, help="ngspice runs at once, one thread each")
     p.add_argument("--no-run", action="store_true",
-                   help="ctrl, vco: compare the committed fixture with the model, no simulation")
+                   help="ctrl, vco: compare the committed fixture with the model; fast: the "
+                   "report from build/runs/model_truth/fast; no simulation")
     p.add_argument("--reuse", action="store_true",
-                   help="ctrl, vco: take results left in the run folders (the fixture's CPU time "
-                   "is then this run's alone)")
+                   help="ctrl, vco, fast: take results left in the run folders (the fixture's CPU "
+                   "time is then this run's alone)")
     p.add_argument("--existing", action="store_true",
-                   help="vco: the extracted ring already copied into the run folder, no extraction")
+                   help="vco, fast: the extracted ring already copied into the run folder, no "
+                   "extraction")
     a = p.parse_args(argv)
     if not 1 <= a.jobs <= JOBS_MAX:
         p.error(f"--jobs {a.jobs}: want 1 to {JOBS_MAX}")
