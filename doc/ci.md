@@ -1,21 +1,24 @@
 # CI time
 
 `.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-three ngspice runs for each of ten devices and corners), pytest (1103 tests: the tables against
+three ngspice runs for each of ten devices and corners), pytest (1284 tests: the tables against
 ngspice at finger widths, lengths and finger counts, sliced lookups against full ones, the ring
 model against hand calculations, ngspice DC, operating-point and AC runs and the generated check
-set's fixture, two of whose points are simulated again, the control path's front end against DC
-runs of ctrl, the measurement against synthetic waveforms and ngspice's own meas, design point
-loader with the control path's section, annotation and netlists of dcell, ring and ctrl, layout
-inputs, the layout rule constants against the built GDS, the ring's loop parity, the KLayout LVS
-check's own cases, the studies' measures with their ngspice comparisons, the control-path study's
-loop gain at two breaks and its seeds), then
-`signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the faults
-poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's KLayout LVS deck on dcell
-and ring.
+set's fixture, two of whose points are simulated again, the control path's front end and its
+supply current against DC runs of ctrl, the wiring fit and the reference spread against their
+tables, the sizer's conditions on made-up predictions, its bad input, its determinism and one
+search of 400 trials that must write designs/vco.yaml byte for byte, the measurement against
+synthetic waveforms and ngspice's own meas, design point loader with the control path's section,
+annotation and netlists of dcell, ring and ctrl, layout inputs, the layout rule constants against
+the built GDS, the ring's loop parity, the KLayout LVS check's own cases, the studies' measures
+with their ngspice comparisons, the control-path study's loop gain at two breaks and its seeds),
+then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the
+faults poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's KLayout LVS deck on
+dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 65881ce, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | make test 922 s (the whole .ci/run was not timed) | 361.0 s | 1280 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at b536ecd, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 770 s (make test 769 s) | 285.0 s | 1096 passed, 7 listed misses (V1_S, dummies_l_max, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
 | fresh clone of main at 463343d, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 789 s (make test 789 s) | 261.1 s | 903 passed, 10 listed misses (V1_S, dummies_l_max, flat_steps); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
 | fresh clone of main at 0dc7777, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 522 s (make test 521 s) | 174.2 s | 800 passed, 7 listed misses (V1_S, flat_steps); SIGNOFF OPEN, only pending rows failing, faults 4 of 4 with drop_2n; KLayout LVS match on dcell and ring |
@@ -31,3 +34,13 @@ machine already had the EDA tools, the kit and python3.11; apt-get ran nothing. 
 120 min; the plan's budget is 60 min on 2 cores (architecture, section 12). The sign-off run
 will grow by the benches of Release 2. At the extracted rate measured on the ring they do not fit
 (Simulation budget; signoff/pending: regora:budget:ci_time).
+
+## Sizer
+
+The plan gives the sizer 60 s for 400 trials on one core. The benchmark is the command itself,
+pinned to a core: `taskset -c N .venv/bin/regora size specs/vco.yaml --out build/runs/search/bench_qN.yaml`.
+At 44261a6, with nothing else running, it took 58.5 s of wall time on core 2 and 73.5 s on core 3
+(57.3 and 72.2 s user), and both wrote designs/vco.yaml byte for byte. Beside other jobs it took
+61 to 72 s on cores 0, 1, 5 and 7 (Sizer, section "Speed"). The budget is missed on the slower
+cores (`regora:budget:search`). In CI the search runs once inside pytest, in the test that holds
+designs/vco.yaml to its output.
