@@ -285,3 +285,41 @@ def test_write_atomic_leaves_no_temporary(tmp_path):
     p = tmp_path / "out.txt"
     design.write_atomic(str(p), "x\n")
     assert p.read_text() == "x\n" and os.listdir(tmp_path) == ["out.txt"]
+
+
+# the sizer's keys: sense, its record and the predicted f per pairing
+
+def test_sized_design_reads_its_prediction():
+    d = design.load(VCO)
+    assert d.sense == "rising" and d.sized["spec"] == "specs/vco.yaml"
+    assert len(d.prediction) == 11
+    for row in d.prediction.values():
+        assert len(row["f"]) == 9 and row["idd_fmax_ma"] > 0
+    assert design.load(BASE).prediction is None and design.load(BASE).sense is None
+
+
+PREDICTION = {"tt_1.20V_27C": {"f": [100.0, None, 300.0], "idd_fmax_ma": 0.9}}
+
+
+@pytest.mark.parametrize("field,value,words", [
+    ("operating.sense", "sideways", "expected rising or falling"),
+    ("sized", [1, 2], "expected a mapping"),
+    ("prediction", {}, "expected a mapping of pairings"),
+    ("prediction", {"tt": [1, 2]}, "expected a mapping of f and idd_fmax_ma"),
+    ("prediction", {"tt": {"f": [1.0, 2.0], "idd_fmax_ma": 1.0, "vg": 1}}, "unknown key"),
+    ("prediction", {"tt": {"f": [1.0, 2.0]}}, "missing"),
+    ("prediction", {"tt": {"f": [1.0], "idd_fmax_ma": 1.0}}, "list of f"),
+    ("prediction", {"tt": {"f": [1.0, "fast"], "idd_fmax_ma": 1.0}}, "expected a number"),
+    ("prediction", {"tt": {"f": [1.0, 2.0], "idd_fmax_ma": float("nan")}}, "expected a number"),
+])
+def test_sizer_keys_garbled(tmp_path, field, value, words):
+    with pytest.raises(design.DesignError, match=words):
+        design.load(write(tmp_path, changed(field, value)))
+
+
+def test_sizer_keys_good(tmp_path):
+    raw = changed("prediction", PREDICTION)
+    raw["operating"]["sense"] = "falling"
+    raw["sized"] = {"seed": 1}
+    d = design.load(write(tmp_path, raw))
+    assert d.prediction["tt_1.20V_27C"]["f"] == [100.0, None, 300.0] and d.sense == "falling"
