@@ -332,3 +332,17 @@ def test_trials_off_the_grid_are_pruned_and_counted(monkeypatch):
     assert r.best_trial % 3 == 2
     text = search.render(r, "x", 10.0, "x")
     assert "  pruned: 8\n" in text
+
+
+def test_two_supplies_with_their_own_ratios():
+    """One call over two supplies whose ratios differ gives what one call a supply gives."""
+    d = design.load(os.path.join(ROOT, "tests", "cases", "designs", "control_path.yaml"))
+    spread = reference.Spread.from_dict({("ss", 1.08, 125.0): 1.3, ("ss", 1.32, 125.0): 0.8}, fill=1.0)
+    m = model.Model(d, reference=spread)
+    both = m.predict_many("ss", [1.08, 1.32, 1.08], 125.0, [0.4, 0.5, 0.5])
+    one = [model.Model(d, reference=spread).predict("ss", v, 125.0, g)
+           for v, g in ((1.08, 0.4), (1.32, 0.5), (1.08, 0.5))]
+    for a, b in zip(both, one):
+        assert a.ratio == b.ratio and a.idd == pytest.approx(b.idd, rel=1e-12)
+        assert a.f == pytest.approx(b.f, rel=1e-12) and a.cl_parts == pytest.approx(b.cl_parts, rel=1e-12)
+    assert [p.ratio for p in both] == [1.3, 0.8, 1.3]
