@@ -6,6 +6,7 @@ import dataclasses
 import json
 import os
 
+import numpy as np
 import pytest
 
 from regora import design
@@ -379,3 +380,226 @@ def test_fast_report_remade_without_simulation(tmp_path, monkeypatch, sized):
     with pytest.raises(SystemExit) as e:
         control.main(["fast", "--no-run", "--design", str(other)])
     assert "simulated on designs/vco.yaml" in str(e.value.code)
+
+
+# fast_ctrl: the study's deck with the extracted ring
+
+EXTRACTED = "/runs/ring_extracted.spice"
+
+
+@pytest.fixture
+def decks(monkeypatch, sized):
+    monkeypatch.setattr(control.bench, "kit", lambda: "/kit/ihp-sg13g2")
+    study = control.bench.tran_deck(sized, "ss", 1.08, 125, 0.38, 400.0, "tran0.dat", res="wcs")
+    swapped = control.ctrl_deck(sized, "extracted", "ss_1.08V_125C", "wcs", 0.38, 400.0,
+                                "tran0.dat", EXTRACTED)
+    return study, swapped
+
+
+def test_swap_puts_the_extracted_ring_in_place_of_the_dcells(decks, sized):
+    study, swapped = decks
+    old, new = study.splitlines(), swapped.splitlines()
+    gone = [x for x in old if x not in new]
+    assert [x.split()[0] for x in gone] == ["XR1", "XR2", "XR3", "XR4", "XR5", "*"] + [
+        f"CW{k}" for k in range(10)] + ["save"]
+    assert [x for x in new if x not in old] == [
+        f".include {EXTRACTED}", "XRING outp outn vg vbt vbt5 VDD VSS ring",
+        "save outp outn vdd#branch vg xc.vr vbt vbt5 outp outn"]
+    assert [x for x in old if x in new] == [x for x in new if x in old]
+    assert any(x.startswith("XR1 vr VSS VSS rppd") for x in new)
+    assert control.ctrl_deck(sized, "schematic_wired", "ss_1.08V_125C", "wcs", 0.38, 400.0,
+                             "tran0.dat", EXTRACTED) == study
+
+
+@pytest.mark.parametrize("drop,what", [
+    ("XRING ", "not put in once"),
+    (".include ", "not put in once"),
+    ("XR1 vr VSS VSS rppd", "takes out 'XR1 vr VSS VSS rppd"),
+    ("XMS ", "takes out 'XMS"),
+])
+def test_swapped_deck_without_the_ring_or_a_line_of_ctrl_fails(decks, drop, what):
+    study, swapped = decks
+    lines = swapped.splitlines()
+    lines.remove(next(x for x in lines if x.startswith(drop)))
+    with pytest.raises(control.ControlError, match=what):
+        control.check_swap(study, "\n".join(lines), EXTRACTED)
+
+
+@pytest.mark.parametrize("old,new,what", [
+    ("XRING outp outn vg vbt vbt5 VDD VSS ring", "XRING outp outn vg vbn vbt5 VDD VSS ring",
+     "XRING on vbn"),
+    (".temp 125", ".temp 125\nCW0 outp VSS 11f", "puts in 'CW0 outp VSS 11f'"),
+    ("vg xc.vr vbt vbt5 outp", "vg vbt vbt5 outp", "save line"),
+])
+def test_swapped_deck_with_other_changes_fails(decks, old, new, what):
+    study, swapped = decks
+    assert old in swapped
+    with pytest.raises(control.ControlError, match=what):
+        control.check_swap(study, swapped.replace(old, new), EXTRACTED)
+
+
+def test_swap_of_a_deck_without_its_dcells_fails(decks):
+    study, _ = decks
+    lines = [x for x in study.splitlines() if not x.startswith("XR3 ")]
+    with pytest.raises(control.ControlError, match="4 dcell instances, want 5"):
+        control.swap_ring("\n".join(lines), EXTRACTED)
+    lines = [x for x in study.splitlines() if not x.startswith("CW9 ")]
+    with pytest.raises(control.ControlError, match="9 wiring capacitors, want 10"):
+        control.swap_ring("\n".join(lines), EXTRACTED)
+
+
+def tran_data(path, f_mhz=500.0, t_stop_ns=400.0, step_ps=20.0, vg_pp=0.004):
+    """wrdata columns of a ring that starts at en: outp, outn, i(vdd), vg, vr."""
+    t = np.arange(0.0, t_stop_ns * 1e-9 + step_ps * 1e-13, step_ps * 1e-12)
+    on = t > 20e-9
+    wave = np.where(on, np.sin(2 * np.pi * f_mhz * 1e6 * t), 0.0)
+    vg = 0.15 + vg_pp / 2 * wave
+    table = np.column_stack([t, 0.6 + 0.4 * wave, 0.6 - 0.4 * wave, -4e-4 + 0 * t, vg,
+                             0.38 + 0 * t])
+    np.savetxt(path, table, fmt="%.9e")
+
+
+def test_ctrl_result_reads_a_run(tmp_path):
+    tran_data(tmp_path / "tran0.dat")
+    r = control.ctrl_result(str(tmp_path / "tran0.dat"), 1.08, 400.0)
+    assert r["live"] and r["f_mhz"] == pytest.approx(500.0, rel=1e-3)
+    assert r["vg_pp_mv"] == pytest.approx(4.0, rel=0.01) and r["vr_v"] == pytest.approx(0.38)
+
+
+@pytest.mark.parametrize("garble", ["word", "short", "truncated", "missing"])
+def test_garbled_run_fails(tmp_path, garble):
+    path = tmp_path / "tran0.dat"
+    tran_data(path, t_stop_ns=300.0 if garble == "truncated" else 400.0)
+    lines = path.read_text().splitlines()
+    if garble == "word":
+        lines[500] = lines[500].replace(lines[500].split()[2], "nan?", 1)
+    elif garble == "short":
+        lines[500] = " ".join(lines[500].split()[:4])
+    path.write_text("\n".join(lines) + "\n")
+    if garble == "missing":
+        path.unlink()
+    with pytest.raises(control.ControlError):
+        control.ctrl_result(str(path), 1.08, 400.0)
+
+
+def fake_ngspice(monkeypatch, f_mhz=None, garbled=False):
+    decks = []
+
+    def run_deck(folder, name, text, seed=None, timeout=None):
+        os.makedirs(folder, exist_ok=True)
+        decks.append(text)
+        path = os.path.join(folder, f"{name}.dat")
+        if garbled:
+            open(path, "w").write("Error: no such vector\n")
+        else:
+            tran_data(path, f_mhz)
+        return ""
+
+    monkeypatch.setattr(control.bench, "run_deck", run_deck)
+    return decks
+
+
+def test_ctrl_run_keeps_its_deck_and_result(tmp_path, monkeypatch, decks, sized):
+    ran = fake_ngspice(monkeypatch, f_mhz=493.1)
+    r = control.ctrl_run(sized, "extracted", EXTRACTED, "ss_1.08V_125C", "wcs", 0.38,
+                         str(tmp_path), False)
+    assert ran == [decks[1]] and r["ring"] == "extracted" and r["res"] == "wcs"
+    assert r["f_mhz"] == pytest.approx(493.1, rel=1e-3)
+    again = control.ctrl_run(sized, "extracted", EXTRACTED, "ss_1.08V_125C", "wcs", 0.38,
+                             str(tmp_path), True)
+    assert len(ran) == 1 and again["f_mhz"] == r["f_mhz"]
+
+
+def test_ctrl_run_with_a_garbled_result_fails(tmp_path, monkeypatch, decks, sized):
+    fake_ngspice(monkeypatch, garbled=True)
+    with pytest.raises(control.ControlError, match="not a table of numbers"):
+        control.ctrl_run(sized, "extracted", EXTRACTED, "ss_1.08V_125C", "wcs", 0.38,
+                         str(tmp_path), False)
+    assert not (tmp_path / "result.json").exists()
+
+
+def test_ctrl_run_with_too_few_cycles_fails(tmp_path, monkeypatch, decks, sized):
+    fake_ngspice(monkeypatch, f_mhz=45.0)
+    with pytest.raises(control.ControlError, match="too few for the fast end"):
+        control.ctrl_run(sized, "schematic_wired", EXTRACTED, "ss_1.08V_125C", "wcs", 0.38,
+                         str(tmp_path), False)
+
+
+@pytest.mark.parametrize("ratio,fails", [(1.0009, False), (1.0011, True), (1 / 1.0009, False),
+                                         (1 / 1.0011, True)])
+def test_schematic_deck_reproduces_the_study_within_its_limit(ratio, fails):
+    study = dict(point="ss_1.08V_125C", res="wcs", live=True, f_mhz=521.1)
+    schematic = dict(study, f_mhz=521.1 * ratio)
+    if fails:
+        with pytest.raises(control.ControlError, match="the study ran another deck"):
+            control.reproduced(schematic, study)
+    else:
+        assert control.reproduced(schematic, study) == pytest.approx(ratio - 1)
+    with pytest.raises(control.ControlError, match="is dead and the study's run is not"):
+        control.reproduced(dict(study, live=False, f_mhz=None), study)
+
+
+def ctrl_rows(extracted_f=493.1, schematic_f=521.1):
+    rows = []
+    for point, res in control.fast_ctrl_keys():
+        for ring, f in (("study", 521.1), ("schematic_wired", schematic_f),
+                        ("extracted", extracted_f)):
+            rows.append(dict(ring=ring, point=point, res=res, vctrl=0.38, vg_v=0.149,
+                             live=f is not None, f_mhz=f, swing_v=0.8,
+                             vg_pp_mv=None if ring == "study" or f is None else 1.5))
+    return rows
+
+
+def test_fast_ctrl_table_marks_a_fast_end_below_the_limit(sized):
+    lines = control.fast_ctrl_lines(ctrl_rows(), sized, "# x")
+    row = next(x for x in lines if x.startswith("| ss_1.08V_125C | wcs"))
+    assert row == ("| ss_1.08V_125C | wcs | 521.1 | 521.1 | 493.1 | -5.4 % | **-1.4 %** | "
+                   "1.5 / 1.5 |")
+    assert lines[-1].startswith("Below 500 MHz or dead: tt_1.20V_27C res typ, ")
+    lines = control.fast_ctrl_lines(ctrl_rows(extracted_f=500.1), sized, "# x")
+    assert lines[-1] == "Below 500 MHz or dead: none."
+    lines = control.fast_ctrl_lines(ctrl_rows(extracted_f=None), sized, "# x")
+    assert "The extracted ring is dead at every point." in lines
+    rows = ctrl_rows()
+    rows[-2]["f_mhz"] = 521.2
+    lines = control.fast_ctrl_lines(rows, sized, "# x")
+    assert ("The deck with the schematic ring gives the study's f within 0.019 % at every point "
+            "(largest at ss_1.08V_-40C res wcs).") in lines
+
+
+def test_fast_ctrl_table_without_a_run_fails(sized):
+    rows = [r for r in ctrl_rows() if not (r["ring"] == "extracted" and r["res"] == "wcs"
+                                           and r["point"] == "ss_1.08V_-40C")]
+    with pytest.raises(control.ControlError, match="no row for ss_1.08V_-40C res wcs extracted"):
+        control.fast_ctrl_lines(rows, sized, "# x")
+    with pytest.raises(control.ControlError, match="the study ran another deck"):
+        control.fast_ctrl_lines(ctrl_rows(schematic_f=523.0), sized, "# x")
+
+
+def test_fast_ctrl_study_wants_both_ss_pairings(tmp_path, monkeypatch):
+    monkeypatch.setattr(control, "STUDY_RUNS", str(tmp_path))
+    write_study(tmp_path, deciding(), [study_run("ss_1.08V_125C", "wcs", 0.38)])
+    with pytest.raises(control.ControlError, match="at vctrl 0.38 V at ss_1.08V_-40C res wcs"):
+        control.fast_ctrl_study("sized", 0.38)
+    pairs = [study_run(p, r, 0.38) for p, r in control.FAST_CTRL_PAIRINGS]
+    write_study(tmp_path, deciding(), pairs + [study_run("ff_1.32V_125C", "bcs", 0.38)])
+    assert list(control.fast_ctrl_study("sized", 0.38)) == control.fast_ctrl_keys()
+
+
+def test_fast_ctrl_report_remade_without_simulation(tmp_path, monkeypatch, sized):
+    monkeypatch.setattr(control, "FAST_CTRL_RUNS", str(tmp_path))
+    (tmp_path / "ring_extracted.spice").write_text(extracted_text(sized))
+    first = ("# generated by studies/model_truth/control.py; command: x; design: designs/vco.yaml; "
+             "commit 0000000; do not edit")
+    path = str(tmp_path / "results.csv")
+    control.write_fixture(path, control.FAST_CTRL_FIELDS, ctrl_rows(), first)
+    control.main(["fast_ctrl", "--no-run", "--design", VCO])
+    text = (tmp_path / "report.md").read_text()
+    assert "| ss_1.08V_-40C | wcs | 521.1 | 521.1 | 493.1 | -5.4 % | **-1.4 %** |" in text
+    assert "gives exactly the study's f at every point" in text
+
+    garbled = open(path).read().replace("493.1", "493.1.0", 1)
+    open(path, "w").write(garbled)
+    with pytest.raises(SystemExit) as e:
+        control.main(["fast_ctrl", "--no-run", "--design", VCO])
+    assert "is garbled" in str(e.value.code)

@@ -191,8 +191,51 @@ The thinnest margin is fmax at res_wcs with ss 1.08 V 125 °C, 521.1 MHz against
 model read 638.7 MHz there, 23 % high, so the search's 10 % margin on f_hi did not cover the
 model's error where it has switched to the RC form while the ring still swings fully (Against
 the model, below). The extracted ring's largest node carries 14.1 fF against the bench's 11 fF,
-and the d2s's input will load a tap, so the row can fall below 500 MHz at this crossing
+and the d2s's input will load a tap, so the row can fall below 500 MHz at this crossing, and with the extracted ring it does (After extraction, below)
 (`regora:search:fmax_margin` in signoff/pending).
+
+### After extraction
+
+We ran the control-path study's own deck with the extracted ring (`signoff extract signoff/vco.toml
+ring`) in place of the five dcells and their 11 fF wiring capacitors. The save line loses the
+ring's inner nodes and every other line of the deck is the study's. The same deck with the
+schematic ring gives exactly the study's f at all seven points. The last two columns are a second
+bench, which drives the ring on vg directly at the vg that the study measured, without ctrl. f is
+in MHz at vctrl_hi (0.38 V), and the margin is that of the extracted ring through ctrl.
+
+| point | res | study, 11 fF | through ctrl, schematic, 11 fF | through ctrl, extracted | margin on 500 MHz | on vg, schematic, 11 fF | on vg, extracted |
+|---|---|---|---|---|---|---|---|
+| tt_1.20V_27C | typ | 875.3* | 875.3* | 829.1* | +65.8 % | 885.6* | 841.0* |
+| ss_1.08V_125C | typ | 586.4 | 586.4 | 553.7 | +10.7 % | 600.1 | 568.1 |
+| ss_1.08V_-40C | typ | 805.2* | 805.2* | 767.7* | +53.5 % | 835.4* | 790.7* |
+| ff_1.32V_-40C | typ | 1076.2* | 1076.2* | 1028.7* | +105.7 % | 1084.3* | 1038.2* |
+| ff_1.32V_125C | typ | 882.7* | 882.7* | 840.1* | +68.0 % | 888.7* | 846.6* |
+| ss_1.08V_125C | wcs | 521.1 | 521.1 | 493.1 | −1.4 % | 527.8 | 501.2 |
+| ss_1.08V_-40C | wcs | 535.0 | 535.0 | 522.4 | +4.5 % | 578.3 | 555.0 |
+
+Through ctrl the extracted ring runs 2.3 to 5.6 % below the study, and fmax at res_wcs with ss 1.08
+V 125 °C falls to 493.1 MHz, 1.4 % short of 500 MHz. The bench on vg puts the same crossing at
+501.2 MHz, but with the schematic ring it runs 0.5 to 3.8 % faster than the study at 12 of the 13
+points it ran and 8.1 % faster at res_wcs with ss 1.08 V −40 °C, so we judge fmax by the deck
+through ctrl.
+
+The extracted ring is slower although its ring nodes carry 10.04 fF of wiring on average, less than
+the bench's 11 fF. Only 2.7 fF of a node's wiring goes to VDD and VSS, and about 3.0 fF couples it
+to the other output of its own cell, which swings the opposite way and so loads it about twice as
+hard as a capacitor to ground. The taps outp and outn carry 12.4 and 14.1 fF, each tail node
+carries 3.5 fF that the schematic bench leaves out, and the wiring's resistance is small (at most
+123 Ω between two device pins of a ring net).
+
+| command | ngspice runs | wall time | CPU time (user + sys) |
+|---|---|---|---|
+| `studies/model_truth/control.py fast_ctrl --job sized --jobs 2` | 14 | 7 min 33 s | 13.6 min |
+| `studies/model_truth/control.py fast --job sized --jobs 2` | 39 | 7 min 18 s | 13.6 min |
+
+Both ran with `PDK_ROOT=/opt/pdk`, one ngspice thread a run, and both extract the ring first. The
+first ran on c867c28 with the fast_ctrl mode added to studies/model_truth/control.py, the second on
+3de1a7f with the fast mode added. A run through ctrl took 88 to 102 s with the extracted ring and
+20 to 26 s with the schematic one. The reports are build/runs/model_truth/fast_ctrl/report.md and
+build/runs/model_truth/fast/report.md.
 
 ## Against the model
 
