@@ -946,12 +946,17 @@ def fast_lines(rows, d, first, wiring):
         *table,
         "",
     ]
+    return lines + least_lines(low, short, limit)
+
+
+def least_lines(low, short, limit):
+    """The extracted ring's least f and the points below the limit, for the fast reports."""
     if low is None:
-        lines.append("The extracted ring is dead at every point.")
+        lines = ["The extracted ring is dead at every point."]
     else:
-        lines.append(f"The least f of the extracted ring is {low['f_mhz']:.1f} MHz at "
-                     f"{low['point']} res {low['res']}, "
-                     f"{margin(low['f_mhz'], limit) * 100:+.1f} % on {limit:g} MHz.")
+        lines = [f"The least f of the extracted ring is {low['f_mhz']:.1f} MHz at "
+                 f"{low['point']} res {low['res']}, "
+                 f"{margin(low['f_mhz'], limit) * 100:+.1f} % on {limit:g} MHz."]
     lines.append(f"Below {limit:g} MHz or dead: " + (", ".join(short) + "." if short else "none."))
     return lines
 
@@ -1243,14 +1248,7 @@ def fast_ctrl_lines(rows, d, first):
     elif worst_agree is not None:
         lines.append(f"The deck with the schematic ring gives the study's f within "
                      f"{worst_agree[0] * 100:.3f} % at every point (largest at {worst_agree[1]}).")
-    if low is None:
-        lines.append("The extracted ring is dead at every point.")
-    else:
-        lines.append(f"The least f of the extracted ring is {low['f_mhz']:.1f} MHz at "
-                     f"{low['point']} res {low['res']}, "
-                     f"{margin(low['f_mhz'], limit) * 100:+.1f} % on {limit:g} MHz.")
-    lines.append(f"Below {limit:g} MHz or dead: " + (", ".join(short) + "." if short else "none."))
-    return lines
+    return lines + least_lines(low, short, limit)
 
 
 def mode_fast_ctrl(a):
