@@ -196,8 +196,8 @@ def test_resistor_from_the_load_share():
 
 def test_spread_scales_the_tail_share_at_fmax():
     """A ratio of 1.5 at 125 C scales the reference and the five tails by 1.5 where the tails set
-    the current: the control-path design with twice its loads, at the top of the range, where the
-    loads carry the whole tail current."""
+    the current: the control-path design with twice its loads, near the top of the range, where
+    the RC form holds and the ring draws five tail currents."""
     import dataclasses
     base = design.load(os.path.join(ROOT, "tests", "cases", "designs", "control_path.yaml"))
     groups = dict(base.groups, load=design.Device(6.4, 0.5, 8, 0.5))

@@ -239,7 +239,7 @@ the slow end from 110 to 17 MHz in the model.
 
 tests/test_search.py (test_spread_scales_the_tail_share_at_fmax) sets a ratio of 1.5 at ss
 1.08 V 125 °C and drives the control-path design, with its loads doubled, at vctrl 0.4 V, where
-the loads carry the whole tail current. The reference's share of the supply current grows by
+the RC form holds and the ring's current is five tail currents. The reference's share of the supply current grows by
 exactly 1.5 times and the ring's by 1.5 times within 6 %, since the tails sit at a lower VDS
 than the reference diode once it carries more. At tt 1.20 V 27 °C, where the ratio is 1, the
 supply current does not move.
