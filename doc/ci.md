@@ -1,7 +1,7 @@
 # CI time
 
 `.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-three ngspice runs for each of ten devices and corners), pytest (1284 tests: the tables against
+three ngspice runs for each of ten devices and corners), pytest (1348 tests: the tables against
 ngspice at finger widths, lengths and finger counts, sliced lookups against full ones, the ring
 model against hand calculations, ngspice DC, operating-point and AC runs and the generated check
 set's fixture, two of whose points are simulated again, the control path's front end and its
@@ -18,6 +18,7 @@ dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at ec83a52, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 713 s (make test 713 s) | 282.5 s | 1344 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at 65881ce, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | make test 922 s (the whole .ci/run was not timed) | 361.0 s | 1280 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at b536ecd, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 770 s (make test 769 s) | 285.0 s | 1096 passed, 7 listed misses (V1_S, dummies_l_max, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
 | fresh clone of main at 463343d, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-25 | 2 | 789 s (make test 789 s) | 261.1 s | 903 passed, 10 listed misses (V1_S, dummies_l_max, flat_steps); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
