@@ -3,8 +3,16 @@ PYTHON  ?= python3.11
 VENV    := .venv
 BIN     := $(VENV)/bin
 SPEC    ?= specs/vco.yaml
-DESIGN  ?= designs/vco.yaml
-GDS_DIR ?= build/gds
+# a spec's name is its file's; the default spec's cells sit in the top folders, another's in its own
+NAME    := $(basename $(notdir $(SPEC)))
+DESIGN  ?= designs/$(NAME).yaml
+ifeq ($(NAME),vco)
+GDS_DIR     ?= build/gds
+NETLIST_DIR := netlist
+else
+GDS_DIR     ?= build/$(NAME)/gds
+NETLIST_DIR := netlist/$(NAME)
+endif
 # cells with a schematic (netlisted) and cells with a layout (drawn)
 NETLIST_CELLS := dcell ring ctrl
 DRAWN_CELLS   := dcell ring
@@ -35,19 +43,27 @@ $(TABLES_DONE): src/regora/tables.py src/regora/spice.py | $(BIN)/regora
 
 tables: $(TABLES_DONE)
 
-# Size the design point from the spec (optuna over the ring model; committed, and a test holds
-# the committed file equal to what this writes).
+# Size the design point from the spec (optuna over the ring model), with its sign-off files
+# signoff/NAME.toml and NAME.limits.toml. Committed; a test holds the default's equal to what
+# this writes.
 size: tables
 	$(BIN)/regora size $(SPEC) --out $(DESIGN)
 
 # Write the design point's sizes into the xschem drawings.
 annotate: venv
+	$(if $(filter vco,$(NAME)),,$(error annotate: the drawings hold the default design; $(NAME) is netlisted by regora netlist))
 	$(BIN)/regora annotate $(DESIGN)
 
-# Netlist the drawings with xschem (the LVS reference, committed).
+# The LVS reference, committed: the default design's drawings netlisted by xschem, another
+# design's cells from the netlist writer.
+ifeq ($(NAME),vco)
 netlist: annotate
 	mkdir -p "$(HOME)/.xschem"
 	for c in $(NETLIST_CELLS); do bash xschem/netlist.sh $$c || exit 1; done
+else
+netlist: venv
+	$(BIN)/regora netlist $(DESIGN) --out $(NETLIST_DIR) --cells $(NETLIST_CELLS)
+endif
 
 # Draw every cell of the design point into $(GDS_DIR).
 gds: venv
@@ -67,7 +83,7 @@ pending:
 # size first, so that the drawings, netlists and GDS are made from the file it writes
 signoff: size
 	$(MAKE) --no-print-directory netlist gds pending
-	signoff run signoff/vco.toml
+	signoff run signoff/$(NAME).toml
 
 test: venv tables gds pending
 	mkdir -p "$(HOME)/.xschem"

@@ -4,6 +4,7 @@ bad input."""
 from __future__ import annotations
 
 import os
+import shutil
 import subprocess
 import sys
 from dataclasses import dataclass
@@ -263,12 +264,13 @@ def test_zero_trials(tmp_path):
 
 def test_unmeetable_spec_names_what_it_reached(tmp_path):
     out = tmp_path / "u.yaml"
-    p = size("tests/cases/specs/unmeetable.yaml", "--trials", "30", "--out", str(out))
+    p = size("tests/cases/specs/unmeetable.yaml", "--trials", "30", "--out", str(out),
+             "--signoff", str(tmp_path / "signoff"))
     assert p.returncode == 2, p.stdout + p.stderr
     last = p.stderr.splitlines()[-1]
     assert last.startswith("regora size: tests/cases/specs/unmeetable.yaml: no trial met")
     assert "fast end" in last and "want at least 9900.0" in last
-    assert not out.exists()
+    assert not out.exists() and not (tmp_path / "signoff").exists()
 
 
 def test_same_seed_same_file():
@@ -284,12 +286,22 @@ def test_same_seed_same_file():
 
 
 def test_default_design_is_the_sizers(tmp_path):
-    """designs/vco.yaml is what `regora size specs/vco.yaml` writes, byte for byte."""
+    """designs/vco.yaml and signoff/vco.toml are what `regora size specs/vco.yaml` writes, byte
+    for byte, and the locked limits beside them are left as they are."""
     out = tmp_path / "vco.yaml"
-    p = size("specs/vco.yaml", "--out", str(out))
+    folder = tmp_path / "signoff"
+    folder.mkdir()
+    locked = os.path.join(ROOT, "signoff", "vco.limits.toml")
+    shutil.copy(locked, folder / "vco.limits.toml")
+    p = size("specs/vco.yaml", "--out", str(out), "--signoff", str(folder))
     assert p.returncode == 0, p.stderr
     with open(os.path.join(ROOT, "designs", "vco.yaml"), "rb") as fh:
         assert out.read_bytes() == fh.read()
+    with open(os.path.join(ROOT, "signoff", "vco.toml"), "rb") as fh:
+        assert (folder / "vco.toml").read_bytes() == fh.read()
+    with open(locked, "rb") as fh:
+        assert (folder / "vco.limits.toml").read_bytes() == fh.read()
+    assert f"wrote {folder}/vco.limits.toml" not in p.stdout
     d = design.load(str(out))
     assert d.sized["seed"] == 1 and d.sized["trials"] == 400
     assert set(d.prediction) == set(model.SEARCH_PAIRINGS)

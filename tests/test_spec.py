@@ -59,6 +59,7 @@ def test_area_defaults_to_the_specification_row(tmp_path):
     (changed(idd_max_ma=None), "idd_max_ma", "missing"),
     (changed(kit=None), "kit", "missing"),
     (changed(name="not a name"), "name", "plain identifier"),
+    (changed(name="y"), "name", "differs from the file's name 'x'"),
     (changed(budget=1.0), "budget", "unknown key"),
     ("name: [unclosed\n", "file", "not valid YAML"),
     ("- just\n- a list\n", "file", "mapping at the top level"),

@@ -13,7 +13,6 @@ from regora import design, frontend, model, spice, tables
 
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 NOT_BUILT = {
-    "netlist": "Release 1 (the jinja2 netlist writer) is not built yet",
     "report": "Release 1 (the 20-case report) is not built yet",
     "views": "Release 2 (views) is not built yet",
 }
@@ -42,6 +41,15 @@ def _layout(args):
         out = os.path.join(args.out, f"{cell}.gds")
         design.write_atomic(out, ly.write)
         print(f"regora layout: wrote {out}")
+
+
+def _netlist(args):
+    from regora import netlist
+    d = design.load(args.design)
+    out = args.out or os.path.join("netlist", d.name)
+    command = f"regora netlist {args.design} --out {out}"
+    for path in netlist.write(d, out, command, args.cells or netlist.CELLS):
+        print(f"regora netlist: wrote {path}")
 
 
 MODEL_CORNERS = ("tt", "ss", "ff", "sf", "fs")
@@ -96,13 +104,15 @@ def _model(args):
 
 
 def _size(args):
-    from regora import reference, search, spec, wiring
+    from regora import reference, search, signoff_files, spec, wiring
     if args.trials < 1:
         raise spec.SpecError(f"--trials {args.trials}: want at least 1")
     s = spec.load(args.spec)
     out = args.out or os.path.join("designs", f"{s.name}.yaml")
     spread = reference.Spread.load()
     command = f"regora size {args.spec} --trials {args.trials} --seed {args.seed}"
+    # a sign-off file that must not be overwritten stops the run before the search
+    signoff_files.plan(s, command, args.signoff)
     tty = sys.stderr.isatty()
 
     def progress(done, trials, best, met):
@@ -120,9 +130,13 @@ def _size(args):
         raise search.SearchError(f"{args.spec}: no trial met the specification; nearest "
                                  f"(trial {result.best_trial}): {search.nearest(result)}")
     text = search.render(result, command, wiring.per_node(result.design) * 1e15, REFERENCE_NAME)
+    files = signoff_files.plan(s, command, args.signoff)
     design.write_atomic(out, text)
     print(f"regora size: wrote {out} (trial {result.best_trial}, "
           f"{result.verdict.idd_fmax * 1e3:.3f} mA at fmax)")
+    for path, body in files:
+        design.write_atomic(path, body)
+        print(f"regora size: wrote {path}")
 
 
 def _tables(args):
@@ -154,11 +168,18 @@ def main(argv=None):
                     help="wiring a ring node (fF; default the fit on extracted rings for these sizes)")
     mo.add_argument("--margin", type=float, default=0.0, help="loop-gain margin (0.2 is 20 %%)")
     mo.set_defaults(func=_model)
+    ne = sub.add_parser("netlist", help="write a design point's cells as SPICE (jinja2 templates)")
+    ne.add_argument("design")
+    ne.add_argument("--out", help="folder (default netlist/NAME)")
+    ne.add_argument("--cells", nargs="*", help="dcell, ring, ctrl (default every cell the design has)")
+    ne.set_defaults(func=_netlist)
     si = sub.add_parser("size", help="size a design point for a specification (optuna over the model)")
     si.add_argument("spec")
     si.add_argument("--trials", type=int, default=400)
     si.add_argument("--seed", type=int, default=1)
     si.add_argument("--out", help="design file (default designs/NAME.yaml)")
+    si.add_argument("--signoff", default="signoff",
+                    help="folder of the sign-off files NAME.toml and NAME.limits.toml (default signoff)")
     si.set_defaults(func=_size)
     t = sub.add_parser("tables", help="device tables per cornerMOSlv corner (one ngspice run each)")
     t.add_argument("--devices", nargs="*", help="sg13_lv_nmos, sg13_lv_pmos (default both)")

@@ -2,6 +2,7 @@
 from __future__ import annotations
 
 import math
+import os
 from dataclasses import dataclass
 
 from regora import design
@@ -55,6 +56,10 @@ def load(path: str) -> Spec:
     name = raw["name"]
     if not isinstance(name, str) or not name.isidentifier():
         _fail(path, "name", f"expected a plain identifier, got {name!r}")
+    # make finds the sign-off files of specs/NAME.yaml by the file's name
+    stem = os.path.splitext(os.path.basename(path))[0]
+    if name != stem:
+        _fail(path, "name", f"{name!r} differs from the file's name {stem!r}")
     kit = raw["kit"]
     if kit != KIT:
         _fail(path, "kit", f"{kit!r} is not a kit on this machine (want {KIT})")

@@ -1,0 +1,3 @@
+* a subcircuit that is never closed
+.subckt dcell inp inn outp outn vg vbn VDD VSS
+XMN1 outn inp tail VSS sg13_lv_nmos w=4.8u l=0.13u ng=6 m=1
