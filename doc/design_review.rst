@@ -228,10 +228,14 @@ shortest schematic simulation that shows it.
        the spec (range ends, current budget, duty targets at the spec's ends), with GDS and netlist
        paths per design. The locked vco files stay as they are, and a test holds the limits written
        for specs/vco.yaml equal to them (Regora: architecture, section 6).
-     - Held, by reading, because signoff/vco.toml includes the locked limits and no step carries a
-       spec's figures into rows or benches. No simulation shows more. ``regora size`` writes
-       only the design file so far, and the sign-off files per spec are not built yet
-       (``regora:review:per_spec_signoff``).
+     - ``regora size`` writes both files from the spec (src/regora/signoff_files.py). Tests hold
+       the limits written for specs/vco.yaml equal to the locked file row by row and the written
+       signoff/vco.toml equal to the committed one, check the wide spec's limits (100, 800 and
+       1.0), stop the sizer on a locked file that differs, and write nothing for a spec no trial
+       meets (tests/test_signoff_files.py, tests/test_search.py). ``make SPEC=specs/NAME.yaml``
+       runs the spec's own sign-off; the wide spec itself is not met by the sizer
+       (``regora:search:wide``), and the benches that would read their targets from the design
+       file are Release 2, the tune bench's wrapper aside (Netlists and sign-off per spec).
    * - 2
      - No bench showed the beta multiplier leaving its zero-current state when VDD ramps from 0 V.
        A start-up circuit too weak at ss 1.08 V −40 °C would pass every bench that starts from a DC

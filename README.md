@@ -32,6 +32,7 @@ empty HOME.
     .venv/bin/regora model designs/vco.yaml        # the ring model through the control path's front end
     .venv/bin/regora annotate designs/vco.yaml     # sizes into xschem/dcell.sch and ctrl.sch
     make netlist                                   # xschem -> netlist/dcell.spice, ring.spice, ctrl.spice (committed)
+    .venv/bin/regora netlist designs/NAME.yaml     # the same cells from jinja2 templates -> netlist/NAME/
     make gds                                       # klayout.db -> build/gds/dcell.gds, ring.gds
     signoff run signoff/vco.toml                   # drc, lvs, pex, spec, faults
     make lvs-klayout CELL=ring                     # the kit's KLayout LVS deck, failing on a mismatch
@@ -42,8 +43,15 @@ optionally `area_max_um2`. `regora size` searches the ring's and the control pat
 optuna's TPE sampler (400 trials, seed 1 unless `--trials` and `--seed` say otherwise), judges each
 trial by the ring model at the search's eleven pairings over nine steps of vctrl, and writes
 `designs/NAME.yaml` (or `--out`) with the sizes, the range, the model's f at every pairing and
-the run that made it. A spec that no trial meets stops with exit 2 and the figures the nearest
+the run that made it, with the sign-off files of the spec, `signoff/NAME.toml` and
+`signoff/NAME.limits.toml`. A spec that no trial meets stops with exit 2 and the figures the nearest
 trial reached, and writes nothing.
+
+Another spec goes through the whole flow with `make SPEC=specs/NAME.yaml`: it is sized into
+`designs/NAME.yaml`, netlisted by the writer into `netlist/NAME/`, drawn into `build/NAME/gds/` and
+signed off by `signoff run signoff/NAME.toml` against its own limits. The locked
+`signoff/vco.limits.toml` is never overwritten. `specs/wide.yaml` (100 to 800 MHz at 1.0 mA) is not
+met by the sizer yet (`regora:search:wide`).
 
 `designs/vco.yaml` is the single source of every size, the longest end dummy gate
 (`dummies.l_max`) and the control path's resistor and capacitor included. Bad input (a missing file, an unknown key,
@@ -72,9 +80,12 @@ loop gain (dead below 1/cos 36°) and the supply current, with the control path'
 vctrl to vg (`regora model`, `src/regora/model.py`, `src/regora/frontend.py`), held to 24
 generated design points it was never fitted on (its aim of nine in ten within 15 % is missed,
 `regora:model:accuracy`); the sizer (`regora size`, `src/regora/search.py`), which turns a spec's frequency range and current
-budget into a design point by an optuna search over the model, with the wiring of a ring node
+budget into a design point by an optuna search over the model and writes the spec's own sign-off
+files, with the wiring of a ring node
 fitted on extracted rings (`src/regora/wiring.py`) and the reference's measured spread applied
 (`src/regora/reference.py`), and which sized the present `designs/vco.yaml` from `specs/vco.yaml`;
+the netlist writer (`regora netlist`, `src/regora/netlist.py`), whose jinja2 templates give
+dcell, ring, ctrl and the tune bench's wrapper with xschem's names;
 the control path `ctrl` (xschem drawing, annotation and netlist; no layout yet),
 which turns vctrl into the load gate voltage vg and holds the enable, and its schematic study with
 the ring over PVT, the resistor corners and mismatch; the delay cell `dcell` and the five-cell
@@ -91,6 +102,7 @@ Docs: `doc/tables.md` (the device tables, their checks against ngspice, how they
 finger width), `doc/model.md` (the ring model, its forms and constants, and its errors against
 the generated design points, the control-path study and the extracted ring), `doc/search.md` (the sizer, its conditions and its run on specs/vco.yaml),
 `doc/design-point.md` (the sized design point in schematic simulation, and the hand-picked candidate G beside it),
+`doc/netlist.md` (the netlist writer, the tune bench's wrapper and the sign-off files per spec),
 `doc/control-path.md` (the control path, its sizes and its study), `doc/layout.md` (the
 generators and their results), `doc/design_review.rst` (every review finding
 with its severity, its fix and what covers it), `doc/budget.md` (the simulation budget from the

@@ -7,7 +7,10 @@ model against hand calculations, ngspice DC, operating-point and AC runs and the
 set's fixture, two of whose points are simulated again, the control path's front end and its
 supply current against DC runs of ctrl, the wiring fit and the reference spread against their
 tables, the sizer's conditions on made-up predictions, its bad input, its determinism and one
-search of 400 trials that must write designs/vco.yaml byte for byte, the measurement against
+search of 400 trials that must write designs/vco.yaml and signoff/vco.toml byte for byte, the
+sign-off files per spec against the locked limits, the netlist writer against xschem's netlists
+device by device, the scan for m= on the project's own subcircuits, the tune bench's wrapper
+against the control-path study's deck in ngspice, the measurement against
 synthetic waveforms and ngspice's own meas, design point loader with the control path's section,
 annotation and netlists of dcell, ring and ctrl, layout inputs, the layout rule constants against
 the built GDS, the ring's loop parity, the KLayout LVS check's own cases, the studies' measures

@@ -128,8 +128,9 @@ sizer as committed in 81c96db (search.py and the model unchanged since), run bes
 
 Four seeds of six met the spec, and the best current among them spread from 1.00 to 1.44 mA, so
 400 trials do not settle the search. A designer whose spec is not met should try another seed
-before widening the spec. tests/cases/specs/wide.yaml (100 to 800 MHz at 1.0 mA) was not met at
-seed 1: the nearest trial reached 492.8 MHz at the fast end against 880 MHz.
+before widening the spec. specs/wide.yaml (100 to 800 MHz at 1.0 mA) was not met at seed 1 (the
+nearest trial reached 492.8 MHz at the fast end against 880 MHz), nor by longer searches (Netlists
+and sign-off per spec, section "specs/wide.yaml").
 
 ## Speed
 
