@@ -96,8 +96,8 @@ def test_locked_limits_that_differ_stop_the_writer(tmp_path, old, new):
     assert (tmp_path / "vco.limits.toml").read_text() == text
 
 
-def test_a_hand_written_config_is_not_overwritten(tmp_path):
-    (tmp_path / "wide.toml").write_text("# kept by hand\ninclude = \"signoff/wide.limits.toml\"\n")
+def test_a_config_from_elsewhere_is_not_overwritten(tmp_path):
+    (tmp_path / "wide.toml").write_text("# not written by the sizer\ninclude = \"signoff/wide.limits.toml\"\n")
     with pytest.raises(sf.SignoffFileError, match="wide.toml: file: differs"):
         sf.plan(load("specs/wide.yaml"), "x", str(tmp_path))
 

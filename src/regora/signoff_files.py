@@ -14,8 +14,6 @@ from regora import design
 DEFAULT = "vco"              # the default spec, whose layout and netlists sit at the top folders
 MARK = "written by `regora size "
 DUTY_TOL = 0.02              # the duty search lands within 2 % of its frequency
-ROW_KEYS = ("name", "figure", "min", "max", "unit", "about", "at", "corners", "reason",
-            "samples", "stretch")
 
 
 class SignoffFileError(design.DesignError):
