@@ -285,6 +285,24 @@ def test_same_seed_same_file():
     assert text[0] != text[2]
 
 
+def test_numpy_loops_fixed_by_importing_regora():
+    """A fresh process that imports regora, then numpy, runs numpy without its AVX-512 loops,
+    whether the machine has them or not."""
+    env = {k: v for k, v in os.environ.items() if k != "NPY_DISABLE_CPU_FEATURES"}
+    code = "import regora, numpy; from regora import search; print(search.avx512_loops())"
+    p = subprocess.run([sys.executable, "-c", code], cwd=ROOT, env=env, capture_output=True,
+                       text=True)
+    assert p.returncode == 0, p.stderr
+    assert p.stdout.strip() == "False"
+
+
+def test_search_stops_on_avx512_loops(monkeypatch):
+    monkeypatch.setattr(search, "avx512_loops", lambda: True)
+    s = spec.load(os.path.join(ROOT, "tests", "cases", "specs", "easy.yaml"))
+    with pytest.raises(search.SearchError, match="AVX-512"):
+        search.size(s, 5, 1)
+
+
 def test_default_design_is_the_sizers(tmp_path):
     """designs/vco.yaml and signoff/vco.toml are what `regora size specs/vco.yaml` writes, byte
     for byte, and the locked limits beside them are left as they are."""

@@ -76,7 +76,15 @@ SAMPLER = dict(n_startup_trials=30, n_ei_candidates=64)
 
 
 class SearchError(Exception):
-    """No trial met the specification: str() names the nearest figures reached."""
+    """The search cannot run, or no trial met the specification: str() names why, or the
+    nearest figures reached."""
+
+
+def avx512_loops() -> bool:
+    """True when numpy runs its AVX-512 loops, whose rounding moves the search (see regora's
+    package file)."""
+    from numpy._core._multiarray_umath import __cpu_features__
+    return bool(__cpu_features__.get("X86_V4"))
 
 
 def _width(trial, name, low, high):
@@ -306,6 +314,10 @@ def size(spec, trials: int = 400, seed: int = 1, reference=None, wiring=None, pr
     constant. progress(done, trials, best) is called after each trial."""
     import optuna
 
+    if avx512_loops():
+        raise SearchError("numpy runs its AVX-512 loops (X86_V4), which round differently and "
+                          "change the sized design: import regora before numpy, or set "
+                          "NPY_DISABLE_CPU_FEATURES=X86_V4")
     optuna.logging.set_verbosity(optuna.logging.WARNING)
     budget = spec.idd_max_ma * 1e-3
     pruned = {cause: 0 for cause in PRUNE_CAUSES.values()}

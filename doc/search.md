@@ -94,6 +94,24 @@ current at fmax, f at the change of mode, and the model's f at every pairing and
 benches of Release 2 read their targets from it. A spec that no trial meets stops with exit 2 and
 the figures that the nearest trial reached, and writes nothing.
 
+## The same file on another machine
+
+A search follows every rounding of the model and of optuna's sampler: a difference in the last
+place of one figure can send it elsewhere. numpy picks its loops for exp, log and power by the
+processor, and its AVX-512 loops round some results differently from its AVX2 loops. In the
+fresh-clone CI run at f080f2f, on a machine with AVX-512, seed 1 of specs/vco.yaml kept another
+trial (4.5/0.13 um pair, 91 uA, 1.181 mA at fmax) and the test of the committed design failed.
+The model gave the committed design's predictions there to the last printed digit, so the device
+tables were not the cause. The same search on that machine with `NPY_DISABLE_CPU_FEATURES=X86_V4`
+wrote the committed designs/vco.yaml byte for byte.
+
+regora's package file therefore sets `NPY_DISABLE_CPU_FEATURES=X86_V4` unless it is already set,
+before numpy is first imported, and `regora size` stops with exit 2 when numpy runs its AVX-512
+loops all the same (numpy imported first, or the variable set to something else). A machine with
+AVX2 and without AVX-512 runs the same loops as one with them switched off. A machine without
+AVX2, or one that is not x86-64, runs other loops; no such machine was tried, and it may write
+another design.
+
 ## specs/vco.yaml
 
 `regora size specs/vco.yaml --trials 400 --seed 1` met the spec at 114 of 400 trials (one pruned
