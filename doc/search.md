@@ -152,8 +152,9 @@ and sign-off per spec, section "specs/wide.yaml").
 
 ## Speed
 
-The plan allows 400 trials 60 s on one core. `regora size specs/vco.yaml` on one core of this
-machine, pinned with `taskset -c N` and run beside other jobs, took:
+The plan allows 400 trials 60 s on one core. `regora size specs/vco.yaml` on one core, pinned with
+`taskset -c N` and run beside other jobs, took (the first six rows on the machine of the earlier
+sessions, whose processor was not recorded):
 
 | commit | core | wall time | user time |
 |---|---|---|---|
@@ -163,11 +164,14 @@ machine, pinned with `taskset -c N` and run beside other jobs, took:
 | 082e0d1 | 1 | 71.3 s | 70.2 s |
 | 44261a6, nothing else running | 2 | 58.5 s | 57.3 s |
 | 44261a6, beside the run on core 2 | 3 | 73.5 s | 72.2 s |
+| e85a991, another machine (Intel Xeon at 2.00 GHz, numpy's AVX-512 loops off), beside a CI run on cores 0 and 1 | 6 | 87.2 s | 86.3 s |
 
-Every run wrote the committed designs/vco.yaml byte for byte. The cores of this machine differ
+Every run wrote the committed designs/vco.yaml byte for byte. The cores of the first machine differ
 by about a quarter in speed, and the budget is met on the fastest core only
 (`regora:budget:search` in signoff/pending). The model's own benchmark
 (`studies/model_truth/speed.py --repeat 30 --cpu N`, a fresh designs/vco.yaml at the eleven
 pairings and nine steps) gave 0.091 s median on core 0 and 0.092 s on core 1 at 082e0d1, inside
-its 0.1 s. A trial judged whole costs about 0.1 s, one stopped after the first pairings less, and
+its 0.1 s. On the Xeon at e85a991 it gave 0.174 and 0.160 s median on core 7 in two runs with
+the AVX-512 loops off and 0.184 s with them on, so that machine misses the budget whichever loops
+run. A trial judged whole costs about 0.1 s, one stopped after the first pairings less, and
 in a profiled run (cProfile, seed 1) the model took 36 s and optuna's sampling 17 s of 53 s.
