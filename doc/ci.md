@@ -1,26 +1,28 @@
 # CI time
 
 `.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-three ngspice runs for each of ten devices and corners), pytest (1348 tests: the tables against
+three ngspice runs for each of ten devices and corners), pytest (1397 tests: the tables against
 ngspice at finger widths, lengths and finger counts, sliced lookups against full ones, the ring
 model against hand calculations, ngspice DC, operating-point and AC runs and the generated check
-set's fixture, two of whose points are simulated again, the control path's front end and its
-supply current against DC runs of ctrl, the wiring fit and the reference spread against their
-tables, the sizer's conditions on made-up predictions, its bad input, its determinism and one
-search of 400 trials that must write designs/vco.yaml and signoff/vco.toml byte for byte, the
-sign-off files per spec against the locked limits, the netlist writer against xschem's netlists
-device by device, the scan for m= on the project's own subcircuits, the tune bench's wrapper
-against the control-path study's deck in ngspice, the measurement against
-synthetic waveforms and ngspice's own meas, design point loader with the control path's section,
-annotation and netlists of dcell, ring and ctrl, layout inputs, the layout rule constants against
-the built GDS, the ring's loop parity, the KLayout LVS check's own cases, the studies' measures
-with their ngspice comparisons, the control-path study's loop gain at two breaks and its seeds),
-then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the
-faults poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's KLayout LVS deck on
-dcell and ring.
+set's fixture, two of whose points are simulated again, the control path's front end and its supply
+current against DC runs of ctrl, the wiring fit and the reference spread against their tables, the
+sizer's conditions on made-up predictions, its bad input, its determinism, numpy's loops fixed by
+importing regora first, and one search of 400 trials that must write designs/vco.yaml and
+signoff/vco.toml byte for byte, the sign-off files per spec against the locked limits, the netlist
+writer against xschem's netlists device by device, the scan for m= on the project's own
+subcircuits, the tune bench's wrapper against the control-path study's deck in ngspice, the
+measurement against synthetic waveforms and ngspice's own meas, design point loader with the
+control path's section, annotation and netlists of dcell, ring and ctrl, layout inputs, the layout
+rule constants against the built GDS, the ring's loop parity, the KLayout LVS check's own cases,
+the studies' measures with their ngspice comparisons, the control-path study's loop gain at two
+breaks and its seeds), then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring,
+the spec rows, the faults poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's
+KLayout LVS deck on dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 17959dc, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an Intel Xeon at 2.00 GHz with AVX-512 | 2 | 1231 s (make test 1230 s) | 516.3 s | 1393 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
+| fresh clone of main at f080f2f, the same command and machine, 2026-12-26 | 2 | 1130 s, exit 2 | 500.5 s | 1 failed (test_default_design_is_the_sizers: numpy's AVX-512 loops sent seed 1 to another design, 1.181 mA; Sizer, section "The same file on another machine"), 1390 passed, 4 listed misses; make stopped before sign-off |
 | fresh clone of main at ec83a52, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 713 s (make test 713 s) | 282.5 s | 1344 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at 65881ce, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | make test 922 s (the whole .ci/run was not timed) | 361.0 s | 1280 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at b536ecd, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 770 s (make test 769 s) | 285.0 s | 1096 passed, 7 listed misses (V1_S, dummies_l_max, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring |
@@ -39,12 +41,17 @@ machine already had the EDA tools, the kit and python3.11; apt-get ran nothing. 
 will grow by the benches of Release 2. At the extracted rate measured on the ring they do not fit
 (Simulation budget; signoff/pending: regora:budget:ci_time).
 
+The two runs of 2026-12-26 at f080f2f and 17959dc ran on another machine than the earlier rows,
+an Intel Xeon at 2.00 GHz, where the same work took about 1.7 times as long (1231 s against 713 s
+at ec83a52), inside both the limit and the budget.
+
 ## Sizer
 
 The plan gives the sizer 60 s for 400 trials on one core. The benchmark is the command itself,
 pinned to a core: `taskset -c N .venv/bin/regora size specs/vco.yaml --out build/runs/search/bench_qN.yaml`.
 At 44261a6, with nothing else running, it took 58.5 s of wall time on core 2 and 73.5 s on core 3
 (57.3 and 72.2 s user), and both wrote designs/vco.yaml byte for byte. Beside other jobs it took
-61 to 72 s on cores 0, 1, 5 and 7 (Sizer, section "Speed"). The budget is missed on the slower
-cores (`regora:budget:search`). In CI the search runs once inside pytest, in the test that holds
+61 to 72 s on cores 0, 1, 5 and 7 (Sizer, section "Speed"). On the Xeon at e85a991 it took
+87.2 s on core 6 beside a CI run. The budget is missed on the slower cores and on the Xeon
+(`regora:budget:search`). In CI the search runs once inside pytest, in the test that holds
 designs/vco.yaml to its output.
