@@ -112,7 +112,7 @@ def test_cli_writes_every_cell_and_refuses_a_bad_design(tmp_path):
 
 # no m= on a subcircuit of the project's own
 
-@pytest.mark.parametrize("name,hits", [("ring_m2", 1), ("continued_m", 1), ("kit_m", 0)])
+@pytest.mark.parametrize("name,hits", [("ring_m2", 1), ("continued_m", 1), ("spaced_m", 1), ("kit_m", 0)])
 def test_multiplier_cases(name, hits):
     found = netlist.own_multipliers(open(case(name)).read(), name, OWN)
     assert len(found) == hits, found

@@ -85,8 +85,12 @@ def value(text: str, where: str) -> float:
     return float(m.group(1)) * scale
 
 
+_SPACED_EQUALS = re.compile(r"\s*=\s*")
+
+
 def logical_lines(text: str) -> list[tuple[int, str]]:
-    """(line number, text) of each SPICE line with '+' continuations joined, comments dropped."""
+    """(line number, text) of each SPICE line with '+' continuations joined, comments dropped,
+    and spaces around '=' taken out, as ngspice reads 'm = 2' as 'm=2'."""
     out = []
     for number, line in enumerate(text.splitlines(), 1):
         if line.startswith("+"):
@@ -95,7 +99,7 @@ def logical_lines(text: str) -> list[tuple[int, str]]:
             out[-1] = (out[-1][0], f"{out[-1][1]} {line[1:].strip()}")
         elif line.strip() and not line.lstrip().startswith("*"):
             out.append((number, line.strip()))
-    return out
+    return [(number, _SPACED_EQUALS.sub("=", line)) for number, line in out]
 
 
 def subcircuits(path: str) -> dict:

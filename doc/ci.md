@@ -1,7 +1,7 @@
 # CI time
 
 `.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-three ngspice runs for each of ten devices and corners), pytest (1397 tests: the tables against
+three ngspice runs for each of ten devices and corners), pytest (1398 tests: the tables against
 ngspice at finger widths, lengths and finger counts, sliced lookups against full ones, the ring
 model against hand calculations, ngspice DC, operating-point and AC runs and the generated check
 set's fixture, two of whose points are simulated again, the control path's front end and its supply

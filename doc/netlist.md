@@ -31,7 +31,8 @@ draws or writes for one: the committed SPICE files outside `tests/` (whose cases
 other checks, many of them garbled on purpose), the writer's cells of every design file, the tune
 wrapper, and the decks of the control-path study and of the model's ground truth. Kit devices keep
 xschem's `m=1`. Its own cases (`tests/cases/netlist/`) hold an `m=2` on dcell, an `M=1` on a
-continuation line and kit devices with `m=`, and only the last passes.
+continuation line, an `m = 2` with spaces (which ngspice reads as `m=2`, and which the scan missed
+until the reading took the spaces out) and kit devices with `m=`, and only the last passes.
 
 ## The tune bench's wrapper
 
