@@ -21,6 +21,7 @@ KLayout LVS deck on dcell and ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 13e9e4b, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on the Xeon | 2 | 1235 s (make test 1234 s) | 549.7 s | 1394 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at 17959dc, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an Intel Xeon at 2.00 GHz with AVX-512 | 2 | 1231 s (make test 1230 s) | 516.3 s | 1393 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at f080f2f, the same command and machine, 2026-12-26 | 2 | 1130 s, exit 2 | 500.5 s | 1 failed (test_default_design_is_the_sizers: numpy's AVX-512 loops sent seed 1 to another design, 1.181 mA; Sizer, section "The same file on another machine"), 1390 passed, 4 listed misses; make stopped before sign-off |
 | fresh clone of main at ec83a52, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26 | 2 | 713 s (make test 713 s) | 282.5 s | 1344 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
@@ -41,7 +42,7 @@ machine already had the EDA tools, the kit and python3.11; apt-get ran nothing. 
 will grow by the benches of Release 2. At the extracted rate measured on the ring they do not fit
 (Simulation budget; signoff/pending: regora:budget:ci_time).
 
-The two runs of 2026-12-26 at f080f2f and 17959dc ran on another machine than the earlier rows,
+The runs of 2026-12-26 at f080f2f, 17959dc and 13e9e4b ran on another machine than the earlier rows,
 an Intel Xeon at 2.00 GHz, where the same work took about 1.7 times as long (1231 s against 713 s
 at ec83a52), inside both the limit and the budget.
 
