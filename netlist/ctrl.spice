@@ -14,7 +14,7 @@ XMF og vbp VDD VDD sg13_lv_pmos w=6u l=1u ng=6 m=1
 XCC og ob cap_cmim w=8.0e-6 l=8.0e-6 m=1
 XMS xd og vr VSS sg13_lv_nmos w=8u l=0.5u ng=4 m=1
 XR1 vr VSS VSS rppd w=0.5e-6 l=128.0e-6 m=1 b=0
-XMO xd vbp VDD VDD sg13_lv_pmos w=1u l=1u ng=1 m=1
+XMO xd vbp VDD VDD sg13_lv_pmos w=0.9u l=1u ng=1 m=1
 XMP1 xd xd VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XMP2 yd xd VDD VDD sg13_lv_pmos w=8u l=1u ng=4 m=1
 XMN1 yd yd VSS VSS sg13_lv_nmos w=2u l=1u ng=2 m=1

@@ -110,6 +110,49 @@ def test_one_sided_peak_is_not_a_cycle(pos, neg):
     assert r["counted"] == 0 and not r["live"]
 
 
+@pytest.mark.parametrize("ratio,live", [(0.499, True), (0.501, False)], ids=["under", "over"])
+def test_common_mode_limit(ratio, live):
+    """Both taps also move together at twice f, with a common-mode peak-to-peak of ratio times
+    the differential's 0.8 V."""
+    t, vp, vn, i = wave(amp=0.4)
+    cm = ratio * 0.8 / 2 * np.sin(2 * np.pi * 200e6 * t)
+    r = measure.oscillation(t, vp + cm, vn + cm, i)
+    assert r["counted"] >= measure.N_COUNT and r["decay"] == pytest.approx(1.0, rel=1e-3)
+    assert r["cm_ratio"] == pytest.approx(ratio, rel=1e-3)
+    assert r["live"] is live
+    assert measure.CM_MAX == 0.5
+
+
+def orbit(cycles=16, period=37.7e-9, dt=20e-12):
+    """Taps of a ring running in common mode, drawn after the extracted ring's orbit at ff 1.32 V
+    -40 C: each cycle both taps sit at 0 V for 8 ns, rise together to about 1 V in 20 ns with vp
+    0.1 to 0.24 V above vn, then vp falls first, so the differential swings to -1.03 V in a pulse
+    of 4 ns, and both taps fall back to 0 V."""
+    knots = np.array([0.0, 8.0, 18.0, 28.0, 30.0, 32.0, 37.7]) * 1e-9 * period / 37.7e-9
+    vp_k = np.array([0.0, 0.0, 0.55, 1.14, 0.0, 0.0, 0.0])
+    vn_k = np.array([0.0, 0.0, 0.45, 0.90, 1.03, 0.50, 0.0])
+    t = np.arange(0.0, cycles * period, dt)
+    phase = np.mod(t, period)
+    return t, np.interp(phase, knots, vp_k), np.interp(phase, knots, vn_k), np.full_like(t, 1e-4)
+
+
+@pytest.mark.parametrize("order", ["vp_vn", "vn_vp"])
+def test_common_mode_orbit_is_dead(order):
+    """The differential reaches +0.24 V and -1.03 V in every cycle, so each cycle counts, but the
+    taps' common mode swings 1.02 V against a differential of 1.27 V: by hand, the common mode
+    runs from 0 (both taps at 0 V) to (1.14 + 0.90) / 2 = 1.02 V, a ratio of 1.02 / 1.27 =
+    0.803."""
+    t, vp, vn, i = orbit()
+    if order == "vn_vp":
+        vp, vn = vn, vp
+    r = measure.oscillation(t, vp, vn, i)
+    assert r["counted"] >= measure.N_COUNT and r["decay"] == pytest.approx(1.0, rel=1e-6)
+    assert r["f_mhz"] == pytest.approx(1e3 / 37.7, rel=1e-3)
+    assert r["vd_pp_v"] == pytest.approx(1.27, abs=1e-3)
+    assert r["cm_ratio"] == pytest.approx(1.02 / 1.27, abs=2e-3)
+    assert not r["live"]
+
+
 def test_dead_point_current_and_last_differential():
     t, vp, vn, _ = wave(amp=0.05)
     i = np.where(t < 250e-9, 50e-6, 80e-6)

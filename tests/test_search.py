@@ -3,6 +3,7 @@ two pairings in both orders, the reference's spread in the model, and `regora si
 bad input."""
 from __future__ import annotations
 
+import dataclasses
 import os
 import shutil
 import subprocess
@@ -12,7 +13,7 @@ from dataclasses import dataclass
 import pytest
 import yaml
 
-from regora import design, model, reference, search, spec, wiring
+from regora import design, model, reference, search, spec, tables, wiring
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 SPEC = spec.Spec(path="x.yaml", name="x", kit="ihp-sg13g2", vdd=1.2, f_lo_mhz=200.0,
@@ -376,3 +377,129 @@ def test_two_supplies_with_their_own_ratios():
         assert a.ratio == b.ratio and a.idd == pytest.approx(b.idd, rel=1e-12)
         assert a.f == pytest.approx(b.f, rel=1e-12) and a.cl_parts == pytest.approx(b.cl_parts, rel=1e-12)
     assert [p.ratio for p in both] == [1.3, 0.8, 1.3]
+
+
+# the slow end's floor and the trim of the offset MO
+
+def _vco():
+    return design.load(os.path.join(ROOT, "designs", "vco.yaml"))
+
+
+def with_offset(d, w):
+    return dataclasses.replace(d, ctrl={**d.ctrl, "offset": search._device(w, 1.0, 1)})
+
+
+def test_trim_takes_the_widest_offset_that_meets_the_floor(monkeypatch):
+    vco = _vco()
+    shares = {w: search.slow_share(with_offset(vco, w))[0] for w in (1.0, 0.95, 0.9)}
+    # a narrower MO takes less off the servo current and leaves the loads more
+    assert shares[1.0] < shares[0.95] < shares[0.9]
+    monkeypatch.setattr(search, "SLOW_FLOOR", shares[0.95])
+    d, share, where = search.trim(with_offset(vco, 1.0))
+    assert d.ctrl["offset"] == search._device(0.95, 1.0, 1) and share == shares[0.95]
+    assert d.groups == vco.groups
+    assert {g: x for g, x in d.ctrl.items() if g != "offset"} == \
+        {g: x for g, x in vco.ctrl.items() if g != "offset"}
+    # just past the limit: one step narrower
+    monkeypatch.setattr(search, "SLOW_FLOOR", shares[0.95] * (1 + 1e-9))
+    d, share, _ = search.trim(with_offset(vco, 1.0))
+    assert d.ctrl["offset"].w == 0.9 and share == shares[0.9]
+
+
+def test_trim_gives_up_at_half_a_unit(monkeypatch):
+    vco = _vco()
+    monkeypatch.setattr(search, "SLOW_FLOOR", 1.0)
+    d, share, where = search.trim(vco)
+    assert d is None
+    assert (share, where) == search.slow_share(with_offset(vco, search.OFFSET_LEAST))
+
+
+@pytest.mark.parametrize("order", ["as_listed", "reversed"])
+def test_slow_share_is_the_least_in_either_order(monkeypatch, order):
+    points = search.FLOOR_POINTS if order == "as_listed" else search.FLOOR_POINTS[::-1]
+    monkeypatch.setattr(search, "FLOOR_POINTS", points)
+    share, where = search.slow_share(with_offset(_vco(), 1.0))
+    # the extracted ring's common-mode orbit: ff 1.32 V -40 C with rppd at res_wcs
+    assert where == "ff_1.32V_-40C res_wcs"
+    assert share == pytest.approx(0.016, abs=0.001)
+
+
+def test_slow_share_needs_the_replica_at_the_loads_length():
+    vco = _vco()
+    r = vco.ctrl["replica"]
+    d = dataclasses.replace(vco, ctrl={**vco.ctrl, "replica": design.Device(r.w, 1.0, r.nf, 0.5)})
+    with pytest.raises(search.SearchError, match="replica l 1 um differs"):
+        search.slow_share(d)
+
+
+def test_slow_share_against_ctrl_in_ngspice(tmp_path):
+    """The floor's figure at its worst point against a second simulation: the control-path
+    study's DC run of ctrl with ten load gates, MR's current times a load's width over MR's,
+    over the tail current."""
+    import importlib.util
+    folder = os.path.join(ROOT, "studies", "control_path")
+    if folder not in sys.path:
+        sys.path.insert(0, folder)
+    spec_ = importlib.util.spec_from_file_location("control_path_run_for_search",
+                                                   os.path.join(folder, "run.py"))
+    run = importlib.util.module_from_spec(spec_)
+    spec_.loader.exec_module(run)
+    vco = _vco()
+    r = run.dc_job(str(tmp_path), vco, "ff_1.32V_-40C", "wcs")
+    sim = r["irep_lo_ua"] * vco.groups["load"].w / vco.ctrl["replica"].w / vco.itail_ua
+    share, where = search.slow_share(vco)
+    assert where == "ff_1.32V_-40C res_wcs"
+    assert share == pytest.approx(sim, rel=0.1)
+
+
+def test_a_search_whose_met_trials_miss_the_floor_stops(monkeypatch):
+    s = spec.load(os.path.join(ROOT, "tests", "cases", "specs", "easy.yaml"))
+    monkeypatch.setattr(search, "SLOW_FLOOR", 1.0)
+    with pytest.raises(search.SearchError, match=r"1 trials met the search's conditions, but none "
+                       r"meets them once MO is trimmed for its loads to carry 100 % of the tail "
+                       r"current at vctrl_lo; the best, trial \d+ keeps \d+\.\d\d % at \S+ res_\w+ "
+                       r"with MO at 0.5 um$"):
+        search.size(s, 40, 5, reference=reference.Spread.load(), wiring=wiring.per_node)
+    # the same search with the floor as it stands writes its met trial, trimmed
+    monkeypatch.undo()
+    r = search.size(s, 40, 5, reference=reference.Spread.load(), wiring=wiring.per_node)
+    assert r.met == 1 and r.verdict.met and r.slow_share >= search.SLOW_FLOOR
+    assert r.design.ctrl["offset"].w < 1.0
+
+
+def test_default_design_keeps_the_floor():
+    d = _vco()
+    assert d.sized["slow_floor"] == search.SLOW_FLOOR
+    assert d.sized["slow_share"] >= search.SLOW_FLOOR
+    share, where = search.slow_share(d)
+    assert d.sized["slow_share"] == round(share, 4)
+
+
+def test_a_trimmed_trial_that_misses_a_condition_is_passed_over(monkeypatch):
+    """The one met trial of easy.yaml at seed 5 needs MO at 0.95 um; when its trimmed design
+    misses a condition the search has no design and names the miss."""
+    s = spec.load(os.path.join(ROOT, "tests", "cases", "specs", "easy.yaml"))
+    judge = search.judge
+
+    def strict(m, spec_, whole=False):
+        v = judge(m, spec_, whole)
+        if whole and m.design.ctrl["offset"].w < 1.0:
+            v.misses["slow end"] = (0.05, "slow end 189.0 MHz at bcs_ff_1.32V_125C, want at most 180.0")
+        return v
+
+    monkeypatch.setattr(search, "judge", strict)
+    with pytest.raises(search.SearchError, match=r"the best, trial \d+ with MO at 0.95 um: slow "
+                       r"end 189.0 MHz at bcs_ff_1.32V_125C, want at most 180.0$"):
+        search.size(s, 40, 5, reference=reference.Spread.load(), wiring=wiring.per_node)
+
+
+def test_a_trim_off_the_grid_passes_the_trial_over(monkeypatch):
+    s = spec.load(os.path.join(ROOT, "tests", "cases", "specs", "easy.yaml"))
+
+    def off(d, folder=None):
+        raise tables.OffGrid("front end: vdd = 9 V is off the table grid")
+
+    monkeypatch.setattr(search, "slow_share", off)
+    with pytest.raises(search.SearchError, match=r"the best, trial \d+: its trim left off the "
+                       r"tables' grid \(front end: vdd = 9 V is off the table grid\)$"):
+        search.size(s, 40, 5, reference=reference.Spread.load(), wiring=wiring.per_node)

@@ -6,7 +6,8 @@ S {}
 E {}
 T {ctrl: control path of the VCO} -600 -760 0 0 0.4 0.4 {}
 T {vctrl drives an OTA that servoes vr to vctrl across the rppd R1. The servo current, less the
-offset of MO, is mirrored 1:1 and 1:3 into the replica MR, whose gate vg drives the ring's loads.
+offset of MO, is mirrored 1:1 by MP1 and MP2, then by MN1 and MN2 at the design point's ratio into
+the replica MR, whose gate vg drives the ring's loads.
 en low holds vbt and vbt5 (the ring's tail biases) at VSS; en high passes vbn to vbt at once and
 to vbt5 after the delay node nd has charged. Between the two, kg (en and not e5) turns MK on, so
 kick holds the ring's outp low; with en low MK is off and the ring nodes sit at VDD.
@@ -232,7 +233,7 @@ C {devices/lab_pin.sym} 1970 -50 2 0 {name=l31 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 1870 250 0 0 {name=R1 w=0.5e-6 l=128.0e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {devices/lab_pin.sym} 1870 190 2 0 {name=l32 sig_type=std_logic lab=vr}
 C {devices/lab_pin.sym} 1870 310 2 0 {name=l33 sig_type=std_logic lab=VSS}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -350 0 0 {name=MO l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1850 -350 0 0 {name=MO l=1u w=0.9u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {devices/lab_pin.sym} 1870 -410 2 0 {name=l34 sig_type=std_logic lab=VDD}
 C {devices/lab_pin.sym} 1870 -290 2 0 {name=l35 sig_type=std_logic lab=xd}
 C {devices/lab_pin.sym} 1790 -350 0 0 {name=l36 sig_type=std_logic lab=vbp}

@@ -10,6 +10,7 @@ A_MIN_V = 0.1          # differential peak a counted cycle reaches on both sides
 DECAY_MIN = 0.8        # last cycle's peak-to-peak against the first of the last N_COUNT
 SETTLED = 0.9          # start: every one of the next N_COUNT cycles at this share of the settled swing
 DEAD_TAIL = 0.25       # a point without counted cycles: current averaged over this last share
+CM_MAX = 0.5           # taps' common-mode peak-to-peak against the differential's, over the last cycles
 
 
 class MeasureError(ValueError):
@@ -73,7 +74,10 @@ def oscillation(t, vp, vn, idd, t_from_ns=0.0, count=N_COUNT):
 
     Cycles run between rising zero crossings of vp - vn after t_from_ns. A cycle counts when the
     differential reaches +A_MIN_V and -A_MIN_V in it. The point is live when the last count
-    cycles count and the last one's peak-to-peak is at least DECAY_MIN of the first one's.
+    cycles count, the last one's peak-to-peak is at least DECAY_MIN of the first one's, and the
+    taps' common mode (vp + vn) / 2 swings less than CM_MAX of the differential's peak-to-peak over
+    those cycles: a ring whose taps move together is not a differential oscillator, even where
+    its differential reaches the cycle threshold in short pulses.
     f, the swing of vp and the supply current (idd, positive into the circuit) are taken over
     those last cycles, the current as its time mean between their first and last crossing.
     t_start_ns runs from t_from_ns to the first crossing after which count cycles in a row swing
@@ -121,7 +125,8 @@ def oscillation(t, vp, vn, idd, t_from_ns=0.0, count=N_COUNT):
     a, b = len(xs) - 1 - count, len(xs) - 1
     window = slice(xi[a] + 1, xi[b] + 1)
     res["decay"] = float(pp[-1] / pp[-count])
-    res["live"] = res["decay"] >= DECAY_MIN
+    res["cm_ratio"] = float(np.ptp((vp[window] + vn[window]) / 2) / np.ptp(vd[window]))
+    res["live"] = res["decay"] >= DECAY_MIN and res["cm_ratio"] < CM_MAX
     res["f_mhz"] = float(count / (xs[b] - xs[a]) / 1e6)
     res["idd_ua"] = time_mean(t, idd, xs[a], xs[b]) * 1e6
     res["vp_min_v"] = float(vp[window].min())

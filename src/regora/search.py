@@ -5,9 +5,12 @@ replica and the control range, and the model predicts f, the swing's regime and 
 current at the search's eleven pairings over the tune bench's nine steps. A trial that meets
 every condition scores its worst supply current at fmax; one that misses scores above every
 trial that meets, by how far it misses, so the sampler is drawn towards the conditions first.
+The met trials are then trimmed in order of score (MO narrowed until the slow end's loads carry
+SLOW_FLOOR of the tail current) and judged again; the first that still meets is the design.
 """
 from __future__ import annotations
 
+import dataclasses
 import os
 from dataclasses import dataclass, field
 
@@ -29,6 +32,19 @@ MODE_POINTS = 41
 # constant-current threshold, 0.1 uA times W/L
 CUTOFF_A = 0.1e-6
 TT = ("tt", 1.20, 27.0)
+# The slow end's floor: at vctrl_lo a load carries at least SLOW_FLOOR of the tail current at the
+# five deciding points and the eight resistor pairings, with the ideal reference of the benches.
+# Below it the cells are strong inverters for the common mode, and the extracted ring through
+# ctrl ran with its taps moving together (Design point, section "Both ends after extraction").
+# The trials do not see it: the kept trial's offset MO is narrowed from one bias unit in
+# OFFSET_STEP steps until it holds, and the trimmed design is judged again whole.
+SLOW_FLOOR = 0.05
+OFFSET_STEP = 0.05     # um of MO's width
+OFFSET_LEAST = 0.5     # um: MO is not trimmed below half a bias unit
+FLOOR_POINTS = tuple((c, v, t, "typ") for c, v, t in model.DECIDING_POINTS) + (
+    ("ss", 1.08, 125.0, "wcs"), ("ss", 1.08, -40.0, "wcs"), ("ff", 1.32, 125.0, "bcs"),
+    ("ff", 1.32, -40.0, "bcs"), ("ss", 1.08, 125.0, "bcs"), ("ss", 1.08, -40.0, "bcs"),
+    ("ff", 1.32, 125.0, "wcs"), ("ff", 1.32, -40.0, "wcs"))
 
 # search variables: finger widths in um (on a 0.05 um step), lengths from the tables' grid
 PAIR_L = (0.13, 0.16, 0.2, 0.3)
@@ -150,6 +166,39 @@ def to_design(p: dict, name: str, path: str = "") -> design.Design:
     return design.Design(path=path, name=name, origin="", groups=groups, dummy_l_max=DUMMY_L_MAX,
                          itail_ua=float(p["itail_ua"]), vctrl_lo=p["vctrl_lo"],
                          vctrl_hi=p["vctrl_hi"], ctrl=ctrl)
+
+
+def slow_share(d, folder: str = tables.TABLES_DIR):
+    """The least share of the tail current that one load carries at vctrl_lo over FLOOR_POINTS,
+    by the front end with the ideal reference, and where: (share, 'point res_R')."""
+    load, replica = d.groups["load"], d.ctrl["replica"]
+    if load.l != replica.l:
+        raise SearchError(f"replica l {replica.l:g} um differs from the loads' {load.l:g} um, so "
+                          "the replica's current does not scale to a load's")
+    front = model.Model(d, folder=folder).front_end
+    shares = []
+    for c, v, t, res in FLOOR_POINTS:
+        point = front.solve(c, v, t, [d.vctrl_lo], res)
+        share = float(point.i_replica[0]) * load.w / replica.w / (d.itail_ua * 1e-6)
+        shares.append((share, f"{c}_{v:.2f}V_{t:g}C res_{res}"))
+    return min(shares)
+
+
+def trim(d, folder: str = tables.TABLES_DIR):
+    """d with MO narrowed until the slow end's floor holds, and the floor reached: (design,
+    share, where). The design is None when MO at OFFSET_LEAST still leaves the floor unmet; a
+    design without a control path is returned as it is, with share None."""
+    if not d.has_ctrl:
+        return d, None, ""
+    w, l, _nf = FIXED_CTRL["offset"]
+    while True:
+        trimmed = dataclasses.replace(d, ctrl={**d.ctrl, "offset": _device(w, l, 1)})
+        share, where = slow_share(trimmed, folder)
+        if share >= SLOW_FLOOR:
+            return trimmed, share, where
+        w = round(w - OFFSET_STEP, 4)
+        if w < OFFSET_LEAST - 1e-9:
+            return None, share, where
 
 
 @dataclass
@@ -299,6 +348,8 @@ class Result:
     best_trial: int
     met: int                   # trials that met every condition
     pruned: dict               # cause -> count
+    slow_share: float | None = None   # least share of the tail a load carries at vctrl_lo
+    slow_where: str = ""
 
 
 PRUNE_CAUSES = {
@@ -351,15 +402,45 @@ def size(spec, trials: int = 400, seed: int = 1, reference=None, wiring=None, pr
     if not scored:
         raise SearchError(f"{spec.path}: every one of {trials} trials left the tables' reach "
                           f"({_pruned_text(pruned)})")
-    best = min(scored, key=lambda t: (t.value, t.number))
-    params = suggest(optuna.trial.FixedTrial(best.params))
-    d = to_design(params, spec.name)
-    w = model.WIRING_F if wiring is None else wiring(d)
-    verdict = judge(model.Model(d, wiring_f=w, folder=folder, reference=reference), spec, whole=True)
-    return Result(spec=spec, seed=seed, trials=trials, params=params,
-                  design=d, verdict=verdict,
-                  best_trial=best.number, met=sum(verdicts[t.number].met for t in scored),
-                  pruned=pruned)
+    met = sum(verdicts[t.number].met for t in scored)
+    ranked = sorted(scored, key=lambda t: (t.value, t.number))
+    if not verdicts[ranked[0].number].met:
+        # nothing met: the nearest trial, untrimmed, for its figures
+        best = ranked[0]
+        params = suggest(optuna.trial.FixedTrial(best.params))
+        d = to_design(params, spec.name)
+        w = model.WIRING_F if wiring is None else wiring(d)
+        verdict = judge(model.Model(d, wiring_f=w, folder=folder, reference=reference), spec,
+                        whole=True)
+        return Result(spec=spec, seed=seed, trials=trials, params=params, design=d,
+                      verdict=verdict, best_trial=best.number, met=met, pruned=pruned)
+
+    # the met trials in order, each trimmed to the slow end's floor and judged again whole
+    why = []
+    for best in (t for t in ranked if verdicts[t.number].met):
+        params = suggest(optuna.trial.FixedTrial(best.params))
+        try:
+            d, share, where = trim(to_design(params, spec.name), folder)
+        except tuple(PRUNE_CAUSES) as e:
+            cause = next(c for k, c in PRUNE_CAUSES.items() if isinstance(e, k))
+            why.append(f"trial {best.number}: its trim left {cause} ({e})")
+            continue
+        if d is None:
+            why.append(f"trial {best.number} keeps {share * 100:.2f} % at {where} with MO at "
+                       f"{OFFSET_LEAST:g} um")
+            continue
+        w = model.WIRING_F if wiring is None else wiring(d)
+        verdict = judge(model.Model(d, wiring_f=w, folder=folder, reference=reference), spec,
+                        whole=True)
+        if verdict.met:
+            return Result(spec=spec, seed=seed, trials=trials, params=params, design=d,
+                          verdict=verdict, best_trial=best.number, met=met, pruned=pruned,
+                          slow_share=share, slow_where=where)
+        why.append(f"trial {best.number} with MO at {d.ctrl['offset'].w:g} um: "
+                   + "; ".join(text for _, text in verdict.misses.values()))
+    raise SearchError(f"{spec.path}: {met} trials met the search's conditions, but none meets "
+                      f"them once MO is trimmed for its loads to carry {SLOW_FLOOR * 100:g} % of "
+                      f"the tail current at vctrl_lo; the best, {why[0]}")
 
 
 def _pruned_text(pruned):
@@ -397,4 +478,5 @@ def render(result: Result, command: str, wiring_ff: float, reference: str) -> st
         vctrl_lo=d.vctrl_lo, vctrl_hi=d.vctrl_hi, seed=result.seed, trials=result.trials,
         met=result.met, pruned=sum(result.pruned.values()), best_trial=result.best_trial,
         wiring_ff=wiring_ff, reference=reference, idd_fmax_ma=result.verdict.idd_fmax * 1e3,
-        mode_change="null" if mode is None else f"{mode / 1e6:.1f}", prediction=rows)
+        mode_change="null" if mode is None else f"{mode / 1e6:.1f}", prediction=rows,
+        slow_floor=SLOW_FLOOR, slow_share=result.slow_share, slow_where=result.slow_where)

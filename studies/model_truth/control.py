@@ -10,6 +10,7 @@ import difflib
 import glob
 import importlib.util
 import json
+import math
 import os
 import re
 import shutil
@@ -1269,8 +1270,185 @@ def mode_fast_ctrl(a):
     print(f"control.py fast_ctrl: wrote {os.path.relpath(out, ROOT)}")
 
 
+# ends_ctrl: the extracted ring through ctrl at both ends of the range at the resistor pairings
+
+ENDS_FIELDS = ("point", "res", "end", "vctrl", "live", "f_mhz", "cm_ratio", "vd_pp_v", "swing_v",
+               "counted", "vg_v", "vr_v", "idd_ua", "t_stop_ns", "wall_s")
+ENDS_RUNS = os.path.join(RUNS, "ends_ctrl")
+ENDS_FIXTURE = os.path.join(CASES, "ends_ctrl.csv")
+# rppd at res_wcs with the slow corners and at res_bcs with the fast ones, then the crossed
+# pairs, as in the control-path study's pairs mode
+ENDS_PAIRINGS = (("ss_1.08V_125C", "wcs"), ("ss_1.08V_-40C", "wcs"), ("ff_1.32V_125C", "bcs"),
+                 ("ff_1.32V_-40C", "bcs"), ("ss_1.08V_125C", "bcs"), ("ss_1.08V_-40C", "bcs"),
+                 ("ff_1.32V_125C", "wcs"), ("ff_1.32V_-40C", "wcs"))
+ENDS_FIRST_NS = 600.0    # first window; a run with fewer than 2 N_COUNT cycles is lengthened once
+ENDS_MAX_NS = 3000.0
+
+
+def ends_keys(d):
+    return [(p, res, end) for p, res in ENDS_PAIRINGS for end in ("lo", "hi")]
+
+
+def ends_vctrl(d, end):
+    return d.vctrl_lo if end == "lo" else d.vctrl_hi
+
+
+def ends_run(d, netlist, point, res, end, vctrl, folder, reuse):
+    """One run of the extracted ring through ctrl, lengthened once to about 3 N_COUNT periods
+    when the first window holds fewer than 2 N_COUNT cycles."""
+    _corner, vdd, _t = point_of(point)
+    first = ctrl_deck(d, "extracted", point, res, vctrl, ENDS_FIRST_NS, "tran0.dat", netlist)
+    saved = os.path.join(folder, "result.json")
+    if reuse and os.path.isfile(saved):
+        with open(saved) as fh:
+            old = json.load(fh)
+        if old.get("deck") == first:
+            return old["result"]
+    start = time.monotonic()
+    tstop = ENDS_FIRST_NS
+    for attempt in range(2):
+        text = ctrl_deck(d, "extracted", point, res, vctrl, tstop, f"tran{attempt}.dat", netlist)
+        bench.run_deck(folder, f"tran{attempt}", text, timeout=SLOW_TIMEOUT_S)
+        data = os.path.join(folder, f"tran{attempt}.dat")
+        r = ctrl_result(data, vdd, tstop)
+        os.remove(data)
+        if r["counted"] >= 2 * measure.N_COUNT or attempt:
+            break
+        f = r.get("f_mhz") or (r["cycles"] / (tstop - bench.EN_AT_NS) * 1e3)
+        if f <= 0:
+            break
+        need = bench.EN_AT_NS + 3 * measure.N_COUNT * 1e3 / f + (r.get("t_start_ns") or 100.0)
+        if need <= tstop * 1.05:
+            break
+        tstop = min(math.ceil(need / 10) * 10, ENDS_MAX_NS)
+    r.update(point=point, res=res, end=end, vctrl=vctrl, wall_s=time.monotonic() - start)
+    with open(saved, "w") as fh:
+        json.dump({"deck": first, "result": r}, fh, default=float)
+    return r
+
+
+def simulate_ends(a, vco):
+    out = ENDS_RUNS
+    check_sizes(bench.RING, "dcell", annotate.sizes(vco))
+    check_sizes(bench.CTRL, "ctrl", annotate.ctrl_sizes(vco))
+    netlist = extracted_ring(out, vco, a.existing)
+    items = [(vco, netlist, p, res, end, ends_vctrl(vco, end),
+              os.path.join(out, f"{p}_res{res}_{end}"), a.reuse) for p, res, end in ends_keys(vco)]
+    cpu0, wall0 = children_cpu(), time.monotonic()
+    rows = pool("ends_ctrl", ends_run, items, a.jobs)
+    cpu, wall = children_cpu() - cpu0, time.monotonic() - wall0
+    command = "PYTHONPATH=src .venv/bin/python studies/model_truth/control.py ends_ctrl" + \
+        f" --design {relative(a.design)}" + \
+        (f" --jobs {a.jobs}" if a.jobs != JOBS_MAX else "") + \
+        (" --existing" if a.existing else "") + (" --reuse" if a.reuse else "")
+    path = os.path.join(out, "results.csv")
+    write_fixture(path, ENDS_FIELDS, rows, header(command, a.design, len(items), cpu, wall))
+    print(f"control.py ends_ctrl: wrote {os.path.relpath(path, ROOT)} ({cpu:.0f} CPU s, "
+          f"{wall:.0f} s wall)")
+
+
+def read_ends(path, d):
+    """The rows of an ends_ctrl results file, one for every pairing and end, made on d."""
+    rows, first = read_fixture(path, ENDS_FIELDS, ("point", "res", "end"))
+    check_design(path, first, d)
+    check_rows(path, rows, ("point", "res", "end"), ends_keys(d))
+    for k, r in enumerate(rows, 1):
+        if r["end"] not in ("lo", "hi") or r["res"] not in ("typ", "wcs", "bcs"):
+            raise ControlError(f"{path}: row {k}: end {r['end']!r} res {r['res']!r}")
+        if abs(r["vctrl"] - ends_vctrl(d, r["end"])) > 1e-9:
+            raise ControlError(f"{path}: row {k}: vctrl {r['vctrl']:g} V at the {r['end']} end, "
+                               f"want {ends_vctrl(d, r['end']):g} V")
+        if r["live"] and r["cm_ratio"] is None:
+            raise ControlError(f"{path}: row {k} is live without its common-mode ratio")
+    return rows, first
+
+
+def ends_missing(rows):
+    """The rows that are not a live differential oscillation, as point, res and end."""
+    return [f"{r['point']} res_{r['res']} {r['end']}" for r in rows
+            if not r["live"] or r["cm_ratio"] is None or r["cm_ratio"] >= measure.CM_MAX]
+
+
+def ends_lines(rows, d, first):
+    by = {(r["point"], r["res"], r["end"]): r for r in rows}
+    table = ["| point | res | f at vctrl_lo (MHz) | cm / diff | f at vctrl_hi (MHz) | cm / diff |",
+             "|---" * 6 + "|"]
+    for p, res in ENDS_PAIRINGS:
+        vdd = point_of(p)[1]
+        cells = []
+        for end in ("lo", "hi"):
+            r = by[(p, res, end)]
+            if r["live"]:
+                f = fast_f(r, vdd)
+            elif r["f_mhz"] is None:
+                f = "dead"
+            elif r["cm_ratio"] is not None and r["cm_ratio"] >= measure.CM_MAX:
+                f = f"{r['f_mhz']:.1f}, taps together"
+            else:
+                f = f"{r['f_mhz']:.1f}, decaying"
+            cells += [f, "-" if r["cm_ratio"] is None else f"{r['cm_ratio']:.2f}"]
+        table.append(f"| {p} | {res} | " + " | ".join(cells) + " |")
+    missing = ends_missing(rows)
+    return [
+        f"The simulated rows are {relative(ENDS_RUNS)}/results.csv ({first[2:]}).",
+        "",
+        "The deck is the control-path study's own (studies/control_path/bench.py, ring and ctrl "
+        "from en low) with its five dcells and their wiring capacitors replaced by `signoff "
+        f"extract signoff/vco.toml ring`, at vctrl_lo {d.vctrl_lo:g} V and vctrl_hi "
+        f"{d.vctrl_hi:g} V. f is in MHz at the ring taps, * marks the small-swing mode, and cm / "
+        "diff is the taps' common-mode peak-to-peak over the differential's in the last ten "
+        f"periods; a run is live when it is under {measure.CM_MAX:g}.",
+        "",
+        *table,
+        "",
+        "Not a live differential oscillation: " + (", ".join(missing) + "." if missing else "none."),
+    ]
+
+
+def sweep_ends(a, vco):
+    """ends_ctrl --at POINT:RES --vctrl V ...: the same runs at other vctrl values, one pairing,
+    into a folder of their own; a table on the standard output, no results file."""
+    point, _, res = a.at.partition(":")
+    point_of(point)
+    if res not in ("typ", "wcs", "bcs"):
+        raise ControlError(f"--at {a.at}: want POINT:typ, POINT:wcs or POINT:bcs")
+    out = os.path.join(ENDS_RUNS, f"sweep_{point}_res{res}")
+    check_sizes(bench.RING, "dcell", annotate.sizes(vco))
+    check_sizes(bench.CTRL, "ctrl", annotate.ctrl_sizes(vco))
+    netlist = extracted_ring(out, vco, a.existing)
+    items = [(vco, netlist, point, res, "sweep", v, os.path.join(out, f"vctrl{v:.4f}"), a.reuse)
+             for v in a.vctrl]
+    rows = pool("ends_ctrl", ends_run, items, a.jobs)
+    print(f"| vctrl (V) | live | f (MHz) | cm / diff | vg (V) | vr (V) | {point} res_{res} |")
+    for r in rows:
+        f = "-" if r.get("f_mhz") is None else f"{r['f_mhz']:.2f}"
+        cm = "-" if r.get("cm_ratio") is None else f"{r['cm_ratio']:.3f}"
+        print(f"| {r['vctrl']:.4f} | {r['live']} | {f} | {cm} | {r['vg_v']:.4f} | "
+              f"{r['vr_v']:.4f} | |")
+
+
+def mode_ends_ctrl(a):
+    vco = design.load(a.design)
+    if a.at or a.vctrl:
+        if not (a.at and a.vctrl) or a.no_run:
+            raise ControlError("ends_ctrl: --at and --vctrl go together, and with a run")
+        sweep_ends(a, vco)
+        return
+    if not a.no_run:
+        simulate_ends(a, vco)
+    path = os.path.join(ENDS_RUNS, "results.csv")
+    rows, first = read_ends(path, vco)
+    text = "\n".join(["# The extracted ring through ctrl at both ends, at the resistor pairings",
+                      ""] + ends_lines(rows, vco, first)) + "\n"
+    out = os.path.join(ENDS_RUNS, "report.md")
+    with open(out, "w") as fh:
+        fh.write(text)
+    print(text)
+    print(f"control.py ends_ctrl: wrote {os.path.relpath(out, ROOT)}")
+
+
 MODES = {"study": mode_study, "ctrl": mode_ctrl, "vco": mode_vco, "fast": mode_fast,
-         "fast_ctrl": mode_fast_ctrl}
+         "fast_ctrl": mode_fast_ctrl, "ends_ctrl": mode_ends_ctrl}
 
 
 def main(argv=None):
@@ -1281,13 +1459,16 @@ def main(argv=None):
     p.add_argument("--jobs", type=int, default=JOBS_MAX, help="ngspice runs at once, one thread each")
     p.add_argument("--no-run", action="store_true",
                    help="ctrl, vco: compare the committed fixture with the model; fast, "
-                   "fast_ctrl: the report from build/runs/model_truth/MODE; no simulation")
+                   "fast_ctrl, ends_ctrl: the report from build/runs/model_truth/MODE; no "
+                   "simulation")
     p.add_argument("--reuse", action="store_true",
-                   help="ctrl, vco, fast, fast_ctrl: take results left in the run folders (the "
+                   help="ctrl, vco, fast, fast_ctrl, ends_ctrl: take results left in the run folders (the "
                    "fixture's CPU time is then this run's alone)")
     p.add_argument("--existing", action="store_true",
-                   help="vco, fast, fast_ctrl: the extracted ring already copied into the run "
+                   help="vco, fast, fast_ctrl, ends_ctrl: the extracted ring already copied into the run "
                    "folder, no extraction")
+    p.add_argument("--at", help="ends_ctrl: one pairing POINT:RES for --vctrl, e.g. ff_1.32V_-40C:wcs")
+    p.add_argument("--vctrl", type=float, nargs="+", help="ends_ctrl: vctrl values (V) at --at")
     a = p.parse_args(argv)
     if not 1 <= a.jobs <= JOBS_MAX:
         p.error(f"--jobs {a.jobs}: want 1 to {JOBS_MAX}")

@@ -30,7 +30,7 @@ ctrl:
   # V-to-I: the servo holds vr at vctrl across R1
   servo:         {{ dev(ctrl.servo) }}   # MS: gate og, source vr, drain xd
   res:           {{ passive(ctrl.res) }}   # R1: rppd, vr to VSS
-  offset:        {{ dev(ctrl.offset) }}   # MO: one bias unit into xd
+  offset:        {{ dev(ctrl.offset) }}   # MO: into xd, a bias unit at 1 um wide, narrowed by the slow end's trim
   mirror_p:      {{ dev(ctrl.mirror_p) }}   # MP1 (diode at xd), MP2 (1:1 into yd)
   mirror_n:      {{ dev(ctrl.mirror_n) }}   # MN1: diode at yd
   mirror_n_out:  {{ dev(ctrl.mirror_n_out) }}   # MN2: from yd into vg
@@ -59,6 +59,10 @@ sized:
   reference: {{ reference }}
   idd_fmax_ma: {{ num(idd_fmax_ma) }}    # worst over the pairings, with the reference's spread
   mode_change_mhz: {{ mode_change }}    # f at the change of mode at tt
+{%- if slow_share is not none %}
+  slow_floor: {{ num(slow_floor) }}        # least share of the tail a load carries at vctrl_lo, ideal reference
+  slow_share: {{ num(slow_share) }}      # the least reached, at {{ slow_where }}
+{%- endif %}
 # the model's f (MHz) at the nine steps from vctrl_lo to vctrl_hi, and the supply current at fmax
 prediction:
 {%- for row in prediction %}
