@@ -182,7 +182,7 @@ probes were small schematic ngspice runs of a naive ring (NMOS pair 2u/0.13u, PM
        test_spread_scales_the_tail_share_at_fmax holds the tail share at fmax to a ratio of 1.5
        (the reference exactly, the ring within 6 %), and test_the_worst_of_two_pairings picks
        the greater current in both orders. designs/vco.yaml
-       draws 1.123 mA at its worst pairing (res_bcs, ff 1.32 V 125 °C) against the spec's
+       draws 1.140 mA at its worst pairing (res_bcs, ff 1.32 V 125 °C) against the spec's
        1.5 mA. The bias itself waits for Release 3 (``bias:*``).
    * - 10
      - Release 3 doubled the sign-off time without a budget. The biased VCO signed off against the
@@ -434,7 +434,7 @@ gives the same one in every row.
        wants the change of mode at tt at 440 MHz or above. On 41 points of the range it takes f
        just before the loads first carry the whole tail current or the RC form first gives the
        higher f (test_change_of_mode_at_tt in tests/test_search.py, either side of 440 MHz and
-       both kinds of change). designs/vco.yaml has it at 451.1 MHz in the model. The push bench
+       both kinds of change). designs/vco.yaml has it at 452.2 MHz in the model. The push bench
        over the extracted block is not built yet (``regora:spec:pushing``).
    * - 4
      - The control current is not vctrl/R near the top of the range. The OTA's output sits below
@@ -584,6 +584,26 @@ columns; the figures are the study's runs.
      - The enable run of studies/control_path (job nor): every ring node at VDD with en low, and
        31.5 to 67.4 uA from VDD. The 190 to 240 uA of the first enable come from one-off runs
        of the study's bench at commit a39ea12 that were not kept.
+
+Extracted ring through ctrl
+---------------------------
+
+One fault came from running the extracted ring through ctrl at both ends of the range.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix, or why none
+     - Covered by
+   * - 1
+     - ff 1.32 V −40 °C, res_wcs, vctrl_lo: loads at 1.6 % of the tail, taps moving together.
+     - high
+     - The sizer trims MO until loads carry 5 % at vctrl_lo.
+     - ``control.py ends_ctrl``; tests/test_search.py.
 
 Model over the oscillation
 --------------------------

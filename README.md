@@ -37,15 +37,16 @@ empty HOME.
     signoff run signoff/vco.toml                   # drc, lvs, pex, spec, faults
     make lvs-klayout CELL=ring                     # the kit's KLayout LVS deck, failing on a mismatch
 
-A spec (`specs/NAME.yaml`) gives the frequency range (`f_lo_mhz`, `f_hi_mhz`) and the budget for
-the supply current at fmax (`idd_max_ma`), with `name`, `kit: ihp-sg13g2`, `vdd: 1.2` and
-optionally `area_max_um2`. `regora size` searches the ring's and the control path's sizes with
-optuna's TPE sampler (400 trials, seed 1 unless `--trials` and `--seed` say otherwise), judges each
-trial by the ring model at the search's eleven pairings over nine steps of vctrl, and writes
-`designs/NAME.yaml` (or `--out`) with the sizes, the range, the model's f at every pairing and
-the run that made it, with the sign-off files of the spec, `signoff/NAME.toml` and
-`signoff/NAME.limits.toml`. A spec that no trial meets stops with exit 2 and the figures the nearest
-trial reached, and writes nothing.
+A spec (`specs/NAME.yaml`) gives the frequency range (`f_lo_mhz`, `f_hi_mhz`) and the budget for the
+supply current at fmax (`idd_max_ma`), with `name`, `kit: ihp-sg13g2`, `vdd: 1.2` and optionally
+`area_max_um2`. `regora size` searches the ring's and the control path's sizes with optuna's TPE
+sampler (400 trials, seed 1 unless `--trials` and `--seed` say otherwise), judges each trial by the
+ring model at the search's eleven pairings over nine steps of vctrl, trims the kept trial's offset
+MO until the loads carry at least 5 % of the tail current at vctrl_lo (Sizer, section "The slow
+end's floor"), and writes `designs/NAME.yaml` (or `--out`) with the sizes, the range, the model's f
+at every pairing and the run that made it, with the sign-off files of the spec, `signoff/NAME.toml`
+and `signoff/NAME.limits.toml`. A spec that no trial meets, or no met trial that its trim brings to
+that floor, stops with exit 2 and the figures the nearest trial reached, and writes nothing.
 
 Another spec goes through the whole flow with `make SPEC=specs/NAME.yaml`: it is sized into
 `designs/NAME.yaml`, netlisted by the writer into `netlist/NAME/`, drawn into `build/NAME/gds/` and

@@ -128,15 +128,17 @@ build/runs/control_path/MODE/JOB/ (one folder a run, results.json). Every run is
 thread; a transient starts with en low, en rises at 20 ns, the run is 400 ns and is lengthened
 once where it holds fewer than 20 counted cycles.
 
-A point is measured on the ring outputs outp and outn. A cycle runs between rising zero
-crossings of outp − outn and counts when the difference reaches +0.1 V and −0.1 V in it. The
-point is live when its last 10 cycles count and the last one's swing is at least 0.8 of the one
-10 cycles before. f is taken over those 10 cycles, and the supply current (ring and ctrl, VDD
-source, without the 70 uA reference) over the same whole periods. A point is in the small-swing
-mode (marked * in the tables) when outp swings over less than half the supply. The start time
-runs from en to the first crossing after which 10 cycles in a row swing at least 0.9 of the
-settled swing. tests/test_study_control_path.py holds these measures to synthetic waveforms, and
-f and the current of one run to ngspice's own `meas` of the same run.
+A point is measured on the ring outputs outp and outn. A cycle runs between rising zero crossings of
+outp − outn and counts when the difference reaches +0.1 V and −0.1 V in it. The point is live when
+its last 10 cycles count, the last one's swing is at least 0.8 of the one 10 cycles before, and the
+taps' common mode swings less than half the differential's peak-to-peak over those cycles. The runs
+on this page were measured before that last test joined `regora.measure`; the runs of Design point
+have it. f is taken over those 10 cycles, and the supply current (ring and ctrl, VDD source, without
+the 70 uA reference) over the same whole periods. A point is in the small-swing mode (marked * in
+the tables) when outp swings over less than half the supply. The start time runs from en to the
+first crossing after which 10 cycles in a row swing at least 0.9 of the settled swing.
+tests/test_study_control_path.py holds these measures to synthetic waveforms, and f and the current
+of one run to ngspice's own `meas` of the same run.
 
 ## Results
 

@@ -15,22 +15,27 @@ vctrl into vg. f rises with vctrl over 0.10 to 0.38 V.
 | res | R1 (rppd) | 0.5 | 128 | | |
 | mirror_n_out | MN2 of ctrl | 4 | 1 | 4 | 1 |
 | replica | MR | 0.3 | 0.5 | 1 | 0.3 |
+| offset | MO | 0.9 | 1 | 1 | 0.9 |
 
 The tail current is 82 uA a cell and there is no diode load. The other groups of ctrl keep the
 sizes of the control-path design (Control path, section "Circuit"). MB1 is one tail finger into
-the 16 fingers of MB2, so a bias unit is itail/64, 1.28 uA, and MO takes one unit off the servo
-current. The mirrors go 1:1 and then 1:2 into the replica, and a load has eight fingers of the
-replica's one, so each load carries 16 (vctrl/R1 − 1.28 uA) while it stays in saturation.
+the 16 fingers of MB2, so a bias unit is itail/64, 1.28 uA. MO is 0.9 of a unit wide and takes
+1.19 uA off the servo current at tt 1.2 V 27 °C (the front end). The mirrors go 1:1 and then
+1:2 into the replica, and a load has eight fingers of the replica's one, so each load carries
+16 (vctrl/R1 − 1.19 uA) while it stays in saturation. The sizer trimmed MO from one unit to 0.9
+so that each load carries at least 5 % of the tail current at vctrl_lo (Sizer, section "The slow
+end's floor").
 
 ## The search's run
 
 The search met the spec at 114 of its 400 trials (one pruned off the tables' grid) and kept trial
-392. It judged every trial with the ring model at the eleven pairings of Regora: architecture,
-section 6, with the 10.1 fF of wiring a ring node that the fit on extracted rings gives for these
-sizes, and with the plain beta multiplier's spread on the reference (Sizer, section "How a trial
-is judged"). Judged so, the worst current at fmax is 1.123 mA (res_bcs with ff 1.32 V 125 °C) and
-the change of mode at tt comes at 451.1 MHz. The file's `prediction` section holds the model's f
-at every pairing and step.
+392, with MO trimmed to 0.9 um. It judged every trial with the ring model at the eleven pairings of
+Regora: architecture, section 6, with the 10.1 fF of wiring a ring node that the fit on extracted
+rings gives for these sizes, and with the plain beta multiplier's spread on the reference (Sizer,
+section "How a trial is judged"). Judged so, the worst current at fmax is 1.140 mA (res_bcs with ff
+1.32 V 125 °C) and the change of mode at tt comes at 452.2 MHz. With the ideal reference the front
+end puts a load at 5.19 % of the tail current at vctrl_lo at its least (ff 1.32 V −40 °C, res_wcs).
+The file's `prediction` section holds the model's f at every pairing and step.
 
 The benches below feed an ideal reference. Where we put the model beside them, it is run again
 without the spread and with the bench's 11 fF a node, `Model(design, wiring_f=11e-15)` with no
@@ -42,20 +47,24 @@ We ran the control-path study (Control path, section "Study") on the sized point
 simulates netlist/ring.spice and netlist/ctrl.spice with an ideal 82 uA reference into a diode
 NMOS of the tail's size, an ideal supply and vctrl, and 11 fF on every ring node, and it stops
 unless both netlists carry the sizes of designs/vco.yaml. We kept the bench's 11 fF, not the
-design's fitted 10.1 fF, because the larger load is the conservative side for the fast end. It
-flatters the slow end a little, but the slow end keeps 23 % of margin or more.
+design's fitted 10.1 fF, because the larger load is the conservative side for the fast end. At
+the slow end the extracted ring runs slower still (section "Both ends after extraction"), so the
+schematic's f is the high side there too, but it does not show the slow end's common-mode orbit,
+which only the extracted ring shows.
 
 | command | ngspice runs | wall time | CPU time (user + sys) |
 |---|---|---|---|
-| `studies/control_path/run.py tune --jobs 4 --job sized` | 243 | 26 min 36 s | 104.7 min |
-| `studies/control_path/run.py pairs --jobs 4 --job sized` | 72 | 8 min 29 s | 33.3 min |
-| `studies/control_path/run.py ota --jobs 4 --job sized` | 55 | 23 s | 1.2 min |
+| `studies/control_path/run.py tune --jobs 3 --job sized` | 243 | 29 min 35 s | 86.1 min |
+| `studies/control_path/run.py pairs --jobs 2 --job sized` | 72 | 13 min 17 s | 26.2 min |
+| `studies/control_path/run.py ota --jobs 1 --job sized` | 55 | 54 s | 0.9 min |
+| `studies/control_path/run.py enable --jobs 2 --job sized` | 10 | 1 min 26 s | 2.7 min |
 | `studies/design_point/run.py design --node-ff 11 --values 9 --job g_11ff` | 45 | 2 min 42 s | 8.0 min |
 
-Each ran with `PDK_ROOT=/opt/pdk` between commits fc7af27 and 44261a6, which do not differ in
-designs/, netlist/, the control-path study or the model, one ngspice thread a run, on a machine
-shared with other jobs. The last row, candidate G, ran on 44261a6 with the study's `--node-ff`
-and `--values` options, which were added for it. Times are from `/usr/bin/time`.
+The first four ran with `PDK_ROOT=/opt/pdk` on designs/vco.yaml and netlist/ctrl.spice with MO
+trimmed to 0.9 um, as committed in 08d38a4, one ngspice thread a run, on a machine of 8 cores
+shared with the other runs of this page. The last row, candidate G, ran on 44261a6 with the
+study's `--node-ff` and `--values` options, which were added for it. Times are from
+`/usr/bin/time`.
 
 ### The binding rows
 
@@ -66,20 +75,21 @@ margin is 1 − f/200 MHz for fmin, f/500 MHz − 1 for fmax and 1 − I/1.5 mA 
 
 | row | limit | worst over the 27 points | margin | worst at the resistor pairings | margin |
 |---|---|---|---|---|---|
-| fmin | slow end ≤ 200 MHz | 121.8 MHz, ff 1.08 V 125 °C | 39.1 % | 153.5 MHz, res_bcs ff 1.32 V 125 °C | 23.3 % |
-| fmax | fast end ≥ 500 MHz | 586.4 MHz, ss 1.08 V 125 °C | 17.3 % | 521.1 MHz, res_wcs ss 1.08 V 125 °C | 4.2 % |
+| fmin | slow end ≤ 200 MHz | 144.4 MHz, ff 1.08 V 125 °C | 27.8 % | 176.4 MHz, res_bcs ff 1.32 V 125 °C | 11.8 % |
+| fmax | fast end ≥ 500 MHz | 602.3 MHz, ss 1.08 V 125 °C | 20.5 % | 535.0 MHz, res_wcs ss 1.08 V 125 °C | 7.0 % |
 | alive | no dead step | 0 of 243 | | 0 of 72 | |
-| monotonic | f rises at every step | least rise 11.3 %, ss 1.32 V −40 °C | 8.3 points over 3 % | least rise 10.3 %, res_wcs ss 1.08 V 125 °C | 7.3 points over 3 % |
-| idd_fmax | ≤ 1.5 mA | 0.916 mA, ff 1.32 V 27 °C | 38.9 % | 0.920 mA, res_bcs ff 1.32 V −40 °C | 38.7 % |
+| monotonic | f rises at every step | least rise 10.9 %, ss 1.32 V −40 °C | 7.9 points over 3 % | least rise 10.2 %, res_wcs ss 1.08 V 125 °C | 7.2 points over 3 % |
+| idd_fmax | ≤ 1.5 mA | 0.917 mA, ff 1.32 V 27 °C | 38.9 % | 0.920 mA, res_bcs ff 1.32 V −40 °C | 38.6 % |
 
 Every row that the schematic can show is met at every point and every pairing, so none of these
-runs adds a row to signoff/pending. The thinnest margin is fmax at res_wcs with ss 1.08 V 125 °C,
-521.1 MHz, where the search kept 10 % on the model's figure. Section "Against the model" shows
-where that margin went. The worst current is 484.5 uA of ring and ctrl at ff 1.32 V 27 °C, so
-0.916 mA with the reference and the d2s. The bias block of Release 3 is not in it, and the budget
+runs adds a row to signoff/pending. The thinnest margins are fmax at res_wcs with ss 1.08 V
+125 °C, 535.0 MHz, where the search kept 10 % on the model's figure (section "Against the model"
+shows where that margin went), and fmin at res_bcs with ff 1.32 V 125 °C, 176.4 MHz. The worst
+current is 485.1 uA of ring and ctrl at ff 1.32 V 27 °C, so 0.917 mA with the reference and the
+d2s. The bias block of Release 3 is not in it, and the budget
 of the same section allows it 0.12 mA, which would still leave 0.46 mA.
 
-At tt 1.2 V 27 °C the last full-swing step is 0.345 V at 652.8 MHz and the next one, 0.38 V, is
+At tt 1.2 V 27 °C the last full-swing step is 0.345 V at 711.9 MHz and the next one, 0.38 V, is
 in the small-swing mode, so on this grid the change of mode sits above the 440 MHz that the search
 asks for. The fine sweep that would place it closer was not run.
 
@@ -92,56 +102,59 @@ step voltages written out.
 
 | point | 0.100 | 0.135 | 0.170 | 0.205 | 0.240 | 0.275 | 0.310 | 0.345 | 0.380 | fmin | fmax | dead | least step | uA at fmax |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| tt_1.08V_-40C | 81.9 | 179.1 | 254.3 | 316.1 | 368.6 | 413.5 | 460.4 | 618.6 | 880.3* | 81.9 | 880.3 | 0 | 11.3 % | 437 |
-| tt_1.08V_27C | 86.2 | 185.7 | 262.0 | 325.6 | 379.9 | 427.5 | 476.7 | 587.9 | 803.5* | 86.2 | 803.5 | 0 | 11.5 % | 441 |
-| tt_1.08V_125C | 98.0 | 198.9 | 277.6 | 343.8 | 401.2 | 452.8 | 505.5 | 582.5 | 701.8 | 98.0 | 701.8 | 0 | 11.6 % | 443 |
-| tt_1.20V_-40C | 77.0 | 179.3 | 253.6 | 312.7 | 361.3 | 402.3 | 459.0 | 715.2 | 958.3* | 77.0 | 958.3 | 0 | 11.3 % | 454 |
-| tt_1.20V_27C | 81.4 | 185.0 | 260.8 | 322.0 | 373.1 | 417.5 | 470.8 | 652.8 | 875.3* | 81.4 | 875.3 | 0 | 11.9 % | 457 |
-| tt_1.20V_125C | 94.5 | 197.5 | 275.7 | 340.2 | 395.2 | 444.4 | 498.7 | 613.6 | 781.7* | 94.5 | 781.7 | 0 | 12.2 % | 459 |
-| tt_1.32V_-40C | 71.8 | 178.5 | 251.7 | 308.5 | 355.5 | 398.0 | 487.9 | 803.0* | 1023.0* | 71.8 | 1023.0 | 0 | 12.0 % | 470 |
-| tt_1.32V_27C | 76.6 | 183.9 | 258.8 | 318.0 | 367.7 | 413.0 | 485.2 | 726.0* | 933.5* | 76.6 | 933.5 | 0 | 12.3 % | 471 |
-| tt_1.32V_125C | 91.7 | 196.2 | 273.7 | 336.5 | 390.2 | 439.3 | 502.8 | 657.1 | 829.6* | 91.7 | 829.6 | 0 | 12.6 % | 472 |
-| ss_1.08V_-40C | 77.4 | 164.1 | 234.3 | 293.4 | 344.8 | 390.3 | 435.3 | 532.3 | 805.2* | 77.4 | 805.2 | 0 | 11.5 % | 423 |
-| ss_1.08V_27C | 80.5 | 169.7 | 240.4 | 300.5 | 353.3 | 400.6 | 447.6 | 528.4 | 718.4 | 80.5 | 718.4 | 0 | 11.7 % | 425 |
-| ss_1.08V_125C | 86.7 | 179.4 | 251.9 | 313.9 | 368.6 | 418.3 | 466.6 | 520.2 | 586.4 | 86.7 | 586.4 | 0 | 11.5 % | 420 |
-| ss_1.20V_-40C | 73.9 | 165.6 | 235.9 | 292.5 | 340.3 | 380.3 | 423.2 | 622.7 | 905.2* | 73.9 | 905.2 | 0 | 11.3 % | 440 |
-| ss_1.20V_27C | 76.8 | 170.1 | 240.7 | 298.9 | 348.3 | 390.9 | 435.4 | 569.5 | 817.3* | 76.8 | 817.3 | 0 | 11.4 % | 444 |
-| ss_1.20V_125C | 83.1 | 178.5 | 251.0 | 311.8 | 364.2 | 411.0 | 459.5 | 549.2 | 719.3 | 83.1 | 719.3 | 0 | 11.8 % | 447 |
-| ss_1.32V_-40C | 69.8 | 166.2 | 235.4 | 289.5 | 334.2 | 371.8 | 430.4 | 726.3* | 980.6* | 69.8 | 980.6 | 0 | 11.3 % | 457 |
-| ss_1.32V_27C | 72.8 | 170.0 | 239.8 | 295.9 | 342.7 | 383.2 | 434.5 | 648.1 | 885.0* | 72.8 | 885.0 | 0 | 11.8 % | 458 |
-| ss_1.32V_125C | 79.7 | 177.7 | 249.8 | 308.9 | 359.2 | 404.1 | 454.9 | 587.7 | 778.4* | 79.7 | 778.4 | 0 | 12.5 % | 460 |
-| ff_1.08V_-40C | 86.3 | 196.0 | 276.9 | 341.8 | 395.3 | 440.7 | 498.7 | 720.6 | 953.2* | 86.3 | 953.2 | 0 | 11.5 % | 452 |
-| ff_1.08V_27C | 92.3 | 203.9 | 286.7 | 354.0 | 410.2 | 459.3 | 516.1 | 672.1 | 877.9* | 92.3 | 877.9 | 0 | 12.0 % | 456 |
-| ff_1.08V_125C | 121.8 | 223.8 | 307.9 | 378.1 | 438.2 | 492.2 | 550.1 | 650.5 | 792.2* | 121.8 | 792.2 | 0 | 11.8 % | 458 |
-| ff_1.20V_-40C | 80.1 | 194.6 | 274.4 | 336.5 | 387.5 | 433.7 | 522.2 | 807.2* | 1020.3* | 80.1 | 1020.3 | 0 | 11.9 % | 469 |
-| ff_1.20V_27C | 86.7 | 202.2 | 284.0 | 348.7 | 402.9 | 452.3 | 526.0 | 739.6 | 937.9* | 86.7 | 937.9 | 0 | 12.3 % | 471 |
-| ff_1.20V_125C | 120.3 | 222.0 | 304.9 | 373.1 | 431.4 | 485.0 | 551.1 | 686.6 | 842.4* | 120.3 | 842.4 | 0 | 12.4 % | 472 |
-| ff_1.32V_-40C | 73.5 | 192.5 | 270.9 | 331.4 | 383.7 | 437.1 | 563.6 | 880.5* | 1076.2* | 73.5 | 1076.2 | 0 | 13.9 % | 484 |
-| ff_1.32V_27C | 81.2 | 200.2 | 280.7 | 344.0 | 399.3 | 453.6 | 551.3 | 802.2* | 987.9* | 81.2 | 987.9 | 0 | 13.6 % | 484 |
-| ff_1.32V_125C | 119.7 | 220.7 | 302.1 | 368.8 | 427.4 | 483.8 | 563.8 | 726.8* | 882.7* | 119.7 | 882.7 | 0 | 13.2 % | 484 |
+| tt_1.08V_-40C | 105.5 | 196.4 | 268.4 | 328.0 | 378.8 | 422.5 | 475.4 | 682.2 | 920.5* | 105.5 | 920.5 | 0 | 11.6 % | 437 |
+| tt_1.08V_27C | 111.0 | 203.5 | 276.7 | 338.1 | 390.7 | 437.5 | 490.7 | 635.0 | 840.7* | 111.0 | 840.7 | 0 | 12.0 % | 441 |
+| tt_1.08V_125C | 123.0 | 217.7 | 293.3 | 357.3 | 413.1 | 464.2 | 519.2 | 607.3 | 726.8 | 123.0 | 726.8 | 0 | 11.9 % | 444 |
+| tt_1.20V_-40C | 103.2 | 197.3 | 267.6 | 324.2 | 370.8 | 411.3 | 488.8 | 782.0* | 995.6* | 103.2 | 995.6 | 0 | 10.9 % | 455 |
+| tt_1.20V_27C | 108.5 | 203.5 | 275.5 | 334.2 | 383.4 | 427.4 | 492.1 | 711.9 | 911.0* | 108.5 | 911.0 | 0 | 11.5 % | 458 |
+| tt_1.20V_125C | 120.8 | 216.8 | 291.4 | 353.5 | 406.8 | 455.6 | 516.1 | 654.2 | 813.2* | 120.8 | 813.2 | 0 | 12.0 % | 460 |
+| tt_1.32V_-40C | 100.4 | 197.0 | 265.6 | 319.9 | 365.2 | 409.3 | 541.5 | 865.4* | 1057.9* | 100.4 | 1057.9 | 0 | 12.1 % | 470 |
+| tt_1.32V_27C | 105.8 | 202.9 | 273.4 | 330.0 | 378.2 | 424.2 | 520.9 | 784.7* | 967.1* | 105.8 | 967.1 | 0 | 12.2 % | 472 |
+| tt_1.32V_125C | 119.1 | 216.0 | 289.4 | 349.7 | 401.9 | 451.4 | 527.4 | 703.6 | 860.2* | 119.1 | 860.2 | 0 | 12.3 % | 473 |
+| ss_1.08V_-40C | 98.0 | 180.1 | 247.8 | 305.0 | 355.1 | 399.6 | 447.6 | 589.7 | 857.5* | 98.0 | 857.5 | 0 | 12.0 % | 423 |
+| ss_1.08V_27C | 102.4 | 186.1 | 254.2 | 312.6 | 364.0 | 410.5 | 459.7 | 561.4 | 756.2 | 102.4 | 756.2 | 0 | 12.0 % | 426 |
+| ss_1.08V_125C | 110.4 | 196.8 | 266.6 | 326.8 | 380.1 | 429.2 | 477.9 | 534.0 | 602.3 | 110.4 | 602.3 | 0 | 11.4 % | 422 |
+| ss_1.20V_-40C | 97.1 | 182.5 | 249.5 | 303.7 | 349.8 | 388.6 | 439.5 | 700.3 | 948.4* | 97.1 | 948.4 | 0 | 11.1 % | 441 |
+| ss_1.20V_27C | 101.0 | 187.3 | 254.6 | 310.7 | 358.4 | 400.0 | 449.7 | 631.0 | 858.2* | 101.0 | 858.2 | 0 | 11.6 % | 444 |
+| ss_1.20V_125C | 108.4 | 196.5 | 265.9 | 324.5 | 375.3 | 421.6 | 473.5 | 586.1 | 753.5* | 108.4 | 753.5 | 0 | 12.3 % | 448 |
+| ss_1.32V_-40C | 95.4 | 183.8 | 248.7 | 300.5 | 343.2 | 380.6 | 467.0 | 799.7* | 1020.5* | 95.4 | 1020.5 | 0 | 10.9 % | 457 |
+| ss_1.32V_27C | 99.1 | 187.7 | 253.7 | 307.4 | 352.4 | 392.6 | 458.9 | 715.5* | 923.0* | 99.1 | 923.0 | 0 | 11.4 % | 459 |
+| ss_1.32V_125C | 106.4 | 196.2 | 264.7 | 321.4 | 370.2 | 414.7 | 473.2 | 637.7 | 812.6* | 106.4 | 812.6 | 0 | 12.0 % | 461 |
+| ff_1.08V_-40C | 112.7 | 214.3 | 291.4 | 353.7 | 405.1 | 450.0 | 522.9 | 779.5 | 987.6* | 112.7 | 987.6 | 0 | 11.1 % | 453 |
+| ff_1.08V_27C | 119.6 | 222.9 | 302.0 | 366.6 | 421.0 | 469.6 | 534.9 | 721.5 | 910.8* | 119.6 | 910.8 | 0 | 11.6 % | 456 |
+| ff_1.08V_125C | 144.4 | 243.3 | 324.2 | 392.0 | 450.4 | 503.9 | 566.4 | 681.9 | 819.0* | 144.4 | 819.0 | 0 | 11.9 % | 459 |
+| ff_1.20V_-40C | 109.1 | 213.5 | 288.8 | 348.2 | 397.4 | 444.9 | 566.6 | 863.9* | 1052.6* | 109.1 | 1052.6 | 0 | 12.0 % | 470 |
+| ff_1.20V_27C | 116.3 | 221.8 | 299.1 | 361.2 | 413.8 | 463.8 | 557.1 | 791.8* | 969.1* | 116.3 | 969.1 | 0 | 12.1 % | 472 |
+| ff_1.20V_125C | 143.2 | 241.9 | 321.1 | 386.8 | 443.6 | 497.4 | 573.4 | 725.2 | 870.4* | 143.2 | 870.4 | 0 | 12.1 % | 473 |
+| ff_1.32V_-40C | 105.4 | 211.9 | 285.1 | 343.4 | 394.7 | 452.9 | 629.9 | 933.9* | 1106.8* | 105.4 | 1106.8 | 0 | 14.7 % | 485 |
+| ff_1.32V_27C | 113.1 | 220.2 | 295.7 | 356.8 | 411.0 | 468.1 | 595.7 | 853.1* | 1017.7* | 113.1 | 1017.7 | 0 | 13.9 % | 485 |
+| ff_1.32V_125C | 142.8 | 240.7 | 318.2 | 382.7 | 440.2 | 498.1 | 592.9 | 768.2* | 910.1* | 142.8 | 910.1 | 0 | 13.2 % | 485 |
 
 ### Resistor pairings
 
 rppd at res_wcs with the slow corners and at res_bcs with the fast ones, then the crossed pairs,
-as in Control path. The fast end is decided here. ss 1.08 V 125 °C at res_wcs gives 521.1 MHz
-against 586.4 MHz at res_typ, because the higher resistance lowers vctrl/R1 and with it the
+as in Control path. The fast end is decided here. ss 1.08 V 125 °C at res_wcs gives 535.0 MHz
+against 602.3 MHz at res_typ, because the higher resistance lowers vctrl/R1 and with it the
 loads' current at vctrl_hi.
 
 | point | 0.100 | 0.135 | 0.170 | 0.205 | 0.240 | 0.275 | 0.310 | 0.345 | 0.380 | fmin | fmax | dead | least step | uA at fmax |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| res_wcs ss_1.08V_125C | 55.2 | 150.1 | 221.5 | 282.0 | 335.3 | 383.2 | 427.8 | 471.9 | 521.1 | 55.2 | 521.1 | 0 | 10.3 % | 406 |
-| res_wcs ss_1.08V_-40C | 49.1 | 136.2 | 204.8 | 263.2 | 313.5 | 358.5 | 398.8 | 441.1 | 535.0 | 49.1 | 535.0 | 0 | 10.6 % | 413 |
-| res_bcs ff_1.32V_125C | 153.5 | 258.0 | 339.4 | 407.5 | 469.9 | 549.9 | 723.5* | 894.1* | 1001.6* | 153.5 | 1001.6 | 0 | 12.0 % | 488 |
-| res_bcs ff_1.32V_-40C | 118.5 | 229.2 | 304.9 | 365.9 | 422.7 | 534.0 | 875.7* | 1089.4* | 1214.2* | 118.5 | 1214.2 | 0 | 11.5 % | 488 |
-| res_bcs ss_1.08V_125C | 119.9 | 212.1 | 286.4 | 350.1 | 406.7 | 460.3 | 519.1 | 592.9 | 666.1 | 119.9 | 666.1 | 0 | 12.3 % | 428 |
-| res_bcs ss_1.08V_-40C | 107.6 | 195.6 | 267.4 | 327.4 | 379.9 | 428.8 | 529.2 | 825.5* | 1016.7* | 107.6 | 1016.7 | 0 | 12.9 % | 426 |
-| res_wcs ff_1.32V_125C | 93.9 | 187.1 | 268.4 | 334.6 | 391.6 | 443.4 | 495.9 | 576.3 | 729.5* | 93.9 | 729.5 | 0 | 11.9 % | 479 |
-| res_wcs ff_1.32V_-40C | 25.1 | 157.4 | 239.4 | 300.6 | 351.8 | 398.1 | 451.1 | 593.3 | 884.5* | 25.1 | 884.5 | 0 | 13.2 % | 481 |
+| res_wcs ss_1.08V_125C | 82.2 | 169.0 | 237.2 | 295.8 | 347.6 | 394.5 | 438.6 | 483.3 | 535.0 | 82.2 | 535.0 | 0 | 10.2 % | 410 |
+| res_wcs ss_1.08V_-40C | 72.6 | 153.5 | 219.4 | 275.7 | 324.6 | 368.4 | 408.0 | 454.6 | 594.3 | 72.6 | 594.3 | 0 | 10.8 % | 416 |
+| res_bcs ff_1.32V_125C | 176.4 | 276.1 | 354.2 | 420.6 | 483.2 | 575.9 | 765.1* | 920.4* | 1019.2* | 176.4 | 1019.2 | 0 | 10.7 % | 488 |
+| res_bcs ff_1.32V_-40C | 144.6 | 246.0 | 317.7 | 377.1 | 435.8 | 588.6 | 929.7* | 1118.8* | 1233.7* | 144.6 | 1233.7 | 0 | 10.3 % | 488 |
+| res_bcs ss_1.08V_125C | 140.7 | 228.2 | 300.1 | 362.1 | 417.7 | 471.4 | 532.9 | 608.8 | 678.9 | 140.7 | 678.9 | 0 | 11.5 % | 429 |
+| res_bcs ss_1.08V_-40C | 126.3 | 210.5 | 279.7 | 338.1 | 389.3 | 439.9 | 584.2 | 877.0* | 1041.8* | 126.3 | 1041.8 | 0 | 13.0 % | 427 |
+| res_wcs ff_1.32V_125C | 114.6 | 208.8 | 286.0 | 349.5 | 404.9 | 456.1 | 511.6 | 608.3 | 770.8* | 114.6 | 770.8 | 0 | 12.2 % | 480 |
+| res_wcs ff_1.32V_-40C | 66.3 | 179.8 | 255.5 | 313.6 | 363.2 | 409.2 | 470.3 | 666.7 | 937.3* | 66.3 | 937.3 | 0 | 12.7 % | 482 |
 
-The slow end at res_wcs with ff 1.32 V −40 °C is 25.1 MHz. There the servo current is barely
-above the offset and the replica carries 0.17 uA at vctrl_lo (the ota run's DC sweep below),
-against the 0.06 uA below which the search calls the loads cut off. The point is live. Mismatch,
-which moves the slow end most (Control path, section "Mismatch"), was run only at tt.
+The slow end at res_wcs with ff 1.32 V −40 °C is 66.3 MHz. There the servo current is least
+above the offset: the replica carries 0.53 uA at vctrl_lo (the ota run's DC sweep below), so a
+load carries 4.2 uA, 5.2 % of the tail current, the floor that the sizer's trim of MO keeps.
+Every step of every pairing is live, and in every run the taps' common mode swings at most 0.23
+of the differential's peak-to-peak (res_wcs ss 1.08 V −40 °C at vctrl_lo). The extracted ring at
+the same pairings is in section "Both ends after extraction". Mismatch, which moves the slow end
+most (Control path, section "Mismatch"), was not run on the sized point.
 
 ### The control loop
 
@@ -151,47 +164,47 @@ and measures it with Middlebrook's voltage and current injections at both ends o
 
 | point | vctrl (V) | DC gain (dB) | unity gain (MHz) | phase margin (°) |
 |---|---|---|---|---|
-| tt_1.20V_27C | 0.10 | 47.1 | 33.9 | 64.8 |
+| tt_1.20V_27C | 0.10 | 47.2 | 33.9 | 64.7 |
 | tt_1.20V_27C | 0.38 | 52.9 | 41.0 | 61.9 |
-| ss_1.08V_125C | 0.10 | 43.2 | 23.8 | 67.7 |
+| ss_1.08V_125C | 0.10 | 43.3 | 23.8 | 67.5 |
 | ss_1.08V_125C | 0.38 | 49.5 | 29.8 | 63.2 |
-| ff_1.32V_-40C | 0.10 | 49.2 | 44.5 | 62.4 |
+| ff_1.32V_-40C | 0.10 | 49.3 | 44.6 | 62.3 |
 | ff_1.32V_-40C | 0.38 | 55.1 | 53.0 | 60.6 |
 
-The phase margin is 60.6 to 67.7°, against 45°. The second break, at the OTA's vr input, gave
-64.9° at tt 0.10 V against 64.8° at the servo. A step of vctrl by one tune step (35 mV) at both
+The phase margin is 60.6 to 67.5°, against 45°. The second break, at the OTA's vr input, gave
+64.7° at tt 0.10 V, as at the servo. A step of vctrl by one tune step (35 mV) at both
 ends overshoots by at most 4.02 % (ff 1.32 V −40 °C, 0.345 to 0.38 V), with no second extremum past
-1 %, and settles to 1 % in 10.0 to 16.1 ns. In the DC sweep vr stays within 0.36 % of vctrl at
+1 %, and settles to 1 % in 10.0 to 16.1 ns. In the DC sweep vr stays within 0.35 % of vctrl at
 the 27 points and the eight pairings (worst at ff 1.32 V 125 °C with res_wcs, at 0.10 V), against
 2 %.
 
 ### Enable and the control path's own current
 
-`studies/control_path/run.py enable --jobs 2 --job sized` (10 ngspice runs, 1 min 51 s wall,
-3.5 CPU min, on 082e0d1) holds en low, then releases the ring as ctrl's enable does, at both ends
-of the range at the five deciding points.
+`studies/control_path/run.py enable --jobs 2 --job sized` (the run in the table above) holds en low,
+then releases the ring as ctrl's enable does, at both ends of the range at the five deciding points.
 
 | point | ctrl alone at vctrl_lo, en low (uA) | at vctrl_hi (uA) | start at vctrl_lo (ns) | start at vctrl_hi (ns) |
 |---|---|---|---|---|
-| tt_1.20V_27C | 37.4 | 53.9 | 25.8 | 25.9 |
-| ss_1.08V_125C | 35.9 | 50.6 | 24.2 | 28.2 |
-| ss_1.08V_-40C | 35.2 | 50.4 | 27.2 | 114.4 |
-| ff_1.32V_-40C | 39.4 | 57.4 | 27.3 | 27.3 |
-| ff_1.32V_125C | 40.5 | 57.5 | 27.0 | 27.9 |
+| tt_1.20V_27C | 37.8 | 54.2 | 25.8 | 25.9 |
+| ss_1.08V_125C | 36.3 | 50.8 | 24.1 | 28.1 |
+| ss_1.08V_-40C | 35.6 | 50.7 | 27.1 | 104.0 |
+| ff_1.32V_-40C | 39.9 | 57.7 | 27.3 | 27.3 |
+| ff_1.32V_125C | 40.9 | 57.9 | 27.0 | 27.8 |
 
-The control path alone draws at most 57.5 uA, inside the 0.06 mA that Regora: architecture,
+The control path alone draws at most 57.9 uA, inside the 0.06 mA that Regora: architecture,
 section 12 allots it (the control-path design drew up to 67.4 uA). The model's own figure for
-it at vctrl_hi is 50.4 to 57.2 uA at the same points. Every start was live, but at
-ss 1.08 V −40 °C and vctrl_hi the ring took 114.4 ns, past the 100 ns of the startup row
+it at vctrl_hi is 50.6 to 57.5 uA at the same points. Every start was live, but at
+ss 1.08 V −40 °C and vctrl_hi the ring took 104.0 ns, past the 100 ns of the startup row
 (`vco:spec:startup` in signoff/pending).
 
 ### Margin at the fast end
 
-The thinnest margin is fmax at res_wcs with ss 1.08 V 125 °C, 521.1 MHz against 500 MHz. The
-model read 638.7 MHz there, 23 % high, so the search's 10 % margin on f_hi did not cover the
+The thinnest margin is fmax at res_wcs with ss 1.08 V 125 °C, 535.0 MHz against 500 MHz. The
+model read 654.4 MHz there, 22 % high, so the search's 10 % margin on f_hi did not cover the
 model's error where it has switched to the RC form while the ring still swings fully (Against
 the model, below). The extracted ring's largest node carries 14.1 fF against the bench's 11 fF,
-and the d2s's input will load a tap, so the row can fall below 500 MHz at this crossing, and with the extracted ring it does (After extraction, below)
+and the d2s's input will load a tap. With the extracted ring through ctrl the crossing keeps
+1.2 % (After extraction, below), so the d2s's load may take the row below 500 MHz there
 (`regora:search:fmax_margin` in signoff/pending).
 
 ### After extraction
@@ -205,18 +218,18 @@ in MHz at vctrl_hi (0.38 V), and the margin is that of the extracted ring throug
 
 | point | res | study, 11 fF | through ctrl, schematic, 11 fF | through ctrl, extracted | margin on 500 MHz | on vg, schematic, 11 fF | on vg, extracted |
 |---|---|---|---|---|---|---|---|
-| tt_1.20V_27C | typ | 875.3* | 875.3* | 829.1* | +65.8 % | 885.6* | 841.0* |
-| ss_1.08V_125C | typ | 586.4 | 586.4 | 553.7 | +10.7 % | 600.1 | 568.1 |
-| ss_1.08V_-40C | typ | 805.2* | 805.2* | 767.7* | +53.5 % | 835.4* | 790.7* |
-| ff_1.32V_-40C | typ | 1076.2* | 1076.2* | 1028.7* | +105.7 % | 1084.3* | 1038.2* |
-| ff_1.32V_125C | typ | 882.7* | 882.7* | 840.1* | +68.0 % | 888.7* | 846.6* |
-| ss_1.08V_125C | wcs | 521.1 | 521.1 | 493.1 | −1.4 % | 527.8 | 501.2 |
-| ss_1.08V_-40C | wcs | 535.0 | 535.0 | 522.4 | +4.5 % | 578.3 | 555.0 |
+| tt_1.20V_27C | typ | 911.0* | 911.0* | 863.1* | +72.6 % | 921.6* | 875.2* |
+| ss_1.08V_125C | typ | 602.3 | 602.3 | 568.2 | +13.6 % | 616.2 | 582.7 |
+| ss_1.08V_-40C | typ | 857.5* | 857.5* | 812.2* | +62.4 % | 879.0* | 831.8* |
+| ff_1.32V_-40C | typ | 1106.8* | 1106.8* | 1058.4* | +111.7 % | 1114.6* | 1067.4* |
+| ff_1.32V_125C | typ | 910.0* | 910.0* | 865.9* | +73.2 % | 915.2* | 871.7* |
+| ss_1.08V_125C | wcs | 535.0 | 535.0 | 506.1 | +1.2 % | 544.4 | 516.9 |
+| ss_1.08V_-40C | wcs | 594.3 | 594.3 | 575.5 | +15.1 % | 628.6 | 600.7 |
 
-Through ctrl the extracted ring runs 2.3 to 5.6 % below the study, and fmax at res_wcs with ss 1.08
-V 125 °C falls to 493.1 MHz, 1.4 % short of 500 MHz. The bench on vg puts the same crossing at
-501.2 MHz, but with the schematic ring it runs 0.5 to 3.8 % faster than the study at 12 of the 13
-points it ran and 8.1 % faster at res_wcs with ss 1.08 V −40 °C, so we judge fmax by the deck
+Through ctrl the extracted ring runs 3.2 to 5.7 % below the study, and fmax at res_wcs with ss
+1.08 V 125 °C is 506.1 MHz, 1.2 % over 500 MHz. The bench on vg puts the same crossing at
+516.9 MHz, but with the schematic ring it runs 0.6 to 2.5 % faster than the study at 12 of the 13
+points it ran and 5.8 % faster at res_wcs with ss 1.08 V −40 °C, so we judge fmax by the deck
 through ctrl.
 
 The extracted ring is slower although its ring nodes carry 10.04 fF of wiring on average, less than
@@ -228,14 +241,51 @@ carries 3.5 fF that the schematic bench leaves out, and the wiring's resistance 
 
 | command | ngspice runs | wall time | CPU time (user + sys) |
 |---|---|---|---|
-| `studies/model_truth/control.py fast_ctrl --job sized --jobs 2` | 14 | 7 min 33 s | 13.6 min |
-| `studies/model_truth/control.py fast --job sized --jobs 2` | 39 | 7 min 18 s | 13.6 min |
+| `studies/model_truth/control.py fast_ctrl --job sized --jobs 3 --existing` | 14 | 5 min 51 s | 14.7 min |
+| `studies/model_truth/control.py fast --job sized --jobs 3 --existing` | 39 | 4 min 39 s | 12.7 min |
 
-Both ran with `PDK_ROOT=/opt/pdk`, one ngspice thread a run, and both extract the ring first. The
-first ran on c867c28 with the fast_ctrl mode added to studies/model_truth/control.py, the second on
-3de1a7f with the fast mode added. A run through ctrl took 88 to 102 s with the extracted ring and
-20 to 26 s with the schematic one. The reports are build/runs/model_truth/fast_ctrl/report.md and
-build/runs/model_truth/fast/report.md.
+Both ran with `PDK_ROOT=/opt/pdk` on the design point of 08d38a4 and the control-path study's runs
+of it above, one ngspice thread a run, beside each other, on the extracted ring of the GDS that
+`make gds` draws (the ring's layout is the same before and after 08d38a4). A run through ctrl took
+96 to 109 s with the extracted ring and 24 to 27 s with the schematic one. The reports are
+build/runs/model_truth/fast_ctrl/report.md and build/runs/model_truth/fast/report.md.
+
+### Both ends after extraction
+
+`studies/model_truth/control.py ends_ctrl` runs the same deck with the extracted ring at vctrl_lo
+and vctrl_hi at the eight resistor pairings. A run lasts 600 ns from t = 0 (en rises at 20 ns),
+and is lengthened once to about 30 periods after its start when it shows fewer than 20 cycles.
+f, live and the start come from `regora.measure.oscillation` over the last ten periods. A run is
+live only when its taps' common mode swings less than half the differential's peak-to-peak there,
+so a ring whose taps move together does not count even where its differential reaches ±0.1 V in
+every cycle. The cm / diff column is that ratio.
+
+| point | res | f at vctrl_lo (MHz) | cm / diff | f at vctrl_hi (MHz) | cm / diff |
+|---|---|---|---|---|---|
+| ss_1.08V_125C | wcs | 68.8 | 0.19 | 506.1 | 0.06 |
+| ss_1.08V_-40C | wcs | 62.0 | 0.21 | 573.3 | 0.09 |
+| ff_1.32V_125C | bcs | 145.0 | 0.16 | 969.9* | 0.02 |
+| ff_1.32V_-40C | bcs | 121.5 | 0.18 | 1180.7* | 0.03 |
+| ss_1.08V_125C | bcs | 121.3 | 0.17 | 638.0 | 0.06 |
+| ss_1.08V_-40C | bcs | 121.9 | 0.30 | 985.3* | 0.04 |
+| ff_1.32V_125C | wcs | 88.9 | 0.18 | 735.7* | 0.05 |
+| ff_1.32V_-40C | wcs | 52.2 | 0.21 | 895.4* | 0.05 |
+
+Every run is a live differential oscillation. The slow end spans 52.2 to 145.0 MHz, 3.5 to 22.4 %
+below the schematic study with 11 fF a node at the same pairings, and the fast end at res_wcs with
+ss 1.08 V 125 °C is 506.1 MHz. The command ran with `--existing --jobs 3` on the design point of
+08d38a4 and the extracted ring of the GDS that `make gds` draws, with `PDK_ROOT=/opt/pdk`, one
+ngspice thread a run: 16 runs, 2340 CPU s, 932 s wall. Its rows are committed as
+tests/cases/model_control/ends_ctrl.csv, which tests/test_study_model_control.py holds live at every
+pairing and end.
+
+The slow end's floor (Sizer, section "The slow end's floor") comes from the same deck swept in
+vctrl at ff 1.32 V −40 °C with rppd at res_wcs, with MO at one bias unit. The taps moved together
+at 0.100 V, with the loads at 1.60 % of the tail current, and ran differentially from 0.103 V
+(2.88 %) on. About 3 fF of each ring node's wiring couples to the other output of its own cell
+(section "After extraction"). That coupling loads the differential mode and leaves the common
+mode light, while the schematic bench puts all of its 11 fF to VSS; so the extracted ring, not
+the schematic study, is the bench for the slow end's mode.
 
 ## Against the model
 
@@ -244,21 +294,22 @@ The model's f at the five deciding points, res_typ, with the error against the s
 
 | point | 0.100 | 0.135 | 0.170 | 0.205 | 0.240 | 0.275 | 0.310 | 0.345 | 0.380 |
 |---|---|---|---|---|---|---|---|---|---|
-| tt_1.20V_27C | 91.6 (+13 %) | 209.3 (+13 %) | 291.9 (+12 %) | 356.6 (+11 %) | 409.0 (+10 %) | 514.5 (+23 %) | 684.6 (+45 %) | 810.8 (+24 %) | 915.9 (+5 %) |
-| ss_1.08V_125C | 97.7 (+13 %) | 197.6 (+10 %) | 267.8 (+6 %) | 321.0 (+2 %) | 359.8 (−2 %) | 430.9 (+3 %) | 551.7 (+18 %) | 637.6 (+23 %) | 695.3 (+19 %) |
-| ss_1.08V_-40C | 82.8 (+7 %) | 173.7 (+6 %) | 243.6 (+4 %) | 300.5 (+2 %) | 346.8 (+1 %) | 441.5 (+13 %) | 627.7 (+44 %) | 769.4 (+45 %) | 886.1 (+10 %) |
-| ff_1.32V_-40C | 80.6 (+10 %) | 223.1 (+16 %) | 320.0 (+18 %) | 394.1 (+19 %) | 454.0 (+18 %) | 641.9 (+47 %) | 828.7 (+47 %) | 971.6 (+10 %) | 1087.2 (+1 %) |
-| ff_1.32V_125C | 139.3 (+16 %) | 260.2 (+18 %) | 349.1 (+16 %) | 415.7 (+13 %) | 467.4 (+9 %) | 566.2 (+17 %) | 715.6 (+27 %) | 828.3 (+14 %) | 919.9 (+4 %) |
+| tt_1.20V_27C | 122.9 (+13 %) | 229.8 (+13 %) | 307.8 (+12 %) | 369.3 (+11 %) | 419.3 (+9 %) | 556.1 (+30 %) | 715.1 (+45 %) | 836.4 (+17 %) | 936.2 (+3 %) |
+| ss_1.08V_125C | 124.3 (+13 %) | 215.3 (+9 %) | 281.2 (+5 %) | 331.1 (+1 %) | 366.7 (−4 %) | 461.1 (+7 %) | 574.3 (+20 %) | 653.4 (+22 %) | 705.8 (+17 %) |
+| ss_1.08V_-40C | 105.2 (+7 %) | 190.1 (+6 %) | 256.9 (+4 %) | 311.4 (+2 %) | 355.6 (+0 %) | 485.2 (+21 %) | 662.7 (+48 %) | 796.9 (+35 %) | 909.4 (+6 %) |
+| ff_1.32V_-40C | 118.4 (+12 %) | 246.7 (+16 %) | 337.8 (+18 %) | 408.6 (+19 %) | 465.5 (+18 %) | 688.8 (+52 %) | 863.7 (+37 %) | 998.9 (+7 %) | 1110.3 (+0 %) |
+| ff_1.32V_125C | 167.7 (+17 %) | 282.8 (+17 %) | 366.0 (+15 %) | 428.9 (+12 %) | 477.7 (+9 %) | 606.8 (+22 %) | 744.7 (+26 %) | 851.0 (+11 %) | 939.0 (+3 %) |
 
-f is within 15 % at 26 of the 45 steps, and the model reads high at all but one. The large
-errors, +44 % to +47 %, sit at 0.275 to 0.345 V. The model takes its RC form from 0.275 V at all
+f is within 15 % at 25 of the 45 steps, and the model reads high at all but one. The large
+errors, +45 % to +52 %, sit at 0.275 and 0.31 V. The model takes its RC form from 0.275 V at all
 five points, while the schematic ring keeps its full swing up to 0.31 V at every point and up to
-0.345 V at three of them. At the ends the model is 7 % to 16 % high at the slow end and 1 % to
-19 % high at the fast end, worst at ss 1.08 V 125 °C (695.3 against 586.4 MHz). The same model at
-the pairing that decides fmax, res_wcs with ss 1.08 V 125 °C, gives 638.7 MHz against 521.1 MHz
-in schematic, 23 % high. That error is larger than the 10 % margin the search kept on f_hi, which
-leaves 4.2 % in schematic. The current at fmax agrees within 0.6 % at the five points (0.850 to
-0.914 mA in the model, 0.852 to 0.916 mA in schematic).
+0.345 V at three of them. At the ends the model is 7 % to 17 % high at the slow end and 0 % to
+17 % high at the fast end, worst at ss 1.08 V 125 °C (705.8 against 602.3 MHz). The same model at
+the pairing that decides fmax, res_wcs with ss 1.08 V 125 °C, gives 654.4 MHz against 535.0 MHz
+in schematic, 22 % high. That error is larger than the 10 % margin the search kept on f_hi, which
+leaves 7.0 % in schematic. The current at fmax agrees within 0.5 % at the five points (0.851 to
+0.915 mA in the model, 0.854 to 0.917 mA in schematic). The model's figures are
+`Model(design, wiring_f=11e-15)` on designs/vco.yaml, and the schematic's the tune run above.
 
 ## Candidate G against the search
 
@@ -276,11 +327,11 @@ The least step is the smallest rise of f from one step to the next, taken from t
 
 | design | point | slow end (MHz), schematic / model | fast end (MHz) | least step | mA at fmax |
 |---|---|---|---|---|---|
-| search's point | tt_1.20V_27C | 81.4 / 91.6 | 875.3 / 915.9 | 11.9 % / 13.0 % | 0.889 / 0.886 |
-| search's point | ss_1.08V_125C | 86.7 / 97.7 | 586.4 / 695.3 | 11.5 % / 9.0 % | 0.852 / 0.855 |
-| search's point | ss_1.08V_-40C | 77.4 / 82.8 | 805.2 / 886.1 | 11.5 % / 15.2 % | 0.855 / 0.850 |
-| search's point | ff_1.32V_-40C | 73.5 / 80.6 | 1076.2 / 1087.2 | 13.9 % / 11.9 % | 0.916 / 0.914 |
-| search's point | ff_1.32V_125C | 119.7 / 139.3 | 882.7 / 919.9 | 13.2 % / 11.1 % | 0.916 / 0.914 |
+| search's point | tt_1.20V_27C | 108.5 / 122.9 | 911.0 / 936.2 | 11.5 % / 11.9 % | 0.890 / 0.887 |
+| search's point | ss_1.08V_125C | 110.4 / 124.3 | 602.3 / 705.8 | 11.4 % / 8.0 % | 0.854 / 0.856 |
+| search's point | ss_1.08V_-40C | 98.0 / 105.2 | 857.5 / 909.4 | 12.0 % / 14.1 % | 0.855 / 0.851 |
+| search's point | ff_1.32V_-40C | 105.4 / 118.4 | 1106.8 / 1110.3 | 14.7 % / 11.2 % | 0.917 / 0.914 |
+| search's point | ff_1.32V_125C | 142.8 / 167.7 | 910.1 / 939.0 | 13.2 % / 10.3 % | 0.917 / 0.915 |
 | G | tt_1.20V_27C | 50.8 / 49.6 | 875.2 / 839.0 | 4.2 % / 2.4 % | 0.771 / 0.768 |
 | G | ss_1.08V_125C | 27.4 / 26.6 | 343.4 / 432.1 | 1.3 % / 0.4 % | 0.726 / 0.740 |
 | G | ss_1.08V_-40C | 19.9 / 22.9 | 610.0 / 641.9 | −0.05 % / −0.07 % | 0.740 / 0.736 |
@@ -312,7 +363,7 @@ G's nine steps in schematic, and the model's f with its error:
 | ff_1.32V_125C | 921.0 | 817.8 | 650.8 | 400.2 | 309.0 | 242.0 | 187.6 | 144.8 | 112.8 |
 | model | 923.0 (+0 %) | 811.4 (−1 %) | 674.0 (+4 %) | 489.7 (+22 %) | 350.4 (+13 %) | 281.3 (+16 %) | 211.4 (+13 %) | 149.1 (+3 %) | 102.6 (−9 %) |
 
-The model has G's f within 15 % at 37 of 45 steps, against 26 of 45 for the search's point.
+The model has G's f within 15 % at 37 of 45 steps, against 25 of 45 for the search's point.
 
 ## Not run
 

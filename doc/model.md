@@ -231,11 +231,11 @@ the range:
 The lookup does not know the resistor corner, so the ss and ff rows are applied at the typ
 resistor pairings too.
 
-The ratio also scales ctrl's offset current of one bias unit, and that moves the slow end a lot.
-At vctrl_lo the control current is only a little above the offset, so a larger offset leaves the
-replica, and with it the loads, very little. At the control-path design (11 fF a node) a ratio
-of 1.5 at ss 1.08 V 125 °C takes the replica current at vctrl 0.10 V from 1.69 to 0.19 uA and
-the slow end from 110 to 17 MHz in the model.
+The ratio also scales ctrl's offset current (MO's share of a bias unit), and that moves the slow end
+a lot. At vctrl_lo the control current is only a little above the offset, so a larger offset leaves
+the replica, and with it the loads, very little. At the control-path design (11 fF a node) a ratio
+of 1.5 at ss 1.08 V 125 °C takes the replica current at vctrl 0.10 V from 1.69 to 0.19 uA and the
+slow end from 110 to 17 MHz in the model.
 
 tests/test_search.py (test_spread_scales_the_tail_share_at_fmax) sets a ratio of 1.5 at ss
 1.08 V 125 °C and drives the control-path design, with its loads doubled, at vctrl 0.4 V, where

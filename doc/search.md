@@ -3,7 +3,8 @@
 `regora size specs/NAME.yaml` turns a frequency range and a current budget into a design point,
 designs/NAME.yaml. It draws the sizes of the delay cell and of the control path with optuna's TPE
 sampler, judges every trial with the ring model through the control path's front end (Ring
-model), and keeps the trial that meets every condition with the least supply current at fmax.
+model), and keeps the trial that meets every condition with the least supply current at fmax,
+once its offset is trimmed for the slow end (section "The slow end's floor").
 `make` runs it on specs/vco.yaml before the drawings, netlists and layouts are made, and a test
 holds the committed designs/vco.yaml equal, byte for byte, to what it writes.
 
@@ -86,11 +87,42 @@ trials before the first model of the good trials and 64 candidates a trial. In p
 1 to 3, made before the change-of-mode condition took the RC form in, 10 random trials and 24
 candidates (the defaults) met specs/vco.yaml at two seeds, and these settings at three.
 
+## The slow end's floor
+
+At vctrl_lo the loads carry the small difference between the servo current and MO's offset. Where
+that difference is small against the tail current, each cell is a strong inverter for the common
+mode, and the differential mode has little to hold against it. The extracted ring through ctrl
+then runs with its taps moving together (Design point, section "Both ends after extraction"). The
+load cut-off above does not see this, because it is a density and the pairings do not cross the
+resistor's corners with ff.
+
+After the search, the sizer takes the met trials in order of score and trims each in turn. MO is
+narrowed from one bias unit (1 um) in 0.05 um steps, to 0.5 um at the least, until each load
+carries at least 5 % of the tail current at vctrl_lo. That floor is checked by the front end at
+the five deciding points and the eight resistor pairings of Control path, with the ideal reference
+of the benches. The trimmed design is judged again at every condition above, and the first that
+meets them all is written, under its trial's number. A met trial that no trim brings to the floor
+is passed over, and when none is left the command stops with exit 2 and names the nearest.
+
+The floor comes from a sweep of vctrl on the extracted ring through ctrl at ff 1.32 V −40 °C with
+rppd at res_wcs, with MO at one unit (`studies/model_truth/control.py ends_ctrl --at
+ff_1.32V_-40C:wcs --vctrl 0.100 0.103 0.106 0.109 0.112 0.115`, on designs/vco.yaml as it stood at
+055f231, untrimmed). The taps moved together at 0.100 V, where the front end puts a load at 1.60 %
+of the tail current (common mode 0.81 of the differential, 26.3 MHz). The ring ran differentially
+from 0.103 V, at 2.88 % (0.22, 31.6 MHz), up to 0.115 V (0.20, 75.4 MHz). 5 % keeps 1.7 times the
+least share seen to run differentially.
+
+With the plain beta multiplier's spread in place of the ideal reference, the floor is not met.
+The trimmed designs/vco.yaml has its loads at 1.89 % of the tail at ff 1.32 V 125 °C with res_wcs,
+where the reference runs 1.69 times high. That reference is replaced in Release 3
+(`regora:review:bias_tempco`).
+
 ## Output
 
 The design file holds the sizes, the range and its sense, the spec's figures, the seed, the count
 of trials, how many met and were pruned, the wiring a node, the reference applied, the worst
-current at fmax, f at the change of mode, and the model's f at every pairing and step. The
+current at fmax, f at the change of mode, the slow end's floor with the least share reached and
+where, and the model's f at every pairing and step. The
 benches of Release 2 read their targets from it. A spec that no trial meets stops with exit 2 and
 the figures that the nearest trial reached, and writes nothing.
 
@@ -115,7 +147,7 @@ another design.
 ## specs/vco.yaml
 
 `regora size specs/vco.yaml --trials 400 --seed 1` met the spec at 114 of 400 trials (one pruned
-off the tables' grid) and kept trial 392:
+off the tables' grid) and kept trial 392, trimmed to MO 0.9 um:
 
 | group | sizes |
 |---|---|
@@ -124,31 +156,35 @@ off the tables' grid) and kept trial 392:
 | tail | 5.2/0.7 um, 4 fingers, 82 uA |
 | R1 | 0.5/128 um |
 | mirror_n_out, replica | 4/1 um in 4 fingers (M = 2), 0.3/0.5 um (loads 8 times) |
+| MO | 0.9/1 um, 0.9 of a bias unit |
 | range | vctrl 0.10 to 0.38 V, f rising |
 
-With the reference's spread the model gives 1.123 mA at fmax at its worst pairing (res_bcs,
-ff 1.32 V 125 °C), the change of mode at tt at 451.1 MHz, and 10.1 fF of wiring a node, which
-the ring's own extraction puts at 10.04 fF. Its schematic runs are in Design point.
+With the reference's spread the model gives 1.140 mA at fmax at its worst pairing (res_bcs,
+ff 1.32 V 125 °C), the change of mode at tt at 452.2 MHz, and 10.1 fF of wiring a node, which
+the ring's own extraction puts at 10.04 fF. The trim leaves a load 5.19 % of the tail current
+at vctrl_lo at its least (ff 1.32 V −40 °C, res_wcs), against 1.60 % with MO at one unit. Its
+schematic runs are in Design point.
 
 The same spec at other seeds is a score of the search, not a gate:
 
-Each row is `regora size specs/vco.yaml --seed S --out build/runs/search/vco_seedS.yaml` on the
-sizer as committed in 81c96db (search.py and the model unchanged since), run beside other jobs.
+Each row is `regora size specs/vco.yaml --seed S --out build/runs/search/vco_seedS.yaml` with the
+trim of MO in place (this table's commit), run beside other jobs; seed 1 is the committed file.
 
-| seed | trials met | best | worst current at fmax (mA, with the spread) | what the nearest trial missed |
-|---|---|---|---|---|
-| 1 | 114 | 392 | 1.123 | |
-| 2 | 17 | 370 | 1.129 | |
-| 3 | 4 | 393 | 1.441 | |
-| 4 | 0 | 352 | 1.533 | slow end 180.1 MHz at ff 1.32 V −40 °C, change of mode at 351.6 MHz, 1.533 mA |
-| 5 | 117 | 385 | 1.004 | |
-| 6 | 0 | 334 | | fast end 380.6 MHz at res_wcs ss 1.08 V 125 °C, a 0.9 % step at ss 1.08 V 125 °C |
+| seed | trials met | kept | MO (um) | worst current at fmax (mA, with the spread) | what stopped it |
+|---|---|---|---|---|---|
+| 1 | 114 | 392 | 0.9 | 1.140 | |
+| 2 | 17 | 370 | 1 | 1.129 | |
+| 3 | 4 | none | | | trimmed to 0.95 um, trial 393 misses the slow end: 186.8 MHz at ff 1.32 V −40 °C against 180 MHz |
+| 4 | 0 | none | | | nearest trial 352: slow end 180.1 MHz at ff 1.32 V −40 °C, change of mode at 351.6 MHz, 1.533 mA |
+| 5 | 117 | 385 | 1 | 1.004 | |
+| 6 | 0 | none | | | nearest trial 334: fast end 380.6 MHz at res_wcs ss 1.08 V 125 °C, a 0.9 % step at ss 1.08 V 125 °C |
 
-Four seeds of six met the spec, and the best current among them spread from 1.00 to 1.44 mA, so
-400 trials do not settle the search. A designer whose spec is not met should try another seed
-before widening the spec. specs/wide.yaml (100 to 800 MHz at 1.0 mA) was not met at seed 1 (the
-nearest trial reached 492.8 MHz at the fast end against 880 MHz), nor by longer searches (Netlists
-and sign-off per spec, section "specs/wide.yaml").
+Three seeds of six wrote a design, at 1.00 to 1.14 mA, so 400 trials do not settle the search. At
+seed 3 the best of the four met trials misses the slow end once trimmed (the message names only the
+best), since the search judged every trial with MO at one unit. A designer whose spec is not met
+should try another seed before widening the spec. specs/wide.yaml (100 to 800 MHz at 1.0 mA) was not
+met at seed 1 (the nearest trial reached 492.8 MHz at the fast end against 880 MHz), nor by longer
+searches (Netlists and sign-off per spec, section "specs/wide.yaml").
 
 ## Speed
 
