@@ -555,8 +555,9 @@ columns; the figures are the study's runs.
        differential one. Releasing every tail and the kick at once started it at ff 1.32 V −40 °C
        and 125 °C at vctrl 0.15 V: all ten nodes swing together and the taps carry nothing.
      - high
-     - A two-phase enable: cells 1 to 4 first with ring outp held low, cell 5 and the kick about
-       27 ns later, so the ring starts from a differential state. Cell 5's tail is a ring port of
+     - A two-phase enable: cells 1 to 4 first with ring outp held low, cell 5 and the kick after
+       a delay set by MD2's unit current charging MDC, so the ring starts from a differential
+       state. Cell 5's tail is a ring port of
        its own (vbn5).
      - The release run of studies/control_path (job nor): at once, 2 of 45 points dead; two-phase,
        45 of 45 live. Every tune, pairing, skewed-corner and mismatch run of the study starts

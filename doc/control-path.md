@@ -1,11 +1,15 @@
 # Control path
 
-The VCO is tuned through the cell `ctrl`. An OTA holds node vr at vctrl across an rppd resistor
-R1, so the servo NMOS MS carries vctrl/R. A fixed offset current from MO is taken off that current
-at the PMOS mirror diode MP1, MP2 copies the rest 1:1 into the NMOS diode MN1, and MN2 copies it
-1:3 into the diode-connected PMOS replica MR. The replica's gate is vg, and every load gate of the
-ring sits on vg, so each load (four fingers of the replica's one) carries four times the replica's
-current while it stays in saturation. The load current is then
+The VCO is tuned through the cell `ctrl`. The sizes of designs/vco.yaml, its tail current (82 uA)
+and its control range (0.10 to 0.38 V) are in Design point. The figures below are of the earlier
+control-path design (70 uA a tail, mirrors 1:1 then 1:3, vctrl up to 0.50 V).
+
+An OTA holds node vr at vctrl across an rppd resistor R1, so the servo NMOS MS carries vctrl/R. A
+fixed offset current from MO is taken off that current at the PMOS mirror diode MP1, MP2 copies the
+rest 1:1 into the NMOS diode MN1, and MN2 copies it 1:3 into the diode-connected PMOS replica MR.
+The replica's gate is vg, and every load gate of the ring sits on vg, so each load (four fingers of
+the replica's one) carries four times the replica's current while it stays in saturation. The load
+current is then
 
     I_load = 12 * (vctrl / R1 - I_off)
 
@@ -16,16 +20,14 @@ vctrl_lo = 0.10 V and 19.0 uA at vctrl_hi = 0.50 V (the DC table below), so a lo
 vctrl. The PMOS threshold and the supply drop out of the load current, because the loads see the
 replica's VSG, and the NMOS threshold drops out of vctrl/R, because the OTA servoes vr.
 
-The design point is designs/vco.yaml: the ring's dcell (pair 4/0.13 um in 2 fingers, loads
-3.2/0.5 um in 4, tail 4/0.5 um in 4, 70 uA a tail, no diode loads) and one size for every group of
-ctrl. `regora annotate` writes the sizes into xschem/ctrl.sch and `make netlist` writes
-netlist/ctrl.spice, which the study below simulates. The layout of ctrl is Release 2.
+`regora annotate` writes the sizes of designs/vco.yaml into xschem/ctrl.sch and `make netlist`
+writes netlist/ctrl.spice, which the study simulates. The layout of ctrl is Release 2.
 
 ## Ports
 
 | port | dir | what |
 |---|---|---|
-| vctrl | in | control voltage, 0.10 to 0.50 V, f rising |
+| vctrl | in | control voltage, 0.10 to 0.38 V (Design point), f rising |
 | vg | out | load gate voltage for the ten loads of the ring |
 | vbn | in | gate of the reference diode (the top cell's bias mirror) |
 | en | in | enable; low turns every tail off |
@@ -92,9 +94,8 @@ With en low, MG3 and MG6 hold vbt and vbt5 at VSS, so every tail is off, MK is o
 hold all ten ring nodes at VDD. The bias, the OTA, the mirrors and the replica stay on, so vg is
 already at its value when en rises (review of the change, finding 1); they are what draws current
 with en low, 32 to 67 uA (table below). When en rises, cells 1 to 4 get their tail bias at once and
-kg turns MK on, which pulls outp low. MD2 charges the delay node nd from one unit current, and
-about 27 ns after en e5 rises: cell 5 gets its tail bias and MK lets go. No bench sets an initial
-condition on a ring node.
+kg turns MK on, which pulls outp low. e5 rises after a delay set by MD2's unit current charging MDC:
+cell 5 gets its tail bias and MK lets go. No bench sets an initial condition on a ring node.
 
 The release is in two phases because releasing every tail at once can start the ring in a common
 mode. In that state all ten ring nodes swing together and the taps carry no differential signal.

@@ -193,9 +193,12 @@ then releases the ring as ctrl's enable does, at both ends of the range at the f
 
 The control path alone draws at most 57.9 uA, inside the 0.06 mA that Regora: architecture,
 section 12 allots it (the control-path design drew up to 67.4 uA). The model's own figure for
-it at vctrl_hi is 50.6 to 57.5 uA at the same points. Every start was live, but at
-ss 1.08 V −40 °C and vctrl_hi the ring took 104.0 ns, past the 100 ns of the startup row
-(`vco:spec:startup` in signoff/pending).
+it at vctrl_hi is 50.6 to 57.5 uA at the same points. Every start was live, and nine of the ten
+took at most 28.1 ns, but at ss 1.08 V −40 °C and vctrl_hi the ring took 104.0 ns, past the
+100 ns of the startup row (`vco:spec:startup` in signoff/pending). At ss 1.08 V −40 °C the
+start-up row fails over the top of the range (0.345 V and vctrl_hi, slowest at 0.345 V), and
+also with rppd at res_wcs. vbt settles slowly through MG1/MG2 there, and f drifts long after the
+ring swings.
 
 ### Margin at the fast end
 

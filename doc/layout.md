@@ -146,8 +146,8 @@ track shorter than 0.72 um is lengthened to meet Mn.d (vbn5's track has one colu
 0.72 um long). Each gap is as wide as its columns plus one spare track. The supply rings of the
 cells are joined by Metal1 strips along the row, on which VDD and VSS are labelled.
 
-Cell 5's tail gate is on vbn5 so that the control path can release it about 15 ns after cells 1
-to 4. The ports, in the order of the netlist and of signoff:
+Cell 5's tail gate is on vbn5 so that the control path can release it after cells 1 to 4: e5
+rises after a delay set by MD2's unit current charging MDC. The ports, in the order of the netlist and of signoff:
 
 | port | what | pin |
 |---|---|---|
