@@ -139,9 +139,9 @@ def orbit(cycles=16, period=37.7e-9, dt=20e-12):
 @pytest.mark.parametrize("order", ["vp_vn", "vn_vp"])
 def test_common_mode_orbit_is_dead(order):
     """The differential reaches +0.24 V and -1.03 V in every cycle, so each cycle counts, but the
-    taps' common mode swings 1.02 V against a differential of 1.27 V: by hand, the common mode
-    runs from 0 (both taps at 0 V) to (1.14 + 0.90) / 2 = 1.02 V, a ratio of 1.02 / 1.27 =
-    0.803."""
+    taps' common mode swings 1.02 V against a differential of 1.27 V. From the drawn knots the
+    common mode runs from 0 (both taps at 0 V) to (1.14 + 0.90) / 2 = 1.02 V, a ratio of
+    1.02 / 1.27 = 0.803."""
     t, vp, vn, i = orbit()
     if order == "vn_vp":
         vp, vn = vn, vp

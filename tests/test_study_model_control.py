@@ -713,3 +713,16 @@ def test_ends_run_lengthens_a_slow_ring_once(tmp_path, monkeypatch, sized):
     again = control.ends_run(sized, EXTRACTED, "ff_1.32V_-40C", "wcs", "lo", sized.vctrl_lo,
                              str(tmp_path), True)
     assert len(decks) == 2 and again == r
+
+
+def test_pooled_writes_the_rows_under_their_command(tmp_path, sized):
+    import argparse
+    a = argparse.Namespace(design=VCO, job="sized", jobs=1, existing=True, reuse=False)
+    keys = control.ends_keys(sized)
+    control.pooled("ends_ctrl", lambda p, res, end: ends_row(p, res, end, d=sized), keys, a,
+                   control.ENDS_FIELDS, str(tmp_path), job=False)
+    rows, first = control.read_ends(str(tmp_path / "results.csv"), sized)
+    assert "command: PYTHONPATH=src .venv/bin/python studies/model_truth/control.py ends_ctrl " \
+        "--design designs/vco.yaml --jobs 1 --existing; design: designs/vco.yaml;" in first
+    assert "; 16 runs, " in first and " s wall; do not edit" in first
+    assert [(r["point"], r["res"], r["end"]) for r in rows] == keys

@@ -244,6 +244,21 @@ def pool(label, fn, items, jobs):
     return out
 
 
+def earlier(folder, deck):
+    """The result an earlier run left in folder when its deck is this one, else None."""
+    saved = os.path.join(folder, "result.json")
+    if not os.path.isfile(saved):
+        return None
+    with open(saved) as fh:
+        old = json.load(fh)
+    return old["result"] if old.get("deck") == deck else None
+
+
+def keep(folder, deck, result):
+    with open(os.path.join(folder, "result.json"), "w") as fh:
+        json.dump({"deck": deck, "result": result}, fh, default=float)
+
+
 def children_cpu():
     t = os.times()
     return t.children_user + t.children_system
@@ -440,12 +455,9 @@ def slow(r):
 def ctrl_job(d, ring_path, point, vctrl, folder, reuse):
     corner, vdd, t = bench.DECIDING[point]
     first = bench.tran_deck(d, corner, vdd, t, vctrl, 400.0, "tran0.dat", ring_path=ring_path)
-    saved = os.path.join(folder, "result.json")
-    if reuse and os.path.isfile(saved):
-        with open(saved) as fh:
-            old = json.load(fh)
-        if old.get("deck") == first and not slow(old["result"]):
-            return old["result"]
+    old = earlier(folder, first) if reuse else None
+    if old is not None and not slow(old):
+        return old
     r = bench.run_tran(folder, d, corner, vdd, t, vctrl, ring_path=ring_path,
                        timeout=SLOW_TIMEOUT_S)
     if slow(r):
@@ -454,8 +466,7 @@ def ctrl_job(d, ring_path, point, vctrl, folder, reuse):
     r.update(design=d.name, point=point, vctrl=vctrl)
     if "vp_max_v" in r:
         r["swing_v"] = r["vp_max_v"] - r["vp_min_v"]
-    with open(saved, "w") as fh:
-        json.dump({"deck": first, "result": r}, fh, default=float)
+    keep(folder, first, r)
     return r
 
 
@@ -1123,12 +1134,9 @@ def ctrl_run(d, kind, netlist, point, res, vctrl, folder, reuse):
     # needed at the fast end, so a run that would want it stops the mode instead.
     _corner, vdd, _t = point_of(point)
     text = ctrl_deck(d, kind, point, res, vctrl, T_FIRST_NS, "tran0.dat", netlist)
-    saved = os.path.join(folder, "result.json")
-    if reuse and os.path.isfile(saved):
-        with open(saved) as fh:
-            old = json.load(fh)
-        if old.get("deck") == text:
-            return old["result"]
+    old = earlier(folder, text) if reuse else None
+    if old is not None:
+        return old
 
     start = time.monotonic()
     bench.run_deck(folder, "tran0", text, timeout=SLOW_TIMEOUT_S)
@@ -1139,9 +1147,25 @@ def ctrl_run(d, kind, netlist, point, res, vctrl, folder, reuse):
         raise ControlError(f"{folder}: {r['counted']} cycles in {T_FIRST_NS:g} ns, too few for "
                            "the fast end")
     r.update(ring=kind, point=point, res=res, vctrl=vctrl, wall_s=time.monotonic() - start)
-    with open(saved, "w") as fh:
-        json.dump({"deck": text, "result": r}, fh, default=float)
+    keep(folder, text, r)
     return r
+
+
+def pooled(mode, fn, items, a, fields, out, more=lambda rows: rows, job=True):
+    """fn over items, a.jobs at a time, then out/results.csv headed by the command that made
+    it, with the CPU and wall time of the runs."""
+    cpu0, wall0 = children_cpu(), time.monotonic()
+    rows = pool(mode, fn, items, a.jobs)
+    cpu, wall = children_cpu() - cpu0, time.monotonic() - wall0
+    rows = more(rows)
+    command = f"PYTHONPATH=src .venv/bin/python studies/model_truth/control.py {mode}" + \
+        f" --design {relative(a.design)}" + (f" --job {a.job}" if job else "") + \
+        (f" --jobs {a.jobs}" if a.jobs != JOBS_MAX else "") + \
+        (" --existing" if a.existing else "") + (" --reuse" if a.reuse else "")
+    path = os.path.join(out, "results.csv")
+    write_fixture(path, fields, rows, header(command, a.design, len(items), cpu, wall))
+    print(f"control.py {mode}: wrote {os.path.relpath(path, ROOT)} ({cpu:.0f} CPU s, "
+          f"{wall:.0f} s wall)")
 
 
 def fast_ctrl_study(job, vctrl):
@@ -1162,18 +1186,8 @@ def simulate_fast_ctrl(a, vco):
     study = fast_ctrl_study(a.job, vctrl)
     items = [(vco, kind, netlist, p, res, vctrl, os.path.join(out, f"{kind}_{p}_res{res}"),
               a.reuse) for kind in FAST_CTRL_KINDS for p, res in study]
-    cpu0, wall0 = children_cpu(), time.monotonic()
-    rows = pool("fast_ctrl", ctrl_run, items, a.jobs)
-    cpu, wall = children_cpu() - cpu0, time.monotonic() - wall0
-    rows += [dict(r, ring="study") for r in study.values()]
-    command = "PYTHONPATH=src .venv/bin/python studies/model_truth/control.py fast_ctrl" + \
-        f" --design {relative(a.design)} --job {a.job}" + \
-        (f" --jobs {a.jobs}" if a.jobs != JOBS_MAX else "") + \
-        (" --existing" if a.existing else "") + (" --reuse" if a.reuse else "")
-    path = os.path.join(out, "results.csv")
-    write_fixture(path, FAST_CTRL_FIELDS, rows, header(command, a.design, len(items), cpu, wall))
-    print(f"control.py fast_ctrl: wrote {os.path.relpath(path, ROOT)} ({cpu:.0f} CPU s, "
-          f"{wall:.0f} s wall)")
+    pooled("fast_ctrl", ctrl_run, items, a, FAST_CTRL_FIELDS, out,
+           more=lambda rows: rows + [dict(r, ring="study") for r in study.values()])
 
 
 def reproduced(schematic, study):
@@ -1298,12 +1312,9 @@ def ends_run(d, netlist, point, res, end, vctrl, folder, reuse):
     when the first window holds fewer than 2 N_COUNT cycles."""
     _corner, vdd, _t = point_of(point)
     first = ctrl_deck(d, "extracted", point, res, vctrl, ENDS_FIRST_NS, "tran0.dat", netlist)
-    saved = os.path.join(folder, "result.json")
-    if reuse and os.path.isfile(saved):
-        with open(saved) as fh:
-            old = json.load(fh)
-        if old.get("deck") == first:
-            return old["result"]
+    old = earlier(folder, first) if reuse else None
+    if old is not None:
+        return old
     start = time.monotonic()
     tstop = ENDS_FIRST_NS
     for attempt in range(2):
@@ -1322,8 +1333,7 @@ def ends_run(d, netlist, point, res, end, vctrl, folder, reuse):
             break
         tstop = min(math.ceil(need / 10) * 10, ENDS_MAX_NS)
     r.update(point=point, res=res, end=end, vctrl=vctrl, wall_s=time.monotonic() - start)
-    with open(saved, "w") as fh:
-        json.dump({"deck": first, "result": r}, fh, default=float)
+    keep(folder, first, r)
     return r
 
 
@@ -1334,17 +1344,7 @@ def simulate_ends(a, vco):
     netlist = extracted_ring(out, vco, a.existing)
     items = [(vco, netlist, p, res, end, ends_vctrl(vco, end),
               os.path.join(out, f"{p}_res{res}_{end}"), a.reuse) for p, res, end in ends_keys(vco)]
-    cpu0, wall0 = children_cpu(), time.monotonic()
-    rows = pool("ends_ctrl", ends_run, items, a.jobs)
-    cpu, wall = children_cpu() - cpu0, time.monotonic() - wall0
-    command = "PYTHONPATH=src .venv/bin/python studies/model_truth/control.py ends_ctrl" + \
-        f" --design {relative(a.design)}" + \
-        (f" --jobs {a.jobs}" if a.jobs != JOBS_MAX else "") + \
-        (" --existing" if a.existing else "") + (" --reuse" if a.reuse else "")
-    path = os.path.join(out, "results.csv")
-    write_fixture(path, ENDS_FIELDS, rows, header(command, a.design, len(items), cpu, wall))
-    print(f"control.py ends_ctrl: wrote {os.path.relpath(path, ROOT)} ({cpu:.0f} CPU s, "
-          f"{wall:.0f} s wall)")
+    pooled("ends_ctrl", ends_run, items, a, ENDS_FIELDS, out, job=False)
 
 
 def read_ends(path, d):
