@@ -1,26 +1,29 @@
 # CI time
 
 `.ci/run` installs what the tests use and runs `make test`: the device tables (`regora tables`,
-three ngspice runs for each of ten devices and corners), pytest (1398 tests: the tables against
+three ngspice runs for each of ten devices and corners), pytest (1422 tests: the tables against
 ngspice at finger widths, lengths and finger counts, sliced lookups against full ones, the ring
 model against hand calculations, ngspice DC, operating-point and AC runs and the generated check
 set's fixture, two of whose points are simulated again, the control path's front end and its supply
 current against DC runs of ctrl, the wiring fit and the reference spread against their tables, the
-sizer's conditions on made-up predictions, its bad input, its determinism, numpy's loops fixed by
+sizer's conditions on made-up predictions, the slow end's floor and the trim of MO (with the floor's
+figure against ngspice's DC run of ctrl), its bad input, its determinism, numpy's loops fixed by
 importing regora first, and one search of 400 trials that must write designs/vco.yaml and
 signoff/vco.toml byte for byte, the sign-off files per spec against the locked limits, the netlist
-writer against xschem's netlists device by device, the scan for m= on the project's own
-subcircuits, the tune bench's wrapper against the control-path study's deck in ngspice, the
-measurement against synthetic waveforms and ngspice's own meas, design point loader with the
-control path's section, annotation and netlists of dcell, ring and ctrl, layout inputs, the layout
-rule constants against the built GDS, the ring's loop parity, the KLayout LVS check's own cases,
-the studies' measures with their ngspice comparisons, the control-path study's loop gain at two
-breaks and its seeds), then `signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring,
-the spec rows, the faults poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's
-KLayout LVS deck on dcell and ring.
+writer against xschem's netlists device by device, the scan for m= on the project's own subcircuits,
+the tune bench's wrapper against the control-path study's deck in ngspice, the measurement against
+synthetic waveforms (a common-mode orbit among them) and ngspice's own meas, the extracted ring's
+runs at both ends as a committed fixture, design point loader with the control path's section,
+annotation and netlists of dcell, ring and ctrl, layout inputs, the layout rule constants against
+the built GDS, the ring's loop parity, the KLayout LVS check's own cases, the studies' measures with
+their ngspice comparisons, the control-path study's loop gain at two breaks and its seeds), then
+`signoff run signoff/vco.toml` (lock, drc, lvs, pex of dcell and ring, the spec rows, the faults
+poly_spacing, ring_open, outputs_shorted and drop_2n), then the kit's KLayout LVS deck on dcell and
+ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 3be2bd7, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an AMD EPYC | 2 | 779 s (make test 779 s) | 326.6 s | 1422 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; dcell 129.1 um², ring 777.48 um²; MO trimmed to 0.9 um |
 | fresh clone of main at 13e9e4b, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on the Xeon | 2 | 1235 s (make test 1234 s) | 549.7 s | 1394 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at 17959dc, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an Intel Xeon at 2.00 GHz with AVX-512 | 2 | 1231 s (make test 1230 s) | 516.3 s | 1393 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at f080f2f, the same command and machine, 2026-12-26 | 2 | 1130 s, exit 2 | 500.5 s | 1 failed (test_default_design_is_the_sizers: numpy's AVX-512 loops sent seed 1 to another design, 1.181 mA; Sizer, section "The same file on another machine"), 1390 passed, 4 listed misses; make stopped before sign-off |

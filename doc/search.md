@@ -142,7 +142,8 @@ before numpy is first imported, and `regora size` stops with exit 2 when numpy r
 loops all the same (numpy imported first, or the variable set to something else). A machine with
 AVX2 and without AVX-512 runs the same loops as one with them switched off. A machine without
 AVX2, or one that is not x86-64, runs other loops; no such machine was tried, and it may write
-another design.
+another design. An AMD EPYC with AVX-512 wrote the committed file byte for byte in the fresh-clone
+CI run at 3be2bd7 (CI time).
 
 ## specs/vco.yaml
 
