@@ -402,6 +402,11 @@ def size(spec, trials: int = 400, seed: int = 1, reference=None, wiring=None, pr
     if not scored:
         raise SearchError(f"{spec.path}: every one of {trials} trials left the tables' reach "
                           f"({_pruned_text(pruned)})")
+    def judged(d):
+        w = model.WIRING_F if wiring is None else wiring(d)
+        return judge(model.Model(d, wiring_f=w, folder=folder, reference=reference), spec,
+                     whole=True)
+
     met = sum(verdicts[t.number].met for t in scored)
     ranked = sorted(scored, key=lambda t: (t.value, t.number))
     if not verdicts[ranked[0].number].met:
@@ -409,11 +414,8 @@ def size(spec, trials: int = 400, seed: int = 1, reference=None, wiring=None, pr
         best = ranked[0]
         params = suggest(optuna.trial.FixedTrial(best.params))
         d = to_design(params, spec.name)
-        w = model.WIRING_F if wiring is None else wiring(d)
-        verdict = judge(model.Model(d, wiring_f=w, folder=folder, reference=reference), spec,
-                        whole=True)
         return Result(spec=spec, seed=seed, trials=trials, params=params, design=d,
-                      verdict=verdict, best_trial=best.number, met=met, pruned=pruned)
+                      verdict=judged(d), best_trial=best.number, met=met, pruned=pruned)
 
     # the met trials in order, each trimmed to the slow end's floor and judged again whole
     why = []
@@ -429,9 +431,7 @@ def size(spec, trials: int = 400, seed: int = 1, reference=None, wiring=None, pr
             why.append(f"trial {best.number} keeps {share * 100:.2f} % at {where} with MO at "
                        f"{OFFSET_LEAST:g} um")
             continue
-        w = model.WIRING_F if wiring is None else wiring(d)
-        verdict = judge(model.Model(d, wiring_f=w, folder=folder, reference=reference), spec,
-                        whole=True)
+        verdict = judged(d)
         if verdict.met:
             return Result(spec=spec, seed=seed, trials=trials, params=params, design=d,
                           verdict=verdict, best_trial=best.number, met=met, pruned=pruned,
