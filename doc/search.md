@@ -202,10 +202,11 @@ sessions, whose processor was not recorded):
 | 44261a6, nothing else running | 2 | 58.5 s | 57.3 s |
 | 44261a6, beside the run on core 2 | 3 | 73.5 s | 72.2 s |
 | e85a991, another machine (Intel Xeon at 2.00 GHz, numpy's AVX-512 loops off), beside a CI run on cores 0 and 1 | 6 | 87.2 s | 86.3 s |
+| f64b80d, with the trim of MO, a third machine (AMD EPYC, numpy's AVX-512 loops off), nothing else running | 5 | 56.4 s | 55.1 s |
 
-Every run wrote the committed designs/vco.yaml byte for byte. The cores of the first machine differ
-by about a quarter in speed, and the budget is met on the fastest core only
-(`regora:budget:search` in signoff/pending). The model's own benchmark
+Every run wrote the designs/vco.yaml of its commit byte for byte. The cores of the first machine
+differ by about a quarter in speed, and the budget is met on its fastest core and on the AMD EPYC
+only (`regora:budget:search` in signoff/pending). The model's own benchmark
 (`studies/model_truth/speed.py --repeat 30 --cpu N`, a fresh designs/vco.yaml at the eleven
 pairings and nine steps) gave 0.091 s median on core 0 and 0.092 s on core 1 at 082e0d1, inside
 its 0.1 s. On the Xeon at e85a991 it gave 0.174 and 0.160 s median on core 7 in two runs with
