@@ -23,6 +23,7 @@ ring.
 
 | run | cores (nproc) | wall time of .ci/run | of it, pytest | verdict |
 |---|---|---|---|---|
+| fresh clone of main at 86e57ad, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an AMD EPYC | 2 | 808 s (make test 808 s) | 358.3 s | 1422 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; dcell 129.1 um², ring 777.48 um²; MO trimmed to 0.9 um |
 | fresh clone of main at 3be2bd7, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an AMD EPYC | 2 | 779 s (make test 779 s) | 326.6 s | 1422 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; dcell 129.1 um², ring 777.48 um²; MO trimmed to 0.9 um |
 | fresh clone of main at 13e9e4b, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on the Xeon | 2 | 1235 s (make test 1234 s) | 549.7 s | 1394 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
 | fresh clone of main at 17959dc, `env HOME=EMPTY_DIR CI=true taskset -c 0,1 bash .ci/run`, 2026-12-26, on an Intel Xeon at 2.00 GHz with AVX-512 | 2 | 1231 s (make test 1230 s) | 516.3 s | 1393 passed, 4 listed misses (V1_S, candidate G's flat steps at ss 1.08 V −40 °C); SIGNOFF OPEN, only pending rows failing, faults 4 of 4; KLayout LVS match on dcell and ring; the sized design point |
